@@ -1,0 +1,105 @@
+# ============================================================================
+# Makefile : build, test and sign off the crosspoint cells
+# ============================================================================
+
+BUILD      := build
+VENV       := $(BUILD)/venv
+STAMP      := $(VENV)/.installed
+PY         := $(VENV)/bin/python
+UV         := $(VENV)/bin/uv
+CROSSPOINT := $(VENV)/bin/crosspoint
+CELLS      ?= CFGLATCH_X1
+CONFIG     := signoff/crosspoint.toml
+LAYERS     := $(BUILD)/layers.txt
+MERGED     := $(BUILD)/cells.gds
+
+# Python 3.12
+# A pyenv shim needs a HOME to find its versions, so a shim on PATH is
+# passed over for the newest real interpreter under /root/.pyenv.
+ON_PATH    := $(shell command -v python3.12 2>/dev/null)
+PYENV      := $(lastword $(shell ls -d /root/.pyenv/versions/3.12*/bin/python3.12 2>/dev/null | sort -V))
+PYTHON312  ?= $(or $(filter-out %/shims/python3.12,$(ON_PATH)),$(PYENV))
+
+# caches and settings
+# Every cache lives under build/, so the build runs with HOME empty or unset.
+# Bytecode is compiled at install because PYTHONDONTWRITEBYTECODE may be set,
+# and gdsfactory with sax then takes about 40 s to import each time.
+export UV_CACHE_DIR                  := $(CURDIR)/$(BUILD)/cache/uv
+export UV_PYTHON_DOWNLOADS           := never
+export UV_COMPILE_BYTECODE           := 1
+export PIP_CACHE_DIR                 := $(CURDIR)/$(BUILD)/cache/pip
+export PIP_NO_INPUT                  := 1
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+export XDG_CACHE_HOME                := $(CURDIR)/$(BUILD)/cache
+export MPLCONFIGDIR                  := $(CURDIR)/$(BUILD)/cache/matplotlib
+
+ifeq ($(strip $(HOME)),)
+export HOME                          := $(CURDIR)/$(BUILD)/home
+endif
+
+# system certificates
+# uv trusts only its own CA roots unless SSL_CERT_FILE names the system
+# store, and the registries are reached from this machine only with that store.
+ifneq ($(wildcard /etc/ssl/certs/ca-certificates.crt),)
+export SSL_CERT_FILE                 ?= /etc/ssl/certs/ca-certificates.crt
+endif
+
+# kit
+# gdsfactory takes its active PDK from PDK, which names another kit here.
+export PDK_ROOT                      ?= /opt/pdk
+unexport PDK
+
+.PHONY: all venv template-check cells merge test check clean
+
+all: venv template-check cells merge
+
+# ----------------------------------------------------------------------------
+# virtual environment
+# ----------------------------------------------------------------------------
+
+venv: $(STAMP) $(LAYERS)
+
+$(STAMP):
+	@test -n "$(PYTHON312)" || { echo "make: no Python 3.12 interpreter found" >&2; exit 1; }
+	rm -rf $(VENV)
+	mkdir -p "$$HOME" $(XDG_CACHE_HOME)
+	$(PYTHON312) -m venv $(VENV)
+	$(PY) -m pip install --quiet uv
+	$(UV) pip install --quiet --python $(PY) 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0' pdk-schema scikit-rf pytest pyyaml
+	$(UV) pip install --quiet --python $(PY) --no-deps ihp-gdsfactory==2.0.1
+	$(UV) pip install --quiet --python $(PY) -e .
+	touch $@
+
+$(LAYERS): $(STAMP)
+	if $(PY) -c "import ihp" >$(BUILD)/layers.log 2>&1; then \
+	  echo "ihp-gdsfactory 2.0.1"; \
+	else \
+	  echo "crosspoint layer map (ihp-gdsfactory failed to load)"; \
+	fi > $@
+	@echo "layer map: $$(cat $@)"
+
+# ----------------------------------------------------------------------------
+# library
+# ----------------------------------------------------------------------------
+
+template-check: venv
+	$(CROSSPOINT) template --check --out template.yaml
+
+cells: venv
+	$(CROSSPOINT) build --cells $(CELLS) --out $(BUILD)
+
+merge: cells
+	$(PY) -m crosspoint.merge $(MERGED) $(BUILD)/gds/*.gds
+
+# ----------------------------------------------------------------------------
+# tests and sign-off
+# ----------------------------------------------------------------------------
+
+test: venv
+	$(PY) -m pytest -q tests
+
+check: test
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf $(BUILD)

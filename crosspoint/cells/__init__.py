@@ -1,0 +1,34 @@
+# ============================================================================
+# __init__.py : cell generators of the library
+# ============================================================================
+
+from pathlib import Path
+
+import yaml
+
+from crosspoint.cells import latch
+from crosspoint.errors import CrosspointError
+
+TEMPLATE = Path(__file__).resolve().parents[2] / "template.yaml"
+
+PORTS = {
+    "CFGLATCH_X1": latch.PORTS,
+}
+
+
+def load_template(path=TEMPLATE):
+    try:
+        with open(path) as handle:
+            return yaml.safe_load(handle)
+    except OSError as error:
+        raise CrosspointError(f"cannot read the row template {path}: {error.strerror}") from None
+
+
+def cfglatch(drive=1, src_contacts=1, template=None):
+    """CFGLATCH_X<drive> as a drawn canvas with its figures."""
+    return latch.cfglatch(template or load_template(), drive=drive, src_contacts=src_contacts)
+
+
+GENERATORS = {
+    "CFGLATCH_X1": lambda template: cfglatch(drive=1, template=template),
+}

@@ -1,0 +1,261 @@
+# ============================================================================
+# latch.py : CFGLATCH configuration latch generator
+# ============================================================================
+#
+# The latch is a clocked-CMOS input stage into node M, a clocked-CMOS keeper
+# back from Q, and two output inverters (Q from M, QN from Q). The clock
+# devices of both clocked stages sit at the rail side of their stacks, so the
+# two opposite-phase columns lie at the outer ends of the stack strip and the
+# shared drain M between them crosses the middle channel on GatPoly. Every
+# horizontal Metal1 route can then pass over M, and no Metal2 is used.
+#
+# Strip A, left to right (top row PMOS, bottom row NMOS):
+#
+#   WEB [WE]  S1 [WE/WEB] c/d [Q] M [D] a/b [WEB/WE] S2 [M]  Q
+#   strip B:  S3 [Q] QN
+#
+# S1 to S3 are rail-tied sources with src_contacts contacts each.
+
+from crosspoint.cells import primitives as draw
+from crosspoint.cells.primitives import nm
+from crosspoint.errors import CrosspointError
+
+PORTS = [("D", "INPUT", "SIGNAL"), ("WE", "INPUT", "SIGNAL"),
+         ("Q", "OUTPUT", "SIGNAL"), ("QN", "OUTPUT", "SIGNAL")]
+
+# device widths in nm at drive 1
+WIDTH_N_STACK = 300
+WIDTH_P_STACK = 360
+WIDTH_N_OUT   = 550
+WIDTH_P_OUT   = 840
+
+
+def cfglatch(template, drive=1, src_contacts=1, name=None):
+    """Draw CFGLATCH_X<drive>; returns the canvas with its figures."""
+    if drive != 1:
+        raise CrosspointError(f"CFGLATCH drive {drive} is not drawn yet, only drive 1")
+    if not isinstance(src_contacts, int) or src_contacts < 1:
+        raise CrosspointError(f"src_contacts must be a whole number of at least 1, not {src_contacts!r}")
+
+    rules = draw.Rules(template)
+    canvas = draw.Canvas(name or f"CFGLATCH_X{drive}")
+    cut = rules.Cnt_a
+    length = rules.Gat_a
+    endcap = rules.M1_c1
+
+    # ------------------------------------------------------------------------
+    # Columns
+    # ------------------------------------------------------------------------
+
+    # Activ keeps half the Activ space from each side, and pSD's enclosure
+    side_psd = nm(template["psd"]["side_extent"])
+    edge = max(-(-rules.Act_b // (2 * rules.grid)) * rules.grid, rules.pSD_c - side_psd)
+    to_gate = rules.Cnt_f
+
+    activ_a = edge
+    web_cut = activ_a + rules.Cnt_c
+    gate_w = web_cut + cut + to_gate
+    s1_cut = gate_w + length + to_gate
+    gate_l = s1_cut + cut + to_gate
+    gate_q = gate_l + length + rules.Gat_b
+    # M holds its GatPoly riser with a pad, spaced from both neighbours
+    pad = cut + 2 * rules.Cnt_d
+    m_space = 2 * rules.Gat_b + pad
+    gate_d = gate_q + length + m_space
+    m_cut = gate_q + length + (m_space - cut) // 2
+    # D's pad leans right of its gate, clear of M's pad; 40 nm more keeps it
+    # clear of gate R's upper pad on the diagonal
+    gate_r = gate_d + pad + rules.Gat_b + 40
+    s2_cut = gate_r + length + to_gate
+    # gate R's pads lean right, so the wide output diffusion starts clear of
+    # them and the Activ extension past gate 1 still holds
+    r_pad = gate_r + 35
+    jog = r_pad + cut + rules.Cnt_d + rules.Gat_d
+    gate_1 = max(s2_cut + cut + to_gate, jog + rules.Act_c)
+    # room for gate 1's pad and its Metal1 end beside the Q strap
+    q_cut = gate_1 + length // 2 + cut // 2 + endcap + rules.M1_b
+    end_a = q_cut + cut + rules.Cnt_c
+    activ_b = end_a + rules.Act_b
+    s3_cut = activ_b + rules.Cnt_c
+    gate_0 = s3_cut + cut + to_gate
+    qn_cut = gate_0 + length + to_gate
+    end_b = qn_cut + cut + rules.Cnt_c
+
+    site = nm(template["site"]["width"])
+    width = -(-(end_b + edge) // site) * site
+
+    # ------------------------------------------------------------------------
+    # Rows
+    # ------------------------------------------------------------------------
+
+    ties = template["ties"]
+    implant = template["psd"]
+    n_bottom = max(nm(ties["ptap"]["activ_top"]) + rules.Gat_d + rules.Gat_c,
+                   nm(implant["tap_top"]) + rules.pSD_j)
+    p_top = min(nm(ties["ntap"]["activ_bottom"]) - rules.Gat_d - rules.Gat_c,
+                nm(implant["pmos_top"]) - rules.pSD_i)
+    n_top_stack = n_bottom + WIDTH_N_STACK
+    n_top_out = n_bottom + WIDTH_N_OUT
+    p_bottom_stack = p_top - WIDTH_P_STACK
+    p_bottom_out = p_top - WIDTH_P_OUT
+    poly_bottom = n_bottom - rules.Gat_c
+    poly_top = p_top + rules.Gat_c
+
+    n_cut = n_bottom + rules.Cnt_c
+    n_drain_out = n_top_out - rules.Cnt_c - cut
+    p_source = p_top - rules.Cnt_c - cut
+    p_drain_stack = p_bottom_stack + rules.Cnt_c
+    p_drain_out = p_bottom_out + rules.Cnt_c
+
+    # channel levels, contact bottoms
+    level1 = n_top_stack + rules.Cnt_e
+    level6 = p_bottom_stack - rules.Cnt_e - cut
+    level2 = level1 + cut + rules.M1_b
+    level3 = level2 + cut + rules.M1_b
+    level4 = level3 + cut + rules.M1_b
+    level5 = level4 + cut + rules.M1_b
+    if level5 + cut + rules.M1_b > level6:
+        raise CrosspointError("CFGLATCH channel levels do not fit between the rows")
+
+    draw.row_frame(canvas, template, width)
+
+    # ------------------------------------------------------------------------
+    # Diffusion
+    # ------------------------------------------------------------------------
+
+    canvas.rect("Activ", activ_a, n_bottom, jog, n_top_stack)
+    canvas.rect("Activ", jog, n_bottom, end_a, n_top_out)
+    canvas.rect("Activ", activ_a, p_bottom_stack, jog, p_top)
+    canvas.rect("Activ", jog, p_bottom_out, end_a, p_top)
+    canvas.rect("Activ", activ_b, n_bottom, end_b, n_top_out)
+    canvas.rect("Activ", activ_b, p_bottom_out, end_b, p_top)
+
+    # ------------------------------------------------------------------------
+    # Gates
+    # ------------------------------------------------------------------------
+
+    for x in (gate_w, gate_q, gate_d, gate_1, gate_0):
+        draw.gate(canvas, rules, x, poly_bottom, poly_top)
+
+    # split columns: WE above and WEB below at gate L, WEB above and WE below at gate R
+    pad_low = level1 - rules.Cnt_d
+    draw.gate(canvas, rules, gate_l, poly_bottom, level1 + cut + rules.Cnt_d)
+    bridge = level6 + (cut - length) // 2
+    draw.gate(canvas, rules, gate_l, bridge, poly_top)
+    canvas.rect("GatPoly", gate_w, bridge, gate_l + length, bridge + length)
+    draw.gate(canvas, rules, gate_r, poly_bottom, level2 + cut + rules.Cnt_d)
+    draw.gate(canvas, rules, gate_r, level5 - rules.Cnt_d, poly_top)
+
+    # M riser between its drain contacts
+    m_centre = m_cut + cut // 2
+    canvas.rect("GatPoly", m_centre - length // 2, pad_low, m_centre + length // 2,
+                level6 + cut + rules.Cnt_d)
+
+    # pads
+    w_pad = gate_l - rules.Gat_b - rules.Cnt_d - cut
+    l_pad = gate_l + length - rules.Cnt_d - cut
+    # gate Q's pad leans left, clear of M's middle pad on the diagonal
+    q_pad = gate_q - 120
+    d_pad = gate_d + rules.Cnt_d
+    one_pad = gate_1 + length // 2 - cut // 2
+    zero_pad = qn_cut - rules.M1_b - endcap - cut
+    draw.poly_contact(canvas, rules, w_pad, level3)
+    draw.poly_contact(canvas, rules, l_pad, level1)
+    draw.poly_contact(canvas, rules, q_pad, level3)
+    for level in (level1, level4, level6):
+        draw.poly_contact(canvas, rules, m_cut, level)
+    draw.poly_contact(canvas, rules, d_pad, level6)
+    draw.poly_contact(canvas, rules, r_pad, level2)
+    draw.poly_contact(canvas, rules, r_pad, level5)
+    draw.poly_contact(canvas, rules, one_pad, level4)
+    draw.poly_contact(canvas, rules, zero_pad, level3)
+
+    # ------------------------------------------------------------------------
+    # Rail-tied sources
+    # ------------------------------------------------------------------------
+
+    sources = []
+    vss_top = nm(template["rails"]["vss_y"]) + nm(template["rails"]["width"]) // 2
+    vdd_bottom = nm(template["rails"]["vdd_y"]) - nm(template["rails"]["width"]) // 2
+    for x, p_room in ((s1_cut, p_bottom_stack), (s2_cut, p_bottom_stack), (s3_cut, p_bottom_out)):
+        draw.contact(canvas, rules, x, n_cut)
+        draw.metal(canvas, x - endcap, vss_top - endcap, x + cut + endcap, n_cut + cut)
+        sources.append(("VSS", x, 1))
+
+        count = 0
+        y = p_source
+        while count < src_contacts and y - rules.Cnt_c >= p_room:
+            draw.contact(canvas, rules, x, y)
+            count += 1
+            y -= cut + rules.Cnt_b
+        lowest = y + cut + rules.Cnt_b
+        draw.metal(canvas, x - endcap, lowest, x + cut + endcap, vdd_bottom + endcap)
+        sources.append(("VDD", x, count))
+
+    # ------------------------------------------------------------------------
+    # Drains and straps
+    # ------------------------------------------------------------------------
+
+    # WEB strap at the left end
+    draw.contact(canvas, rules, web_cut, n_cut)
+    draw.contact(canvas, rules, web_cut, p_drain_stack)
+    draw.metal(canvas, web_cut, n_cut - endcap, web_cut + cut, p_drain_stack + cut + endcap)
+
+    # M drain links down and up to the riser
+    draw.contact(canvas, rules, m_cut, n_cut)
+    draw.contact(canvas, rules, m_cut, p_drain_stack)
+    draw.metal(canvas, m_cut, n_cut - endcap, m_cut + cut, level1 + cut)
+    draw.metal(canvas, m_cut - endcap, level1, m_cut + cut + endcap, level1 + cut)
+    draw.metal(canvas, m_cut, level6, m_cut + cut, p_drain_stack + cut + endcap)
+    draw.metal(canvas, m_cut - endcap, level6, m_cut + cut + endcap, level6 + cut)
+
+    # Q and QN straps
+    for x in (q_cut, qn_cut):
+        draw.contact(canvas, rules, x, n_drain_out)
+        draw.contact(canvas, rules, x, p_drain_out)
+        draw.metal(canvas, x, n_drain_out - endcap, x + cut, p_drain_out + cut + endcap)
+
+    # ------------------------------------------------------------------------
+    # Channel routes
+    # ------------------------------------------------------------------------
+
+    # WEB to gate L below and gate R above
+    draw.metal(canvas, web_cut, level1, l_pad + cut + endcap, level1 + cut)
+    draw.metal(canvas, web_cut, level5, r_pad + cut + endcap, level5 + cut)
+
+    # WE from gate W to gate R below
+    draw.metal(canvas, w_pad, level2, r_pad + cut + endcap, level2 + cut)
+
+    # Q to gate Q and gate 0
+    draw.metal(canvas, q_pad - endcap, level3, zero_pad + cut + endcap, level3 + cut)
+
+    # M to gate 1
+    draw.metal(canvas, m_cut - endcap, level4, one_pad + cut + endcap, level4 + cut)
+
+    # ------------------------------------------------------------------------
+    # Pins
+    # ------------------------------------------------------------------------
+
+    # pins wide enough for a Via1 landing
+    fat = 300
+    draw.pin(canvas, "WE", w_pad, level2, q_pad - endcap - rules.M1_b, level3 + cut + endcap)
+    d_bottom = level5 + cut + rules.M1_b
+    d_top = p_source - endcap - rules.M1_b
+    draw.pin(canvas, "D", m_cut + cut + endcap + rules.M1_b, d_bottom, gate_r, d_top)
+    draw.pin(canvas, "Q", q_cut, level1 + cut, q_cut + fat, level3 + cut)
+    draw.pin(canvas, "QN", qn_cut + cut - fat, level4, qn_cut + cut, p_drain_out + cut)
+
+    rails = template["rails"]
+    for name, centre in (("VSS", nm(rails["vss_y"])), ("VDD", nm(rails["vdd_y"]))):
+        half = nm(rails["width"]) // 2
+        canvas.rect("Metal1.pin", 0, centre - half, width, centre + half)
+        canvas.label(name, width // 2, centre)
+
+    figures = {
+        "width_um": width / 1000,
+        "area_um2": round(width * nm(template["site"]["height"]) / 1e6, 4),
+        "source_contacts": sources,
+        "transistors": 14,
+    }
+    canvas.figures = figures
+    return canvas

@@ -1,0 +1,235 @@
+.. ============================================================================
+.. design_review.rst : failing cases found against the plan
+.. ============================================================================
+
+==============================
+crosspoint-cells design review
+==============================
+
+This document keeps every case that was found to fail against the plan of the
+library (crosspoint-cells architecture). Each row gives the failing case with
+its numbers, its severity, the fix or the reason why there is none, and the
+test or run that covers it. Where that test belongs to a later step of the
+order of work (crosspoint-cells architecture, section 15), the row names the
+step, and the part stays on the pending list under a ``plan:`` row until it is
+built. A case is rated high when it would stop the normal flow or CI, and
+medium when it would leave a figure or a check in error.
+
+The fixes in Table 1 are already part of the architecture. The fixes in
+Table 2 are rules for steps that have not been built yet.
+
+
+1. Findings of the plan review
+==============================
+
+The plan review produced twelve findings, and Table 1 keeps the numbering of
+Design review of the crosspoint-cells plan, section 2.
+
+.. list-table:: Table 1. Findings of the plan review
+   :header-rows: 1
+   :widths: 4 14 32 8 24 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Tile stops in synthesis
+     - Yosys in the flow runs ``check -assert``, which refuses a net driven
+       by two three-state track drivers ("multiple conflicting drivers"), so
+       no 6_final.odb is written and the routed check fails for want of it. In
+       addition, the default FILL_CELLS of the platform puts in decap cells,
+       which violate M1.b.
+     - high
+     - The tile is a structural netlist passed through SYNTH_NETLIST_FILES.
+       FILL_CELLS holds only sg13g2_fill_1 and sg13g2_fill_2, the library
+       instances are dont_touch, and MAKE_TRACKS uses the pitches of the
+       tech LEF (crosspoint-cells architecture, section 10).
+     - ``make tile`` in CI and the routed check of signoff, in step 6, not
+       built yet. Pending under the ``plan:`` row of the routing tile.
+   * - 2
+     - Track drivers fight
+     - Because CFGDFF has no reset, both enables of a track can be 1 at
+       power-up or during a shift while the two data inputs differ. Current
+       then flows from VDD to VSS through sources that carry one contact
+       each, and signoff has no check that would see it.
+     - high
+     - Both enables of a track are taken from Q and QN of the same chain bit.
+     - A tile testbench that steps all 256 chain states and requires exactly
+       one enabled driver on every track, in step 6, not built yet. Pending
+       under the ``plan:`` row of the routing tile.
+   * - 3
+     - Characterisation overruns CI
+     - A 7 by 7 grid costs each corner about 2,200 delay transients plus as
+       many as 5,900 bisection runs, at about 0.33 s a run. This comes to 24
+       to 46 min per corner and a CI run of 70 to 90 min.
+     - high
+     - Delay tables of 5 by 5 points spanning the index range of the kit,
+       constraint tables of 4 by 4 points by six-step bisection that starts
+       at the neighbouring point,
+       ``crosspoint char --cells`` for a changed cell, and a CI budget with
+       10 min of margin (crosspoint-cells architecture, section 13).
+     - Stage times printed by .ci/run on 2 cores, in steps 4 and 5, not
+       built yet. Pending under the ``plan:`` row of characterisation.
+   * - 4
+     - Committed views that cannot be rebuilt
+     - Verilog derived from the rebuilt Liberty may shift inside the 1%
+       tolerance of the Liberty pair and then fail its own exact pair. A
+       datasheet built from the signoff report can only exist after
+       ``signoff run``, and nothing in CI rebuilds a fast-corner Liberty
+       kept in the repository.
+     - high
+     - Verilog is generated from the committed Liberty, and its pair is
+       exact. The datasheet is generated ahead of ``signoff run`` with
+       rounded figures, and its pair is exact too. The fast-corner Liberty
+       stays out of the repository until CI has time to rebuild it.
+     - ``[[rebuilt]]`` pairs for the LEF, Liberty, Verilog and datasheet, in
+       steps 1, 4 and 11, not built yet. Pending under the ``plan:`` rows of
+       those views.
+   * - 5
+     - Pending rows for parts not built fail
+     - A pending row keyed ``crosspoint:...`` for a cell missing from the
+       cell list covers nothing that fails, and signoff requires a row like
+       that to be deleted.
+     - high
+     - Rows for parts that signoff does not see yet carry the prefix
+       ``plan:``, as in ``plan:cell:MUX8C_X1``.
+     - ``signoff run`` in CI on every run, from step 1 on.
+   * - 6
+     - Steps too large
+     - As first planned, step 1 held the package, the template, two cells
+       and CI, and step 7 held five cells. Each would take longer than three
+       hours once its flow runs are counted.
+     - high
+     - Step 1 holds CFGLATCH_X1 alone and MUX4C_X1 follows in step 2. The
+       five second-order cells are spread over three steps, and energy tuning
+       takes one cell an issue.
+     - The order of work itself (crosspoint-cells architecture, section 15).
+   * - 7
+     - Three-state arcs defeat the ordinary timing method
+     - Once EN falls, Z is left floating at its previous level and never
+       passes 50%, so the delay cannot be measured and the whole corner
+       halts. An enable arc begun at the operating point also differs from
+       the re-simulation in signoff, which begins with Z at the other rail.
+     - high
+     - Enable arcs start at the opposite rail. Disable arcs are timed with a
+       resistive pull to a 10% move of the output and compared once with a
+       second simulation (crosspoint-cells architecture, section 8).
+     - Characterisation tests and the arcs check of signoff on TBUFC_X2, in
+       step 5, not built yet. Pending as ``plan:cell:TBUFC_X2``.
+   * - 8
+     - Guard-strip count loses an instance
+     - In floating point (0.84 - 0.5) / 0.34 comes out as
+       0.9999999999999999, so fix() yields 0, and a 19.88 um side yields 56
+       instances where 57 fit. The hand-computed cases then fail and can no
+       longer catch the off-by-one fault.
+     - high
+     - K is computed in integer nanometres with floor division. The bench
+       counts instances in the GDS and computes K independently, and the
+       cases
+       include an exact fit, an exact fit less one 5 nm grid step and the
+       least width.
+     - Guard-strip tests and the mosaic_off_by_one fault, in step 7, not
+       built yet. Pending under the ``plan:`` rows of the guard strip and
+       its fault.
+   * - 9
+     - esdcheck on cells without anything to measure
+     - Neither the fill nor the antenna cells of the kit hold a rail-tied
+       MOS, and GUARDSTRIP carries only one rail. A least distance with
+       nothing to measure then comes out as an error, which the kit run must
+       not give, or as 0, which looks like a worst case.
+     - medium
+     - A third outcome, "no pair", which is never written as 0. The labels
+       that esdcheck finds are checked against the ports of the cell itself,
+       and GUARDSTRIP has VSS as its only port.
+     - esdcheck tests that include a case shaped like a fill cell, and a
+       zero exit of the kit run, in
+       step 3, not built yet. Pending under the ``plan:`` row of esdcheck.
+   * - 10
+     - Energy check uses the term it removes
+     - The energy figure subtracts C V^2 / 2 of the load, and the check was
+       made against that very term, so it could not catch the cell's share
+       being off by a factor of 2.
+     - medium
+     - The check runs with the cell removed and compares the driver into the
+       load with C V^2 plus the driver's energy from the kit Liberty. The
+       cell's share is compared with the internal power in its own Liberty.
+     - Energy bench tests, in step 4, not built yet. Pending under the
+       ``plan:`` row of the energy benches.
+   * - 11
+     - SITE taken from the wrong LEF
+     - sg13g2_tech.lef holds no CoreSite, which sg13g2_stdcell.lef defines.
+       The platform's default tracks put vertical Metal2 at a 0.42 um pitch,
+       which misses the 0.48 um site.
+     - medium
+     - SITE is read from sg13g2_stdcell.lef and the routing pitches from the
+       PITCH of each layer in the tech LEF. The tile flow sets MAKE_TRACKS.
+     - The template test (tests/test_template.py), which derives the values
+       from the kit and compares them with template.yaml, from step 1 on.
+       MAKE_TRACKS is covered with the routing tile in step 6.
+   * - 12
+     - Side states of MUX8C_X1
+     - Every data arc of MUX8C_X1 sees 128 side states and every select arc
+       512, and a full grid for each of them would run for hours.
+     - medium
+     - ``when`` conditions on the other selects. One long transient at a
+       single grid point finds the slowest side state, and only that state
+       is run over the full grid. The time of ``signoff run --only arcs`` on
+       MUX8C_X1 is measured before the cell joins the library.
+     - Step 9, not built yet. Pending as ``plan:cell:MUX8C_X1``.
+
+
+2. Findings of the second review
+================================
+
+A second review of the plan, filed later as project issue 6, found the two
+cases in Table 2.
+
+.. list-table:: Table 2. Findings of the second review
+   :header-rows: 1
+   :widths: 4 14 32 8 24 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Energy benches of the latch and flip-flops leave out write and clock
+       energy
+     - The bench of crosspoint-cells architecture, section 9, drives one
+       switching input through a buffer and holds enables static, so for
+       CFGLATCH_X1 WE stays high while D toggles. A latch that draws 10 fJ
+       more per WE pulse than sg13g2_dlhq_1 then still shows a ratio below
+       1.0. In CFGDFF the master switches when D changes while CLK is low,
+       before the output edge, and the falling CLK edge comes after it. A
+       window around the output edge misses both, and an ideal source on D
+       supplies charge that no supply figure counts.
+     - high
+     - A rule for the energy bench of step 4. In sequential cells D and WE
+       (or CLK) are each driven through a kit sg13g2_buf_1 of their own whose
+       supply is counted. Energy is integrated over whole write cycles that
+       contain the D change, both WE or CLK edges and the settled output.
+     - The energy bench of step 4, not built yet. Pending as
+       ``plan:energy-bench:write-cycles``.
+   * - 2
+     - Setup and hold searches have no bound on clock-to-output delay
+     - A bisection that passes a trial whenever Q ends at the right value
+       converges on the metastable edge, where clock-to-Q grows without
+       bound, while the CLK to Q table is measured with D settled early. A
+       timing tool then reports zero slack on a path that fails in silicon,
+       and the rebuilt Liberty still matches the committed one because both
+       come from the same search.
+     - high
+     - A rule for characterisation in steps 4 and 5. A trial passes only if
+       the value is captured and the output delay is within 10% of its value
+       with early, stable data. The constraint reported is the passing end
+       of the final interval.
+     - Characterisation tests of steps 4 and 5, not built yet. Pending as
+       ``plan:char:setup-hold-pushout``.
+
+Both cases hold for the plan as read, and neither was simulated, because
+step 1 contains neither the energy bench nor characterisation.

@@ -1,0 +1,280 @@
+# ============================================================================
+# test_template.py : crosspoint template, derived from the kit
+# ============================================================================
+#
+# The kit is never modified: bad-input cases work on copies of the kit files
+# in a tmp_path PDK tree.
+
+import json
+import os
+import pathlib
+import re
+import shutil
+
+import pytest
+
+from crosspoint import cli, template
+from crosspoint.errors import CrosspointError
+
+REPO = pathlib.Path(__file__).resolve().parent.parent
+COMMITTED = REPO / "template.yaml"
+PDK_ROOT = os.environ.get("PDK_ROOT", "")
+KIT_DIR = pathlib.Path(PDK_ROOT) / template.KIT
+
+needs_kit = pytest.mark.skipif(
+    not PDK_ROOT or not KIT_DIR.is_dir(), reason="needs $PDK_ROOT with the ihp-sg13g2 kit"
+)
+
+
+@pytest.fixture(scope="module")
+def derived():
+    if not PDK_ROOT or not KIT_DIR.is_dir():
+        pytest.skip("needs $PDK_ROOT with the ihp-sg13g2 kit")
+    return template.derive()
+
+
+@pytest.fixture
+def kit_copy(tmp_path):
+    """A PDK tree in tmp_path holding copies of the kit files derive reads."""
+    if not PDK_ROOT or not KIT_DIR.is_dir():
+        pytest.skip("needs $PDK_ROOT with the ihp-sg13g2 kit")
+    root = tmp_path / "pdk"
+    paths = {}
+    for key, rel in template.KIT_FILES.items():
+        target = root / template.KIT / rel
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(KIT_DIR / rel, target)
+        paths[key] = target
+    return root, paths
+
+
+def edit(path, old, new, count=1):
+    """Replace old by new in a copied kit file; old must occur."""
+    text = path.read_text()
+    assert old in text, f"{old!r} not in {path}"
+    path.write_text(text.replace(old, new, count))
+
+
+# ----------------------------------------------------------------------------
+# The committed template and the known values
+# ----------------------------------------------------------------------------
+
+
+def test_committed_template_matches_kit(derived):
+    assert template.compare(derived, template.load(COMMITTED)) == []
+
+
+def test_known_values_from_lef_text(derived):
+    # Hand-read from the kit LEF text.
+    stdcell = (KIT_DIR / template.KIT_FILES["stdcell_lef"]).read_text()
+    tech = (KIT_DIR / template.KIT_FILES["tech_lef"]).read_text()
+    assert re.search(r"SITE\s+CoreSite\s.*?SIZE\s+0\.48 BY 3\.78 ;", stdcell, re.S)
+    layer = r"LAYER {}\s+TYPE\s+ROUTING ;\s+DIRECTION\s+{} ;\s+PITCH\s+{} ;"
+    assert re.search(layer.format("Metal1", "HORIZONTAL", r"0\.42"), tech)
+    assert re.search(layer.format("Metal2", "VERTICAL", r"0\.48"), tech)
+    assert "RECT 0 -0.22 3.36 0.22 ;" in stdcell and "RECT 0 3.56 3.36 4 ;" in stdcell
+
+    assert derived["kit"] == "ihp-sg13g2"
+    assert derived["site"] == {"name": "CoreSite", "width": 0.48, "height": 3.78}
+    assert derived["pitches"]["Metal1"] == {
+        "direction": "horizontal", "pitch": 0.42, "offset": 0.0, "width": 0.16
+    }
+    assert derived["pitches"]["Metal2"]["pitch"] == 0.48
+    assert derived["pitches"]["Metal2"]["direction"] == "vertical"
+    rails = derived["rails"]
+    assert (rails["width"], rails["vss_y"], rails["vdd_y"]) == (0.44, 0.0, 3.78)
+
+
+def test_known_values_from_gds_and_rules(derived):
+    nwell, psd, ties = derived["nwell"], derived["psd"], derived["ties"]
+    assert (nwell["bottom"], nwell["top"], nwell["side_extent"]) == (1.75, 4.17, 0.24)
+    assert (psd["pmos_bottom"], psd["pmos_top"]) == (1.76, 3.6)
+    assert (psd["tap_bottom"], psd["tap_top"], psd["side_extent"]) == (-0.18, 0.18, 0.07)
+    ntap, ptap = ties["ntap"], ties["ptap"]
+    assert (ntap["activ_bottom"], ntap["activ_top"], ntap["full_width"], ntap["under_psd"]) == (
+        3.63, 3.93, True, False
+    )
+    assert (ptap["activ_bottom"], ptap["activ_top"], ptap["under_psd"]) == (-0.15, 0.15, True)
+    assert (ntap["cont_bottom"], ntap["cont_top"]) == (3.7, 3.86)
+    assert (ptap["cont_bottom"], ptap["cont_top"]) == (-0.08, 0.08)
+    for tie in (ntap, ptap):
+        assert (tie["cont_size"], tie["cont_pitch"], tie["cont_x0"]) == (0.16, 0.48, 0.16)
+        assert tie["cells"] >= tie["activ_agree"] > tie["cells"] // 2
+    assert derived["rules"]["Act_b"] == 0.21
+    assert list(derived["rules"]) == template.RULE_KEYS
+
+
+def test_copied_kit_tree_derives_the_same(derived, kit_copy):
+    root, _ = kit_copy
+    assert template.compare(template.derive(str(root)), derived) == []
+
+
+# ----------------------------------------------------------------------------
+# write, load, compare
+# ----------------------------------------------------------------------------
+
+
+def test_write_is_deterministic_and_round_trips(derived, tmp_path):
+    first, second = tmp_path / "a.yaml", tmp_path / "b.yaml"
+    template.write(derived, first)
+    template.write(derived, second)
+    text = first.read_text()
+    assert text == second.read_text() == COMMITTED.read_text()
+    assert "Generated by `crosspoint template`" in text and "do not edit" in text
+    assert "LEF, GDS and DRC" in text
+    assert template.compare(derived, template.load(first)) == []
+    assert sorted(os.listdir(tmp_path)) == ["a.yaml", "b.yaml"]
+
+
+def test_write_rounds_to_one_nm(tmp_path):
+    path = tmp_path / "t.yaml"
+    template.write({"kit": "ihp-sg13g2", "site": {"width": 0.4800004, "y": -0.0001}}, path)
+    assert template.load(path)["site"] == {"width": 0.48, "y": 0.0}
+
+
+def test_compare_lists_changed_missing_and_extra_keys():
+    derived = {"site": {"width": 0.48, "height": 3.78}, "ties": {"ntap": {"under_psd": False}}}
+    stored = {"site": {"width": 0.5}, "ties": {"ntap": {"under_psd": 0}}, "extra": 1}
+    differences = template.compare(derived, stored)
+    assert len(differences) == 4
+    assert any(d.startswith("site.width:") for d in differences)
+    assert any(d.startswith("site.height:") and "missing" in d for d in differences)
+    assert any(d.startswith("ties.ntap.under_psd:") for d in differences)
+    assert any(d.startswith("extra:") for d in differences)
+
+
+def test_load_missing_file_fails(tmp_path):
+    with pytest.raises(CrosspointError, match="nothere.yaml not found"):
+        template.load(tmp_path / "nothere.yaml")
+
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+
+
+def test_unknown_kit_fails():
+    with pytest.raises(CrosspointError, match=r"unknown kit 'nokit'.*supported ihp-sg13g2"):
+        template.derive(PDK_ROOT or "/nonexistent", kit="nokit")
+
+
+def test_unset_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(CrosspointError, match="PDK_ROOT is not set"):
+        template.derive()
+
+
+@pytest.mark.parametrize("key", sorted(template.KIT_FILES))
+def test_missing_kit_file_fails_naming_it(kit_copy, monkeypatch, key):
+    root, paths = kit_copy
+    paths[key].unlink()
+    monkeypatch.setenv("PDK_ROOT", str(root))  # also covers the $PDK_ROOT default
+    with pytest.raises(CrosspointError, match="missing kit file") as error:
+        template.derive()
+    assert str(paths[key]) in str(error.value)
+
+
+def _drop_site(paths):
+    text = paths["stdcell_lef"].read_text()
+    start, end = text.index("SITE  CoreSite"), text.index("END  CoreSite")
+    paths["stdcell_lef"].write_text(text[:start] + text[end + len("END  CoreSite"):])
+
+
+GARBLED = {
+    "site removed": (_drop_site, "no SITE CoreSite block"),
+    "site SIZE broken": (
+        lambda p: edit(p["stdcell_lef"], "SIZE        0.48 BY 3.78 ;", "SIZE        0.48 3.78 ;"),
+        "SITE CoreSite: cannot parse 'SIZE",
+    ),
+    "site SIZE unreadable number": (
+        lambda p: edit(p["stdcell_lef"], "SIZE        0.48 BY 3.78 ;", "SIZE        0.4.8 BY 3.78 ;"),
+        "SITE CoreSite: cannot parse 'SIZE",
+    ),
+    "no VDD rail rects": (
+        lambda p: p["stdcell_lef"].write_text(
+            re.sub(r"RECT 0 3\.56 [\d.]+ 4 ;", "", p["stdcell_lef"].read_text())
+        ),
+        "no full-width Metal1 RECT in PIN VDD",
+    ),
+    "no Metal2 pitch": (
+        lambda p: edit(p["tech_lef"], "PITCH\t\t0.48 ;", ""),
+        "LAYER Metal2 has no PITCH",
+    ),
+}
+
+
+@pytest.mark.parametrize("case", sorted(GARBLED))
+def test_garbled_lef_fails(kit_copy, case):
+    root, paths = kit_copy
+    garble, message = GARBLED[case]
+    garble(paths)
+    with pytest.raises(CrosspointError, match=re.escape(message)) as error:
+        template.derive(str(root))
+    assert os.path.basename(str(error.value).split(":")[0]).endswith(".lef")
+
+
+def test_rule_key_removed_fails(kit_copy):
+    root, paths = kit_copy
+    table = json.loads(paths["rules"].read_text())
+    del table["drc_rules"]["Act_b"]
+    paths["rules"].write_text(json.dumps(table))
+    with pytest.raises(CrosspointError, match=r"sg13g2_tech_default\.json: drc_rules has no Act_b"):
+        template.derive(str(root))
+
+
+# ----------------------------------------------------------------------------
+# crosspoint template --check
+# ----------------------------------------------------------------------------
+
+
+@needs_kit
+def test_check_passes_on_committed_file(capsys):
+    before = COMMITTED.read_bytes()
+    assert cli.main(["template", "--check", "--out", str(COMMITTED)]) == 0
+    assert "matches the kit" in capsys.readouterr().out
+    assert COMMITTED.read_bytes() == before
+
+
+@needs_kit
+def test_check_fails_on_changed_value_and_lists_it(tmp_path, capsys):
+    changed = tmp_path / "template.yaml"
+    text = COMMITTED.read_text()
+    assert "  Act_b: 0.21\n" in text
+    changed.write_text(text.replace("  Act_b: 0.21\n", "  Act_b: 0.22\n"))
+    before = changed.read_bytes()
+    assert cli.main(["template", "--check", "--out", str(changed)]) == 1
+    captured = capsys.readouterr()
+    assert "rules.Act_b: derived 0.21, file has 0.22" in captured.out
+    assert "differs from the kit in 1 value" in captured.err
+    assert changed.read_bytes() == before
+    assert os.listdir(tmp_path) == ["template.yaml"]
+
+
+@needs_kit
+def test_check_fails_on_missing_file(tmp_path, capsys):
+    missing = tmp_path / "template.yaml"
+    assert cli.main(["template", "--check", "--out", str(missing)]) == 1
+    assert "not found" in capsys.readouterr().err
+    assert not missing.exists()
+
+
+# ----------------------------------------------------------------------------
+# The mode picker
+# ----------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("samples", [[1.75, 1.65, 1.75, 1.75], [1.65, 1.75, 1.75, 1.75]])
+def test_pick_mode_takes_most_common_in_either_order(samples):
+    assert template.pick_mode(samples, "x") == (1.75, 3)
+
+
+@pytest.mark.parametrize("samples", [[(1, 2), None, (1, 2)], [None, None, None, (1, 2)]])
+def test_pick_mode_never_picks_absent(samples):
+    assert template.pick_mode(samples, "x")[0] == (1, 2)
+
+
+def test_pick_mode_fails_on_tie_or_nothing():
+    with pytest.raises(CrosspointError, match="no most common value"):
+        template.pick_mode([1, 2, 2, 1], "NWell bottom")
+    with pytest.raises(CrosspointError, match="no NWell bottom found"):
+        template.pick_mode([None, None], "NWell bottom")
