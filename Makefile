@@ -71,7 +71,7 @@ $(STAMP):
 	touch $@
 
 $(LAYERS): $(STAMP)
-	if $(PY) -c "import ihp" >$(BUILD)/layers.log 2>&1; then \
+	if $(PY) -c "from ihp import LAYER, PDK; PDK.activate()" >$(BUILD)/layers.log 2>&1; then \
 	  echo "ihp-gdsfactory 2.0.1"; \
 	else \
 	  echo "crosspoint layer map (ihp-gdsfactory failed to load)"; \

@@ -21,23 +21,23 @@ COMMITTED = REPO / "template.yaml"
 PDK_ROOT = os.environ.get("PDK_ROOT", "")
 KIT_DIR = pathlib.Path(PDK_ROOT) / template.KIT
 
-needs_kit = pytest.mark.skipif(
-    not PDK_ROOT or not KIT_DIR.is_dir(), reason="needs $PDK_ROOT with the ihp-sg13g2 kit"
-)
+
+
+def require_kit():
+    """A missing kit fails the test; it is never passed over."""
+    assert PDK_ROOT and KIT_DIR.is_dir(), "these tests need $PDK_ROOT with the ihp-sg13g2 kit"
 
 
 @pytest.fixture(scope="module")
 def derived():
-    if not PDK_ROOT or not KIT_DIR.is_dir():
-        pytest.skip("needs $PDK_ROOT with the ihp-sg13g2 kit")
+    require_kit()
     return template.derive()
 
 
 @pytest.fixture
 def kit_copy(tmp_path):
     """A PDK tree in tmp_path holding copies of the kit files derive reads."""
-    if not PDK_ROOT or not KIT_DIR.is_dir():
-        pytest.skip("needs $PDK_ROOT with the ihp-sg13g2 kit")
+    require_kit()
     root = tmp_path / "pdk"
     paths = {}
     for key, rel in template.KIT_FILES.items():
@@ -227,16 +227,16 @@ def test_rule_key_removed_fails(kit_copy):
 # ----------------------------------------------------------------------------
 
 
-@needs_kit
 def test_check_passes_on_committed_file(capsys):
+    require_kit()
     before = COMMITTED.read_bytes()
     assert cli.main(["template", "--check", "--out", str(COMMITTED)]) == 0
     assert "matches the kit" in capsys.readouterr().out
     assert COMMITTED.read_bytes() == before
 
 
-@needs_kit
 def test_check_fails_on_changed_value_and_lists_it(tmp_path, capsys):
+    require_kit()
     changed = tmp_path / "template.yaml"
     text = COMMITTED.read_text()
     assert "  Act_b: 0.21\n" in text
@@ -250,8 +250,8 @@ def test_check_fails_on_changed_value_and_lists_it(tmp_path, capsys):
     assert os.listdir(tmp_path) == ["template.yaml"]
 
 
-@needs_kit
 def test_check_fails_on_missing_file(tmp_path, capsys):
+    require_kit()
     missing = tmp_path / "template.yaml"
     assert cli.main(["template", "--check", "--out", str(missing)]) == 1
     assert "not found" in capsys.readouterr().err

@@ -2,6 +2,8 @@
 # primitives.py : drawing primitives shared by the cell generators
 # ============================================================================
 
+import itertools
+
 import klayout.db as kdb
 
 from crosspoint import layers as layer_map
@@ -33,13 +35,16 @@ class Rules:
 class Canvas:
     """One flat cell, drawn in nanometres on named layers."""
 
+    serial = itertools.count(1)
+
     def __init__(self, name):
         self.layers, self.source, gdsfactory = layer_map.load()
         if gdsfactory is not None:
-            library = gdsfactory.kcl.layout
-            if library.has_cell(name):
-                library.delete_cell(library.cell(name).cell_index())
-            self.component = gdsfactory.Component(name)
+            import kfactory
+
+            # a layout of its own, so a redrawn cell never replaces an earlier one
+            library = kfactory.KCLayout(f"crosspoint_{name}_{next(self.serial)}")
+            self.component = gdsfactory.Component(name, kcl=library)
             self.layout = self.component.kcl.layout
             self.cell = self.component.kdb_cell
         else:

@@ -1,0 +1,61 @@
+# ============================================================================
+# test_build.py : crosspoint build, outputs and refused inputs
+# ============================================================================
+
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from crosspoint import cli, merge
+
+REPO = Path(__file__).resolve().parent.parent
+
+
+def run(*argv):
+    return cli.main(list(argv))
+
+
+@pytest.mark.parametrize("names", ["NOCELL", "CFGLATCH_X1,NOCELL", "cfglatch_x1"])
+def test_unknown_cell_refused_and_nothing_written(tmp_path, capsys, names):
+    out = tmp_path / "build"
+    assert run("build", "--cells", names, "--out", str(out)) == 1
+    assert "unknown cell" in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("names", ["", ",", " , "])
+def test_empty_list_refused(tmp_path, capsys, names):
+    out = tmp_path / "build"
+    assert run("build", "--cells", names, "--out", str(out)) == 1
+    assert "no cell named" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_unwritable_folder_refused(tmp_path, capsys):
+    blocker = tmp_path / "file.txt"
+    blocker.write_text("a file, not a folder\n")
+    assert run("build", "--cells", "CFGLATCH_X1", "--out", str(blocker / "build")) == 1
+    assert "is not a folder" in capsys.readouterr().err
+    assert blocker.read_text() == "a file, not a folder\n"
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["file.txt"]
+
+
+def test_build_writes_gds_and_lef_equal_to_committed(tmp_path, latch):
+    out = tmp_path / "build"
+    assert run("build", "--cells", "CFGLATCH_X1", "--out", str(out)) == 0
+    gds = out / "gds" / "CFGLATCH_X1.gds"
+    lef = out / "lef" / "CFGLATCH_X1.lef"
+    assert lef.read_text() == (REPO / "lef" / "CFGLATCH_X1.lef").read_text()
+
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    assert [cell.name for cell in layout.top_cells()] == ["CFGLATCH_X1"]
+    top = layout.top_cells()[0]
+    texts = {shape.text_string for shape in top.shapes(layout.layer(8, 25)).each() if shape.is_text()}
+    assert texts == {"D", "WE", "Q", "QN", "VDD", "VSS"}
+
+    merged = tmp_path / "cells.gds"
+    assert merge.main([str(merged), str(gds)]) == 0
+    assert merge.main([str(tmp_path / "twice.gds"), str(gds), str(gds)]) == 1
+    assert merge.main([str(tmp_path / "none.gds"), str(tmp_path / "missing.gds")]) == 1

@@ -1,0 +1,80 @@
+# ============================================================================
+# test_cfglatch.py : CFGLATCH generator, geometry and parameters
+# ============================================================================
+
+import klayout.db as kdb
+import pytest
+
+from crosspoint import cells, layers
+from crosspoint.errors import CrosspointError
+
+PORTS = ["D", "WE", "Q", "QN", "VDD", "VSS"]
+
+
+def labels(canvas):
+    shapes = canvas.cell.shapes(canvas.index("Metal1.text"))
+    return {shape.text_string: shape.text_pos for shape in shapes.each() if shape.is_text()}
+
+
+def test_top_cell_and_row_size(latch):
+    box = kdb.Region(latch.cell.shapes(latch.index("prBoundary"))).bbox()
+    assert latch.cell.name == "CFGLATCH_X1"
+    assert (box.left, box.bottom, box.height()) == (0, 0, 3780)
+    assert box.width() % 480 == 0
+    assert latch.figures["area_um2"] == pytest.approx(box.width() * 3780 / 1e6)
+
+
+def test_every_port_labelled_on_metal1(latch):
+    found = labels(latch)
+    assert sorted(found) == sorted(PORTS)
+    metal = latch.region("Metal1")
+    for name, point in found.items():
+        assert metal.interacting(kdb.Region(kdb.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))).count() == 1, name
+
+
+def source_cuts(canvas, rail, x):
+    """Contacts drawn in one source column, on the NMOS or the PMOS side."""
+    middle = 1760
+    low, high = (300, middle) if rail == "VSS" else (middle, 3500)
+    column = kdb.Region(kdb.Box(x, low, x + 160, high))
+    return canvas.region("Cont").inside(column).count()
+
+
+def test_one_contact_on_each_rail_tied_source(latch):
+    figures = latch.figures["source_contacts"]
+    assert [rail for rail, _, _ in figures] == ["VSS", "VDD"] * 3
+    assert [count for _, _, count in figures] == [1] * 6
+    for rail, x, count in figures:
+        assert source_cuts(latch, rail, x) == count, (rail, x)
+
+
+def test_extra_source_contacts_where_they_fit():
+    canvas = cells.cfglatch(src_contacts=2)
+    counts = [count for _, _, count in canvas.figures["source_contacts"]]
+    # only strip B's wide PMOS source holds a second contact
+    assert counts == [1, 1, 1, 1, 1, 2]
+    for rail, x, count in canvas.figures["source_contacts"]:
+        assert source_cuts(canvas, rail, x) == count, (rail, x)
+
+
+@pytest.mark.parametrize("value", [0, -1, 1.5, "1"])
+def test_bad_src_contacts_refused(value):
+    with pytest.raises(CrosspointError, match="src_contacts"):
+        cells.cfglatch(src_contacts=value)
+
+
+def test_undrawn_drive_refused():
+    with pytest.raises(CrosspointError, match="drive 2"):
+        cells.cfglatch(drive=2)
+
+
+def test_own_layer_map_equals_ihp_gdsfactory(latch):
+    if latch.component is None:
+        pytest.fail(f"ihp-gdsfactory did not load: {latch.source}")
+    for name, pair in layers.OWN.items():
+        assert latch.layers[name] == pair, name
+
+
+def test_missing_template_fails(tmp_path):
+    with pytest.raises(CrosspointError, match="cannot read the row template"):
+        cells.load_template(tmp_path / "template.yaml")

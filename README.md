@@ -1,0 +1,108 @@
+# crosspoint-cells
+
+## 1. Design
+
+crosspoint-cells is a cell library for embedded FPGA fabrics on IHP SG13G2 at 1.2 V. It holds the configuration bits, configuration-chain flip-flops, routing multiplexers and tri-state track drivers that a routing tile is built from. Every cell is drawn to the rows of sg13g2_stdcell (3.78 um high on the 0.48 um CoreSite) and abuts the kit's own cells, with wells and substrate tied inside the cell, so no tap cell is needed.
+
+The layouts follow the ESD- and latchup-aware practice of the paper "Layout Design and Verification for Cell Library to Improve ESD/Latchup Reliability in Deep-Submicron CMOS Technology". A rail-tied source carries a limited, set number of contacts, and no VDD-tied N+ is placed near a VSS-tied N+. The library is meant for a sensor-interface chip whose boards must pass system-level ESD gun tests, so each cell's latchup and ESD figures are reported beside its timing and power.
+
+Every view is rebuilt from source. Python generators draw the layout, the schematics are hand-written CDL, and the Liberty will come from ngspice runs on the netlists that `signoff extract` writes. The library is judged on energy: the post-extraction energy per output transition of each cell must not exceed that of its nearest kit cell at equal load.
+
+## 2. Cells
+
+The first release holds the cells below, the central four first.
+
+| Cell | Function | Pins | Nearest kit cell | Status |
+|---|---|---|---|---|
+| CFGLATCH_X1 | configuration bit, transparent while WE is high | D, WE, Q, QN | sg13g2_dlhq_1 | drawn, in sign-off |
+| CFGDFF_X1 | configuration-chain flip-flop, rising edge | D, CLK, Q, QN | sg13g2_dfrbpq_1 (RESET_B high) | planned |
+| MUX4C_X1 | 4:1 routing mux, encoded selects | A0, A1, A2, A3, S0, S1, X | sg13g2_mux4_1 | planned |
+| TBUFC_X2 | configuration-enabled tri-state track driver | A, EN, Z | sg13g2_ebufn_2 (TE_B inverted) | planned |
+| MUX2C_X1 | 2:1 routing mux | A0, A1, S, X | sg13g2_mux2_1 | planned |
+| MUX2C_X2 | 2:1 routing mux, double drive | A0, A1, S, X | sg13g2_mux2_2 | planned |
+| MUX8C_X1 | 8:1 routing mux, encoded selects | A0 to A7, S0, S1, S2, X | two sg13g2_mux4_1 and one sg13g2_mux2_1 | planned |
+| CFGDFF_X2 | configuration-chain flip-flop, double drive | D, CLK, Q, QN | sg13g2_dfrbpq_2 (RESET_B high) | planned |
+| TBUFC_X4 | tri-state track driver, quadruple drive | A, EN, Z | sg13g2_ebufn_4 | planned |
+| GUARDSTRIP | guard-ring strip under a VSS line at the tile edge, no logic | VSS | none | planned |
+
+Every row cell has VDD and VSS on Metal1 rails. Select and enable pins are configuration signals, which change only while the fabric is configured.
+
+## 3. Set-up
+
+On a fresh machine the library is built and checked with two commands, run from the repository root:
+
+```
+make
+make check
+```
+
+`make` builds the library. It creates the Python 3.12 virtual environment in build/venv, compares template.yaml with the kit, draws the cells with their LEF views into build/gds and build/lef, and merges them into build/cells.gds. `make check` runs the pytest suite and then `signoff run signoff/crosspoint.toml`.
+
+The make targets are listed below.
+
+| Target | Action |
+|---|---|
+| venv | build/venv with the packages of section 4, made once, and build/layers.txt |
+| template-check | `crosspoint template --check` against the kit |
+| cells | `crosspoint build` for the cells in CELLS (default CFGLATCH_X1, comma-separated) |
+| merge | build/cells.gds from build/gds/*.gds |
+| all | venv, template-check, cells and merge (the default) |
+| test | pytest on tests/ |
+| check | test, then `signoff run signoff/crosspoint.toml` |
+| clean | removes build/ |
+
+Every cache is kept under build/, so the build does not depend on HOME. CI runs `bash .ci/run`, which installs the Debian packages it uses and then runs `make venv`, `make` and `make check` with an empty HOME, printing the time of each stage and the pending list.
+
+## 4. Required tools
+
+The build needs the tools below on the machine.
+
+| Tool | Use |
+|---|---|
+| GNU make | the build |
+| Python 3.12 | the virtual environment (python3.12 on PATH, or the newest under /root/.pyenv/versions) |
+| IHP SG13G2 kit in $PDK_ROOT/ihp-sg13g2 | LEF, GDS and rule values for the row template, models for sign-off |
+| signoff | sign-off of the library, with the kit's KLayout deck, Magic, Netgen and ngspice |
+
+`make venv` installs uv into the environment and, through it, gdsfactory 9.51, gplugins 2.1 with sax, pdk-schema, scikit-rf, pytest and PyYAML from PyPI, then ihp-gdsfactory 2.0.1 without its dependencies and the crosspoint package itself in editable mode.
+
+`signoff` is the sign-off tool, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything which failed stands on the pending list. signoff/pending holds that list, one row for each figure not met yet and for each planned cell, check or fault not built yet, with its reason.
+
+## 5. Layout source
+
+The generators draw through gdsfactory 9.51 with the layer map of ihp-gdsfactory 2.0.1. When ihp-gdsfactory fails to load, the project's own SG13G2 layer map over klayout.db takes its place. `make venv` records which of the two is in use in build/layers.txt, as either "ihp-gdsfactory 2.0.1" or "crosspoint layer map (ihp-gdsfactory failed to load)". The environment variable PDK is cleared for every command of the build, because gdsfactory takes it as the name of the active PDK.
+
+When `make venv` was run for the first release, ihp-gdsfactory 2.0.1 loaded, and its layer map is the one in use.
+
+## 6. Repository layout
+
+The repository holds the folders below.
+
+| Folder | Holds |
+|---|---|
+| crosspoint/ | the Python package: cli, template, layers, cells/, esd, guard, char/, views/ |
+| cells/ | CDL schematics |
+| lef/, lib/, verilog/ | committed views |
+| benches/ | SPICE benches for energy, leakage and the guard strip |
+| tile/ | tile Verilog, flow configuration, SDC |
+| signoff/ | crosspoint.toml, the locked limits file, pending |
+| tests/ | pytest, cases/, fixtures/, faults/ |
+| doc/ | datasheet, design review table |
+| .ci/ | the CI script, run |
+| build/ | virtual environment, caches and every built file, never committed |
+
+template.yaml, at the root, is the row template written by `crosspoint template` from the kit.
+
+## 7. Views
+
+Each cell has the views below. All but the CDL are generated, and a committed generated view is compared with the one rebuilt in CI.
+
+| View | Made by | Committed | Present now |
+|---|---|---|---|
+| generator source | Python in crosspoint/cells | yes | CFGLATCH_X1 |
+| CDL schematic (cells/CELL.cdl) | hand-written, never derived from the layout | yes | CFGLATCH_X1 |
+| GDS (build/gds/CELL.gds, build/cells.gds) | `crosspoint build`, `make merge` | no | CFGLATCH_X1 |
+| LEF (lef/CELL.lef) | `crosspoint build`, from the layout | yes, equal to the rebuilt one | CFGLATCH_X1 |
+| Verilog (verilog/CELL.v) | a functional model now, later written with specify from the typical Liberty | yes, and once written from the Liberty, exactly equal to the rebuilt one | CFGLATCH_X1, functional model |
+| Liberty (lib/crosspoint_typ_1p20V_25C.lib, lib/crosspoint_slow_1p08V_125C.lib) | `crosspoint char` | yes, equal to the rebuilt one within 1% | later |
+| datasheet (doc/datasheet.rst) | written before `signoff run` from the Liberty, the esdcheck report and the energy report | yes, exactly equal to the rebuilt one | later |
