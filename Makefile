@@ -98,7 +98,7 @@ merge: cells
 test: venv
 	$(PY) -m pytest -q tests
 
-check: test
+check: all test
 	signoff run $(CONFIG)
 
 clean:

@@ -1,16 +1,6 @@
 # ============================================================================
 # template.py : the row template, derived from the kit
 # ============================================================================
-#
-# derive() reads the kit's standard-cell LEF, technology LEF, standard-cell
-# GDS and DRC rule table and returns the values the layout generators share:
-# site, routing pitches, power rails, NWell, pSD, well and substrate ties, and
-# the DRC rules the generators use.  All lengths are in um, rounded to 1 nm.
-#
-# Every geometric value measured over many kit cells is the most common one
-# (pick_mode); the number of cells that agree is stored next to it.  Any
-# missing or unreadable input raises CrosspointError; derive() never returns
-# partial values.
 
 import collections
 import json
@@ -28,9 +18,9 @@ STDCELL_DIR = "libs.ref/sg13g2_stdcell"
 RULE_DIR = "libs.tech/klayout/tech/drc/rule_decks"
 KIT_FILES = {
     "stdcell_lef": f"{STDCELL_DIR}/lef/sg13g2_stdcell.lef",
-    "tech_lef": f"{STDCELL_DIR}/lef/sg13g2_tech.lef",
-    "gds": f"{STDCELL_DIR}/gds/sg13g2_stdcell.gds",
-    "rules": f"{RULE_DIR}/sg13g2_tech_default.json",
+    "tech_lef":    f"{STDCELL_DIR}/lef/sg13g2_tech.lef",
+    "gds":         f"{STDCELL_DIR}/gds/sg13g2_stdcell.gds",
+    "rules":       f"{RULE_DIR}/sg13g2_tech_default.json",
 }
 
 SITE_NAME = "CoreSite"
@@ -43,12 +33,12 @@ OPTIONAL_LAYERS = ["TopMetal1", "TopMetal2"]
 
 # GDS layers (layer, datatype).
 GDS_LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "pSD": (14, 0),
-    "NWell": (31, 0),
+    "Activ":      (1, 0),
+    "GatPoly":    (5, 0),
+    "Cont":       (6, 0),
+    "Metal1":     (8, 0),
+    "pSD":        (14, 0),
+    "NWell":      (31, 0),
     "prBoundary": (189, 4),
 }
 

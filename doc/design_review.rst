@@ -85,9 +85,10 @@ Design review of the crosspoint-cells plan, section 2.
        exact. The datasheet is generated ahead of ``signoff run`` with
        rounded figures, and its pair is exact too. The fast-corner Liberty
        stays out of the repository until CI has time to rebuild it.
-     - ``[[rebuilt]]`` pairs for the LEF, Liberty, Verilog and datasheet, in
-       steps 1, 4 and 11, not built yet. Pending under the ``plan:`` rows of
-       those views.
+     - The ``[[rebuilt]]`` pair of the LEF runs in ``signoff run`` from
+       step 1 on. The pairs of the Liberty, the Verilog with delays and the
+       datasheet come in steps 4 and 11, not built yet, and are pending under
+       the ``plan:`` rows of characterisation and the datasheet.
    * - 5
      - Pending rows for parts not built fail
      - A pending row keyed ``crosspoint:...`` for a cell missing from the

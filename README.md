@@ -27,7 +27,40 @@ The first release holds the cells below, the central four first.
 
 Every row cell has VDD and VSS on Metal1 rails. Select and enable pins are configuration signals, which change only while the fabric is configured.
 
-## 3. Set-up
+## 3. CFGLATCH_X1
+
+CFGLATCH_X1 holds one configuration bit. It is transparent while WE is high and holds its value while WE is low. The circuit is a clocked-CMOS input stage into the storage node, a clocked-CMOS keeper fed back from Q, and two output inverters, one for Q and one for QN, 14 transistors in all against the 18 of sg13g2_dlhq_1. The keeper is switched off while the latch is transparent, so a write never fights it, and the storage node is only ever driven by one stage at a time. The clock devices of both clocked stages sit at the rail side of their stacks. The two columns that take opposite clock phases then lie at the outer ends of the stack strip, and the storage node crosses the channel between the transistor rows on GatPoly, which lets every horizontal Metal1 route pass over it. The cell uses Metal1 only.
+
+The pins are listed below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| D | input | data, written while WE is high |
+| WE | input | write enable, active high |
+| Q | output | stored bit |
+| QN | output | inverted stored bit |
+| VDD, VSS | supply | Metal1 rails, shared with the row |
+
+The device sizes at drive 1 are given below, all with L = 0.13 um.
+
+| Stage | PMOS W (um) | NMOS W (um) |
+|---|---|---|
+| WE inverter, input stage, keeper | 0.36 | 0.30 |
+| Q and QN output inverters | 0.84 | 0.55 |
+
+Each rail-tied source carries `src_contacts` contacts where they fit (one by default), as the paper's contact-reduced source prescribes, and no N+ diffusion is tied to VDD. The generator is called as `cells.cfglatch(drive=1, src_contacts=1)`, and only drive 1 is drawn.
+
+The figures below come from `signoff run signoff/crosspoint.toml` (checks lvs and pex) and from the generator's count of contacts.
+
+| Figure | CFGLATCH_X1 | sg13g2_dlhq_1 |
+|---|---|---|
+| size (um) | 5.28 by 3.78 (11 sites) | 8.16 by 3.78 (17 sites) |
+| area, CFGLATCH_X1.area_um2 (um2) | 19.958 | 30.845 |
+| transistors | 14 | 18 |
+| contacts on each of the six rail-tied sources | 1 | not measured |
+| extracted wiring capacitance, CFGLATCH_X1.wiring_fF (fF) | 5.249 | not measured |
+
+## 4. Set-up
 
 On a fresh machine the library is built and checked with two commands, run from the repository root:
 
@@ -42,7 +75,7 @@ The make targets are listed below.
 
 | Target | Action |
 |---|---|
-| venv | build/venv with the packages of section 4, made once, and build/layers.txt |
+| venv | build/venv with the packages of section 5, made once, and build/layers.txt |
 | template-check | `crosspoint template --check` against the kit |
 | cells | `crosspoint build` for the cells in CELLS (default CFGLATCH_X1, comma-separated) |
 | merge | build/cells.gds from build/gds/*.gds |
@@ -53,7 +86,7 @@ The make targets are listed below.
 
 Every cache is kept under build/, so the build does not depend on HOME. CI runs `bash .ci/run`, which installs the Debian packages it uses and then runs `make venv`, `make` and `make check` with an empty HOME, printing the time of each stage and the pending list.
 
-## 4. Required tools
+## 5. Required tools
 
 The build needs the tools below on the machine.
 
@@ -68,13 +101,13 @@ The build needs the tools below on the machine.
 
 `signoff` is the sign-off tool, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything which failed stands on the pending list. signoff/pending holds that list, one row for each figure not met yet and for each planned cell, check or fault not built yet, with its reason.
 
-## 5. Layout source
+## 6. Layout source
 
 The generators draw through gdsfactory 9.51 with the layer map of ihp-gdsfactory 2.0.1. When ihp-gdsfactory fails to load, the project's own SG13G2 layer map over klayout.db takes its place. `make venv` records which of the two is in use in build/layers.txt, as either "ihp-gdsfactory 2.0.1" or "crosspoint layer map (ihp-gdsfactory failed to load)". The environment variable PDK is cleared for every command of the build, because gdsfactory takes it as the name of the active PDK.
 
-When `make venv` was run for the first release, ihp-gdsfactory 2.0.1 loaded, and its layer map is the one in use.
+In the `make venv` runs made for CFGLATCH_X1 on this machine, ihp-gdsfactory 2.0.1 loaded, so its layer map drew the cell.
 
-## 6. Repository layout
+## 7. Repository layout
 
 The repository holds the folders below.
 
@@ -93,7 +126,7 @@ The repository holds the folders below.
 
 template.yaml, at the root, is the row template written by `crosspoint template` from the kit.
 
-## 7. Views
+## 8. Views
 
 Each cell has the views below. All but the CDL are generated, and a committed generated view is compared with the one rebuilt in CI.
 
