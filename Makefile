@@ -99,7 +99,8 @@ test: venv
 	$(PY) -m pytest -q tests
 
 check: all test
-	signoff run $(CONFIG)
+	@begun=$$(date +%s); status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "signoff run: $$(( $$(date +%s) - begun )) s"; exit $$status
 
 clean:
 	rm -rf $(BUILD)
