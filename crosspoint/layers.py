@@ -60,5 +60,6 @@ def _load():
             entry = getattr(LAYER, attribute)
             layers[name] = (int(entry.layer), int(entry.datatype))
         return layers, "ihp-gdsfactory 2.0.1", gdsfactory
-    except Exception as error:  # noqa: BLE001 - any failure selects the own map
+    except Exception as error:
+        # any failure to load selects the own map
         return dict(OWN), f"crosspoint layer map (ihp-gdsfactory failed to load: {type(error).__name__})", None

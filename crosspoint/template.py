@@ -10,6 +10,7 @@ import re
 import yaml
 
 from crosspoint.errors import CrosspointError
+from crosspoint.layers import OWN
 
 KIT = "ihp-sg13g2"
 
@@ -31,16 +32,8 @@ RAIL_LAYER = "Metal1"
 REQUIRED_LAYERS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 OPTIONAL_LAYERS = ["TopMetal1", "TopMetal2"]
 
-# GDS layers (layer, datatype).
-GDS_LAYERS = {
-    "Activ":      (1, 0),
-    "GatPoly":    (5, 0),
-    "Cont":       (6, 0),
-    "Metal1":     (8, 0),
-    "pSD":        (14, 0),
-    "NWell":      (31, 0),
-    "prBoundary": (189, 4),
-}
+# kit GDS layers read for the template
+GDS_LAYERS = {name: OWN[name] for name in ("Activ", "GatPoly", "Cont", "Metal1", "pSD", "NWell", "prBoundary")}
 
 # Keys read from "drc_rules" of the rule table, in output order.  The table
 # names the Metal2..Metal5 rules Mn_* (rule deck beol/5_17_metaln.drc); it
