@@ -322,7 +322,6 @@ def test_garbled_site():
 
 def test_wrong_dbu():
     layout = draw()
-    cell = layout.top_cell()
     layout.dbu = 0.005
     with pytest.raises(CrosspointError, match="dbu"):
         build(layout)
