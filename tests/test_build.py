@@ -16,19 +16,18 @@ def run(*argv):
     return cli.main(list(argv))
 
 
-@pytest.mark.parametrize("names", ["NOCELL", "CFGLATCH_X1,NOCELL", "cfglatch_x1"])
-def test_unknown_cell_refused_and_nothing_written(tmp_path, capsys, names):
+@pytest.mark.parametrize("names, message", [
+    ("NOCELL", "unknown cell"),
+    ("CFGLATCH_X1,NOCELL", "unknown cell"),
+    ("cfglatch_x1", "unknown cell"),
+    ("", "no cell named"),
+    (",", "no cell named"),
+    (" , ", "no cell named"),
+])
+def test_bad_cell_list_refused_and_nothing_written(tmp_path, capsys, names, message):
     out = tmp_path / "build"
     assert run("build", "--cells", names, "--out", str(out)) == 1
-    assert "unknown cell" in capsys.readouterr().err
-    assert not out.exists()
-
-
-@pytest.mark.parametrize("names", ["", ",", " , "])
-def test_empty_list_refused(tmp_path, capsys, names):
-    out = tmp_path / "build"
-    assert run("build", "--cells", names, "--out", str(out)) == 1
-    assert "no cell named" in capsys.readouterr().err
+    assert message in capsys.readouterr().err
     assert not out.exists()
 
 
@@ -41,7 +40,7 @@ def test_unwritable_folder_refused(tmp_path, capsys):
     assert sorted(path.name for path in tmp_path.iterdir()) == ["file.txt"]
 
 
-def test_build_writes_gds_and_lef_equal_to_committed(tmp_path, latch):
+def test_build_writes_gds_and_lef_equal_to_committed(tmp_path):
     out = tmp_path / "build"
     assert run("build", "--cells", "CFGLATCH_X1", "--out", str(out)) == 0
     gds = out / "gds" / "CFGLATCH_X1.gds"
