@@ -32,12 +32,9 @@ WIDTH_P_OUT   = 840
 
 def cfglatch(template, drive=1, src_contacts=1, name=None):
     """Draw CFGLATCH_X<drive>; returns the canvas with its figures."""
-    if drive != 1:
-        raise CrosspointError(f"CFGLATCH drive {drive} is not drawn yet, only drive 1")
-    if not isinstance(src_contacts, int) or src_contacts < 1:
-        raise CrosspointError(f"src_contacts must be a whole number of at least 1, not {src_contacts!r}")
-
+    draw.check_parameters("CFGLATCH", drive, src_contacts)
     rules = draw.Rules(template)
+    rows = draw.Rows(template, rules)
     canvas = draw.Canvas(name or f"CFGLATCH_X{drive}")
     cut = rules.Cnt_a
     length = rules.Gat_a
@@ -48,8 +45,7 @@ def cfglatch(template, drive=1, src_contacts=1, name=None):
     # ------------------------------------------------------------------------
 
     # Activ keeps half the Activ space from each side, and pSD's enclosure
-    side_psd = nm(template["psd"]["side_extent"])
-    edge = max(-(-rules.Act_b // (2 * rules.grid)) * rules.grid, rules.pSD_c - side_psd)
+    edge = rows.edge
     to_gate = rules.Cnt_f
 
     activ_a = edge
@@ -88,18 +84,14 @@ def cfglatch(template, drive=1, src_contacts=1, name=None):
     # Rows
     # ------------------------------------------------------------------------
 
-    ties = template["ties"]
-    implant = template["psd"]
-    n_bottom = max(nm(ties["ptap"]["activ_top"]) + rules.Gat_d + rules.Gat_c,
-                   nm(implant["tap_top"]) + rules.pSD_j)
-    p_top = min(nm(ties["ntap"]["activ_bottom"]) - rules.Gat_d - rules.Gat_c,
-                nm(implant["pmos_top"]) - rules.pSD_i)
+    n_bottom = rows.n_bottom
+    p_top = rows.p_top
     n_top_stack = n_bottom + WIDTH_N_STACK
     n_top_out = n_bottom + WIDTH_N_OUT
     p_bottom_stack = p_top - WIDTH_P_STACK
     p_bottom_out = p_top - WIDTH_P_OUT
-    poly_bottom = n_bottom - rules.Gat_c
-    poly_top = p_top + rules.Gat_c
+    poly_bottom = rows.poly_bottom
+    poly_top = rows.poly_top
 
     n_cut = n_bottom + rules.Cnt_c
     n_drain_out = n_top_out - rules.Cnt_c - cut
@@ -175,8 +167,8 @@ def cfglatch(template, drive=1, src_contacts=1, name=None):
     # ------------------------------------------------------------------------
 
     sources = []
-    vss_top = nm(template["rails"]["vss_y"]) + nm(template["rails"]["width"]) // 2
-    vdd_bottom = nm(template["rails"]["vdd_y"]) - nm(template["rails"]["width"]) // 2
+    vss_top = rows.vss_top
+    vdd_bottom = rows.vdd_bottom
     for x, p_room in ((s1_cut, p_bottom_stack), (s2_cut, p_bottom_stack), (s3_cut, p_bottom_out)):
         draw.contact(canvas, rules, x, n_cut)
         draw.metal(canvas, x - endcap, vss_top - endcap, x + cut + endcap, n_cut + cut)
@@ -245,11 +237,7 @@ def cfglatch(template, drive=1, src_contacts=1, name=None):
     draw.pin(canvas, "Q", q_cut, level1 + cut, q_cut + fat, level3 + cut)
     draw.pin(canvas, "QN", qn_cut + cut - fat, level4, qn_cut + cut, p_drain_out + cut)
 
-    rails = template["rails"]
-    for name, centre in (("VSS", nm(rails["vss_y"])), ("VDD", nm(rails["vdd_y"]))):
-        half = nm(rails["width"]) // 2
-        canvas.rect("Metal1.pin", 0, centre - half, width, centre + half)
-        canvas.label(name, width // 2, centre)
+    draw.rail_pins(canvas, template, width)
 
     figures = {
         "width_um": width / 1000,

@@ -28,6 +28,38 @@ class Rules:
             raise CrosspointError(f"template.yaml has no rule {key}") from None
 
 
+def check_parameters(family, drive, src_contacts):
+    """Refuse a drive that is not drawn and a src_contacts that is no count."""
+    if drive != 1:
+        raise CrosspointError(f"{family} drive {drive} is not drawn yet, only drive 1")
+    if not isinstance(src_contacts, int) or src_contacts < 1:
+        raise CrosspointError(f"src_contacts must be a whole number of at least 1, not {src_contacts!r}")
+
+
+class Rows:
+    """Row edges in nanometres shared by every cell of the template.
+
+    n_bottom and p_top keep gate end caps clear of the rail ties and stay
+    inside the implant edges; edge keeps Activ half its space from the cell
+    side, and inside the side extent of pSD.
+    """
+
+    def __init__(self, template, rules):
+        ties = template["ties"]
+        implant = template["psd"]
+        rails = template["rails"]
+        self.n_bottom = max(nm(ties["ptap"]["activ_top"]) + rules.Gat_d + rules.Gat_c,
+                            nm(implant["tap_top"]) + rules.pSD_j)
+        self.p_top = min(nm(ties["ntap"]["activ_bottom"]) - rules.Gat_d - rules.Gat_c,
+                         nm(implant["pmos_top"]) - rules.pSD_i)
+        self.poly_bottom = self.n_bottom - rules.Gat_c
+        self.poly_top = self.p_top + rules.Gat_c
+        self.vss_top = nm(rails["vss_y"]) + nm(rails["width"]) // 2
+        self.vdd_bottom = nm(rails["vdd_y"]) - nm(rails["width"]) // 2
+        side_psd = nm(implant["side_extent"])
+        self.edge = max(-(-rules.Act_b // (2 * rules.grid)) * rules.grid, rules.pSD_c - side_psd)
+
+
 # ----------------------------------------------------------------------------
 # Canvas
 # ----------------------------------------------------------------------------
@@ -113,6 +145,15 @@ def row_frame(canvas, template, width):
     canvas.rect("pSD", -side, nm(implant["tap_bottom"]), width + side, nm(implant["tap_top"]))
 
     canvas.rect("prBoundary", 0, 0, width, height)
+
+
+def rail_pins(canvas, template, width):
+    """VDD and VSS pin shapes over the rails, labelled at the middle."""
+    rails = template["rails"]
+    half = nm(rails["width"]) // 2
+    for name, centre in (("VSS", nm(rails["vss_y"])), ("VDD", nm(rails["vdd_y"]))):
+        canvas.rect("Metal1.pin", 0, centre - half, width, centre + half)
+        canvas.label(name, width // 2, centre)
 
 
 # ----------------------------------------------------------------------------
