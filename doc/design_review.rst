@@ -16,7 +16,8 @@ built. A case is rated high when it would stop the normal flow or CI, and
 medium when it would leave a figure or a check in error.
 
 The fixes in Table 1 are already part of the architecture. The fixes in
-Table 2 are rules for steps that have not been built yet.
+Table 2 are rules for steps that have not been built yet. Table 3 keeps the
+cases met while MUX4C_X1 was drawn, which change how the cell is built.
 
 
 1. Findings of the plan review
@@ -234,3 +235,68 @@ cases in Table 2.
 
 Both cases hold for the plan as read, and neither was simulated, because
 step 1 contains neither the energy bench nor characterisation.
+
+
+3. Cases met in drawing MUX4C_X1
+================================
+
+The cases in Table 3 were found while MUX4C_X1 was laid out, each with the
+layout or run that showed it.
+
+.. list-table:: Table 3. Cases met in drawing MUX4C_X1
+   :header-rows: 1
+   :widths: 4 14 32 8 24 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Metal1 and GatPoly alone cannot wire a transmission-gate pair
+     - In a pair with split gates, S0 runs from the upper half of one gate
+       to the lower half of the other and S0B the other way, and both cross
+       the shared node, which has to join its NMOS and PMOS diffusion. Three
+       nets that cross one another in one place need three layers.
+     - high
+     - The shared node is joined across the rows on Metal2, so S0 crosses on
+       GatPoly and S0B on Metal1. S0B, S1B and XB are joined on Metal2 too,
+       which leaves the six channel tracks free for horizontal routes. X
+       crosses the rows on a GatPoly riser, so no Metal2 lies over the
+       output.
+     - ``signoff run``: drc, lvs and abutment of MUX4C_X1. How the Metal2
+       of the cell affects routing is measured with the routing tile in
+       step 6, not built yet.
+   * - 2
+     - S0B has no track through the middle
+     - The two pairs sit at the ends of the cell because each of them is
+       closed by its data straps. With one S0 inverter, S0 and S0B both have
+       to cross the clocked inverters and the output stage, where all six
+       tracks are already taken.
+     - medium
+     - Each pair has its own S0 inverter, so only S0 crosses the middle. The
+       cell has 24 transistors instead of 22. The second inverter does not
+       switch while the selects are static, so it adds leakage and no
+       energy per data transition.
+     - lvs and logic of MUX4C_X1 in ``signoff run``.
+   * - 3
+     - Pin pads under Metal2
+     - In the first drawing the S0 and S1 pads lay beside the Metal2 joins
+       of S0B and S1B, so a router could not place a Via1 on them and keep
+       the Metal2 space.
+     - medium
+     - The S0 pad moved to the other side of its gate and the S1 pad was
+       made wider, away from the join.
+     - tests/test_mux4c.py, a clear Via1 landing on every signal pin.
+   * - 4
+     - Area row reads the bounding box
+     - The specification's area row for MUX4C_X1 takes the bounding box of
+       the layout with the NWell and the rails, 46.36 um2, while its limit
+       of 38.10 um2 is the boundary of sg13g2_mux4_1. A cell of exactly the
+       kit cell's 21 sites misses it by 22%.
+     - medium
+     - None in this step. It is a stretch row, and the miss stands on the
+       pending list as ``plan:area:MUX4C_X1`` until the cell is made
+       narrower.
+     - The stretch note of ``signoff run``.

@@ -11,3 +11,11 @@ def latch():
     from crosspoint import cells
 
     return cells.cfglatch()
+
+
+@pytest.fixture(scope="session")
+def mux():
+    """MUX4C_X1 drawn once for the session."""
+    from crosspoint import cells
+
+    return cells.mux4c()

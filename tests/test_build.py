@@ -40,21 +40,29 @@ def test_unwritable_folder_refused(tmp_path, capsys):
     assert sorted(path.name for path in tmp_path.iterdir()) == ["file.txt"]
 
 
+LABELS = {
+    "CFGLATCH_X1": {"D", "WE", "Q", "QN", "VDD", "VSS"},
+    "MUX4C_X1": {"A0", "A1", "A2", "A3", "S0", "S1", "X", "VDD", "VSS"},
+}
+
+
 def test_build_writes_gds_and_lef_equal_to_committed(tmp_path):
     out = tmp_path / "build"
-    assert run("build", "--cells", "CFGLATCH_X1", "--out", str(out)) == 0
+    assert run("build", "--cells", ",".join(LABELS), "--out", str(out)) == 0
+    for name, expected in LABELS.items():
+        gds = out / "gds" / f"{name}.gds"
+        lef = out / "lef" / f"{name}.lef"
+        assert lef.read_text() == (REPO / "lef" / f"{name}.lef").read_text(), name
+
+        layout = kdb.Layout()
+        layout.read(str(gds))
+        assert [cell.name for cell in layout.top_cells()] == [name]
+        top = layout.top_cells()[0]
+        texts = {shape.text_string for shape in top.shapes(layout.layer(8, 25)).each() if shape.is_text()}
+        assert texts == expected
+
     gds = out / "gds" / "CFGLATCH_X1.gds"
-    lef = out / "lef" / "CFGLATCH_X1.lef"
-    assert lef.read_text() == (REPO / "lef" / "CFGLATCH_X1.lef").read_text()
-
-    layout = kdb.Layout()
-    layout.read(str(gds))
-    assert [cell.name for cell in layout.top_cells()] == ["CFGLATCH_X1"]
-    top = layout.top_cells()[0]
-    texts = {shape.text_string for shape in top.shapes(layout.layer(8, 25)).each() if shape.is_text()}
-    assert texts == {"D", "WE", "Q", "QN", "VDD", "VSS"}
-
     merged = tmp_path / "cells.gds"
-    assert merge.main([str(merged), str(gds)]) == 0
+    assert merge.main([str(merged), str(gds), str(out / "gds" / "MUX4C_X1.gds")]) == 0
     assert merge.main([str(tmp_path / "twice.gds"), str(gds), str(gds)]) == 1
     assert merge.main([str(tmp_path / "none.gds"), str(tmp_path / "missing.gds")]) == 1

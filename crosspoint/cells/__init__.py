@@ -6,13 +6,14 @@ from pathlib import Path
 
 import yaml
 
-from crosspoint.cells import latch
+from crosspoint.cells import latch, mux
 from crosspoint.errors import CrosspointError
 
 TEMPLATE = Path(__file__).resolve().parents[2] / "template.yaml"
 
 PORTS = {
     "CFGLATCH_X1": latch.PORTS,
+    "MUX4C_X1": mux.PORTS,
 }
 
 
@@ -29,6 +30,12 @@ def cfglatch(drive=1, src_contacts=1, template=None):
     return latch.cfglatch(template or load_template(), drive=drive, src_contacts=src_contacts)
 
 
+def mux4c(drive=1, src_contacts=1, template=None):
+    """MUX4C_X<drive> as a drawn canvas with its figures."""
+    return mux.mux4c(template or load_template(), drive=drive, src_contacts=src_contacts)
+
+
 GENERATORS = {
     "CFGLATCH_X1": lambda template: cfglatch(drive=1, template=template),
+    "MUX4C_X1": lambda template: mux4c(drive=1, template=template),
 }

@@ -1,0 +1,88 @@
+# ============================================================================
+# test_mux4c.py : MUX4C generator, geometry and parameters
+# ============================================================================
+
+import klayout.db as kdb
+import pytest
+
+from crosspoint import cells
+from crosspoint.errors import CrosspointError
+
+PORTS = ["A0", "A1", "A2", "A3", "S0", "S1", "X", "VDD", "VSS"]
+MIDDLE = 1760
+
+
+def labels(canvas):
+    shapes = canvas.cell.shapes(canvas.index("Metal1.text"))
+    return {shape.text_string: shape.text_pos for shape in shapes.each() if shape.is_text()}
+
+
+def test_top_cell_and_row_size(mux):
+    box = kdb.Region(mux.cell.shapes(mux.index("prBoundary"))).bbox()
+    assert mux.cell.name == "MUX4C_X1"
+    assert (box.left, box.bottom, box.height()) == (0, 0, 3780)
+    assert box.width() % 480 == 0
+    assert mux.figures["area_um2"] == pytest.approx(box.width() * 3780 / 1e6)
+
+
+def test_every_port_labelled_on_its_own_metal1_shape(mux):
+    found = labels(mux)
+    assert sorted(found) == sorted(PORTS)
+    metal = mux.region("Metal1")
+    owners = []
+    for name, point in found.items():
+        hit = metal.interacting(kdb.Region(kdb.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
+        assert hit.count() == 1, name
+        owners.append(hit[0])
+    assert len({str(polygon) for polygon in owners}) == len(PORTS)
+
+
+def test_gate_count_is_the_reported_transistor_count(mux):
+    channels = mux.region("GatPoly") & mux.region("Activ")
+    assert channels.count() == mux.figures["transistors"] == 24
+
+
+def test_every_signal_pin_keeps_a_via1_landing_clear_of_metal2(mux):
+    # a Via1 landing of 210 by 290 nm whose Metal2 keeps the Metal2 space
+    blocked = mux.region("Metal2").sized(210)
+    assert mux.region("Metal2").count() > 0
+    for name, point in labels(mux).items():
+        if name in ("VDD", "VSS"):
+            continue
+        pin = mux.region("Metal1.pin").interacting(
+            kdb.Region(kdb.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
+        free = pin - blocked
+        assert not (free.sized(-105, -145, 2) + free.sized(-145, -105, 2)).is_empty(), name
+
+
+def source_cuts(canvas, rail, x):
+    """Contacts drawn in one source column, on the NMOS or the PMOS side."""
+    low, high = (300, MIDDLE) if rail == "VSS" else (MIDDLE, 3500)
+    column = kdb.Region(kdb.Box(x, low, x + 160, high))
+    return canvas.region("Cont").inside(column).count()
+
+
+def test_one_contact_on_each_rail_tied_source(mux):
+    figures = mux.figures["source_contacts"]
+    assert sorted(rail for rail, _, _ in figures) == ["VDD"] * 4 + ["VSS"] * 4
+    assert [count for _, _, count in figures] == [1] * 8
+    for rail, x, count in figures:
+        assert source_cuts(mux, rail, x) == count, (rail, x)
+
+
+def test_two_source_contacts_find_no_room():
+    canvas = cells.mux4c(src_contacts=2)
+    for rail, x, count in canvas.figures["source_contacts"]:
+        assert count == 1
+        assert source_cuts(canvas, rail, x) == 1, (rail, x)
+
+
+@pytest.mark.parametrize("value", [0, -1, 1.5, "1"])
+def test_bad_src_contacts_refused(value):
+    with pytest.raises(CrosspointError, match="src_contacts"):
+        cells.mux4c(src_contacts=value)
+
+
+def test_undrawn_drive_refused():
+    with pytest.raises(CrosspointError, match="drive 2"):
+        cells.mux4c(drive=2)

@@ -16,7 +16,7 @@ The first release holds the cells below, the central four first.
 |---|---|---|---|---|
 | CFGLATCH_X1 | configuration bit, transparent while WE is high | D, WE, Q, QN | sg13g2_dlhq_1 | drawn, in sign-off |
 | CFGDFF_X1 | configuration-chain flip-flop, rising edge | D, CLK, Q, QN | sg13g2_dfrbpq_1 (RESET_B high) | planned |
-| MUX4C_X1 | 4:1 routing mux, encoded selects | A0, A1, A2, A3, S0, S1, X | sg13g2_mux4_1 | planned |
+| MUX4C_X1 | 4:1 routing mux, encoded selects | A0, A1, A2, A3, S0, S1, X | sg13g2_mux4_1 | drawn, in sign-off |
 | TBUFC_X2 | configuration-enabled tri-state track driver | A, EN, Z | sg13g2_ebufn_2 (TE_B inverted) | planned |
 | MUX2C_X1 | 2:1 routing mux | A0, A1, S, X | sg13g2_mux2_1 | planned |
 | MUX2C_X2 | 2:1 routing mux, double drive | A0, A1, S, X | sg13g2_mux2_2 | planned |
@@ -60,7 +60,56 @@ The figures below come from `signoff run signoff/crosspoint.toml` (checks lvs an
 | contacts on each of the six rail-tied sources | 1 | not measured |
 | extracted wiring capacitance, CFGLATCH_X1.wiring_fF (fF) | 5.249 | not measured |
 
-## 4. Set-up
+## 4. MUX4C_X1
+
+MUX4C_X1 is the 4:1 routing multiplexer, X = A[S1 S0]. A transmission gate on S0 passes the selected input of each pair to a shared node, a clocked inverter on S1 takes one of the two shared nodes to XB, and an output inverter drives X, 24 transistors against the 26 of sg13g2_mux4_1. The selects are configuration bits, so the circuit was chosen for the least energy per data transition with the selects static. A data edge then charges only diffusion at the input pin, one shared node, one clocked-inverter gate pair and the output stage. The signal is restored after a single series gate, so the output inverter never sees the slow edge of two gates in series, and the select devices of the clocked inverters sit at the rails, where they do not switch.
+
+The candidates were compared at schematic level by benches/mux4c_topology.sp, run with `ngspice -b` in a folder that holds the kit's .spiceinit. Each candidate uses the library's stack devices (PMOS 0.36 um, NMOS 0.30 um) and output inverter, is fed by its own kit sg13g2_buf_1 and drives 10 fF at tt, 1.2 V and 25 C, with S0 = S1 = 0. The figure is the energy from the candidate's and its driver's supplies, averaged over a rising and a falling output edge, less leakage and less C V^2 / 2. The table below gives the result.
+
+| Form | Energy per data transition (fJ) |
+|---|---|
+| sg13g2_mux4_1, the kit's schematic | 20.14 |
+| tristate inverters on S0, transmission gates on S1, output inverter (the kit's form) | 12.94 |
+| transmission gates on S0 and S1, two output inverters | 13.32 |
+| transmission gates on S0, clocked inverters on S1, output inverter (MUX4C_X1) | 12.75 |
+| clocked inverters on S0 and on S1, the second pair driving X | 15.32 |
+
+tests/test_topology.py runs the deck again and checks that the drawn form is the least. It also checks the deck against a hand calculation: 10 fF more on the driver costs 14.50 fJ on a rising edge against C V^2 = 14.40 fJ, and 0.09 fJ on a falling one. The post-extraction figure against sg13g2_mux4_1 comes with the energy bench of step 4b.
+
+Each transmission-gate pair sits at one end of the cell with its data inputs on full-height Metal1 straps and its own S0 inverter, so only S0 runs the whole length. Inside a pair the two select phases cross, S0 on GatPoly and S0B on Metal1. The shared node of each pair and the nodes S0B, S1B and XB cross the rows on short Metal2 joins, and each shared node leaves its pair on a Metal2 jog over the inner data strap. X crosses the rows on a 0.30 um wide GatPoly riser beside the output diffusion, so no Metal2 lies over the output. Every signal pin keeps a Via1 landing clear of the cell's Metal2 by the Metal2 space, which tests/test_mux4c.py checks.
+
+The pins are listed below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| A0, A1, A2, A3 | input | data |
+| S0, S1 | input | selects, X = A[S1 S0], configuration bits |
+| X | output | selected data |
+| VDD, VSS | supply | Metal1 rails, shared with the row |
+
+The device sizes at drive 1 are given below, all with L = 0.13 um.
+
+| Stage | PMOS W (um) | NMOS W (um) |
+|---|---|---|
+| select inverters, transmission gates, clocked inverters | 0.36 | 0.30 |
+| output inverter | 0.84 | 0.55 |
+
+The generator is called as `cells.mux4c(drive=1, src_contacts=1)`, and only drive 1 is drawn. Each of the eight rail-tied sources has room for one contact in its 0.30 or 0.36 um row, so a larger src_contacts draws the same cell, and the generator reports the count it drew.
+
+The figures below come from `signoff run signoff/crosspoint.toml` (checks lvs and pex) and from the generator.
+
+| Figure | MUX4C_X1 | sg13g2_mux4_1 |
+|---|---|---|
+| size (um) | 10.08 by 3.78 (21 sites) | 10.08 by 3.78 (21 sites) |
+| area, MUX4C_X1.area_um2 (um2) | 38.102 | 38.102 |
+| transistors | 24 | 26 |
+| contacts on each of the eight rail-tied sources | 1 | not measured |
+| extracted wiring capacitance, MUX4C_X1.wiring_fF (fF) | 14.674 | not measured |
+| Metal2 | joins of N01, N23, S0B (two), S1B and XB, two jogs | none |
+
+The specification's area row for MUX4C_X1 reads the bounding box with the NWell and the rails, 46.36 um2 against its limit of 38.10 um2. It is a stretch row, and the miss stands on the pending list.
+
+## 5. Set-up
 
 On a fresh machine the library is built and checked with two commands, run from the repository root:
 
@@ -75,9 +124,9 @@ The make targets are listed below.
 
 | Target | Action |
 |---|---|
-| venv | build/venv with the packages of section 5, made once, and build/layers.txt |
+| venv | build/venv with the packages of section 6, made once, and build/layers.txt |
 | template-check | `crosspoint template --check` against the kit |
-| cells | `crosspoint build` for the cells in CELLS (default CFGLATCH_X1, comma-separated) |
+| cells | `crosspoint build` for the cells in CELLS (default CFGLATCH_X1,MUX4C_X1, comma-separated) |
 | merge | build/cells.gds from build/gds/*.gds |
 | all | venv, template-check, cells and merge (the default) |
 | test | pytest on tests/ |
@@ -86,7 +135,7 @@ The make targets are listed below.
 
 Every cache is kept under build/, so the build does not depend on HOME. CI runs `bash .ci/run`, which installs the Debian packages it uses and then runs `make venv`, `make` and `make check` with an empty HOME, printing the time of each stage and the pending list.
 
-## 5. Required tools
+## 6. Required tools
 
 The build needs the tools below on the machine.
 
@@ -101,13 +150,13 @@ The build needs the tools below on the machine.
 
 `signoff` is the sign-off tool, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything which failed stands on the pending list. signoff/pending holds that list, one row for each figure not met yet and for each planned cell, check or fault not built yet, with its reason.
 
-## 6. Layout source
+## 7. Layout source
 
 The generators draw through gdsfactory 9.51 with the layer map of ihp-gdsfactory 2.0.1. When ihp-gdsfactory fails to load, the project's own SG13G2 layer map over klayout.db takes its place. `make venv` records which of the two is in use in build/layers.txt, as either "ihp-gdsfactory 2.0.1" or "crosspoint layer map (ihp-gdsfactory failed to load)". The environment variable PDK is cleared for every command of the build, because gdsfactory takes it as the name of the active PDK.
 
-In the `make venv` runs made for CFGLATCH_X1 on this machine, ihp-gdsfactory 2.0.1 loaded, so its layer map drew the cell.
+In the `make venv` runs made for CFGLATCH_X1 and MUX4C_X1 on this machine, ihp-gdsfactory 2.0.1 loaded, so its layer map drew the cells.
 
-## 7. Repository layout
+## 8. Repository layout
 
 The repository holds the folders below.
 
@@ -116,7 +165,7 @@ The repository holds the folders below.
 | crosspoint/ | the Python package: cli, template, layers, cells/, esd, guard, char/, views/ |
 | cells/ | CDL schematics |
 | lef/, lib/, verilog/ | committed views |
-| benches/ | SPICE benches for energy, leakage and the guard strip |
+| benches/ | SPICE benches for energy, leakage and the guard strip, and the MUX4C topology comparison |
 | tile/ | tile Verilog, flow configuration, SDC |
 | signoff/ | crosspoint.toml, the locked limits file, pending |
 | tests/ | pytest, cases/, fixtures/, faults/ |
@@ -126,16 +175,16 @@ The repository holds the folders below.
 
 template.yaml, at the root, is the row template written by `crosspoint template` from the kit.
 
-## 8. Views
+## 9. Views
 
 Each cell has the views below. All but the CDL are generated, and a committed generated view is compared with the one rebuilt in CI.
 
 | View | Made by | Committed | Present now |
 |---|---|---|---|
-| generator source | Python in crosspoint/cells | yes | CFGLATCH_X1 |
-| CDL schematic (cells/CELL.cdl) | hand-written, never derived from the layout | yes | CFGLATCH_X1 |
-| GDS (build/gds/CELL.gds, build/cells.gds) | `crosspoint build`, `make merge` | no | CFGLATCH_X1 |
-| LEF (lef/CELL.lef) | `crosspoint build`, from the layout | yes, equal to the rebuilt one | CFGLATCH_X1 |
-| Verilog (verilog/CELL.v) | a functional model now, later written with specify from the typical Liberty | yes, and once written from the Liberty, exactly equal to the rebuilt one | CFGLATCH_X1, functional model |
+| generator source | Python in crosspoint/cells | yes | CFGLATCH_X1, MUX4C_X1 |
+| CDL schematic (cells/CELL.cdl) | hand-written, never derived from the layout | yes | CFGLATCH_X1, MUX4C_X1 |
+| GDS (build/gds/CELL.gds, build/cells.gds) | `crosspoint build`, `make merge` | no | CFGLATCH_X1, MUX4C_X1 |
+| LEF (lef/CELL.lef) | `crosspoint build`, from the layout | yes, equal to the rebuilt one | CFGLATCH_X1, MUX4C_X1 |
+| Verilog (verilog/CELL.v) | a functional model now, later written with specify from the typical Liberty | yes, and once written from the Liberty, exactly equal to the rebuilt one | CFGLATCH_X1 and MUX4C_X1, functional models |
 | Liberty (lib/crosspoint_typ_1p20V_25C.lib, lib/crosspoint_slow_1p08V_125C.lib) | `crosspoint char` | yes, equal to the rebuilt one within 1% | later |
 | datasheet (doc/datasheet.rst) | written before `signoff run` from the Liberty, the esdcheck report and the energy report | yes, exactly equal to the rebuilt one | later |
