@@ -145,6 +145,7 @@ The build needs the tools below on the machine.
 | Python 3.12 | the virtual environment (python3.12 on PATH, or the newest under /root/.pyenv/versions) |
 | IHP SG13G2 kit in $PDK_ROOT/ihp-sg13g2 | LEF, GDS and rule values for the row template, models for sign-off |
 | signoff | sign-off of the library, with the kit's KLayout deck, Magic, Netgen and ngspice |
+| ngspice with OSDI | the MUX4C topology deck in the tests, with the kit's .spiceinit and models |
 
 `make venv` installs uv into the environment and, through it, gdsfactory 9.51, gplugins 2.1 with sax, pdk-schema, scikit-rf, pytest and PyYAML from PyPI, then ihp-gdsfactory 2.0.1 without its dependencies and the crosspoint package itself in editable mode.
 
