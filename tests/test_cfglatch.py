@@ -7,13 +7,9 @@ import pytest
 
 from crosspoint import cells, layers
 from crosspoint.errors import CrosspointError
+from drawn import at, labels, source_cuts
 
 PORTS = ["D", "WE", "Q", "QN", "VDD", "VSS"]
-
-
-def labels(canvas):
-    shapes = canvas.cell.shapes(canvas.index("Metal1.text"))
-    return {shape.text_string: shape.text_pos for shape in shapes.each() if shape.is_text()}
 
 
 def test_top_cell_and_row_size(latch):
@@ -29,15 +25,7 @@ def test_every_port_labelled_on_metal1(latch):
     assert sorted(found) == sorted(PORTS)
     metal = latch.region("Metal1")
     for name, point in found.items():
-        assert metal.interacting(kdb.Region(kdb.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))).count() == 1, name
-
-
-def source_cuts(canvas, rail, x):
-    """Contacts drawn in one source column, on the NMOS or the PMOS side."""
-    middle = 1760
-    low, high = (300, middle) if rail == "VSS" else (middle, 3500)
-    column = kdb.Region(kdb.Box(x, low, x + 160, high))
-    return canvas.region("Cont").inside(column).count()
+        assert metal.interacting(at(point)).count() == 1, name
 
 
 def test_one_contact_on_each_rail_tied_source(latch):

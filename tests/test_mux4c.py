@@ -7,14 +7,9 @@ import pytest
 
 from crosspoint import cells
 from crosspoint.errors import CrosspointError
+from drawn import at, labels, source_cuts
 
 PORTS = ["A0", "A1", "A2", "A3", "S0", "S1", "X", "VDD", "VSS"]
-MIDDLE = 1760
-
-
-def labels(canvas):
-    shapes = canvas.cell.shapes(canvas.index("Metal1.text"))
-    return {shape.text_string: shape.text_pos for shape in shapes.each() if shape.is_text()}
 
 
 def test_top_cell_and_row_size(mux):
@@ -31,7 +26,7 @@ def test_every_port_labelled_on_its_own_metal1_shape(mux):
     metal = mux.region("Metal1")
     owners = []
     for name, point in found.items():
-        hit = metal.interacting(kdb.Region(kdb.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
+        hit = metal.interacting(at(point))
         assert hit.count() == 1, name
         owners.append(hit[0])
     assert len({str(polygon) for polygon in owners}) == len(PORTS)
@@ -49,17 +44,9 @@ def test_every_signal_pin_keeps_a_via1_landing_clear_of_metal2(mux):
     for name, point in labels(mux).items():
         if name in ("VDD", "VSS"):
             continue
-        pin = mux.region("Metal1.pin").interacting(
-            kdb.Region(kdb.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
+        pin = mux.region("Metal1.pin").interacting(at(point))
         free = pin - blocked
         assert not (free.sized(-105, -145, 2) + free.sized(-145, -105, 2)).is_empty(), name
-
-
-def source_cuts(canvas, rail, x):
-    """Contacts drawn in one source column, on the NMOS or the PMOS side."""
-    low, high = (300, MIDDLE) if rail == "VSS" else (MIDDLE, 3500)
-    column = kdb.Region(kdb.Box(x, low, x + 160, high))
-    return canvas.region("Cont").inside(column).count()
 
 
 def test_one_contact_on_each_rail_tied_source(mux):
