@@ -62,7 +62,7 @@ The figures below come from `signoff run signoff/crosspoint.toml` (checks lvs an
 
 ## 4. MUX4C_X1
 
-MUX4C_X1 is the 4:1 routing multiplexer, X = A[S1 S0]. A transmission gate on S0 passes the selected input of each pair to a shared node, a clocked inverter on S1 takes one of the two shared nodes to XB, and an output inverter drives X, 24 transistors against the 26 of sg13g2_mux4_1. The selects are configuration bits, so the circuit was chosen for the least energy per data transition with the selects static. A data edge then charges only diffusion at the input pin, one shared node, one clocked-inverter gate pair and the output stage. The signal is restored after a single series gate, so the output inverter never sees the slow edge of two gates in series, and the select devices of the clocked inverters sit at the rails, where they do not switch.
+MUX4C_X1 is the 4:1 routing multiplexer, X = A[S1 S0]. A transmission gate on S0 passes the selected input of each pair to a shared node, a clocked inverter on S1 takes one of the two shared nodes to XB, and an output inverter drives X, 24 transistors against the 26 of sg13g2_mux4_1. The selects are configuration bits, so the circuit was chosen for the least energy per data transition with the selects static. A data edge then charges only diffusion at the input pin, one shared node, one clocked-inverter gate pair and the output stage. The signal is restored after a single series gate, so the output inverter never sees the slow edge of two gates in series. The select devices of the clocked inverters sit at the rails, so the node between a select device and its data device stays at the rail of the enabled inverter.
 
 The candidates were compared at schematic level by benches/mux4c_topology.sp, run with `ngspice -b` in a folder that holds the kit's .spiceinit. Each candidate uses the library's stack devices (PMOS 0.36 um, NMOS 0.30 um) and output inverter, is fed by its own kit sg13g2_buf_1 and drives 10 fF at tt, 1.2 V and 25 C, with S0 = S1 = 0. The figure is the energy from the candidate's and its driver's supplies, averaged over a rising and a falling output edge, less leakage and less C V^2 / 2. The table below gives the result.
 
