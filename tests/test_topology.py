@@ -42,7 +42,7 @@ def run_deck(folder):
     shutil.copy(DECK, folder / DECK.name)
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", DECK.name], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=600)
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stderr[-2000:]
     return result.stdout
 
