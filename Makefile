@@ -12,6 +12,7 @@ CELLS      ?= CFGLATCH_X1,MUX4C_X1
 CONFIG     := signoff/crosspoint.toml
 LAYERS     := $(BUILD)/layers.txt
 MERGED     := $(BUILD)/cells.gds
+KIT_GDS     = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 
 # Python 3.12
 # A pyenv shim needs a HOME to find its versions, so a shim on PATH is
@@ -49,9 +50,9 @@ endif
 export PDK_ROOT                      ?= /opt/pdk
 unexport PDK
 
-.PHONY: all venv template-check cells merge test check clean
+.PHONY: all venv template-check cells merge esd reports test check clean
 
-all: venv template-check cells merge
+all: venv template-check cells merge esd
 
 # ----------------------------------------------------------------------------
 # virtual environment
@@ -90,6 +91,16 @@ cells: venv
 
 merge: cells
 	$(PY) -m crosspoint.merge $(MERGED) $(BUILD)/gds/*.gds
+
+# ESD and latchup rules: gated on the library, reported on the kit
+esd: merge
+	$(CROSSPOINT) esdcheck $(MERGED) --sources --report $(BUILD)/esd.txt
+	$(CROSSPOINT) esdcheck $(KIT_GDS) --report $(BUILD)/reports/esd_kit.txt
+
+# committed reports, rebuilt in CI and compared by signoff
+reports: esd
+	mkdir -p reports
+	cp $(BUILD)/reports/esd_kit.txt reports/esd_kit.txt
 
 # ----------------------------------------------------------------------------
 # tests and sign-off

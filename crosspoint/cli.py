@@ -4,8 +4,13 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 from crosspoint.errors import CrosspointError
+
+
+def _root():
+    return Path(__file__).resolve().parents[1]
 
 
 def _template(args):
@@ -33,6 +38,21 @@ def _build(args):
     build.run(args.cells, args.out)
 
 
+def _esdcheck(args):
+    from crosspoint import esd
+
+    results, text = esd.run(args.files, report_path=args.report, settings_path=args.settings,
+                            schematics=args.schematic, kit=args.kit, pdk_root=args.pdk_root,
+                            sources=args.sources)
+    print("\n".join(esd.summary(results, esd.load_settings(args.settings))))
+    errors = [error for result in results for error in result.errors()]
+    for error in errors:
+        print(f"  error: {error}")
+    if errors:
+        raise CrosspointError(f"{len(errors)} error(s) in {len(results)} cell(s)")
+    print(f"crosspoint esdcheck: {len(results)} cell(s), no error")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="crosspoint")
     sub = top.add_subparsers(dest="command", required=True)
@@ -50,6 +70,17 @@ def parser():
     cmd.add_argument("--cells", required=True, help="comma-separated cell names")
     cmd.add_argument("--out", default="build")
     cmd.set_defaults(run=_build)
+
+    cmd = sub.add_parser("esdcheck", help="ESD and latchup rules on GDS cells")
+    cmd.add_argument("files", nargs="+", help="GDS files, every top cell is checked")
+    cmd.add_argument("--report", default=None, help="text report")
+    cmd.add_argument("--settings", default=str(_root() / "esd.yaml"))
+    cmd.add_argument("--schematic", action="append", default=None,
+                     help="CDL with the cells' ports (default: cells/*.cdl and the kit's CDL)")
+    cmd.add_argument("--sources", action="store_true", help="list every rail-tied source")
+    cmd.add_argument("--kit", default="ihp-sg13g2")
+    cmd.add_argument("--pdk-root", default=None, help="default: $PDK_ROOT")
+    cmd.set_defaults(run=_esdcheck)
     return top
 
 

@@ -146,9 +146,9 @@ Design review of the crosspoint-cells plan, section 2.
      - A third outcome, "no pair", which is never written as 0. The labels
        that esdcheck finds are checked against the ports of the cell itself,
        and GUARDSTRIP has VSS as its only port.
-     - esdcheck tests that include a case shaped like a fill cell, and a
-       zero exit of the kit run, in
-       step 3, not built yet. Pending under the ``plan:`` row of esdcheck.
+     - tests/test_esd.py: the fill case and a one-rail case print "no pair"
+       for every rule, and the run on the kit's 84 cells exits zero with the
+       five fill and antenna cells at "no pair" for LU.PNPN (step 3).
    * - 10
      - Energy check uses the term it removes
      - The energy figure subtracts C V^2 / 2 of the load, and the check was

@@ -109,7 +109,57 @@ The figures below come from `signoff run signoff/crosspoint.toml` (checks lvs an
 
 The specification's area row for MUX4C_X1 reads the bounding box with the NWell and the rails, 46.36 um2 against its limit of 38.10 um2. It is a stretch row, and the miss stands on the pending list.
 
-## 5. Set-up
+## 5. ESD and latchup
+
+`crosspoint esdcheck` is the library's DRC and ERC pass for the ESD- and latchup-sensitive structures of the paper "Layout Design and Verification for Cell Library to Improve ESD/Latchup Reliability in Deep-Submicron CMOS Technology" (sections ESD/Latchup Sensitive Layout and Layout Verification). It reads each top cell of the GDS files with klayout.db, on the layer numbers of the kit's KLayout layer properties, and builds connectivity from Activ, GatPoly, Cont, Metal1 to Metal5, the vias and NWell with its ties. The VDD and VSS nets are found from the labels on their metal, and the labels are compared with the ports of the cell's CDL (cells/*.cdl for the library, the kit's CDL for sg13g2_* cells). Activ under pSD is P+, all other Activ is N+, and a region of Activ beside a gate is a source or drain.
+
+```
+crosspoint esdcheck build/cells.gds --sources --report build/esd.txt
+crosspoint esdcheck $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds --report build/reports/esd_kit.txt
+```
+
+The rules are listed below. ESD.NPN and LU.SRC fail the run for a library cell. Kit cells are reported and never gated.
+
+| Rule | Measures | Outcome |
+|---|---|---|
+| ESD.NPN | least distance from VDD-tied N+ outside NWell to VSS-tied N+, the lateral n-p-n of the paper's Schmitt-trigger case | error below npn_space_um |
+| LU.SRC | contacts on each source or drain region tied to VDD or VSS | error above src_contacts |
+| LU.PNPN | least distance from VDD-tied P+ in NWell to VSS-tied N+ outside NWell | reported |
+| LU.RSRC | series resistance of each rail-tied source, contact_ohm over its contact count | reported |
+
+A rule that finds nothing to measure in a cell (a fill cell, a one-rail cell) prints "no pair" in place of a figure. A file that cannot be read, a port without a label, a label that is not a port and a kit without a KLayout layer file all end the run with an error, and no report is left behind.
+
+esd.yaml holds the three settings, each with its written reason.
+
+| Setting | Value | Source |
+|---|---|---|
+| npn_space_um | 20.0 um | SG13G2 latchup rule LU.b; the process gives no n-p-n snapback figure, so the rule keeps VDD-tied N+ out of the p-well of the row |
+| src_contacts | 1 | the fewest that ties a source; the current per contact is measured with the energy benches |
+| contact_ohm | 17 ohm | SG13G2 Process Specification, section 2.14, contact on nSD and pSD Activ |
+
+The paper's spacings, its 80 to 120 ohm and its 1 mA per contact belong to older processes and are not used. The current per source contact, against the Process Specification's 0.3 mA per contact (section 2.15), comes with the energy benches.
+
+The table below gives the outcomes of `make` (build/esd.txt) for the library and of reports/esd_kit.txt for the kit. Both are written by the same esdcheck run on this machine.
+
+| Figure | CFGLATCH_X1 | MUX4C_X1 | sg13g2 kit, 84 cells |
+|---|---|---|---|
+| ESD.NPN | no pair | no pair | no pair in every cell |
+| LU.SRC, most contacts on a rail-tied source | 1 (6 sources) | 1 (8 sources) | above 1 in 76 cells, up to 4 |
+| LU.PNPN (um) | 1.430 | 1.430 | least 0.620 (sg13g2_a221oi_1), median 0.730 over 79 cells, no pair in 5 |
+| LU.RSRC (ohm) | 17.0 on each source | 17.0 on each source | 4.2 to 17.0 |
+
+No kit cell draws a VDD-tied N+ outside NWell either. The library's least P+ to N+ distance is that of its output inverters, whose 0.84 um PMOS and 0.55 um NMOS leave 1.430 um between the rows. tests/test_esd.py computes the same figure from the row template and the generator's widths, and checks each LU.RSRC value against 17 ohm over the contact count.
+
+The rules are applied to one cell at a time, so a VDD-tied N+ near the edge of a neighbouring cell is not seen. `make reports` rewrites the committed kit report, which signoff compares with the one rebuilt in CI.
+
+tests/cases/esd.py describes the layouts that the tests draw: the Schmitt-trigger case (error at 0.700 um), the lateral n-p-n 5 nm past and 5 nm inside npn_space_um, sources at and one contact over src_contacts in both orders, two P+ to N+ pairs at 1.0 and 1.5 um in both orders (1.000 um reported either way), a fill cell and a one-rail cell (no pair throughout), and cells with an unlabelled port or a label that is not a port. Two faults of the specification are planted by signoff in a copy of the project, and each must fail esdcheck on CFGLATCH_X1.
+
+| Fault | Patch | Fails |
+|---|---|---|
+| drain_to_vdd | the WEB strap runs on to the VDD rail, so the WE inverter's NMOS drain is tied to VDD beside a VSS source | ESD.NPN |
+| extra_source_contact | one contact more than src_contacts on each rail-tied source with room for it | LU.SRC |
+
+## 6. Set-up
 
 On a fresh machine the library is built and checked with two commands, run from the repository root:
 
@@ -118,24 +168,26 @@ make
 make check
 ```
 
-`make` builds the library. It creates the Python 3.12 virtual environment in build/venv, compares template.yaml with the kit, draws the cells with their LEF views into build/gds and build/lef, and merges them into build/cells.gds. `make check` runs the pytest suite and then `signoff run signoff/crosspoint.toml`.
+`make` builds the library. It creates the Python 3.12 virtual environment in build/venv, compares template.yaml with the kit, draws the cells with their LEF views into build/gds and build/lef, merges them into build/cells.gds and runs esdcheck on the library and on the kit. `make check` runs the pytest suite and then `signoff run signoff/crosspoint.toml`.
 
 The make targets are listed below.
 
 | Target | Action |
 |---|---|
-| venv | build/venv with the packages of section 6, made once, and build/layers.txt |
+| venv | build/venv with the packages of section 7, made once, and build/layers.txt |
 | template-check | `crosspoint template --check` against the kit |
 | cells | `crosspoint build` for the cells in CELLS (default CFGLATCH_X1,MUX4C_X1, comma-separated) |
 | merge | build/cells.gds from build/gds/*.gds |
-| all | venv, template-check, cells and merge (the default) |
+| esd | esdcheck on build/cells.gds (build/esd.txt, fails on an error) and on the kit (build/reports/esd_kit.txt) |
+| reports | esd, then copies the kit report to reports/esd_kit.txt |
+| all | venv, template-check, cells, merge and esd (the default) |
 | test | pytest on tests/ |
 | check | test, then `signoff run signoff/crosspoint.toml` |
 | clean | removes build/ |
 
 Every cache is kept under build/, so the build does not depend on HOME. CI runs `bash .ci/run`, which installs the Debian packages it uses and then runs `make venv`, `make` and `make check` with an empty HOME, printing the time of each stage and the pending list.
 
-## 6. Required tools
+## 7. Required tools
 
 The build needs the tools below on the machine.
 
@@ -151,13 +203,13 @@ The build needs the tools below on the machine.
 
 `signoff` is the sign-off tool, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything which failed stands on the pending list. signoff/pending holds that list, one row for each figure not met yet and for each planned cell, check or fault not built yet, with its reason.
 
-## 7. Layout source
+## 8. Layout source
 
 The generators draw through gdsfactory 9.51 with the layer map of ihp-gdsfactory 2.0.1. When ihp-gdsfactory fails to load, the project's own SG13G2 layer map over klayout.db takes its place. `make venv` records which of the two is in use in build/layers.txt, as either "ihp-gdsfactory 2.0.1" or "crosspoint layer map (ihp-gdsfactory failed to load)". The environment variable PDK is cleared for every command of the build, because gdsfactory takes it as the name of the active PDK.
 
 In the `make venv` runs made for CFGLATCH_X1 and MUX4C_X1 on this machine, ihp-gdsfactory 2.0.1 loaded, so its layer map drew the cells.
 
-## 8. Repository layout
+## 9. Repository layout
 
 The repository holds the folders below.
 
@@ -171,12 +223,13 @@ The repository holds the folders below.
 | signoff/ | crosspoint.toml, the locked limits file, pending |
 | tests/ | pytest, cases/, fixtures/, faults/ |
 | doc/ | datasheet, design review table |
+| reports/ | short generated reports, compared with their rebuilt copies (esd_kit.txt) |
 | .ci/ | the CI script, run |
 | build/ | virtual environment, caches and every built file, never committed |
 
-template.yaml, at the root, is the row template written by `crosspoint template` from the kit.
+template.yaml, at the root, is the row template written by `crosspoint template` from the kit, and esd.yaml holds the ESD and latchup settings.
 
-## 9. Views
+## 10. Views
 
 Each cell has the views below. All but the CDL are generated, and a committed generated view is compared with the one rebuilt in CI.
 
