@@ -122,6 +122,21 @@ def test_layout_on_other_layer_numbers(settings, tmp_path):
     assert "unknown layer map" in results[0].problems[0]
 
 
+def test_unreadable_schematic(tmp_path):
+    path = tmp_path / "cells.cdl"
+    path.write_bytes(b"\xff\xfe\x00.SUBCKT")
+    with pytest.raises(CrosspointError, match="cannot read schematic"):
+        esd.read_ports([path])
+    with pytest.raises(CrosspointError, match="cannot read schematic"):
+        esd.read_ports([tmp_path / "absent.cdl"])
+
+
+def test_ports_with_continuation_lines(tmp_path):
+    path = tmp_path / "cells.cdl"
+    path.write_text("* comment\n.SUBCKT CELL A B\n+ VDD VSS\nM1 A B VSS VSS n\n.ENDS\n")
+    assert esd.read_ports([path]) == {"CELL": ["A", "B", "VDD", "VSS"]}
+
+
 def test_cli_exit_codes(tmp_path):
     report = tmp_path / "esd.txt"
     assert cli.main(["esdcheck", str(tmp_path / "absent.gds"), "--report", str(report)]) == 1

@@ -166,6 +166,12 @@ def unlabelled(sketch, settings):
     inverter(sketch, settings)
 
 
+def ports_on_one_net(sketch, settings):
+    # a second port label on the Y strap
+    inverter(sketch, settings)
+    sketch.label("Z", 1190, 750)
+
+
 def over(settings):
     return f"most {settings['src_contacts'] + 1}, 1/2 over"
 
@@ -197,6 +203,7 @@ CASES = {
     "one_rail":         Case(one_rail, ["VSS"], NO_PAIR),
     "unlabelled":       Case(unlabelled, ["A", "Y", "VDD", "VSS"], problem="port A has no label"),
     "label_not_port":   Case(inverter, ["Y", "VDD", "VSS"], problem="label Y2 is not a port of the cell"),
+    "ports_on_one_net": Case(ports_on_one_net, ["Y", "Y2", "Z", "VDD", "VSS"], problem="ports Y and Z lie on one net"),
 }
 
 

@@ -152,7 +152,7 @@ No kit cell draws a VDD-tied N+ outside NWell either. The library's least P+ to 
 
 The rules are applied to one cell at a time, so a VDD-tied N+ near the edge of a neighbouring cell is not seen. `make reports` rewrites the committed kit report, which signoff compares with the one rebuilt in CI.
 
-tests/cases/esd.py describes the layouts that the tests draw: the Schmitt-trigger case (error at 0.700 um), the lateral n-p-n 5 nm past and 5 nm inside npn_space_um, sources at and one contact over src_contacts in both orders, two P+ to N+ pairs at 1.0 and 1.5 um in both orders (1.000 um reported either way), a fill cell and a one-rail cell (no pair throughout), and cells with an unlabelled port or a label that is not a port. Two faults of the specification are planted by signoff in a copy of the project, and each must fail esdcheck on CFGLATCH_X1.
+tests/cases/esd.py describes the layouts that the tests draw: the Schmitt-trigger case (error at 0.700 um), the lateral n-p-n 5 nm past and 5 nm inside npn_space_um, sources at and one contact over src_contacts in both orders, two P+ to N+ pairs at 1.0 and 1.5 um in both orders (1.000 um reported either way), a fill cell and a one-rail cell (no pair throughout), and cells with an unlabelled port, a label that is not a port or two ports on one net. Two faults of the specification are planted by signoff in a copy of the project, and each must fail esdcheck on CFGLATCH_X1.
 
 | Fault | Patch | Fails |
 |---|---|---|
