@@ -4,13 +4,8 @@
 
 import argparse
 import sys
-from pathlib import Path
 
 from crosspoint.errors import CrosspointError
-
-
-def _root():
-    return Path(__file__).resolve().parents[1]
 
 
 def _template(args):
@@ -41,10 +36,10 @@ def _build(args):
 def _esdcheck(args):
     from crosspoint import esd
 
-    results, text = esd.run(args.files, report_path=args.report, settings_path=args.settings,
-                            schematics=args.schematic, kit=args.kit, pdk_root=args.pdk_root,
-                            sources=args.sources)
-    print("\n".join(esd.summary(results, esd.load_settings(args.settings))))
+    results, settings, _ = esd.run(args.files, report_path=args.report, settings_path=args.settings,
+                                   schematics=args.schematic, kit=args.kit, pdk_root=args.pdk_root,
+                                   sources=args.sources)
+    print("\n".join(esd.summary(results, settings)))
     errors = [error for result in results for error in result.errors()]
     for error in errors:
         print(f"  error: {error}")
@@ -74,7 +69,7 @@ def parser():
     cmd = sub.add_parser("esdcheck", help="ESD and latchup rules on GDS cells")
     cmd.add_argument("files", nargs="+", help="GDS files, every top cell is checked")
     cmd.add_argument("--report", default=None, help="text report")
-    cmd.add_argument("--settings", default=str(_root() / "esd.yaml"))
+    cmd.add_argument("--settings", default=None, help="default: esd.yaml of the project")
     cmd.add_argument("--schematic", action="append", default=None,
                      help="CDL with the cells' ports (default: cells/*.cdl and the kit's CDL)")
     cmd.add_argument("--sources", action="store_true", help="list every rail-tied source")

@@ -389,10 +389,6 @@ def check_files(paths, layers, ports, settings):
 # Report
 # ----------------------------------------------------------------------------
 
-def _median(values):
-    return statistics.median(values) if values else None
-
-
 def report(results, settings, sources=False):
     files = list(dict.fromkeys(Path(result.file).name for result in results))
     lines = [
@@ -437,23 +433,28 @@ def report(results, settings, sources=False):
     return "\n".join(lines) + "\n"
 
 
+def _state(result, rule):
+    # a cell stopped by a label problem has no outcomes
+    outcome = result.outcomes.get(rule)
+    return outcome.state if outcome is not None else None
+
+
 def summary(results, settings):
     lines = ["summary"]
     for label, group in (("library", [r for r in results if r.gated]),
                          ("kit", [r for r in results if not r.gated])):
         if not group:
             continue
-        npn = [r.name for r in group if r.outcomes.get("ESD.NPN", Outcome("", "")).state == "error"]
-        src = [r.name for r in group if r.outcomes.get("LU.SRC", Outcome("", "")).state == "error"]
-        pnpn = [(r.outcomes["LU.PNPN"].value, r.name) for r in group
-                if "LU.PNPN" in r.outcomes and r.outcomes["LU.PNPN"].value is not None]
+        npn = [r.name for r in group if _state(r, "ESD.NPN") == "error"]
+        src = [r.name for r in group if _state(r, "LU.SRC") == "error"]
+        pnpn = [(r.outcomes["LU.PNPN"].value, r.name) for r in group if _state(r, "LU.PNPN") == "pass"]
         lines.append(f"  {label}: {len(group)} cells")
         lines.append(f"    ESD.NPN errors in {len(npn)} cells{' (' + ', '.join(npn) + ')' if npn else ''}")
         lines.append(f"    LU.SRC above {settings['src_contacts']} contact(s) in {len(src)} cells")
         if pnpn:
             least = min(pnpn)
             lines.append(f"    LU.PNPN least {least[0]:.3f} um ({least[1]}), "
-                         f"median {_median([value for value, _ in pnpn]):.3f} um over {len(pnpn)} cells, "
+                         f"median {statistics.median(value for value, _ in pnpn):.3f} um over {len(pnpn)} cells, "
                          f"no pair in {len(group) - len(pnpn)}")
         else:
             lines.append("    LU.PNPN no pair in any cell")
@@ -464,9 +465,9 @@ def summary(results, settings):
 # Command
 # ----------------------------------------------------------------------------
 
-def run(paths, report_path=None, settings_path=SETTINGS, schematics=None, kit="ihp-sg13g2",
+def run(paths, report_path=None, settings_path=None, schematics=None, kit="ihp-sg13g2",
         pdk_root=None, sources=False):
-    """Check every top cell of the files; returns the list of errors."""
+    """Check every top cell of the files; returns the results, the settings and the report."""
     if not paths:
         raise CrosspointError("no GDS file given")
     if report_path is not None and Path(report_path).exists():
@@ -474,7 +475,7 @@ def run(paths, report_path=None, settings_path=SETTINGS, schematics=None, kit="i
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise CrosspointError("PDK_ROOT is not set")
-    settings = load_settings(settings_path)
+    settings = load_settings(settings_path or SETTINGS)
     layers = layer_map(kit, pdk_root)
     ports = read_ports(schematics if schematics is not None else default_schematics(kit, pdk_root))
     results = check_files(paths, layers, ports, settings)
@@ -483,4 +484,4 @@ def run(paths, report_path=None, settings_path=SETTINGS, schematics=None, kit="i
     if report_path is not None:
         Path(report_path).parent.mkdir(parents=True, exist_ok=True)
         Path(report_path).write_text(text)
-    return results, text
+    return results, settings, text

@@ -26,7 +26,7 @@ def run_case(name, settings, folder):
     path, case = draw_case(name, settings, folder)
     schematic = folder / f"{name}.cdl"
     schematic.write_text(f".SUBCKT {name.upper()} {' '.join(case.ports)}\n.ENDS\n")
-    results, _ = esd.run([path], report_path=folder / f"{name}.txt", schematics=[schematic])
+    results, _, _ = esd.run([path], report_path=folder / f"{name}.txt", schematics=[schematic])
     assert [result.name for result in results] == [name.upper()]
     return results[0], case
 
@@ -73,7 +73,7 @@ def test_kit_cell_errors_are_reported_not_gated(settings, tmp_path):
     layout.write(str(renamed))
     schematic = tmp_path / "kit.cdl"
     schematic.write_text(".SUBCKT sg13g2_schmitt VDD VSS\n.ENDS\n")
-    results, text = esd.run([renamed], schematics=[schematic])
+    results, _, text = esd.run([renamed], schematics=[schematic])
     assert results[0].outcomes["ESD.NPN"].state == "error"
     assert results[0].errors() == []
     assert "sg13g2_schmitt: ESD.NPN error: VDD-tied N+" in text
@@ -105,7 +105,7 @@ def test_unknown_layer_map(tmp_path):
 
 def test_cell_without_schematic(settings, tmp_path):
     path, _ = draw_case("fill", settings, tmp_path)
-    results, _ = esd.run([path], schematics=[])
+    results, _, _ = esd.run([path], schematics=[])
     assert results[0].problems == ["no schematic gives the cell's ports"]
     assert results[0].errors()
 
@@ -118,7 +118,7 @@ def test_layout_on_other_layer_numbers(settings, tmp_path):
     layout.write(str(path))
     schematic = tmp_path / "elsewhere.cdl"
     schematic.write_text(".SUBCKT ELSEWHERE VDD VSS\n.ENDS\n")
-    results, _ = esd.run([path], schematics=[schematic])
+    results, _, _ = esd.run([path], schematics=[schematic])
     assert "unknown layer map" in results[0].problems[0]
 
 
@@ -169,7 +169,7 @@ def test_missing_settings(tmp_path):
         esd.load_settings(tmp_path / "esd.yaml")
 
 
-def test_every_setting_has_a_reason():
+def test_library_settings():
     settings = esd.load_settings()
     assert settings["src_contacts"] == 1
     assert settings["contact_ohm"] == 17.0
@@ -224,7 +224,7 @@ def library(tmp_path_factory, latch, mux):
         path = folder / f"{canvas.name}.gds"
         canvas.write(path)
         paths.append(path)
-    results, _ = esd.run(paths)
+    results, _, _ = esd.run(paths)
     return {result.name: result for result in results}
 
 
