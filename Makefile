@@ -10,6 +10,8 @@ UV         := $(VENV)/bin/uv
 CROSSPOINT := $(VENV)/bin/crosspoint
 CELLS      ?= CFGLATCH_X1,MUX4C_X1
 CONFIG     := signoff/crosspoint.toml
+CORNERS    := --corner typ --corner slow
+TYPICAL    := lib/crosspoint_typ_1p20V_25C.lib
 LAYERS     := $(BUILD)/layers.txt
 MERGED     := $(BUILD)/cells.gds
 KIT_GDS     = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
@@ -50,9 +52,11 @@ endif
 export PDK_ROOT                      ?= /opt/pdk
 unexport PDK
 
-.PHONY: all venv template-check cells merge esd reports test check clean
+.PHONY: all library venv template-check cells merge esd char views char-cells reports test check clean
 
-all: venv template-check cells merge esd
+all: library char
+
+library: venv template-check cells merge esd
 
 # ----------------------------------------------------------------------------
 # virtual environment
@@ -66,7 +70,7 @@ $(STAMP):
 	mkdir -p "$$HOME" $(XDG_CACHE_HOME)
 	$(PYTHON312) -m venv $(VENV)
 	$(PY) -m pip install --quiet uv
-	$(UV) pip install --quiet --python $(PY) 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0' pdk-schema scikit-rf pytest pyyaml
+	$(UV) pip install --quiet --python $(PY) 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0' pdk-schema scikit-rf pytest pyyaml 'liberty-parser==0.0.29'
 	$(UV) pip install --quiet --python $(PY) --no-deps ihp-gdsfactory==2.0.1
 	$(UV) pip install --quiet --python $(PY) -e .
 	touch $@
@@ -97,6 +101,28 @@ esd: merge
 	$(CROSSPOINT) esdcheck $(MERGED) --sources --report $(BUILD)/esd.txt
 	$(CROSSPOINT) esdcheck $(KIT_GDS) --report $(BUILD)/reports/esd_kit.txt
 
+# ----------------------------------------------------------------------------
+# characterisation
+# ----------------------------------------------------------------------------
+
+# Liberty of every cell at typ and slow into build/lib, Verilog from the
+# committed typical Liberty into build/verilog; both are compared with the
+# committed views by signoff
+char: library
+	$(CROSSPOINT) char $(CORNERS) --lib $(BUILD)/lib
+	$(CROSSPOINT) verilog --lib $(TYPICAL) --out $(BUILD)/verilog
+
+# committed views from the last full run
+views:
+	mkdir -p lib
+	cp $(BUILD)/lib/*.lib lib/
+	$(CROSSPOINT) verilog --lib $(TYPICAL) --out verilog
+
+# some cells only, merged into the committed Liberty: make char-cells CHAR=MUX4C_X1
+char-cells: library
+	$(CROSSPOINT) char $(CORNERS) --cells $(CHAR) --lib lib
+	$(CROSSPOINT) verilog --lib $(TYPICAL) --out verilog
+
 # committed reports, rebuilt in CI and compared by signoff
 reports: esd
 	mkdir -p reports
@@ -109,7 +135,7 @@ reports: esd
 test: venv
 	$(PY) -m pytest -q tests
 
-check: all test
+check: test
 	@begun=$$(date +%s); status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "signoff run: $$(( $$(date +%s) - begun )) s"; exit $$status
 

@@ -48,6 +48,25 @@ def _esdcheck(args):
     print(f"crosspoint esdcheck: {len(results)} cell(s), no error")
 
 
+def _char(args):
+    from crosspoint import char
+
+    names = args.cells.split(",") if args.cells else None
+    done = char.run(args.corner, names, lib_dir=args.lib, netlists=args.netlists, folder=args.folder,
+                    lef_dir=args.lef, pdk_root=args.pdk_root, merge=bool(args.cells))
+    for path in done["written"]:
+        print(f"crosspoint char: wrote {path}")
+    counts = ", ".join(f"{name} {count}" for name, count in done["transients"].items())
+    print(f"crosspoint char: {done['seconds']:.0f} s on {done['cores']} cores; transients a corner: {counts}")
+
+
+def _verilog(args):
+    from crosspoint.views import verilog
+
+    for path in verilog.write(args.lib, args.out):
+        print(f"crosspoint verilog: wrote {path}")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="crosspoint")
     sub = top.add_subparsers(dest="command", required=True)
@@ -76,6 +95,23 @@ def parser():
     cmd.add_argument("--kit", default="ihp-sg13g2")
     cmd.add_argument("--pdk-root", default=None, help="default: $PDK_ROOT")
     cmd.set_defaults(run=_esdcheck)
+
+    cmd = sub.add_parser("char", help="characterise the cells at corners, write Liberty")
+    cmd.add_argument("--corner", action="append", required=True, help="typ, slow or fast; repeat for more")
+    cmd.add_argument("--cells", default=None,
+                     help="comma-separated cells, merged into the Liberty files in --lib (default: all, written afresh)")
+    cmd.add_argument("--lib", default="build/lib", help="folder of the Liberty files")
+    cmd.add_argument("--netlists", default=None,
+                     help="folder of CELL.spice to use as they are (default: signoff extract into build/extracted)")
+    cmd.add_argument("--folder", default="build/char", help="run folders, one a corner")
+    cmd.add_argument("--lef", default="lef", help="folder of the LEF files that give the areas")
+    cmd.add_argument("--pdk-root", default=None, help="default: $PDK_ROOT")
+    cmd.set_defaults(run=_char)
+
+    cmd = sub.add_parser("verilog", help="Verilog views with specify delays from a Liberty file")
+    cmd.add_argument("--lib", default="lib/crosspoint_typ_1p20V_25C.lib")
+    cmd.add_argument("--out", default="verilog")
+    cmd.set_defaults(run=_verilog)
     return top
 
 

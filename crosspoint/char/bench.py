@@ -1,0 +1,144 @@
+# ============================================================================
+# bench.py : one cell's test bench inside a corner's session
+# ============================================================================
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from crosspoint.char.ngspice import OPTIONS, POINTS
+from crosspoint.char.waves import MeasureError, Waves, pwl
+from crosspoint.errors import CrosspointError
+
+SUPPLY = "vvdd"
+
+
+def subcircuit_ports(path, cell):
+    """Port names of cell's .subckt line in an extracted netlist, + lines joined."""
+    try:
+        text = Path(path).read_text()
+    except OSError:
+        raise CrosspointError(f"{cell}: no extracted netlist {path} "
+                              f"(signoff extract signoff/crosspoint.toml {cell} writes it)") from None
+    text = re.sub(r"\n\+", " ", text)
+    found = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text)
+    if not found:
+        raise CrosspointError(f"{cell}: {path} holds no .subckt {cell}")
+    return [word for word in found[1].split() if "=" not in word]
+
+
+def source(pin):
+    return f"v_{pin.lower()}"
+
+
+class Bench:
+    """The cell between ideal ramp sources and load capacitors; counts its transients."""
+
+    def __init__(self, session, cell, netlist, inputs, outputs, corner, folder):
+        self.session, self.cell, self.corner = session, cell, corner
+        self.inputs, self.outputs, self.vdd = list(inputs), list(outputs), corner.vdd
+        self.transients = 0
+        self.netlist, self.folder = Path(netlist), Path(folder)
+        self.ports = subcircuit_ports(netlist, cell)
+        wanted = set(self.inputs + self.outputs + ["VDD", "VSS"])
+        if set(self.ports) != wanted:
+            raise CrosspointError(f"{cell}: extracted ports {' '.join(self.ports)} are not "
+                                  f"{' '.join(sorted(wanted))}")
+        self.deck = self._write(f"{cell}.cir", dict.fromkeys(self.inputs, 0))
+        session.load(self.deck)
+        self.saved = ([pin.lower() for pin in self.inputs + self.outputs]
+                      + [f"{name}#branch" for name in [SUPPLY] + [source(pin) for pin in self.inputs]])
+
+    def _write(self, name, levels, nodeset=None):
+        lines = [f"* {self.cell} characterisation bench, corner {self.corner.name}",
+                 *self.corner.models, f'.include "{self.netlist.resolve()}"',
+                 f"xdut {' '.join(port.lower() for port in self.ports)} {self.cell}",
+                 f"{SUPPLY} vdd 0 {self.vdd:g}", "vvss vss 0 0"]
+        lines += [f"{source(pin)} {pin.lower()} 0 pwl(0 {levels[pin] * self.vdd:g} 1 {levels[pin] * self.vdd:g})"
+                  for pin in self.inputs]
+        lines += [f"c_{pin.lower()} {pin.lower()} 0 1f" for pin in self.outputs]
+        lines += [f".nodeset v({pin.lower()})={level * self.vdd:g}" for pin, level in (nodeset or {}).items()]
+        lines += [f".option {OPTIONS}", ".end"]
+        path = self.folder / name
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    def _apply(self, trial):
+        for pin in self.inputs:
+            level = trial.start[pin]
+            points = pwl(level, [edge for edge in trial.edges if edge.pin == pin], self.vdd)
+            points.append((max(trial.end, points[-1][0]) + 1e-9, points[-1][1]))
+            text = " ".join(f"{time:.12g} {volts:.9g}" for time, volts in points)
+            self.session.command(f"alter @{source(pin)}[pwl] = [ {text} ]")
+        for pin in self.outputs:
+            self.session.command(f"alter c_{pin.lower()} = {trial.loads[pin]:.9g}")
+
+    def run(self, trial):
+        """Waves of one transient; the trial's name goes into any error."""
+        unknown = set(trial.start) ^ set(self.inputs)
+        if unknown:
+            raise CrosspointError(f"trial {trial.name}: start levels do not match the inputs")
+        self._apply(trial)
+        step = trial.step or max(1e-12, trial.end / POINTS)
+        self.session.command(f"save time {' '.join(self.saved)}")
+        self.session.command(f"tran {step:.6g} {trial.end:.9g} 0 {step:.6g}")
+        self.transients += 1
+        try:
+            time = self.session.vector("time")
+            volts = {pin: self.session.vector(pin.lower()) for pin in self.inputs + self.outputs}
+            amperes = {name: -self.session.vector(f"{name}#branch")
+                       for name in [SUPPLY] + [source(pin) for pin in self.inputs]}
+        finally:
+            self.session.command("destroy all")
+        if time[-1] < trial.end * 0.9999:
+            raise MeasureError(f"the transient stopped at {time[-1] * 1e9:.4g} ns of {trial.end * 1e9:.4g}")
+        return Waves(time, volts, amperes, self.vdd)
+
+    def operating_point(self, levels, nodeset=None):
+        """(Power from every source, output volts) with the inputs held at levels.
+
+        Inputs held high count too: through pass gates they feed leakage that
+        their drivers draw from VDD.
+
+        A stored state is found through nodeset, {output: level}, on a deck of
+        its own; the bench's deck is loaded again afterwards.
+        """
+        if nodeset:
+            self.session.load(self._write(f"{self.cell}.state.cir", levels, nodeset))
+        for pin in self.inputs:
+            volts = levels[pin] * self.vdd
+            self.session.command(f"alter @{source(pin)}[pwl] = [ 0 {volts:g} 1 {volts:g} ]")
+        try:
+            self.session.command("op")
+        finally:
+            if nodeset:
+                self.session.load(self.deck)
+        try:
+            power = -self.vdd * float(self.session.vector(f"{SUPPLY}#branch")[0])
+            power -= sum(levels[pin] * self.vdd * float(self.session.vector(f"{source(pin)}#branch")[0])
+                         for pin in self.inputs)
+            outputs = {pin: float(self.session.vector(pin.lower())[0]) for pin in self.outputs}
+        finally:
+            self.session.command("destroy all")
+        return power, outputs
+
+
+def settled(waves, pin, level, time, share=0.1):
+    """Whether pin sits within share of VDD of its rail at time."""
+    volts = waves.at(pin, time)
+    return abs(volts - level * waves.vdd) <= share * waves.vdd
+
+
+def require_settled(waves, pins, levels, time, what):
+    for pin in pins:
+        if not settled(waves, pin, levels[pin], time):
+            raise MeasureError(f"{what}: {pin} is at {waves.at(pin, time):.3g} V at "
+                               f"{time * 1e9:.4g} ns, not settled at {levels[pin]}")
+
+
+def mean(values):
+    values = list(values)
+    if not values:
+        raise MeasureError("no value to average")
+    return float(np.mean(values))

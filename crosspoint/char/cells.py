@@ -1,0 +1,346 @@
+# ============================================================================
+# cells.py : what is measured for each cell of the library
+# ============================================================================
+
+import itertools
+
+from crosspoint.char import arcs
+from crosspoint.char.arcs import Runner, quick, toggles, window
+from crosspoint.char.corners import CONSTRAINTS, LOADS, NS, PF, QUICK
+from crosspoint.char.rules import greatest, hold_passes, pushout_passes, search
+from crosspoint.char.steps import Change, Step
+from crosspoint.errors import CrosspointError
+
+# constraint searches: first start, and bracket width from the slews
+FIRST_SETUP = 0.05e-9
+FIRST_HOLD = 0.0
+FIRST_PULSE = 0.1e-9
+WIDTH = 0.02e-9
+WIDTH_PER_SLEW = 0.2
+
+
+# ----------------------------------------------------------------------------
+# Logic
+# ----------------------------------------------------------------------------
+
+class LatchLogic:
+    """Transparent while WE is high; Q and QN unknown until first written."""
+
+    def initial(self, start):
+        return start["D"] if start["WE"] else None
+
+    def evaluate(self, levels, state):
+        if levels["WE"]:
+            state = levels["D"]
+        return {"Q": state, "QN": None if state is None else 1 - state}, state
+
+
+class MuxLogic:
+    def initial(self, start):
+        return None
+
+    def evaluate(self, levels, state):
+        return {"X": levels[f"A{2 * levels['S1'] + levels['S0']}"]}, state
+
+
+def literal(pin, level):
+    return pin if level else f"!{pin}"
+
+
+def condition(levels):
+    return "&".join(literal(pin, level) for pin, level in levels.items())
+
+
+# ----------------------------------------------------------------------------
+# Table entries
+# ----------------------------------------------------------------------------
+
+def timing(pin, related, kind, sense, when, rise, fall):
+    return {"pin": pin, "related": related, "type": kind, "sense": sense, "when": when,
+            "tables": {"cell_rise": rise["delay"], "rise_transition": rise["slew"],
+                       "cell_fall": fall["delay"], "fall_transition": fall["slew"]}}
+
+
+def power(pin, related, when, rise, fall):
+    return {"pin": pin, "related": related, "when": when, "tables": {"rise_power": rise, "fall_power": fall}}
+
+
+def input_power(runner, pin, start, prefix=()):
+    rises, falls = arcs.input_power(runner, pin, start, list(prefix))
+    return power(pin, None, None, rises, falls)
+
+
+def capacitances(runner, pin, plans):
+    rise, fall = arcs.capacitance(runner, pin, plans)
+    return {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": (rise + fall) / 2}
+
+
+# ----------------------------------------------------------------------------
+# CFGLATCH_X1
+# ----------------------------------------------------------------------------
+
+LATCH_START = {"D": 0, "WE": 1}
+
+
+def latch_write_plan(slew, load):
+    """WE opens on D = 1 over a stored 0, then on D = 0 over a stored 1."""
+    span = window(slew, load)
+    return [quick({"WE": 0}, "close", load), quick({"D": 1}, "D high", load),
+            Step([Change("WE", 1, slew)], span, "WE+ writes 1", measure=True),
+            Step([Change("WE", 0, slew)], span, "WE- holds 1"),
+            quick({"D": 0}, "D low", load),
+            Step([Change("WE", 1, slew)], span, "WE+ writes 0", measure=True),
+            Step([Change("WE", 0, slew)], span, "WE- holds 0")]
+
+
+def constraint_trial(runner, kind, level, constrained, related, value, load):
+    """One setup, hold or pulse trial; (outcome, the levels the outputs must end at)."""
+    if kind == "setup":
+        # D moves to level, WE closes value later
+        start = {"D": 1 - level, "WE": 1}
+        changes = [Change("D", level, constrained, 0.0), Change("WE", 0, related, value)]
+        plan = [Step(changes, abs(value) + window(constrained + related, load), "setup", timed=0)]
+        held = level
+    elif kind == "hold":
+        # WE closes over 1 - level, D moves to level value later
+        start = {"D": 1 - level, "WE": 1}
+        changes = [Change("WE", 0, related, 0.0), Change("D", level, constrained, value)]
+        plan = [Step(changes, abs(value) + window(constrained + related, load), "hold", timed=None)]
+        held = 1 - level
+    else:
+        # a WE pulse of width value writes level over 1 - level
+        start = {"D": 1 - level, "WE": 1}
+        plan = [quick({"WE": 0}, "close", load), quick({"D": level}, "D", load),
+                Step([Change("WE", 1, constrained, 0.0), Change("WE", 0, constrained, value)],
+                     value + window(constrained, load), "pulse", timed=0)]
+        held = level
+    outcomes, _ = runner.run(f"{kind} of D {'rising' if level else 'falling'}", start, plan, load,
+                             keep=kind == "hold", judged=len(plan) - 1)
+    return outcomes[-1], {"Q": held, "QN": 1 - held}
+
+
+def _shorter_than_ramps(kind, value, constrained):
+    """Whether a pulse is shorter than its own ramps, which no straight-ramp source can make."""
+    return kind == "pulse" and value <= constrained / 0.6
+
+
+class ConstraintTrials:
+    """Trials of one constraint kind and D edge, with the early-data references they need."""
+
+    def __init__(self, runner, kind, level, load):
+        self.runner, self.kind, self.level, self.load = runner, kind, level, load
+        self.early = {}
+        self.count = 0
+
+    def reference(self, constrained, related):
+        key = (constrained, related)
+        if key not in self.early:
+            far = 2 * (constrained + related) / 0.6 + window(QUICK * NS, self.load)
+            outcome, held = constraint_trial(self.runner, self.kind, self.level, constrained, related, far, self.load)
+            self.count += 1
+            if outcome.after != held:
+                raise CrosspointError(f"{arcs.where(self.runner.bench.cell, self.kind, self.runner.corner.name)}: "
+                                      f"the cell does not store {held['Q']} with early, stable data")
+            self.early[key] = dict(outcome.delay)
+        return self.early[key]
+
+    def passes(self, constrained, related, value):
+        if _shorter_than_ramps(self.kind, value, constrained):
+            return False
+        outcome, held = constraint_trial(self.runner, self.kind, self.level, constrained, related, value, self.load)
+        self.count += 1
+        captured = outcome.after == held
+        if self.kind == "hold":
+            departure = max(outcome.waves.departure(pin, held[pin], outcome.begin, outcome.end) for pin in held)
+            return hold_passes(captured, departure)
+        return pushout_passes(captured, outcome.delay, self.reference(constrained, related))
+
+
+def constraint_table(runner, kind, level, first):
+    """4 by 4 table (rows: D or WE slew, columns: WE slew), each entry searched from its neighbours.
+
+    The search starts at the entry to the left, or the one above in the first
+    column, or, with both, at the plane through the three neighbours.
+    """
+    trials = ConstraintTrials(runner, kind, level, LOADS[0] * PF)
+    columns = CONSTRAINTS if kind != "pulse" else (None,)
+    table = [[None] * len(columns) for _ in CONSTRAINTS]
+    for row, constrained in enumerate(CONSTRAINTS):
+        for column, related in enumerate(columns):
+            constrained_s = constrained * NS
+            related_s = (related or constrained) * NS
+            if row and column:
+                start = table[row][column - 1] + table[row - 1][column] - table[row - 1][column - 1]
+            elif column:
+                start = table[row][column - 1]
+            elif row:
+                start = table[row - 1][0]
+            else:
+                start = first
+            width = WIDTH + WIDTH_PER_SLEW * max(constrained_s, related_s)
+            try:
+                value, _ = search(lambda trial: trials.passes(constrained_s, related_s, trial), start, width)
+            except CrosspointError as error:
+                raise CrosspointError(f"{arcs.where(runner.bench.cell, kind, runner.corner.name)} at slews "
+                                      f"{constrained} and {related or constrained} ns: {error}") from None
+            table[row][column] = value
+    return table, trials.count
+
+
+def latch(bench, corner):
+    runner = Runner(bench, LatchLogic(), corner)
+    found = {"timing": [], "constraints": [], "power": [], "leakage": [], "pins": {}, "counts": {}}
+
+    # D to Q and QN, WE high
+    through = arcs.grid(runner, "D to Q", LATCH_START, lambda slew, load: toggles("D", 0, slew, load, "D"))
+    found["timing"] += [timing("Q", "D", "combinational", "positive_unate", None, through[("Q", 1)], through[("Q", 0)]),
+                        timing("QN", "D", "combinational", "negative_unate", None, through[("QN", 1)], through[("QN", 0)])]
+    found["power"] += [power(pin, "D", None, through[(pin, 1)]["energy"], through[(pin, 0)]["energy"]) for pin in ("Q", "QN")]
+
+    # WE to Q and QN, opening
+    opened = arcs.grid(runner, "WE to Q", LATCH_START, latch_write_plan)
+    found["timing"] += [timing(pin, "WE", "rising_edge", "non_unate", None, opened[(pin, 1)], opened[(pin, 0)])
+                        for pin in ("Q", "QN")]
+    found["power"] += [power(pin, "WE", None, opened[(pin, 1)]["energy"], opened[(pin, 0)]["energy"]) for pin in ("Q", "QN")]
+
+    # setup and hold of D against WE falling, least WE pulse
+    for kind, first in (("setup", FIRST_SETUP), ("hold", FIRST_HOLD)):
+        tables = {}
+        for level, name in ((1, "rise_constraint"), (0, "fall_constraint")):
+            tables[name], found["counts"][f"{kind} {name}"] = constraint_table(runner, kind, level, first)
+        found["constraints"].append({"pin": "D", "related": "WE", "type": f"{kind}_falling", "tables": tables})
+    pulses = {}
+    for level in (1, 0):
+        table, found["counts"][f"pulse writing {level}"] = constraint_table(runner, "pulse", level, FIRST_PULSE)
+        pulses[level] = [line[0] for line in table]
+    widest = [greatest({"writing 1": one, "writing 0": zero})[1] for one, zero in zip(pulses[1], pulses[0])]
+    found["constraints"].append({"pin": "WE", "related": "WE", "type": "min_pulse_width",
+                                 "tables": {"rise_constraint": widest}})
+
+    # input power, outputs quiet
+    found["power"] += [input_power(runner, "D", LATCH_START, [quick({"WE": 0}, "close")]),
+                       input_power(runner, "WE", LATCH_START)]
+
+    # pin capacitance, on switching and quiet edges
+    fast = QUICK * NS
+    found["pins"]["D"] = capacitances(runner, "D", [
+        (LATCH_START, toggles("D", 0, fast, LOADS[0] * PF, "D")),
+        (LATCH_START, [quick({"WE": 0}, "close")] + toggles("D", 0, fast, LOADS[0] * PF, "D"))])
+    found["pins"]["WE"] = capacitances(runner, "WE", [
+        (LATCH_START, toggles("WE", 1, fast, LOADS[0] * PF, "WE")),
+        (LATCH_START, latch_write_plan(fast, LOADS[0] * PF))])
+
+    # leakage in each state, by operating point from the stored level
+    for when in ("!D&!WE&!Q", "D&!WE&!Q", "D&WE&Q", "D&!WE&Q", "!D&!WE&Q", "!D&WE&!Q"):
+        levels = {term.lstrip("!"): int(not term.startswith("!")) for term in when.split("&")}
+        stored = levels.pop("Q")
+        found["leakage"].append(leakage_state(bench, corner, levels, {"Q": stored, "QN": 1 - stored}, when))
+    found["counts"]["transients"] = bench.transients
+    return found
+
+
+def leakage_state(bench, corner, levels, outputs, when, nodeset=True):
+    """Power from every source in one state; the outputs must sit at their levels."""
+    power, volts = bench.operating_point(levels, outputs if nodeset else None)
+    for pin, level in outputs.items():
+        if abs(volts[pin] - level * bench.vdd) > 0.1 * bench.vdd:
+            raise CrosspointError(f"{arcs.where(bench.cell, 'leakage', corner.name)}: {pin} is {volts[pin]:.3g} V "
+                                  f"at {when}, not {level}")
+    return {"when": when, "value": power}
+
+
+# ----------------------------------------------------------------------------
+# MUX4C_X1
+# ----------------------------------------------------------------------------
+
+DATA = ("A0", "A1", "A2", "A3")
+
+
+def mux_arc(runner, found, related, base, sides, when, sense):
+    """Slowest side state at the typical point, then the grid for it, for each output edge."""
+    states = list(itertools.product((0, 1), repeat=len(sides)))
+    arc = f"{related} to X when {when}"
+    delays = arcs.side_delays(runner, arc, base, sides, related, states)
+    try:
+        picked = arcs.slowest_states(delays, [("X", 1), ("X", 0)])
+    except CrosspointError as error:
+        raise CrosspointError(f"{arcs.where(runner.bench.cell, arc, runner.corner.name)}: {error}") from None
+    grids = {}
+    for state in dict.fromkeys(picked.values()):
+        start = dict(base) | dict(zip(sides, state))
+        grids[state] = arcs.grid(runner, arc, start, lambda slew, load: toggles(related, base[related], slew, load, related))
+    rise, fall = grids[picked[("X", 1)]][("X", 1)], grids[picked[("X", 0)]][("X", 0)]
+    side = {"pins": list(sides), "rise": list(picked[("X", 1)]), "fall": list(picked[("X", 0)]),
+            "delays": [[list(state), values[("X", 1)], values[("X", 0)]] for state, values in delays.items()]}
+    found["timing"].append(timing("X", related, "combinational", sense, when, rise, fall) | {"side": side})
+    found["power"].append(power("X", related, when, rise["energy"], fall["energy"]))
+
+
+def mux4(bench, corner):
+    runner = Runner(bench, MuxLogic(), corner)
+    found = {"timing": [], "constraints": [], "power": [], "leakage": [], "pins": {}, "counts": {}}
+    zeros = dict.fromkeys(("A0", "A1", "A2", "A3", "S0", "S1"), 0)
+
+    # data arcs, selects static
+    for index, pin in enumerate(DATA):
+        selects = {"S0": index & 1, "S1": index >> 1}
+        sides = tuple(other for other in DATA if other != pin)
+        mux_arc(runner, found, pin, zeros | selects, sides, condition(selects), "positive_unate")
+
+    # select arcs, the two data inputs that it chooses between unequal
+    for select, other in (("S0", "S1"), ("S1", "S0")):
+        for held in (0, 1):
+            pair = [f"A{2 * held + bit}" if select == "S0" else f"A{held + 2 * bit}" for bit in (0, 1)]
+            sides = tuple(pin for pin in DATA if pin not in pair)
+            for low, high, sense in ((0, 1, "positive_unate"), (1, 0, "negative_unate")):
+                fixed = {other: held, pair[0]: low, pair[1]: high}
+                mux_arc(runner, found, select, zeros | fixed, sides, condition(fixed), sense)
+
+    # input power, output quiet: data unselected, selects between equal data
+    for index, pin in enumerate(DATA):
+        unselected = {"S0": 1 - (index & 1), "S1": index >> 1}
+        found["power"].append(input_power(runner, pin, zeros | unselected))
+    found["power"] += [input_power(runner, "S0", zeros), input_power(runner, "S1", zeros)]
+
+    # pin capacitance, on switching and quiet edges
+    fast, light = QUICK * NS, LOADS[0] * PF
+    for index, pin in enumerate(DATA):
+        selected = {"S0": index & 1, "S1": index >> 1}
+        unselected = {"S0": 1 - (index & 1), "S1": index >> 1}
+        found["pins"][pin] = capacitances(runner, pin, [(zeros | selected, toggles(pin, 0, fast, light, pin)),
+                                                        (zeros | unselected, toggles(pin, 0, fast, light, pin))])
+    found["pins"]["S0"] = capacitances(runner, "S0", [(zeros | {"A1": 1}, toggles("S0", 0, fast, light, "S0")),
+                                                      (zeros, toggles("S0", 0, fast, light, "S0"))])
+    found["pins"]["S1"] = capacitances(runner, "S1", [(zeros | {"A2": 1}, toggles("S1", 0, fast, light, "S1")),
+                                                      (zeros, toggles("S1", 0, fast, light, "S1"))])
+
+    # leakage at every input state, by operating point
+    for levels in itertools.product((0, 1), repeat=6):
+        state = dict(zip(("S1", "S0", "A3", "A2", "A1", "A0"), levels))
+        output = MuxLogic().evaluate(state, None)[0]
+        found["leakage"].append(leakage_state(bench, corner, state, output, condition(state), nodeset=False))
+    found["counts"]["transients"] = bench.transients
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Cells of the library
+# ----------------------------------------------------------------------------
+
+LATCH_VIEW = {"inputs": ["D", "WE"], "outputs": ["Q", "QN"], "clock": ["WE"],
+              "functions": {"Q": "IQ", "QN": "IQN"},
+              "latch": {"names": ["IQ", "IQN"], "data_in": "D", "enable": "WE"}}
+MUX_VIEW = {"inputs": ["A0", "A1", "A2", "A3", "S0", "S1"], "outputs": ["X"], "clock": [],
+            "functions": {"X": "(A0*!S0*!S1)+(A1*S0*!S1)+(A2*!S0*S1)+(A3*S0*S1)"}, "latch": None}
+
+CELLS = {
+    "CFGLATCH_X1": (latch, LATCH_VIEW),
+    "MUX4C_X1":    (mux4, MUX_VIEW),
+}
+
+
+def known(names):
+    wrong = [name for name in names if name not in CELLS]
+    if wrong:
+        raise CrosspointError(f"not a cell of the library: {', '.join(wrong)} (cells: {', '.join(CELLS)})")
+    return list(names)

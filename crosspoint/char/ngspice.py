@@ -1,0 +1,118 @@
+# ============================================================================
+# ngspice.py : one shared-library ngspice session per corner
+# ============================================================================
+#
+# The session holds libngspice in this process, so that a search can choose
+# its next trial from the last result without starting ngspice again. It is
+# started with one thread (num_threads and OMP_NUM_THREADS).
+
+import ctypes
+import os
+from pathlib import Path
+
+import numpy as np
+
+from crosspoint.errors import CrosspointError
+
+LIBRARY = "libngspice.so"
+SEARCHED = ("/usr/local/lib", "/usr/lib", "/usr/lib/x86_64-linux-gnu")
+OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
+MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
+
+# signoff re-simulates Liberty entries with trtol=0.15. At trtol=1, with the
+# largest step a fiftieth of the run, a transient takes half the time and
+# delays and energies at three grid points of MUX4C_X1 moved by under 0.7%.
+OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=1"
+POINTS = 50
+
+FAILURES = ("error", "fatal", "timestep too small", "simulation(s) aborted",
+            "no such command", "unable to open", "singular matrix")
+
+_PRINT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_STATUS = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool,
+                         ctypes.c_int, ctypes.c_void_p)
+
+
+class _Vector(ctypes.Structure):
+    _fields_ = [("name", ctypes.c_char_p), ("type", ctypes.c_int), ("flags", ctypes.c_short),
+                ("real", ctypes.POINTER(ctypes.c_double)), ("complex", ctypes.c_void_p),
+                ("length", ctypes.c_int)]
+
+
+def _library():
+    given = os.environ.get("NGSPICE_LIBRARY")
+    for path in [given] if given else [Path(folder) / LIBRARY for folder in SEARCHED]:
+        if path and Path(path).is_file():
+            return ctypes.CDLL(str(path))
+    raise CrosspointError(f"{LIBRARY} not found (looked in {', '.join(SEARCHED)}; "
+                          "NGSPICE_LIBRARY names another)")
+
+
+class Session:
+    """ngspice in this process; one per process, since the library keeps global state."""
+
+    _open = False
+
+    def __init__(self, pdk_root, log_path):
+        if Session._open:
+            raise CrosspointError("one ngspice session a process")
+        os.environ["OMP_NUM_THREADS"] = "1"
+        self.pdk_root = Path(pdk_root)
+        self.log = open(log_path, "w")
+        self.lines = []
+        self.exited = None
+        self.spice = _library()
+        self._callbacks = (_PRINT(self._print), _STATUS(lambda *_: 0), _EXIT(self._exit))
+        self.spice.ngGet_Vec_Info.restype = ctypes.POINTER(_Vector)
+        self.spice.ngSpice_Init(*self._callbacks, None, None, None, None)
+        Session._open = True
+        self.command("set num_threads=1")
+        for path in sorted((self.pdk_root / OSDI).glob("*.osdi")):
+            self.command(f"osdi {path}")
+
+    def _print(self, text, _identifier, _user):
+        line = text.decode(errors="replace")
+        for prefix in ("stdout ", "stderr "):
+            line = line.removeprefix(prefix)
+        self.lines.append(line)
+        self.log.write(line + "\n")
+        return 0
+
+    def _exit(self, status, _unload, _quit, _identifier, _user):
+        self.exited = status
+        return 0
+
+    def command(self, text):
+        """Run one control command; ngspice's error lines raise, naming the command."""
+        begun = len(self.lines)
+        self.log.write(f"> {text}\n")
+        status = self.spice.ngSpice_Command(text.encode())
+        said = self.lines[begun:]
+        wrong = [line for line in said if any(word in line.lower() for word in FAILURES)
+                 and "warning" not in line.lower()]
+        if status or wrong or self.exited is not None:
+            raise CrosspointError(f"ngspice: {text.split()[0]}: "
+                                  + ("; ".join(wrong[:2]) or f"status {status or self.exited}"))
+        return said
+
+    def load(self, deck_path):
+        self.command(f"source {deck_path}")
+
+    def vector(self, name):
+        found = self.spice.ngGet_Vec_Info(name.encode())
+        if not found or not found.contents.real or found.contents.length <= 0:
+            raise CrosspointError(f"ngspice: no vector {name}")
+        vector = found.contents
+        values = np.ctypeslib.as_array(vector.real, shape=(vector.length,)).copy()
+        if not np.isfinite(values).all():
+            raise CrosspointError(f"ngspice: vector {name} holds a value that is not a number")
+        return values
+
+    def close(self):
+        self.log.close()
+
+
+def model_lines(pdk_root, process, temperature):
+    folder = Path(pdk_root) / MODELS
+    return [f".lib {folder}/cornerMOSlv.lib mos_{process}", f".temp {temperature:g}"]

@@ -1,0 +1,112 @@
+# ============================================================================
+# steps.py : input sequences run as one transient, measured step by step
+# ============================================================================
+
+from dataclasses import dataclass, field
+
+from crosspoint.char.bench import SUPPLY, source
+from crosspoint.char.waves import SLEW_HIGH, SLEW_LOW, Edge, MeasureError, Trial
+
+LEAD = 0.2e-9
+SETTLED = 0.1
+
+
+@dataclass
+class Change:
+    """One input edge of a step: 50% points offset from one another, the earliest ramp starting the step."""
+
+    pin: str
+    level: int
+    slew: float
+    offset: float = 0.0
+
+
+@dataclass
+class Step:
+    changes: list
+    window: float
+    name: str = ""
+    timed: int = -1
+    measure: bool = False
+
+
+@dataclass
+class Outcome:
+    step: Step
+    edges: list
+    begin: float
+    end: float
+    before: dict
+    after: dict
+    delay: dict = field(default_factory=dict)
+    slew: dict = field(default_factory=dict)
+    energy: float = 0.0
+    charge: dict = field(default_factory=dict)
+    waves: object = None
+
+    @property
+    def switched(self):
+        return {pin: self.after[pin] for pin in self.after
+                if self.before[pin] is not None and self.after[pin] is not None
+                and self.before[pin] != self.after[pin]}
+
+
+def level_at(waves, pin, time):
+    volts = waves.at(pin, time) / waves.vdd
+    return 0 if volts <= SETTLED else 1 if volts >= 1 - SETTLED else None
+
+
+def sequence(start, steps, loads, name):
+    """The trial and each step's (edges, begin, end)."""
+    levels, edges, spans = dict(start), [], []
+    time = LEAD
+    for step in steps:
+        made = []
+        base = time + max(change.slew / (SLEW_HIGH - SLEW_LOW) / 2 - change.offset for change in step.changes)
+        for change in step.changes:
+            if levels[change.pin] == change.level:
+                raise MeasureError(f"{name}: step {step.name} leaves {change.pin} at {change.level}")
+            levels[change.pin] = change.level
+            made.append(Edge(change.pin, base + change.offset, bool(change.level), change.slew))
+        begin = min(edge.time - edge.ramp / 2 for edge in made)
+        edges += made
+        spans.append((made, begin, time + step.window))
+        time += step.window
+    return Trial(dict(start), edges, dict(loads), time, name=name), spans
+
+
+def run(bench, start, steps, loads, name, keep=False):
+    """Outcomes of every step of one transient."""
+    trial, spans = sequence(start, steps, loads, name)
+    waves = bench.run(trial)
+    outcomes = []
+    for step, (edges, begin, end) in zip(steps, spans):
+        before = {pin: level_at(waves, pin, begin) for pin in bench.outputs}
+        after = {pin: level_at(waves, pin, end) for pin in bench.outputs}
+        outcome = Outcome(step, edges, begin, end, before, after, waves=waves if keep else None)
+        outcome.energy = bench.vdd * waves.charge(SUPPLY, begin, end)
+        outcome.charge = {edge.pin: waves.charge(source(edge.pin), begin, end) for edge in edges}
+        timed = edges[step.timed] if step.timed is not None else None
+        for pin, level in outcome.switched.items() if timed else ():
+            outcome.delay[pin] = waves.delay(timed, pin, bool(level), end)
+            outcome.slew[pin] = waves.slew(pin, bool(level), timed.time, end)
+        outcomes.append(outcome)
+    return outcomes
+
+
+def expect(outcome, levels, where):
+    """Raise unless the outputs settled at the levels given (None: not judged)."""
+    for pin, level in levels.items():
+        if level is None:
+            continue
+        if outcome.after[pin] != level:
+            found = outcome.after[pin]
+            raise MeasureError(f"{where}: {pin} should settle at {level} after step {outcome.step.name}, "
+                               + ("but does not settle" if found is None else f"but settles at {found}"))
+
+
+def internal_energy(outcome, loads, vdd):
+    """Supply energy of the step less the charge of every load that rose; (energy, outputs that share it)."""
+    rose = [pin for pin, level in outcome.switched.items() if level]
+    energy = outcome.energy - sum(loads[pin] for pin in rose) * vdd ** 2
+    return energy, max(1, len(outcome.switched))

@@ -1,0 +1,147 @@
+# ============================================================================
+# test_char_setup.py : constraint entries against a second simulation
+# ============================================================================
+#
+# The push-out bound of the setup and pulse-width searches, and the hold
+# search's bound on how far the output strays, are not simulated by signoff.
+# Here one entry of each is applied in a deck of its own, run by the ngspice
+# program rather than the characteriser's session, at trtol 0.15.
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from crosspoint.char import liberty
+
+ROOT = Path(__file__).resolve().parents[1]
+LIB = ROOT / "lib" / "crosspoint_typ_1p20V_25C.lib"
+NETLIST = ROOT / "build" / "extracted" / "CFGLATCH_X1.spice"
+VDD = 1.2
+SLEW = 0.0966e-9
+LOAD = 1e-15
+PUSHOUT = 0.10
+
+
+def _table(cell, pin, related, kind, name):
+    for group in cell.get_groups("pin", pin)[0].get_groups("timing"):
+        if group["related_pin"].value == related and group["timing_type"] == kind:
+            tables = {table.group_name: table for table in group.groups}
+            return tables[name]
+    raise AssertionError(f"no {kind} {name} of {pin}")
+
+
+def _entry(table, row, column=None):
+    from crosspoint.views.verilog import entry
+
+    return entry(table, row, column) * 1e-9
+
+
+@pytest.fixture(scope="module")
+def latch():
+    assert NETLIST.is_file(), "run make first: build/extracted/CFGLATCH_X1.spice is missing"
+    return liberty.read(LIB).get_groups("cell", "CFGLATCH_X1")[0]
+
+
+def _ramp(edges, start):
+    """PWL text of straight ramps with their 50% points at the given times."""
+    points, level = [(0.0, start)], start
+    for time, slew in edges:
+        half = slew / 0.6 / 2
+        points += [(time - half, level), (time + half, 1 - level)]
+        level = 1 - level
+    points.append((1e-6, level))
+    return " ".join(f"{time:.12g} {value * VDD:g}" for time, value in points)
+
+
+def _simulate(tmp_path, name, d_edges, d_start, we_edges, end):
+    root = os.environ["PDK_ROOT"]
+    models = f"{root}/ihp-sg13g2/libs.tech/ngspice/models"
+    osdi = sorted(Path(root, "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {path}\n" for path in osdi))
+    deck = tmp_path / f"{name}.sp"
+    deck.write_text("\n".join([
+        f"* CFGLATCH_X1 {name}, second simulation",
+        f".lib {models}/cornerMOSlv.lib mos_tt", ".temp 25", f'.include "{NETLIST}"',
+        "xdut d we q qn vdd 0 CFGLATCH_X1", f"vdd vdd 0 {VDD}",
+        f"vd d 0 pwl({_ramp(d_edges, d_start)})", f"vwe we 0 pwl({_ramp(we_edges, 1)})",
+        f"cq q 0 {LOAD}", f"cqn qn 0 {LOAD}",
+        ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15",
+        ".control", f"tran 1p {end}", "wrdata q.txt v(q)", "quit", ".endc", ".end", ""]))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path), OMP_NUM_THREADS="1"))
+    assert done.returncode == 0, done.stdout[-2000:]
+    rows = [[float(word) for word in line.split()] for line in (tmp_path / "q.txt").read_text().splitlines() if line.strip()]
+    return [row[0] for row in rows], [row[1] for row in rows]
+
+
+def _last_crossing(times, volts, rising, after):
+    level, found = VDD / 2, None
+    for (t0, v0), (t1, v1) in zip(zip(times, volts), zip(times[1:], volts[1:])):
+        if t1 < after:
+            continue
+        if (v0 < level <= v1) if rising else (v0 > level >= v1):
+            found = t0 + (t1 - t0) * (level - v0) / (v1 - v0)
+    return found
+
+
+def _setup_delay(tmp_path, name, setup):
+    d_time = 0.5e-9
+    times, volts = _simulate(tmp_path, name, [(d_time, SLEW)], 0, [(d_time + setup, SLEW)], d_time + setup + 3e-9)
+    crossing = _last_crossing(times, volts, True, d_time)
+    return volts[-1], None if crossing is None else crossing - d_time
+
+
+def test_setup_entry_holds_the_delay_within_the_pushout_bound(tmp_path, latch):
+    setup = _entry(_table(latch, "D", "WE", "setup_falling", "rise_constraint"), 0.0966, 0.0966)
+    table = _entry(_table(latch, "Q", "D", "combinational", "cell_rise"), 0.0966, 0.001)
+
+    final_early, early = _setup_delay(tmp_path, "early", 3e-9)
+    final, delay = _setup_delay(tmp_path, "tabulated", setup)
+    final_short, short = _setup_delay(tmp_path, "short", 0.7 * setup)
+    print(f"\nsetup {setup * 1e12:.1f} ps: D to Q {delay * 1e12:.1f} ps, early data {early * 1e12:.1f} ps, "
+          f"table {table * 1e12:.1f} ps; 30% short: "
+          + (f"{short * 1e12:.1f} ps" if short is not None and final_short > VDD / 2 else "not captured"))
+
+    assert final_early > 0.9 * VDD and final > 0.9 * VDD
+    assert early == pytest.approx(table, rel=0.05)
+    assert early <= delay <= early * (1 + PUSHOUT) * 1.01
+    assert final_short < 0.9 * VDD or short > early * 1.01
+
+
+def _hold_departure(tmp_path, name, hold):
+    we_time = 0.5e-9
+    times, volts = _simulate(tmp_path, name, [(we_time + hold, SLEW)], 0, [(we_time, SLEW)], we_time + abs(hold) + 3e-9)
+    return max(volts) / VDD, volts[-1]
+
+
+def test_hold_entry_keeps_the_output_within_its_bound(tmp_path, latch):
+    hold = _entry(_table(latch, "D", "WE", "hold_falling", "rise_constraint"), 0.0966, 0.0966)
+
+    departure, final = _hold_departure(tmp_path, "tabulated", hold)
+    short, final_short = _hold_departure(tmp_path, "short", hold - max(0.3 * abs(hold), 10e-12))
+    print(f"\nhold {hold * 1e12:.1f} ps: Q strays {departure:.1%} of VDD; 30% short: {short:.1%}")
+
+    assert final < 0.1 * VDD
+    assert departure <= PUSHOUT * 1.01
+    assert short > PUSHOUT
+
+
+def test_pulse_entry_holds_the_delay_within_the_pushout_bound(tmp_path, latch):
+    width = _entry(_table(latch, "WE", "WE", "min_pulse_width", "rise_constraint"), 0.0966)
+
+    def write(name, pulse):
+        begin = 1.5e-9
+        times, volts = _simulate(tmp_path, name, [(0.8e-9, 0.05e-9)], 0, [(0.5e-9, 0.05e-9), (begin, SLEW), (begin + pulse, SLEW)],
+                                 begin + pulse + 3e-9)
+        crossing = _last_crossing(times, volts, True, begin)
+        return volts[-1], None if crossing is None else crossing - begin
+
+    final_long, long = write("long", 3e-9)
+    final, delay = write("tabulated", width)
+    print(f"\npulse {width * 1e12:.1f} ps: WE to Q {delay * 1e12:.1f} ps, long pulse {long * 1e12:.1f} ps")
+
+    assert final_long > 0.9 * VDD and final > 0.9 * VDD
+    assert long <= delay <= long * (1 + PUSHOUT) * 1.01

@@ -6,7 +6,7 @@ crosspoint-cells is a cell library for embedded FPGA fabrics on IHP SG13G2 at 1.
 
 The layouts follow the ESD- and latchup-aware practice of the paper "Layout Design and Verification for Cell Library to Improve ESD/Latchup Reliability in Deep-Submicron CMOS Technology". A rail-tied source carries a limited, set number of contacts, and no VDD-tied N+ is placed near a VSS-tied N+. The library is meant for a sensor-interface chip whose boards must pass system-level ESD gun tests, so each cell's latchup and ESD figures are reported beside its timing and power.
 
-Every view is rebuilt from source. Python generators draw the layout, the schematics are hand-written CDL, and the Liberty will come from ngspice runs on the netlists that `signoff extract` writes. The library is judged on energy: the post-extraction energy per output transition of each cell must not exceed that of its nearest kit cell at equal load.
+Every view is rebuilt from source. Python generators draw the layout, the schematics are hand-written CDL, and the Liberty comes from ngspice runs on the netlists that `signoff extract` writes (section 11). The library is judged on energy: the post-extraction energy per output transition of each cell must not exceed that of its nearest kit cell at equal load.
 
 ## 2. Cells
 
@@ -14,9 +14,9 @@ The first release holds the cells below, the central four first.
 
 | Cell | Function | Pins | Nearest kit cell | Status |
 |---|---|---|---|---|
-| CFGLATCH_X1 | configuration bit, transparent while WE is high | D, WE, Q, QN | sg13g2_dlhq_1 | drawn, in sign-off |
+| CFGLATCH_X1 | configuration bit, transparent while WE is high | D, WE, Q, QN | sg13g2_dlhq_1 | drawn, characterised, in sign-off |
 | CFGDFF_X1 | configuration-chain flip-flop, rising edge | D, CLK, Q, QN | sg13g2_dfrbpq_1 (RESET_B high) | planned |
-| MUX4C_X1 | 4:1 routing mux, encoded selects | A0, A1, A2, A3, S0, S1, X | sg13g2_mux4_1 | drawn, in sign-off |
+| MUX4C_X1 | 4:1 routing mux, encoded selects | A0, A1, A2, A3, S0, S1, X | sg13g2_mux4_1 | drawn, characterised, in sign-off |
 | TBUFC_X2 | configuration-enabled tri-state track driver | A, EN, Z | sg13g2_ebufn_2 (TE_B inverted) | planned |
 | MUX2C_X1 | 2:1 routing mux | A0, A1, S, X | sg13g2_mux2_1 | planned |
 | MUX2C_X2 | 2:1 routing mux, double drive | A0, A1, S, X | sg13g2_mux2_2 | planned |
@@ -59,6 +59,20 @@ The figures below come from `signoff run signoff/crosspoint.toml` (checks lvs an
 | transistors | 14 | 18 |
 | contacts on each of the six rail-tied sources | 1 | not measured |
 | extracted wiring capacitance, CFGLATCH_X1.wiring_fF (fF) | 5.249 | not measured |
+
+The timing and leakage below are read from lib/crosspoint_typ_1p20V_25C.lib, written by `make char`, and from the kit's sg13g2_stdcell_typ_1p20V_25C.lib, at an input slew of 0.0966 ns and 10 fF on every output. The kit's tables have no 10 fF index, so its figures are interpolated linearly in load. Setup and hold are the entries at 0.0186 ns on both pins.
+
+| Figure (typ, 1.2 V, 25 C) | CFGLATCH_X1 | sg13g2_dlhq_1 |
+|---|---|---|
+| D to Q, rise and fall (ps) | 197.4, 252.6 | 236.9, 212.2 |
+| WE (GATE) to Q, rise and fall (ps) | 190.0, 298.3 | 211.0, 217.7 |
+| Q slew, rise and fall (ps) | 97.8, 100.1 | 51.7, 41.1 |
+| setup of D to WE falling, D rise and fall (ps) | 110.8, 113.0 | 102.7, 46.5 |
+| hold of D to WE falling, D rise and fall (ps) | -75.2, -72.6 | -95.4, -36.7 |
+| leakage, least to greatest of 6 states (pW) | 123.1 to 160.8 | 339.7 to 417.2 |
+| leakage, mean (pW) | 140.5 | 368.5 |
+
+The setup figures are larger because of the 10% push-out rule of section 11. QN is driven from Q, so with equal loads on both outputs the D to QN delay adds the QN inverter to D to Q.
 
 ## 4. MUX4C_X1
 
@@ -106,6 +120,17 @@ The figures below come from `signoff run signoff/crosspoint.toml` (checks lvs an
 | contacts on each of the eight rail-tied sources | 1 | not measured |
 | extracted wiring capacitance, MUX4C_X1.wiring_fF (fF) | 14.674 | not measured |
 | Metal2 | joins of N01, N23, S0B (two), S1B and XB, two jogs | none |
+
+Timing and leakage from the typical Liberty files, at 0.0966 ns and 10 fF as for CFGLATCH_X1, are given below.
+
+| Figure (typ, 1.2 V, 25 C) | MUX4C_X1 | sg13g2_mux4_1 |
+|---|---|---|
+| A0 to X with S0 = S1 = 0, rise and fall (ps) | 202.9, 241.9 | 202.5, 223.9 |
+| X slew, rise and fall (ps) | 73.6, 74.1 | 61.5, 58.7 |
+| leakage, least to greatest of 64 states (pW) | 117.2 to 230.4 | 346.8 to 578.4 |
+| leakage, mean (pW) | 174.9 | 465.0 |
+
+MUX4C_X1's leakage counts the power of inputs held high as well as VDD, because through the transmission gates they feed leakage that their drivers draw from VDD.
 
 The specification's area row for MUX4C_X1 reads the bounding box with the NWell and the rails, 46.36 um2 against its limit of 38.10 um2. It is a stretch row, and the miss stands on the pending list.
 
@@ -168,7 +193,7 @@ make
 make check
 ```
 
-`make` builds the library. It creates the Python 3.12 virtual environment in build/venv, compares template.yaml with the kit, draws the cells with their LEF views into build/gds and build/lef, merges them into build/cells.gds and runs esdcheck on the library and on the kit. `make check` runs the pytest suite and then `signoff run signoff/crosspoint.toml`.
+`make` builds the library. It creates the Python 3.12 virtual environment in build/venv, compares template.yaml with the kit, draws the cells with their LEF views into build/gds and build/lef, merges them into build/cells.gds, runs esdcheck on the library and on the kit, and characterises the cells at typ and slow into build/lib, with Verilog views into build/verilog. `make check` runs the pytest suite and then `signoff run signoff/crosspoint.toml`; some tests read build/, so `make` comes first.
 
 The make targets are listed below.
 
@@ -180,12 +205,16 @@ The make targets are listed below.
 | merge | build/cells.gds from build/gds/*.gds |
 | esd | esdcheck on build/cells.gds (build/esd.txt, fails on an error) and on the kit (build/reports/esd_kit.txt) |
 | reports | esd, then copies the kit report to reports/esd_kit.txt |
-| all | venv, template-check, cells, merge and esd (the default) |
+| library | venv, template-check, cells, merge and esd |
+| char | library, then `crosspoint char` at typ and slow into build/lib and `crosspoint verilog` from the committed typical Liberty into build/verilog |
+| views | copies build/lib to lib/ and writes verilog/ from it, after a full char run |
+| char-cells | `crosspoint char --cells $(CHAR)` merged into lib/, then verilog/ (for example `make char-cells CHAR=MUX4C_X1`) |
+| all | library and char (the default) |
 | test | pytest on tests/ |
 | check | test, then `signoff run signoff/crosspoint.toml` |
 | clean | removes build/ |
 
-Every cache is kept under build/, so the build does not depend on HOME. CI runs `bash .ci/run`, which installs the Debian packages it uses and then runs `make venv`, `make` and `make check` with an empty HOME, printing the time of each stage and the pending list.
+Every cache is kept under build/, so the build does not depend on HOME. CI runs `bash .ci/run`, which installs the Debian packages it uses and then runs `make venv`, `make library`, `make char` and `make check` with an empty HOME, printing the time of each stage, the core count, the transients of each corner and the pending list.
 
 ## 7. Required tools
 
@@ -197,9 +226,10 @@ The build needs the tools below on the machine.
 | Python 3.12 | the virtual environment (python3.12 on PATH, or the newest under /root/.pyenv/versions) |
 | IHP SG13G2 kit in $PDK_ROOT/ihp-sg13g2 | LEF, GDS and rule values for the row template, models for sign-off |
 | signoff | sign-off of the library, with the kit's KLayout deck, Magic, Netgen and ngspice |
-| ngspice with OSDI | the MUX4C topology deck in the tests, with the kit's .spiceinit and models |
+| ngspice with OSDI | the MUX4C topology deck and the constraint cross-check in the tests, with the kit's models |
+| libngspice (libngspice.so of ngspice 45, in /usr/local/lib, or named by NGSPICE_LIBRARY) | `crosspoint char`, which runs ngspice in its own process |
 
-`make venv` installs uv into the environment and, through it, gdsfactory 9.51, gplugins 2.1 with sax, pdk-schema, scikit-rf, pytest and PyYAML from PyPI, then ihp-gdsfactory 2.0.1 without its dependencies and the crosspoint package itself in editable mode.
+`make venv` installs uv into the environment and, through it, gdsfactory 9.51, gplugins 2.1 with sax, pdk-schema, scikit-rf, pytest, PyYAML and liberty-parser 0.0.29 from PyPI, then ihp-gdsfactory 2.0.1 without its dependencies and the crosspoint package itself in editable mode.
 
 `signoff` is the sign-off tool, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything which failed stands on the pending list. signoff/pending holds that list, one row for each figure not met yet and for each planned cell, check or fault not built yet, with its reason.
 
@@ -239,6 +269,58 @@ Each cell has the views below. All but the CDL are generated, and a committed ge
 | CDL schematic (cells/CELL.cdl) | hand-written, never derived from the layout | yes | CFGLATCH_X1, MUX4C_X1 |
 | GDS (build/gds/CELL.gds, build/cells.gds) | `crosspoint build`, `make merge` | no | CFGLATCH_X1, MUX4C_X1 |
 | LEF (lef/CELL.lef) | `crosspoint build`, from the layout | yes, equal to the rebuilt one | CFGLATCH_X1, MUX4C_X1 |
-| Verilog (verilog/CELL.v) | a functional model now, later written with specify from the typical Liberty | yes, and once written from the Liberty, exactly equal to the rebuilt one | CFGLATCH_X1 and MUX4C_X1, functional models |
-| Liberty (lib/crosspoint_typ_1p20V_25C.lib, lib/crosspoint_slow_1p08V_125C.lib) | `crosspoint char` | yes, equal to the rebuilt one within 1% | later |
+| Verilog (verilog/CELL.v) | `crosspoint verilog`, with specify, from the committed typical Liberty | yes, exactly equal to the rebuilt one | CFGLATCH_X1, MUX4C_X1 |
+| Liberty (lib/crosspoint_typ_1p20V_25C.lib, lib/crosspoint_slow_1p08V_125C.lib) | `crosspoint char` | yes, equal to the rebuilt one within 1% | CFGLATCH_X1, MUX4C_X1 |
+| Liberty at fast (build/lib) | not made yet | no | none |
 | datasheet (doc/datasheet.rst) | written before `signoff run` from the Liberty, the esdcheck report and the energy report | yes, exactly equal to the rebuilt one | later |
+
+## 11. Characterisation
+
+`crosspoint char` writes the Liberty files of the library from the netlists that `signoff extract signoff/crosspoint.toml CELL` writes to build/extracted, so the tables come from the same C-only extraction that signoff simulates again. Each corner runs as a process of its own with one ngspice session (libngspice, one thread) and its run folder build/char/CORNER, and the corners run side by side. Every arc of every cell is simulated inside that session. The Liberty files are built and written through liberty-parser, and they are written only when every corner has finished without an error.
+
+```
+crosspoint char --corner typ --corner slow --lib build/lib
+crosspoint char --corner typ --corner slow --cells MUX4C_X1 --lib lib
+crosspoint verilog --lib lib/crosspoint_typ_1p20V_25C.lib --out verilog
+```
+
+With `--cells`, only the named cells are simulated, and their groups replace those in the Liberty files already in `--lib`, so the other cells' groups are left as they were. The corners are those of the kit's Liberty files.
+
+| Corner | Process | VDD | Temperature | File |
+|---|---|---|---|---|
+| typ | tt | 1.20 V | 25 C | lib/crosspoint_typ_1p20V_25C.lib |
+| slow | ss | 1.08 V | 125 C | lib/crosspoint_slow_1p08V_125C.lib |
+
+Inputs are driven by straight ramps from ideal sources, and the tables use the kit's thresholds (50% delay, 20 to 80% slew, no derating). Every output carries the table's load, and both outputs of CFGLATCH_X1 are loaded alike. The table indices are listed below.
+
+| Table | Index 1 | Index 2 |
+|---|---|---|
+| delay, slew and output internal power | input slew 0.0186, 0.0966, 0.3294, 1.263, 2.5074 ns | load 0.001, 0.01, 0.039, 0.108, 0.3 pF |
+| input internal power | input slew, as above | none |
+| setup and hold | D slew 0.0186, 0.0966, 0.6408, 2.5074 ns | WE slew, the same four |
+| WE pulse width | WE slew, the same four | none |
+
+The measured quantities are defined as follows.
+
+- Internal energy of an output edge is the energy drawn from VDD over the step, less the standing current at its end and less C V^2 for each load that the step charges. When Q and QN switch together, each is given half.
+- Input internal energy is measured with the outputs quiet, at the lightest load.
+- Pin capacitance is the charge from the pin's source over the swing, averaged over an edge that switches the output and one that does not, at 50 ps.
+- Leakage is found by operating point in each state, with the stored level of CFGLATCH_X1 set by nodeset. It is the power of every source, so inputs held high count too.
+
+The data arcs of MUX4C_X1 carry `when` conditions on the selects and the select arcs conditions on the select and the two data inputs that it chooses between. For each arc one transient at 0.0966 ns and 10 fF steps through every state of the other data inputs, and the slowest state of each output edge is then run over the whole grid. At typ, the side states moved the S0 arcs by up to 14 ps (about 5%) and the data arcs by up to 3.4 ps.
+
+Setup and hold of D against the falling WE and the least WE pulse are searched by bisection. The search of each table entry starts from its neighbours (the entry to the left, or the one above, or the plane through three neighbours), finds a bracket by steps of 20 ps plus 0.2 times the larger slew, and then halves it six times. The table holds the passing end of the final interval. A setup or pulse trial passes only when the value is stored and the delay of every switching output, from D or from WE rising, is within 10% of its delay with early, stable data, so a path timed at the tabulated setup never sees a longer delay than the delay table gives. In a hold trial the output must not move, so it passes only when the value is kept and the output strays from its rail by at most 10% of the swing. A pulse shorter than its own ramps is not tried. The pulse entry is the larger of the widths that write 1 and 0.
+
+The runs use the integration settings of signoff's re-simulation except trtol, which is 1 instead of 0.15, with the largest step a fiftieth of each run. At three grid points of MUX4C_X1 this moved delays and energies by under 0.7% and halved the time of a run.
+
+A missing netlist, a measurement that the waveform does not allow (an output that does not settle, a threshold never crossed), a netlist that ngspice cannot load, an unreadable result of a corner, an unknown corner and a cell outside the library each end the command with an error that names the cell, the arc or bench, and the corner. No Liberty is written then, and the files in `--lib` are left unchanged.
+
+The Verilog views are written by `crosspoint verilog` from the committed typical Liberty, so they are rebuilt exactly. Each path delay is the cell_rise and cell_fall entry at 0.0966 ns (the kit's second slew index) and 10 fF. Each setup, hold and pulse-width limit is the entry at 0.0966 ns on both pins.
+
+tests/test_char_setup.py applies one entry of each constraint table again in a deck of its own, run by the ngspice program at trtol 0.15. The figures of the last run on this machine, from lib/crosspoint_typ_1p20V_25C.lib of `make char`, are given below.
+
+| Entry (typ, both slews 0.0966 ns, 1 fF) | Tabulated | At the entry | With early data or a long pulse | 30% short |
+|---|---|---|---|---|
+| setup, D rising | 168.5 ps | D to Q 169.4 ps | 158.3 ps (the D to Q table at 0.0966 ns and 1 fF gives 158.1 ps) | not stored |
+| hold, D rising | -126.8 ps | Q strays 9.0% of VDD | | Q flips |
+| pulse, writing 1 | 161.6 ps | WE to Q 160.5 ps | 150.4 ps | |
