@@ -16,8 +16,9 @@ built. A case is rated high when it would stop the normal flow or CI, and
 medium when it would leave a figure or a check in error.
 
 The fixes in Table 1 are already part of the architecture. The fixes in
-Table 2 are rules for steps that have not been built yet. Table 3 keeps the
-cases met while MUX4C_X1 was drawn, which change how the cell is built.
+Table 2 are rules for later steps, built as those steps land. Table 3 keeps the
+cases met while MUX4C_X1 was drawn, which change how the cell is built, and
+Table 4 those met while the first two cells were characterised.
 
 
 1. Findings of the plan review
@@ -72,8 +73,10 @@ Design review of the crosspoint-cells plan, section 2.
        at the neighbouring point,
        ``crosspoint char --cells`` for a changed cell, and a CI budget with
        10 min of margin (crosspoint-cells architecture, section 13).
-     - Stage times printed by .ci/run on 2 cores, in steps 4 and 5, not
-       built yet. Pending under the ``plan:`` row of characterisation.
+     - Stage times printed by .ci/run on 2 cores. With CFGLATCH_X1 and
+       MUX4C_X1 (step 4) the char stage ran 119 s in CI, with 1174 transients
+       at typ and 1250 at slow. It is measured again when the sequential
+       cells land (step 5).
    * - 4
      - Committed views that cannot be rebuilt
      - Verilog derived from the rebuilt Liberty may shift inside the 1%
@@ -86,10 +89,10 @@ Design review of the crosspoint-cells plan, section 2.
        exact. The datasheet is generated ahead of ``signoff run`` with
        rounded figures, and its pair is exact too. The fast-corner Liberty
        stays out of the repository until CI has time to rebuild it.
-     - The ``[[rebuilt]]`` pair of the LEF runs in ``signoff run`` from
-       step 1 on. The pairs of the Liberty, the Verilog with delays and the
-       datasheet come in steps 4 and 11, not built yet, and are pending under
-       the ``plan:`` rows of characterisation and the datasheet.
+     - The ``[[rebuilt]]`` pairs of lef/, lib/ (within 1%) and verilog/
+       (exact) run in ``signoff run`` from step 4 on, the Verilog being
+       written from the committed typical Liberty. The datasheet pair comes
+       in step 11, not built yet, and is pending under ``plan:datasheet``.
    * - 5
      - Pending rows for parts not built fail
      - A pending row keyed ``crosspoint:...`` for a cell missing from the
@@ -180,7 +183,10 @@ Design review of the crosspoint-cells plan, section 2.
        single grid point finds the slowest side state, and only that state
        is run over the full grid. The time of ``signoff run --only arcs`` on
        MUX8C_X1 is measured before the cell joins the library.
-     - Step 9, not built yet. Pending as ``plan:cell:MUX8C_X1``.
+     - MUX4C_X1 is characterised this way from step 4 on, and signoff's
+       arcs check compares each of its delays with the slowest side state
+       that its ``when`` allows. MUX8C_X1 is step 9, not built yet, pending
+       as ``plan:cell:MUX8C_X1``.
 
 
 2. Findings of the second review
@@ -230,11 +236,14 @@ cases in Table 2.
        the value is captured and the output delay is within 10% of its value
        with early, stable data. The constraint reported is the passing end
        of the final interval.
-     - Characterisation tests of steps 4 and 5, not built yet. Pending as
-       ``plan:char:setup-hold-pushout``.
+     - tests/test_char_rules.py (a delay of 1.0999 times the early-data
+       delay accepted, 1.1001 times refused) and tests/test_char_setup.py,
+       which applies D at one tabulated setup of CFGLATCH_X1 in a second
+       simulation (step 4). CFGDFF_X1 follows in step 5.
 
-Both cases hold for the plan as read, and neither was simulated, because
-step 1 contains neither the energy bench nor characterisation.
+Both cases hold for the plan as read. The first was not simulated, because
+step 1 contains no energy bench. The second is answered in step 4 by the rule
+of the characteriser.
 
 
 3. Cases met in drawing MUX4C_X1
@@ -300,3 +309,43 @@ layout or run that showed it.
        pending list as ``plan:area:MUX4C_X1`` until the cell is made
        narrower.
      - The stretch note of ``signoff run``.
+
+
+4. Cases met in characterising CFGLATCH_X1 and MUX4C_X1
+=======================================================
+
+The cases in Table 4 were found while ``crosspoint char`` was written, each
+with the run that showed it.
+
+.. list-table:: Table 4. Cases met in characterisation
+   :header-rows: 1
+   :widths: 4 14 32 8 24 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Leakage read at the end of a transient
+     - Read as the supply current at the end of a 20 ns step, the leakage of
+       CFGLATCH_X1 with WE low came out at 685 pW in state !D&!WE&!Q at typ,
+       where signoff's operating point gives 124 pW. Nodes between two off
+       devices are still drifting, and signoff's arcs check failed on it.
+     - medium
+     - Leakage is found by operating point in each state, with the stored
+       level set by nodeset.
+     - The leakage items of signoff's arcs check at typ and slow.
+   * - 2
+     - One side state for both edges of a mux arc
+     - In MUX4C_X1 the slowest side state of a select arc is often not the
+       same for the rising and the falling output. At typ the side states
+       move the S0 arcs by up to 38.8 ps (14.8%) and the data arcs by up to
+       4.4 ps. One state for both edges would leave one table below the
+       slowest state.
+     - medium
+     - The slowest state is picked for each output edge, and the grid is
+       run for each state picked.
+     - The delay items of signoff's arcs check, which compare each table
+       with the slowest side state that its ``when`` allows.

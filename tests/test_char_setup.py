@@ -8,7 +8,6 @@
 # program rather than the characteriser's session, at trtol 0.15.
 
 import os
-import re
 import subprocess
 from pathlib import Path
 

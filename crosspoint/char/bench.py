@@ -5,7 +5,6 @@
 import re
 from pathlib import Path
 
-import numpy as np
 
 from crosspoint.char.ngspice import OPTIONS, POINTS
 from crosspoint.char.waves import MeasureError, Waves, pwl
@@ -123,22 +122,3 @@ class Bench:
             self.session.command("destroy all")
         return power, outputs
 
-
-def settled(waves, pin, level, time, share=0.1):
-    """Whether pin sits within share of VDD of its rail at time."""
-    volts = waves.at(pin, time)
-    return abs(volts - level * waves.vdd) <= share * waves.vdd
-
-
-def require_settled(waves, pins, levels, time, what):
-    for pin in pins:
-        if not settled(waves, pin, levels[pin], time):
-            raise MeasureError(f"{what}: {pin} is at {waves.at(pin, time):.3g} V at "
-                               f"{time * 1e9:.4g} ns, not settled at {levels[pin]}")
-
-
-def mean(values):
-    values = list(values)
-    if not values:
-        raise MeasureError("no value to average")
-    return float(np.mean(values))

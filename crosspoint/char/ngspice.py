@@ -20,8 +20,9 @@ OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 
 # signoff re-simulates Liberty entries with trtol=0.15. At trtol=1, with the
-# largest step a fiftieth of the run, a transient takes half the time and
-# delays and energies at three grid points of MUX4C_X1 moved by under 0.7%.
+# largest step a fiftieth of the run, a transient takes half the time; at
+# three grid points of MUX4C_X1 delays moved by under 0.4% and energies by
+# under 1%.
 OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=1"
 POINTS = 50
 

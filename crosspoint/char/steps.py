@@ -88,8 +88,8 @@ def run(bench, start, steps, loads, name, keep=False):
         outcome.charge = {edge.pin: waves.charge(source(edge.pin), begin, end) for edge in edges}
         timed = edges[step.timed] if step.timed is not None else None
         for pin, level in outcome.switched.items() if timed else ():
-            outcome.delay[pin] = waves.delay(timed, pin, bool(level), end)
-            outcome.slew[pin] = waves.slew(pin, bool(level), timed.time, end)
+            outcome.delay[pin] = waves.delay(timed, pin, bool(level), end, begin)
+            outcome.slew[pin] = waves.slew(pin, bool(level), begin, end)
         outcomes.append(outcome)
     return outcomes
 

@@ -2,7 +2,7 @@
 # waves.py : input edges, trials and measurements on waveforms
 # ============================================================================
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -42,7 +42,6 @@ class Trial:
     end: float
     name: str = ""
     step: float = 0.0
-    notes: dict = field(default_factory=dict)
 
 
 def pwl(level, edges, vdd):
@@ -88,9 +87,14 @@ class Waves:
                                f"{share:.0%} of VDD between {begin * 1e9:.4g} and {end * 1e9:.4g} ns")
         return found[-1]
 
-    def delay(self, edge, pin, rising, end):
-        """From the input's 50% point to the output's last 50% crossing before end."""
-        return self.last_crossing(pin, DELAY_SHARE, rising, edge.time, end) - edge.time
+    def delay(self, edge, pin, rising, end, begin=None):
+        """From the input's 50% point to the output's last 50% crossing in [begin, end].
+
+        begin defaults to the input's 50% point; given earlier, a negative
+        delay can be measured.
+        """
+        begin = edge.time if begin is None else begin
+        return self.last_crossing(pin, DELAY_SHARE, rising, begin, end) - edge.time
 
     def slew(self, pin, rising, begin, end):
         low = self.last_crossing(pin, SLEW_LOW, rising, begin, end)

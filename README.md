@@ -307,11 +307,13 @@ The measured quantities are defined as follows.
 - Pin capacitance is the charge from the pin's source over the swing, averaged over an edge that switches the output and one that does not, at 50 ps.
 - Leakage is found by operating point in each state, with the stored level of CFGLATCH_X1 set by nodeset. It is the power of every source, so inputs held high count too.
 
-The data arcs of MUX4C_X1 carry `when` conditions on the selects and the select arcs conditions on the select and the two data inputs that it chooses between. For each arc one transient at 0.0966 ns and 10 fF steps through every state of the other data inputs, and the slowest state of each output edge is then run over the whole grid. At typ, the side states moved the S0 arcs by up to 14 ps (about 5%) and the data arcs by up to 3.4 ps.
+The data arcs of MUX4C_X1 carry `when` conditions on the selects and the select arcs conditions on the select and the two data inputs that it chooses between. For each arc one transient at 0.0966 ns and 10 fF steps through every state of the other data inputs, and the slowest state of each output edge is then run over the whole grid. In the CI run of this step (build/char/typ/results.json, which keeps the delay of every side state), the side states moved the S0 arcs by up to 38.8 ps (14.8%, X falling with S1 = 0, A0 = 1 and A1 = 0), the data arcs by up to 4.4 ps (1.8%) and the S1 arcs by up to 1.2 ps.
 
 Setup and hold of D against the falling WE and the least WE pulse are searched by bisection. The search of each table entry starts from its neighbours (the entry to the left, or the one above, or the plane through three neighbours), finds a bracket by steps of 20 ps plus 0.2 times the larger slew, and then halves it six times. The table holds the passing end of the final interval. A setup or pulse trial passes only when the value is stored and the delay of every switching output, from D or from WE rising, is within 10% of its delay with early, stable data, so a path timed at the tabulated setup never sees a longer delay than the delay table gives. In a hold trial the output must not move, so it passes only when the value is kept and the output strays from its rail by at most 10% of the swing. A pulse shorter than its own ramps is not tried. The pulse entry is the larger of the widths that write 1 and 0.
 
-The runs use the integration settings of signoff's re-simulation except trtol, which is 1 instead of 0.15, with the largest step a fiftieth of each run. At three grid points of MUX4C_X1 this moved delays and energies by under 0.7% and halved the time of a run.
+In the CI run on a clean clone with 2 cores, the char stage took 119 s, with 1174 transients at typ and 1250 at slow run side by side, about 0.087 s a transient. The committed Liberty files and those rebuilt there were identical byte for byte.
+
+The runs use the integration settings of signoff's re-simulation except trtol, which is 1 instead of 0.15, with the largest step a fiftieth of each run. At the point that tests/test_char_setup.py simulates again at trtol 0.15, D to Q with early data is 158.3 ps against 158.1 ps in the table. A probe of three grid points of MUX4C_X1 in both settings, whose deck was not kept, moved delays by under 0.4% and energies by under 1%, and the runs took half as long.
 
 A missing netlist, a measurement that the waveform does not allow (an output that does not settle, a threshold never crossed), a netlist that ngspice cannot load, an unreadable result of a corner, an unknown corner and a cell outside the library each end the command with an error that names the cell, the arc or bench, and the corner. No Liberty is written then, and the files in `--lib` are left unchanged.
 
