@@ -74,8 +74,8 @@ Design review of the crosspoint-cells plan, section 2.
        ``crosspoint char --cells`` for a changed cell, and a CI budget with
        10 min of margin (crosspoint-cells architecture, section 13).
      - Stage times printed by .ci/run on 2 cores. With CFGLATCH_X1 and
-       MUX4C_X1 (step 4) the char stage ran 119 s in CI, with 1174 transients
-       at typ and 1250 at slow. It is measured again when the sequential
+       MUX4C_X1 (step 4) the char stage ran 119 s and 131 s in two CI runs,
+       with 1174 transients at typ and 1250 at slow. It is measured again when the sequential
        cells land (step 5).
    * - 4
      - Committed views that cannot be rebuilt
@@ -185,8 +185,12 @@ Design review of the crosspoint-cells plan, section 2.
        MUX8C_X1 is measured before the cell joins the library.
      - MUX4C_X1 is characterised this way from step 4 on, and signoff's
        arcs check compares each of its delays with the slowest side state
-       that its ``when`` allows. MUX8C_X1 is step 9, not built yet, pending
-       as ``plan:cell:MUX8C_X1``.
+       that its ``when`` allows. A side-state transient costs about one
+       grid transient a state, so sweeping all 128 or 64 states of each
+       MUX8C_X1 arc would take about 9 min a corner on 2 cores. The sweep is
+       to be cut to the inputs that reach the arc's path, pending as
+       ``plan:char:mux8c-side-states``. MUX8C_X1 is step 9, not built yet,
+       pending as ``plan:cell:MUX8C_X1``.
 
 
 2. Findings of the second review
