@@ -96,21 +96,15 @@ class _Finished:
         return 0
 
 
-def test_unreadable_corner_results_are_refused(tmp_path):
+@pytest.mark.parametrize("text, message", [
+    ('{"CFGLATCH_X1": {"timing": [', "missing or unreadable"),
+    ('{"MUX4C_X1": {}}', "no result for CFGLATCH_X1"),
+], ids=["garbled", "cell missing"])
+def test_unusable_corner_results_are_refused(tmp_path, text, message):
     folder = tmp_path / "typ"
     folder.mkdir()
-    (folder / "results.json").write_text('{"CFGLATCH_X1": {"timing": [')
+    (folder / "results.json").write_text(text)
     log = open(folder / "char.log", "w")
 
-    with pytest.raises(CrosspointError, match="missing or unreadable"):
-        char.finish_corner("typ", _Finished(), log, folder, ["CFGLATCH_X1"])
-
-
-def test_corner_results_without_a_cell_are_refused(tmp_path):
-    folder = tmp_path / "typ"
-    folder.mkdir()
-    (folder / "results.json").write_text('{"MUX4C_X1": {}}')
-    log = open(folder / "char.log", "w")
-
-    with pytest.raises(CrosspointError, match="no result for CFGLATCH_X1"):
+    with pytest.raises(CrosspointError, match=message):
         char.finish_corner("typ", _Finished(), log, folder, ["CFGLATCH_X1", "MUX4C_X1"])

@@ -6,7 +6,7 @@ from crosspoint.char import steps as stepping
 from crosspoint.char.corners import LOADS, NS, PF, QUICK, SLEWS, TYPICAL_LOAD, TYPICAL_SLEW
 from crosspoint.char.rules import slowest
 from crosspoint.char.steps import Change, Step
-from crosspoint.char.waves import MeasureError
+from crosspoint.char.waves import MeasureError, ramp
 from crosspoint.errors import CrosspointError
 
 # settling time after an edge: a fixed part and one for each farad of load
@@ -15,7 +15,7 @@ SETTLE_PER_FARAD = 4.5e4
 
 
 def window(slew, load):
-    return slew / 0.6 + SETTLE + SETTLE_PER_FARAD * load
+    return ramp(slew) + SETTLE + SETTLE_PER_FARAD * load
 
 
 def where(cell, arc, corner):

@@ -5,7 +5,6 @@
 import re
 from pathlib import Path
 
-
 from crosspoint.char.ngspice import OPTIONS, POINTS
 from crosspoint.char.waves import MeasureError, Waves, pwl
 from crosspoint.errors import CrosspointError
@@ -79,7 +78,7 @@ class Bench:
         if unknown:
             raise CrosspointError(f"trial {trial.name}: start levels do not match the inputs")
         self._apply(trial)
-        step = trial.step or max(1e-12, trial.end / POINTS)
+        step = max(1e-12, trial.end / POINTS)
         self.session.command(f"save time {' '.join(self.saved)}")
         self.session.command(f"tran {step:.6g} {trial.end:.9g} 0 {step:.6g}")
         self.transients += 1

@@ -9,6 +9,7 @@ from crosspoint.char.arcs import Runner, quick, toggles, window
 from crosspoint.char.corners import CONSTRAINTS, LOADS, NS, PF, QUICK
 from crosspoint.char.rules import greatest, hold_passes, pushout_passes, search
 from crosspoint.char.steps import Change, Step
+from crosspoint.char.waves import ramp
 from crosspoint.errors import CrosspointError
 
 # constraint searches: first start, and bracket width from the slews
@@ -121,7 +122,7 @@ def constraint_trial(runner, kind, level, constrained, related, value, load):
 
 def _shorter_than_ramps(kind, value, constrained):
     """Whether a pulse is shorter than its own ramps, which no straight-ramp source can make."""
-    return kind == "pulse" and value <= constrained / 0.6
+    return kind == "pulse" and value <= ramp(constrained)
 
 
 class ConstraintTrials:
@@ -135,7 +136,7 @@ class ConstraintTrials:
     def reference(self, constrained, related):
         key = (constrained, related)
         if key not in self.early:
-            far = 2 * (constrained + related) / 0.6 + window(QUICK * NS, self.load)
+            far = 2 * ramp(constrained + related) + window(QUICK * NS, self.load)
             outcome, held = constraint_trial(self.runner, self.kind, self.level, constrained, related, far, self.load)
             self.count += 1
             if outcome.after != held:

@@ -5,7 +5,7 @@
 from dataclasses import dataclass, field
 
 from crosspoint.char.bench import SUPPLY, source
-from crosspoint.char.waves import SLEW_HIGH, SLEW_LOW, Edge, MeasureError, Trial
+from crosspoint.char.waves import Edge, MeasureError, Trial, ramp
 
 LEAD = 0.2e-9
 SETTLED = 0.1
@@ -62,7 +62,7 @@ def sequence(start, steps, loads, name):
     time = LEAD
     for step in steps:
         made = []
-        base = time + max(change.slew / (SLEW_HIGH - SLEW_LOW) / 2 - change.offset for change in step.changes)
+        base = time + max(ramp(change.slew) / 2 - change.offset for change in step.changes)
         for change in step.changes:
             if levels[change.pin] == change.level:
                 raise MeasureError(f"{name}: step {step.name} leaves {change.pin} at {change.level}")

@@ -18,6 +18,11 @@ class MeasureError(CrosspointError):
     """A measurement that the waveform does not allow."""
 
 
+def ramp(slew):
+    """Length of a straight rail-to-rail ramp of the given 20-80% slew."""
+    return slew / (SLEW_HIGH - SLEW_LOW)
+
+
 @dataclass(frozen=True)
 class Edge:
     """An input edge: its 50% point, direction and 20-80% slew (seconds)."""
@@ -29,7 +34,7 @@ class Edge:
 
     @property
     def ramp(self):
-        return self.slew / (SLEW_HIGH - SLEW_LOW)
+        return ramp(self.slew)
 
 
 @dataclass
@@ -41,7 +46,6 @@ class Trial:
     loads: dict
     end: float
     name: str = ""
-    step: float = 0.0
 
 
 def pwl(level, edges, vdd):
