@@ -48,6 +48,23 @@ def _esdcheck(args):
     print(f"crosspoint esdcheck: {len(results)} cell(s), no error")
 
 
+def _pinaccess(args):
+    from crosspoint import pinaccess
+
+    results, text = pinaccess.run(args.lefs, gds=args.gds or (), neighbours=args.neighbours,
+                                  report_path=args.report, tech_lef=args.tech_lef, kit=args.kit,
+                                  pdk_root=args.pdk_root)
+    print("\n".join(pinaccess.summary(results)))
+    gated = [result for result in results if result.gated]
+    failed = [f"{pin.cell} {pin.pin}" for result in gated for pin in result.failed()]
+    overreached = [f"{pin.cell} {pin.pin}" for result in gated for pin in result.overreached()]
+    if failed or overreached:
+        raise CrosspointError("; ".join(
+            text for text in (failed and f"no Via1 landing on {', '.join(failed)}",
+                              overreached and f"a Via1 reaches too near on {', '.join(overreached)}") if text))
+    print(f"crosspoint pinaccess: {len(results)} cell(s), every gated pin has a landing and keeps its reach")
+
+
 def _char(args):
     from crosspoint import char
 
@@ -95,6 +112,17 @@ def parser():
     cmd.add_argument("--kit", default="ihp-sg13g2")
     cmd.add_argument("--pdk-root", default=None, help="default: $PDK_ROOT")
     cmd.set_defaults(run=_esdcheck)
+
+    cmd = sub.add_parser("pinaccess", help="Via1 landings on every signal pin beside any neighbour")
+    cmd.add_argument("lefs", nargs="+", help="LEF files, every macro is checked")
+    cmd.add_argument("--gds", action="append", default=None, help="layout of the library cells; repeat for more")
+    cmd.add_argument("--neighbours", action="append", default=None,
+                     help="LEF of the neighbours besides the checked cells (default: the kit's cell LEF)")
+    cmd.add_argument("--tech-lef", default=None, help="default: the kit's tech LEF")
+    cmd.add_argument("--report", default=None, help="text report")
+    cmd.add_argument("--kit", default="ihp-sg13g2")
+    cmd.add_argument("--pdk-root", default=None, help="default: $PDK_ROOT")
+    cmd.set_defaults(run=_pinaccess)
 
     cmd = sub.add_parser("char", help="characterise the cells at corners, write Liberty")
     cmd.add_argument("--corner", action="append", required=True, help="typ, slow or fast; repeat for more")

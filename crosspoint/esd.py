@@ -367,16 +367,22 @@ def check_cell(layout, cell, layers, ports, settings, file=""):
 # Files
 # ----------------------------------------------------------------------------
 
+def read_gds(path):
+    """A GDS file as a klayout.db layout; an unreadable file is an error."""
+    if not Path(path).is_file():
+        raise CrosspointError(f"cannot read {path}: no such file")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CrosspointError(f"cannot read {path}: {str(error).splitlines()[0]}") from None
+    return layout
+
+
 def check_files(paths, layers, ports, settings):
     results = []
     for path in paths:
-        if not Path(path).is_file():
-            raise CrosspointError(f"cannot read {path}: no such file")
-        layout = kdb.Layout()
-        try:
-            layout.read(str(path))
-        except RuntimeError as error:
-            raise CrosspointError(f"cannot read {path}: {str(error).splitlines()[0]}") from None
+        layout = read_gds(path)
         tops = sorted(layout.top_cells(), key=lambda cell: cell.name)
         if not tops:
             raise CrosspointError(f"{path} holds no cell")

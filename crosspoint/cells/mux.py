@@ -21,8 +21,18 @@
 # jog. The data straps close each pair, so the pairs sit at the two ends of
 # the cell with an S0 inverter each, and only S0 runs the whole length.
 # Metal1 tracks in the channel carry the horizontal routes, and the other
-# internal nodes cross the rows on Metal2 as well. Every pin keeps a clear
-# Via1 landing.
+# internal nodes cross the rows on Metal2 as well.
+#
+# The platform's Metal2 tracks (0.42 um) miss the 0.48 um site, so the router
+# drops a Via1 at the centre of a pin shape or wherever a track crosses it,
+# in either orientation, and lets the pad reach past the pin. Each pin has a
+# shape whose centre takes that Via1 with its Metal1 pad M1.b from other nets
+# and its Metal2 pad Mn.b from the cell's own Metal2. The outer straps A0 and
+# A2 face the next cell, so they stand in from the edges far enough that a
+# Via1 anywhere on them keeps its pad half of M1.b inside the edge; that
+# takes most of the slack of the 21-site width. The right pair's Metal2 jog
+# runs at level 2, below the middle of the A3 strap, and the S1 pad reaches
+# right, clear of the S1B join.
 
 from crosspoint.cells import primitives as draw
 from crosspoint.cells.primitives import nm
@@ -41,8 +51,10 @@ WIDTH_P_OUT   = 840
 
 TRANSISTORS = 24
 
-# pins and data straps wide enough for a Via1 landing
-STRAP = 250
+# pins and data straps wide enough for a Via1 landing; the outer straps are
+# narrower, so that they can stand farther in from the cell edges
+STRAP       = 250
+OUTER_STRAP = 220
 
 
 class Side:
@@ -194,10 +206,10 @@ def mux4c(template, drive=1, src_contacts=1, name=None):
         for x in (0, node, inner):
             contact(side, x, n_cut)
             contact(side, x, p_cut)
-        for pin, x1 in ((outer_pin, cut - STRAP), (inner_pin, inner)):
-            metal(side, x1, n_cut - endcap, x1 + STRAP, p_cut + cut + endcap)
-            side.rect("Metal1.pin", x1, n_cut - endcap, x1 + STRAP, p_cut + cut + endcap)
-            canvas.label(pin, side.x(x1 + STRAP // 2), (first + last) // 2)
+        for pin, x1, x2 in ((outer_pin, cut - OUTER_STRAP, cut), (inner_pin, inner, inner + STRAP)):
+            metal(side, x1, n_cut - endcap, x2, p_cut + cut + endcap)
+            side.rect("Metal1.pin", x1, n_cut - endcap, x2, p_cut + cut + endcap)
+            canvas.label(pin, side.x((x1 + x2) // 2), (first + last) // 2)
 
         # S0B on lower gate 1 and upper gate 2, joined on Metal1
         gate(side, gate_1, poly_bottom, level[1] + cut + border)
@@ -244,8 +256,13 @@ def mux4c(template, drive=1, src_contacts=1, name=None):
     # Left pair
     # ------------------------------------------------------------------------
 
+    # a long Via1 pad centred on the outer strap's edge stays half of M1.b inside
+    pad_half = via // 2 + via_m1
+    inset = max(edge + rules.Cnt_c, space // 2 + pad_half - (cut - OUTER_STRAP))
+    inset = -(-inset // rules.grid) * rules.grid
+
     sources = []
-    left = Side(canvas, edge + rules.Cnt_c, mirror=False)
+    left = Side(canvas, inset, mirror=False)
     pair(left, ("A0", "A1"), level[1], sources)
 
     # the S0 pin is on the left S0 inverter, clear of the S0B join
@@ -292,8 +309,10 @@ def mux4c(template, drive=1, src_contacts=1, name=None):
     pad(left, s1_pad, level[4])
     left.rect("GatPoly", gate_1s, level[4], gate_a + length, level[4] + length)
     gate(left, gate_a, level[4], poly_top)
-    metal(left, s1_pad - endcap, level[3] + endcap, s1_pad + 320, level[4] + cut)
-    left.rect("Metal1.pin", s1_pad - endcap, level[3] + endcap, s1_pad + 320, level[4] + cut)
+    # the pad reaches right so that its centre's Via1 clears the S1B join
+    s1_end = s1_pad + 410
+    metal(left, s1_pad - endcap, level[3] + endcap, s1_end, level[4] + cut)
+    left.rect("Metal1.pin", s1_pad - endcap, level[3] + endcap, s1_end, level[4] + cut)
     canvas.label("S1", left.x(s1_pad + 160), level[4])
 
     rail_source(left, source_a, sources)
@@ -357,11 +376,12 @@ def mux4c(template, drive=1, src_contacts=1, name=None):
 
     drain_landing = drain_s + cut // 2 + landing
     least = left.x(riser + cut + endcap) + space + drain_landing
-    width = -(-(least + rules.Cnt_c + edge) // site) * site
-    right = Side(canvas, width - edge - rules.Cnt_c, mirror=True)
-    pair(right, ("A2", "A3"), level[3], sources)
+    width = -(-(least + inset) // site) * site
+    right = Side(canvas, width - inset, mirror=True)
+    pair(right, ("A2", "A3"), level[2], sources)
 
-    # N23 to gate c at level 3, S0 through the middle at level 5
+    # N23 up from its tap to gate c at level 3, S0 through the middle at level 5
+    metal(right, tap_centre - via // 2 - via_m1, level[2], tap_centre + via // 2 + via_m1, level[3] + cut)
     canvas.rect("Metal1", left.x(c_pad - endcap), level[3], right.x(tap_centre), level[3] + cut)
     canvas.rect("Metal1", left.x(gate_s), level[5], right.x(gate_s), level[5] + cut)
 
