@@ -15,6 +15,7 @@ TYPICAL    := lib/crosspoint_typ_1p20V_25C.lib
 LAYERS     := $(BUILD)/layers.txt
 MERGED     := $(BUILD)/cells.gds
 KIT_GDS     = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+KIT_LEF     = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 
 # Python 3.12
 # A pyenv shim needs a HOME to find its versions, so a shim on PATH is
@@ -52,11 +53,11 @@ endif
 export PDK_ROOT                      ?= /opt/pdk
 unexport PDK
 
-.PHONY: all library venv template-check cells merge esd char views char-cells reports test check clean
+.PHONY: all library venv template-check cells merge esd pinaccess pairs char views char-cells reports test check clean
 
 all: library char
 
-library: venv template-check cells merge esd
+library: venv template-check cells merge esd pinaccess
 
 # ----------------------------------------------------------------------------
 # virtual environment
@@ -101,6 +102,22 @@ esd: merge
 	$(CROSSPOINT) esdcheck $(MERGED) --sources --report $(BUILD)/esd.txt
 	$(CROSSPOINT) esdcheck $(KIT_GDS) --report $(BUILD)/reports/esd_kit.txt
 
+# Via1 landings on every signal pin beside any neighbour: gated on the
+# library, reported on the kit
+pinaccess: cells
+	$(CROSSPOINT) pinaccess $(BUILD)/lef/*.lef $(addprefix --gds ,$(wildcard $(BUILD)/gds/*.gds)) \
+	  --report $(BUILD)/reports/pinaccess.txt
+	$(CROSSPOINT) pinaccess $(KIT_LEF) --report $(BUILD)/reports/pinaccess_kit.txt
+
+# ----------------------------------------------------------------------------
+# routed pairs
+# ----------------------------------------------------------------------------
+
+# abutted pairs of every row cell routed by ORFS with the platform's own
+# tracks; fails on any detail-route violation or broken abutment
+pairs: library
+	tile/pairs/run.sh --report $(BUILD)/pairs/route_report.txt
+
 # ----------------------------------------------------------------------------
 # characterisation
 # ----------------------------------------------------------------------------
@@ -124,9 +141,10 @@ char-cells: library
 	$(CROSSPOINT) verilog --lib $(TYPICAL) --out verilog
 
 # committed reports, rebuilt in CI and compared by signoff
-reports: esd
+reports: esd pinaccess
 	mkdir -p reports
 	cp $(BUILD)/reports/esd_kit.txt reports/esd_kit.txt
+	cp $(BUILD)/reports/pinaccess.txt $(BUILD)/reports/pinaccess_kit.txt reports/
 
 # ----------------------------------------------------------------------------
 # tests and sign-off

@@ -1,0 +1,182 @@
+# ============================================================================
+# test_pairs.py : route report gate and netlist check of the pairs block
+# ============================================================================
+
+import importlib.util
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+PAIRS      = REPOSITORY / "tile" / "pairs"
+FIXTURES   = Path(__file__).resolve().parent / "fixtures" / "pairs"
+PYTHON     = REPOSITORY / "build" / "venv" / "bin" / "python"
+
+INPUTS = {
+    "log":       FIXTURES / "route_clean.txt",
+    "drc":       FIXTURES / "drc_clean.txt",
+    "check":     FIXTURES / "check_clean.txt",
+    "instances": FIXTURES / "instances.txt",
+    "lef":       FIXTURES / "cell.lef",
+}
+
+
+def load_report_module():
+    """route_report.py imported by path; it finds edge_metal.py beside it."""
+    sys.path.insert(0, str(PAIRS))
+    try:
+        spec = importlib.util.spec_from_file_location("route_report", PAIRS / "route_report.py")
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+    finally:
+        sys.path.remove(str(PAIRS))
+    return module
+
+
+route_report = load_report_module()
+
+
+def run_report(folder, **changes):
+    """Exit status, report text and stderr of route_report.py on the fixtures."""
+    inputs = {**INPUTS, **changes}
+    output = folder / "route_report.txt"
+    command = [str(PYTHON), "-B", str(PAIRS / "route_report.py")]
+    for name, path in inputs.items():
+        command += [f"--{name}", str(path)]
+    command += [
+        "--lef-source", "fixture",
+        "--seconds",    "1",
+        "--cores",      "1",
+        "--seed",       "1",
+        "--command",    "test_pairs.py",
+        "--output",     str(output),
+    ]
+    result = subprocess.run(command, cwd=REPOSITORY, capture_output=True, text=True, timeout=60)
+    report = output.read_text() if output.is_file() else None
+    return result.returncode, report, result.stderr
+
+
+def run_netlist(*options):
+    command = [str(PYTHON), "-B", str(PAIRS / "netlist.py"), "--check", *options]
+    return subprocess.run(command, cwd=REPOSITORY, capture_output=True, text=True, timeout=60)
+
+
+# ----------------------------------------------------------------------------
+# route report gate
+# ----------------------------------------------------------------------------
+
+def test_clean_route_passes(tmp_path):
+    status, report, errors = run_report(tmp_path)
+    assert status == 0, errors
+    assert "Result      pass" in report
+    assert "Final count: 0 in the route log, 0 in drc_clean.txt." in report
+    assert report.rstrip().endswith("every group pin is on a net with two or more terminals")
+
+
+def test_violations_left_in_route_log_fail(tmp_path):
+    status, report, errors = run_report(tmp_path, log=FIXTURES / "route_three.txt")
+    assert status != 0
+    assert "Result      fail" in report
+    assert "the route log ends with 3 violations" in errors
+
+
+def test_drc_report_against_clean_log_fails(tmp_path):
+    status, report, errors = run_report(tmp_path, drc=FIXTURES / "drc_three.txt")
+    assert status != 0
+    assert "drc_three.txt lists 3 violations" in errors
+    assert "the route log gives 0 violations and drc_three.txt 3" in errors
+    assert "Result      fail" in report
+
+
+def test_log_without_iteration_fails(tmp_path):
+    status, report, errors = run_report(tmp_path, log=FIXTURES / "route_none.txt")
+    assert status != 0
+    assert "no detail-route iterations" in errors
+    assert "Result      fail" in report
+
+
+def test_log_cut_off_mid_route_fails(tmp_path):
+    status, report, errors = run_report(tmp_path, log=FIXTURES / "route_skipped.txt")
+    assert status != 0
+    assert "the last detail route in the route log does not complete" in errors
+    assert "Result      fail" in report
+
+
+def test_broken_abutment_fails(tmp_path):
+    status, report, errors = run_report(tmp_path, check=FIXTURES / "check_broken.txt")
+    assert status != 0
+    assert "does not end with 'every abutment holds'" in errors
+    assert "Result      fail" in report
+
+
+@pytest.mark.parametrize("name", ["log", "drc", "check", "instances", "lef"])
+def test_missing_input_fails(tmp_path, name):
+    stale = tmp_path / "route_report.txt"
+    stale.write_text("Result      pass\n")
+    status, report, errors = run_report(tmp_path, **{name: tmp_path / "missing.txt"})
+    assert status != 0
+    assert "missing.txt" in errors
+    assert report.splitlines()[2] == "Result      fail"
+
+
+def test_garbled_drc_report_fails(tmp_path):
+    garbled = tmp_path / "drc.txt"
+    garbled.write_text("\x00\x17 routing aborted\n")
+    status, _, errors = run_report(tmp_path, drc=garbled)
+    assert status != 0
+    assert "cannot read" in errors
+
+
+# ----------------------------------------------------------------------------
+# parsers
+# ----------------------------------------------------------------------------
+
+def test_skipped_iterations():
+    runs, complete = route_report.read_iterations(FIXTURES / "route_skipped.txt")
+    assert len(runs) == 1 and not complete
+    run = runs[0]
+    assert len(run) == 16
+    assert run[0]  == (0,  "optimization",   289)
+    assert run[6]  == (6,  "stubborn tiles", 29)
+    assert run[-1] == (15, "guides tiles",   29)
+    assert [entry for entry in run if entry[1] == "skipped"] == [
+        (9,  "skipped", None),
+        (12, "skipped", None),
+        (13, "skipped", None),
+        (14, "skipped", None),
+    ]
+    rows = route_report.collapse_skipped(run)
+    assert [row for row in rows if row[2] == "skipped"] == [(9, 9, "skipped", None), (12, 14, "skipped", None)]
+    assert route_report.final_count(runs) == 29
+
+
+def test_drc_entry():
+    first = route_report.read_violations(FIXTURES / "drc_three.txt")[0]
+    assert first == {
+        "type":    "Metal Spacing",
+        "sources": ["net:mux_same_1_left_x", "net:shared_a2"],
+        "box":     (50.79, 39.695, 50.925, 39.985),
+        "layer":   "Metal1",
+    }
+
+
+# ----------------------------------------------------------------------------
+# netlist
+# ----------------------------------------------------------------------------
+
+def test_netlist_check_passes():
+    result = run_netlist()
+    assert result.returncode == 0, result.stderr
+
+
+def test_netlist_check_fails_on_altered_copy(tmp_path):
+    original = (PAIRS / "pairs.v").read_text()
+    altered = original.replace(".D  (shared_d)", ".D  (shared_a0)", 1)
+    assert altered != original
+    copy = tmp_path / "pairs.v"
+    copy.write_text(altered)
+    result = run_netlist("--output", str(copy))
+    assert result.returncode != 0
+    assert "out of date" in result.stderr
