@@ -18,7 +18,8 @@ medium when it would leave a figure or a check in error.
 The fixes in Table 1 are already part of the architecture. The fixes in
 Table 2 are rules for later steps, built as those steps land. Table 3 keeps the
 cases met while MUX4C_X1 was drawn, which change how the cell is built, and
-Table 4 those met while the first two cells were characterised.
+Table 4 those met while the first two cells were characterised. Table 5 keeps
+the cases met while the router's access to the pins was repaired.
 
 
 1. Findings of the plan review
@@ -353,3 +354,73 @@ with the run that showed it.
        run for each state picked.
      - The delay items of signoff's arcs check, which compare each table
        with the slowest side state that its ``when`` allows.
+
+
+5. Cases met in the pin-access repair
+=====================================
+
+The cases in Table 5 were found while the pin-access check was written and
+the abutted pairs were routed (README, section 6), each with the run that
+showed it. They follow finding 18 of the design review of the plan, the 23
+Metal1 spacing violations between abutted MUX4C_X1 in a routed block.
+
+.. list-table:: Table 5. Cases met in the pin-access repair
+   :header-rows: 1
+   :widths: 4 14 32 8 24 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Centre landings alone do not keep abutted pins apart
+     - With A0 and A2 of MUX4C_X1 moved from 0.09 to 0.11 um off the
+       edges, every Via1 at a pin centre kept half of M1.b inside the edge,
+       yet the routed pairs block still ended at 3 Metal1 spacing
+       violations. The router dropped a Via1 on the Metal2 track that
+       crossed the left cell's A2 off its centre, and its pad reached
+       within 0.105 um of the shared edge, facing a pad on the next cell's
+       A0 (R0 R0, MX MX and R0 MY pairs alike).
+     - high
+     - A second rule of ``crosspoint pinaccess``, reach: a Via1 centred at
+       either end of a shape's width keeps the same spaces, gated on the
+       library. A0 and A2 are 0.22 um wide and stand 0.235 um in, using
+       210 nm of the 260 nm slack of the 21-site width.
+     - tests/test_pinaccess.py (a strap end 0.085 and 0.090 um in), the
+       fault mux4c_edge_pin, and the pairs block at every track phase
+       (tile/pairs/route_report.txt).
+   * - 2
+     - Pin centres under the cell's own Metal2
+     - The centre of MUX4C_X1's A3 strap lay under the N23 jog on Metal2,
+       and both shapes of S1 had Metal2 within 0.120 and 0.165 um of a
+       Via1 at their centres, under Mn.b (0.21 um). The earlier test found a
+       clear landing somewhere on each pin and passed, while the router
+       lands at the centre or on a track.
+     - medium
+     - The right pair's jog runs at level 2 and N23 rises to level 3 on
+       Metal1; the S1 pad reaches 90 nm further right. The landing rule
+       requires one Via1 at a shape's centre clear of the cell's own Metal2.
+     - tests/test_pinaccess.py on both library cells, in CI.
+   * - 3
+     - One kit cell has no centre landing on a pin
+     - The only shape of D of sg13g2_sdfbbp_1 lies under the cell's own
+       Metal2 at its centre, so no Via1 fits there. The kit's cells are the
+       reference of the landing rule, and this one misses it.
+     - medium
+     - None: it is the kit's cell. The kit is reported and never gated,
+       and the test lists the cell as an expected failure.
+     - reports/pinaccess_kit.txt and tests/test_pinaccess.py.
+   * - 4
+     - The kit does not keep the reach rule
+     - 26 of the 283 signal pins of the kit do not keep the reach, for
+       example sg13g2_and2_1's A, where a Via1 at the shape's end reaches
+       0.040 um outside the cell.
+     - medium
+     - None: the reach rule is the library's own. The kit is reported on
+       it, and sg13g2_and2_1 stands beside each library cell in the pairs
+       block.
+     - reports/pinaccess_kit.txt and the kit-neighbour groups of the pairs
+       block.
+

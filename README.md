@@ -6,7 +6,7 @@ crosspoint-cells is a cell library for embedded FPGA fabrics on IHP SG13G2 at 1.
 
 The layouts follow the ESD- and latchup-aware practice of the paper "Layout Design and Verification for Cell Library to Improve ESD/Latchup Reliability in Deep-Submicron CMOS Technology". A rail-tied source carries a limited, set number of contacts, and no VDD-tied N+ is placed near a VSS-tied N+. The library is meant for a sensor-interface chip whose boards must pass system-level ESD gun tests, so each cell's latchup and ESD figures are reported beside its timing and power.
 
-Every view is rebuilt from source. Python generators draw the layout, the schematics are hand-written CDL, and the Liberty comes from ngspice runs on the netlists that `signoff extract` writes (section 11). The library is judged on energy: the post-extraction energy per output transition of each cell must not exceed that of its nearest kit cell at equal load.
+Every view is rebuilt from source. Python generators draw the layout, the schematics are hand-written CDL, and the Liberty comes from ngspice runs on the netlists that `signoff extract` writes (section 12). The library is judged on energy: the post-extraction energy per output transition of each cell must not exceed that of its nearest kit cell at equal load.
 
 ## 2. Cells
 
@@ -72,7 +72,7 @@ The timing and leakage below are read from lib/crosspoint_typ_1p20V_25C.lib, wri
 | leakage, least to greatest of 6 states (pW) | 123.1 to 160.8 | 339.7 to 417.2 |
 | leakage, mean (pW) | 140.5 | 368.5 |
 
-The setup figures are larger because of the 10% push-out rule of section 11. QN is driven from Q, so with equal loads on both outputs the D to QN delay adds the QN inverter to D to Q.
+The setup figures are larger because of the 10% push-out rule of section 12. QN is driven from Q, so with equal loads on both outputs the D to QN delay adds the QN inverter to D to Q.
 
 ## 4. MUX4C_X1
 
@@ -90,7 +90,16 @@ The candidates were compared at schematic level by benches/mux4c_topology.sp, ru
 
 tests/test_topology.py runs the deck again and checks that the drawn form is the least. It also checks the deck against a hand calculation: 10 fF more on the driver costs 14.50 fJ on a rising edge against C V^2 = 14.40 fJ, and 0.09 fJ on a falling one. The post-extraction figure against sg13g2_mux4_1 comes with the energy bench of step 4b.
 
-Each transmission-gate pair sits at one end of the cell with its data inputs on full-height Metal1 straps and its own S0 inverter, so only S0 runs the whole length. Inside a pair the two select phases cross, S0 on GatPoly and S0B on Metal1. The shared node of each pair and the nodes S0B, S1B and XB cross the rows on short Metal2 joins, and each shared node leaves its pair on a Metal2 jog over the inner data strap. X crosses the rows on a 0.30 um wide GatPoly riser beside the output diffusion, so no Metal2 lies over the output. Every signal pin keeps a Via1 landing clear of the cell's Metal2 by the Metal2 space, which tests/test_mux4c.py checks.
+Each transmission-gate pair sits at one end of the cell with its data inputs on full-height Metal1 straps and its own S0 inverter, so only S0 runs the whole length. Inside a pair the two select phases cross, S0 on GatPoly and S0B on Metal1. The shared node of each pair and the nodes S0B, S1B and XB cross the rows on short Metal2 joins, and each shared node leaves its pair on a Metal2 jog over the inner data strap. X crosses the rows on a 0.30 um wide GatPoly riser beside the output diffusion, so no Metal2 lies over the output.
+
+The pins stand where the router can reach them beside any neighbour (section 6). The outer data straps A0 and A2 face the next cell, so they are 0.22 um wide and stand 0.235 um in from the cell edges, and a Via1 anywhere on them keeps its Metal1 pad half of M1.b inside the edge. That takes 210 nm of the 260 nm of slack in the 21-site width, and the area is unchanged. The right pair's N23 jog crosses the A3 strap at level 2, below its middle, and rises to level 3 on Metal1, so the centre of A3 takes a Via1. The S1 pad reaches 90 nm further right, clear of the S1B join on Metal2. The pin positions before and after this change are given below.
+
+| Pin | Before (LEF RECT, um) | After (LEF RECT, um) |
+|---|---|---|
+| A0 | 0.09 0.5 0.34 3.28 | 0.235 0.5 0.455 3.28 |
+| A2 | 9.74 0.5 9.99 3.28 | 9.625 0.5 9.845 3.28 |
+| A3 | 8.61 0.5 8.86 3.28, N23 jog on Metal2 at 1.605 to 1.805 | 8.495 0.5 8.745 3.28, N23 jog on Metal2 at 1.265 to 1.465 |
+| S1 | pad 3.47 1.65 3.84 2.1 | pad 3.585 1.65 4.045 2.1 |
 
 The pins are listed below.
 
@@ -118,15 +127,15 @@ The figures below come from `signoff run signoff/crosspoint.toml` (checks lvs an
 | area, MUX4C_X1.area_um2 (um2) | 38.102 | 38.102 |
 | transistors | 24 | 26 |
 | contacts on each of the eight rail-tied sources | 1 | not measured |
-| extracted wiring capacitance, MUX4C_X1.wiring_fF (fF) | 14.674 | not measured |
+| extracted wiring capacitance, MUX4C_X1.wiring_fF (fF) | 14.739 | not measured |
 | Metal2 | joins of N01, N23, S0B (two), S1B and XB, two jogs | none |
 
 Timing and leakage from the typical Liberty files, at 0.0966 ns and 10 fF as for CFGLATCH_X1, are given below.
 
 | Figure (typ, 1.2 V, 25 C) | MUX4C_X1 | sg13g2_mux4_1 |
 |---|---|---|
-| A0 to X with S0 = S1 = 0, rise and fall (ps) | 202.9, 241.9 | 202.5, 223.9 |
-| X slew, rise and fall (ps) | 73.6, 74.1 | 61.5, 58.7 |
+| A0 to X with S0 = S1 = 0, rise and fall (ps) | 203.2, 242.2 | 202.5, 223.9 |
+| X slew, rise and fall (ps) | 73.8, 73.8 | 61.5, 58.7 |
 | leakage, least to greatest of 64 states (pW) | 117.2 to 230.4 | 346.8 to 578.4 |
 | leakage, mean (pW) | 174.9 | 465.0 |
 
@@ -184,7 +193,56 @@ tests/cases/esd.py describes the layouts that the tests draw: the Schmitt-trigge
 | drain_to_vdd | the WEB strap runs on to the VDD rail, so the WE inverter's NMOS drain is tied to VDD beside a VSS source | ESD.NPN |
 | extra_source_contact | one contact more than src_contacts on each rail-tied source with room for it | LU.SRC |
 
-## 6. Set-up
+## 6. Pin access
+
+The ihp-sg13g2 platform lays its vertical Metal2 tracks at 0.42 um, which does not follow the 0.48 um site, so the router reaches a pin wherever a track happens to cross it or at the centre of a pin shape, and it lets the Metal1 pad of its Via1 reach past the pin. Where two cells abut, two such pads facing each other across the shared edge break M1.b (0.18 um) although both cells are clean. `crosspoint pinaccess` checks every signal pin of the library against that, on the LEF that the router reads and on the layout that DRC reads.
+
+```
+crosspoint pinaccess build/lef/*.lef --gds build/gds/CFGLATCH_X1.gds --gds build/gds/MUX4C_X1.gds --report build/reports/pinaccess.txt
+crosspoint pinaccess $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef --report build/reports/pinaccess_kit.txt
+```
+
+The landings are the least single-cut Via1 definitions of the kit's tech LEF, Via1_XX, Via1_XY, Via1_YX and Via1_YY (Metal1 pad 0.29 by 0.21 um in either orientation). The neighbours are every cell of the library and of the kit, each in R0 and MY on either side, which covers the flipped rows too, because cells in one row share their orientation family. The rows above and below meet only the shared rails. The rules are listed below.
+
+| Rule | What is measured | Pass |
+|---|---|---|
+| landing | every Via1 at the centre of a pin shape, in each orientation: pad to cell edge and to neighbour Metal1 (and Metal2 to neighbour Metal2); at least one Via1 clear of the cell's own Metal1 of other nets and of its own Metal2 | at least one shape of each pin, with half of M1.b to the edge, M1.b to Metal1 and Mn.b to Metal2 |
+| reach | every Via1 centred at either end of the width of every shape of the pin: pad to cell edge and to neighbour metal | every shape, with the same spaces |
+
+The landing rule follows the kit's cells, all but one of which keep it (below). The reach rule is the library's own, because a routed block showed that the landing rule alone is not enough: with A0 and A2 of MUX4C_X1 at 0.11 um from the edges, where every centre landing kept 0.09 um, the router still dropped a Via1 on the Metal2 track that crossed A2 off its centre and broke M1.b against the next cell's A0 (table below). The kit is reported on both rules and gated on neither, and 26 of its 283 signal pins do not keep the reach, for example sg13g2_and2_1's A, whose pad at the shape's end lies 0.040 um outside the cell.
+
+The pin-access figures of the library, from build/reports/pinaccess.txt of `make` on this machine (committed as reports/pinaccess.txt), are given below. Inset and space belong to the best centre landing of the pin, and reach to the Via1 at a shape's end that comes nearest the edge. Figures above 1 um are not measured exactly and print as >1.000. Each pin was tried against 344 neighbour placements: 86 cells, two orientations, two sides.
+
+| Cell | Pin | Shapes | Landings | Inset (um) | Space to neighbour (um) | Reach (um) | Space at reach (um) |
+|---|---|---|---|---|---|---|---|
+| CFGLATCH_X1 | D | 1 | 1 | >1.000 | >1.000 | >1.000 | >1.000 |
+| CFGLATCH_X1 | WE | 2 | 1 | 0.590 | 0.715 | 0.405 | 0.530 |
+| CFGLATCH_X1 | Q | 4 | 2 | >1.000 | >1.000 | 0.775 | 0.900 |
+| CFGLATCH_X1 | QN | 2 | 1 | 0.665 | 0.790 | 0.435 | 0.560 |
+| MUX4C_X1 | A0 | 1 | 1 | 0.200 | 0.325 | 0.090 | 0.215 |
+| MUX4C_X1 | A1 | 1 | 1 | >1.000 | >1.000 | >1.000 | >1.000 |
+| MUX4C_X1 | A2 | 1 | 1 | 0.200 | 0.325 | 0.090 | 0.215 |
+| MUX4C_X1 | A3 | 1 | 1 | >1.000 | >1.000 | >1.000 | >1.000 |
+| MUX4C_X1 | S0 | 4 | 1 | >1.000 | >1.000 | >1.000 | >1.000 |
+| MUX4C_X1 | S1 | 2 | 1 | >1.000 | >1.000 | >1.000 | >1.000 |
+| MUX4C_X1 | X | 2 | 2 | >1.000 | >1.000 | >1.000 | >1.000 |
+
+The kit report, reports/pinaccess_kit.txt, gives 282 of the 283 signal pins of the 84 kit cells a landing. The one without is D of sg13g2_sdfbbp_1, whose only shape lies under the cell's own Metal2 at its centre, so no Via1 can stand there and the router has to use another point of the pin. tests/test_pinaccess.py keeps that cell as an expected failure and checks every other kit cell. The least space from a kit landing to a kit neighbour is 0.345 um.
+
+tests/cases/pinaccess.py describes the macros that the tests write: a strap whose centre landing stands 0.070, 0.085 and 0.090 um in from the left edge and 0.070 and 0.090 um from the right, a pin whose every Via1 lies 0.175 um from other-net Metal1 and the same at 0.180 um, a pin under its own Metal2, a strap whose end reaches 0.085 and 0.090 um in, two shapes in both orders, neighbours 0.085 and 0.090 um inside their edge and two neighbours in both orders, and LEF files that are garbled, missing or hold no Via1. A pin shape that lies off the layout's Metal1 and a layout cell without a LEF macro also end the run with an error. The planted fault mux4c_edge_pin moves A0 and A2 back to 0.12 um from the edges, where a Via1 at their centre stands 0.085 um in, and `crosspoint pinaccess` must then fail on A0.
+
+The abutted pairs were routed in a small OpenROAD block (tile/pairs), which stands in for the routing tile until the tile is built. It holds every row cell with itself in R0 R0, MX MX, R0 MY and MY R0, each at all seven positions of its shared edge against the 0.42 um Metal2 tracks, and each cell between kit neighbours (sg13g2_mux4_1, sg13g2_dlhq_1 and sg13g2_and2_1, whose A lies 0.105 um from its edge, the nearest of any kit signal metal). It is routed by OpenROAD-flow-scripts with the platform's own tracks and defaults, fixed placement and OR_SEED 42, on 2 cores, by `tile/pairs/run.sh`, which writes tile/pairs/route_report.txt. The detail-route violations of its runs are given below.
+
+| Block and LEF | Violations after iterations 0, 1, 2, 3 and later | Final |
+|---|---|---|
+| one site position a pair, MUX4C_X1 of 125424e (A0 and A2 0.09 um from the edges) | 25, 16, 14, 3, then 3 or 4 to the end | 3, Metal1 spacing between A2 and the next cell's A0 in the R0 R0, MX MX and R0 MY pairs |
+| one site position a pair, A0 and A2 0.11 um from the edges (centre landings kept, reach not) | 22, 12, 6, 3 | 3, at the same three places |
+| seven site positions a pair, MUX4C_X1 of 125424e | 289, 102, 80, 46, then 27 to 33 up to iteration 52 | none: the run was stopped by hand after iteration 52, about 50 minutes into detail route, without converging |
+| seven site positions a pair, MUX4C_X1 as drawn now | 204, 75, 58, 0 | 0, in 349 s on 2 cores (tile/pairs/route_report.txt); an earlier run of the same block gave the same counts in 329 s |
+
+The first two rows come from an earlier version of the block with one site position for each pair, which was not kept. The router's count is its own check: it skips the LEF58_ENCLOSURE via rules of the kit's tech LEF (warning DRT-0349), and no KLayout DRC or LVS is run on the block, which stops at detail route. The kit-neighbour groups are placed at two of the seven positions each, and only with the kit cell in R0. `make pairs` runs the block in CI and fails on any violation, on a DRC report that disagrees with the route log, on a route log that ends before detail route completes, and on a broken abutment. tests/test_pairs.py checks that gate on small cuts of real route logs and DRC reports, and that tile/pairs/pairs.v is the netlist that tile/pairs/netlist.py writes from the group table.
+
+## 7. Set-up
 
 On a fresh machine the library is built and checked with two commands, run from the repository root:
 
@@ -193,19 +251,21 @@ make
 make check
 ```
 
-`make` builds the library. It creates the Python 3.12 virtual environment in build/venv, compares template.yaml with the kit, draws the cells with their LEF views into build/gds and build/lef, merges them into build/cells.gds, runs esdcheck on the library and on the kit, and characterises the cells at typ and slow into build/lib, with Verilog views into build/verilog. `make check` runs the pytest suite and then `signoff run signoff/crosspoint.toml`; some tests read build/, so `make` comes first.
+`make` builds the library. It creates the Python 3.12 virtual environment in build/venv, compares template.yaml with the kit, draws the cells with their LEF views into build/gds and build/lef, merges them into build/cells.gds, runs esdcheck and the pin-access check on the library and on the kit, and characterises the cells at typ and slow into build/lib, with Verilog views into build/verilog. `make check` runs the pytest suite and then `signoff run signoff/crosspoint.toml`; some tests read build/, so `make` comes first.
 
 The make targets are listed below.
 
 | Target | Action |
 |---|---|
-| venv | build/venv with the packages of section 7, made once, and build/layers.txt |
+| venv | build/venv with the packages of section 8, made once, and build/layers.txt |
 | template-check | `crosspoint template --check` against the kit |
 | cells | `crosspoint build` for the cells in CELLS (default CFGLATCH_X1,MUX4C_X1, comma-separated) |
 | merge | build/cells.gds from build/gds/*.gds |
 | esd | esdcheck on build/cells.gds (build/esd.txt, fails on an error) and on the kit (build/reports/esd_kit.txt) |
-| reports | esd, then copies the kit report to reports/esd_kit.txt |
-| library | venv, template-check, cells, merge and esd |
+| pinaccess | `crosspoint pinaccess` on the library's LEF and GDS (build/reports/pinaccess.txt, fails on a pin without access) and on the kit's LEF (build/reports/pinaccess_kit.txt) |
+| reports | esd and pinaccess, then copies esd_kit.txt, pinaccess.txt and pinaccess_kit.txt to reports/ |
+| library | venv, template-check, cells, merge, esd and pinaccess |
+| pairs | library, then `tile/pairs/run.sh`, the routed block of abutted pairs (build/pairs, report build/pairs/route_report.txt), which fails on any detail-route violation or broken abutment |
 | char | library, then `crosspoint char` at typ and slow into build/lib and `crosspoint verilog` from the committed typical Liberty into build/verilog |
 | views | copies build/lib to lib/ and writes verilog/ from it, after a full char run |
 | char-cells | `crosspoint char --cells $(CHAR)` merged into lib/, then verilog/ (for example `make char-cells CHAR=MUX4C_X1`) |
@@ -214,9 +274,9 @@ The make targets are listed below.
 | check | test, then `signoff run signoff/crosspoint.toml` |
 | clean | removes build/ |
 
-Every cache is kept under build/, so the build does not depend on HOME. CI runs `bash .ci/run`, which installs the Debian packages it uses and then runs `make venv`, `make library`, `make char` and `make check` with an empty HOME, printing the time of each stage, the core count, the transients of each corner and the pending list.
+Every cache is kept under build/, so the build does not depend on HOME. CI runs `bash .ci/run`, which installs the Debian packages it uses and then runs `make venv`, `make library`, `make char`, `make pairs` and `make check` with an empty HOME, printing the time of each stage, the core count, the transients of each corner and the pending list.
 
-## 7. Required tools
+## 8. Required tools
 
 The build needs the tools below on the machine.
 
@@ -233,13 +293,13 @@ The build needs the tools below on the machine.
 
 `signoff` is the sign-off tool, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything which failed stands on the pending list. signoff/pending holds that list, one row for each figure not met yet and for each planned cell, check or fault not built yet, with its reason.
 
-## 8. Layout source
+## 9. Layout source
 
 The generators draw through gdsfactory 9.51 with the layer map of ihp-gdsfactory 2.0.1. When ihp-gdsfactory fails to load, the project's own SG13G2 layer map over klayout.db takes its place. `make venv` records which of the two is in use in build/layers.txt, as either "ihp-gdsfactory 2.0.1" or "crosspoint layer map (ihp-gdsfactory failed to load)". The environment variable PDK is cleared for every command of the build, because gdsfactory takes it as the name of the active PDK.
 
 In the `make venv` runs made for CFGLATCH_X1 and MUX4C_X1 on this machine, ihp-gdsfactory 2.0.1 loaded, so its layer map drew the cells.
 
-## 9. Repository layout
+## 10. Repository layout
 
 The repository holds the folders below.
 
@@ -249,17 +309,17 @@ The repository holds the folders below.
 | cells/ | CDL schematics |
 | lef/, lib/, verilog/ | committed views |
 | benches/ | SPICE benches for energy, leakage and the guard strip, and the MUX4C topology comparison |
-| tile/ | tile Verilog, flow configuration, SDC |
+| tile/ | tile Verilog, flow configuration, SDC; tile/pairs holds the block of abutted pairs routed for pin access |
 | signoff/ | crosspoint.toml, the locked limits file, pending |
 | tests/ | pytest, cases/, fixtures/, faults/ |
 | doc/ | datasheet, design review table |
-| reports/ | short generated reports, compared with their rebuilt copies (esd_kit.txt) |
+| reports/ | short generated reports, compared with their rebuilt copies (esd_kit.txt, pinaccess.txt, pinaccess_kit.txt) |
 | .ci/ | the CI script, run |
 | build/ | virtual environment, caches and every built file, never committed |
 
 template.yaml, at the root, is the row template written by `crosspoint template` from the kit, and esd.yaml holds the ESD and latchup settings.
 
-## 10. Views
+## 11. Views
 
 Each cell has the views below. All but the CDL are generated, and a committed generated view is compared with the one rebuilt in CI.
 
@@ -274,7 +334,7 @@ Each cell has the views below. All but the CDL are generated, and a committed ge
 | Liberty at fast (build/lib) | not made yet | no | none |
 | datasheet (doc/datasheet.rst) | written before `signoff run` from the Liberty, the esdcheck report and the energy report | yes, exactly equal to the rebuilt one | later |
 
-## 11. Characterisation
+## 12. Characterisation
 
 `crosspoint char` writes the Liberty files of the library from the netlists that `signoff extract signoff/crosspoint.toml CELL` writes to build/extracted, so the tables come from the same C-only extraction that signoff simulates again. Each corner runs as a process of its own with one ngspice session (libngspice, one thread) and its run folder build/char/CORNER, and the corners run side by side. Every arc of every cell is simulated inside that session. The Liberty files are built and written through liberty-parser, and they are written only when every corner has finished without an error.
 
