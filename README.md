@@ -237,7 +237,7 @@ The abutted pairs were routed in a small OpenROAD block (tile/pairs), which stan
 |---|---|---|
 | one site position a pair, MUX4C_X1 of 125424e (A0 and A2 0.09 um from the edges) | 25, 16, 14, 3, then 3 or 4 to the end | 3, Metal1 spacing between A2 and the next cell's A0 in the R0 R0, MX MX and R0 MY pairs |
 | one site position a pair, A0 and A2 0.11 um from the edges (centre landings kept, reach not) | 22, 12, 6, 3 | 3, at the same three places |
-| seven site positions a pair, MUX4C_X1 of 125424e | 289, 102, 80, 46, then 27 to 33 up to iteration 52 | none: the run was stopped by hand after iteration 52, about 50 minutes into detail route, without converging |
+| seven site positions a pair, MUX4C_X1 of 125424e | 289, 102, 80, 46, then 27 to 33 up to iteration 52 | none: the run was ended after iteration 52, about 50 minutes into detail route, without converging |
 | seven site positions a pair, MUX4C_X1 as drawn now | 204, 75, 58, 0 | 0, in 349 s on 2 cores (tile/pairs/route_report.txt); an earlier run of the same block gave the same counts in 329 s |
 
 The first two rows come from an earlier version of the block with one site position for each pair, which was not kept. The router's count is its own check: it skips the LEF58_ENCLOSURE via rules of the kit's tech LEF (warning DRT-0349), and no KLayout DRC or LVS is run on the block, which stops at detail route. The kit-neighbour groups are placed at two of the seven positions each, and only with the kit cell in R0. `make pairs` runs the block in CI and fails on any violation, on a DRC report that disagrees with the route log, on a route log that ends before detail route completes, and on a broken abutment. tests/test_pairs.py checks that gate on small cuts of real route logs and DRC reports, and that tile/pairs/pairs.v is the netlist that tile/pairs/netlist.py writes from the group table.
