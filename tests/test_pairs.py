@@ -75,40 +75,33 @@ def test_clean_route_passes(tmp_path):
     assert report.rstrip().endswith("every group pin is on a net with two or more terminals")
 
 
-def test_violations_left_in_route_log_fail(tmp_path):
-    status, report, errors = run_report(tmp_path, log=FIXTURES / "route_three.txt")
+FAILING = {
+    "violations left in the route log": (
+        {"log": FIXTURES / "route_three.txt"},
+        ["the route log ends with 3 violations"]),
+    "DRC report against a clean log": (
+        {"drc": FIXTURES / "drc_three.txt"},
+        ["drc_three.txt lists 3 violations", "the route log gives 0 violations and drc_three.txt 3"]),
+    "log without iteration": (
+        {"log": FIXTURES / "route_none.txt"},
+        ["no detail-route iterations"]),
+    "log cut off mid-route": (
+        {"log": FIXTURES / "route_skipped.txt"},
+        ["the last detail route in the route log does not complete"]),
+    "broken abutment": (
+        {"check": FIXTURES / "check_broken.txt"},
+        ["does not end with 'every abutment holds'"]),
+}
+
+
+@pytest.mark.parametrize("case", sorted(FAILING))
+def test_failing_inputs(case, tmp_path):
+    changes, messages = FAILING[case]
+    status, report, errors = run_report(tmp_path, **changes)
     assert status != 0
     assert "Result      fail" in report
-    assert "the route log ends with 3 violations" in errors
-
-
-def test_drc_report_against_clean_log_fails(tmp_path):
-    status, report, errors = run_report(tmp_path, drc=FIXTURES / "drc_three.txt")
-    assert status != 0
-    assert "drc_three.txt lists 3 violations" in errors
-    assert "the route log gives 0 violations and drc_three.txt 3" in errors
-    assert "Result      fail" in report
-
-
-def test_log_without_iteration_fails(tmp_path):
-    status, report, errors = run_report(tmp_path, log=FIXTURES / "route_none.txt")
-    assert status != 0
-    assert "no detail-route iterations" in errors
-    assert "Result      fail" in report
-
-
-def test_log_cut_off_mid_route_fails(tmp_path):
-    status, report, errors = run_report(tmp_path, log=FIXTURES / "route_skipped.txt")
-    assert status != 0
-    assert "the last detail route in the route log does not complete" in errors
-    assert "Result      fail" in report
-
-
-def test_broken_abutment_fails(tmp_path):
-    status, report, errors = run_report(tmp_path, check=FIXTURES / "check_broken.txt")
-    assert status != 0
-    assert "does not end with 'every abutment holds'" in errors
-    assert "Result      fail" in report
+    for message in messages:
+        assert message in errors
 
 
 @pytest.mark.parametrize("name", ["log", "drc", "check", "instances", "lef"])
