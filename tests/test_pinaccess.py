@@ -52,6 +52,20 @@ def test_least_via1_pads_of_the_kit():
     assert sorted(landing.name for landing in landings) == ["Via1_XX", "Via1_XY", "Via1_YX", "Via1_YY"]
 
 
+def via(name, metal1_half):
+    return (f"VIA {name} DEFAULT\n  LAYER Metal1 ;\n    RECT -{metal1_half} -0.105 {metal1_half} 0.105 ;\n"
+            f"  LAYER Via1 ;\n    RECT -0.095 -0.095 0.095 0.095 ;\n"
+            f"  LAYER Metal2 ;\n    RECT -0.145 -0.1 0.145 0.1 ;\nEND {name}\n")
+
+
+@pytest.mark.parametrize("order", [("SMALL", "LARGE"), ("LARGE", "SMALL")])
+def test_least_via1_in_either_order(order, tmp_path):
+    halves = {"SMALL": "0.145", "LARGE": "0.2"}
+    tech = tmp_path / "tech.lef"
+    tech.write_text("".join(via(name, halves[name]) for name in order))
+    assert [landing.name for landing in pinaccess.read_landings(tech)] == ["SMALL"]
+
+
 @pytest.mark.parametrize("name", sorted(cases.CASES))
 def test_case(name, tmp_path):
     text, passes = cases.CASES[name]

@@ -229,7 +229,7 @@ The pin-access figures of the library, from build/reports/pinaccess.txt of `make
 
 The kit report, reports/pinaccess_kit.txt, gives 282 of the 283 signal pins of the 84 kit cells a landing. The one without is D of sg13g2_sdfbbp_1, whose only shape lies under the cell's own Metal2 at its centre, so no Via1 can stand there and the router has to use another point of the pin. tests/test_pinaccess.py keeps that cell as an expected failure and checks every other kit cell. The least space from a kit landing to a kit neighbour is 0.345 um.
 
-tests/cases/pinaccess.py describes the macros that the tests write: a strap whose centre landing stands 0.070, 0.085 and 0.090 um in from the left edge and 0.070 and 0.090 um from the right, a pin whose every Via1 lies 0.175 um from other-net Metal1 and the same at 0.180 um, a pin under its own Metal2, a strap whose end reaches 0.085 and 0.090 um in, two shapes in both orders, neighbours 0.085 and 0.090 um inside their edge and two neighbours in both orders, and LEF files that are garbled, missing or hold no Via1. A pin shape that lies off the layout's Metal1 and a layout cell without a LEF macro also end the run with an error. The planted fault mux4c_edge_pin moves A0 and A2 back to 0.12 um from the edges, where a Via1 at their centre stands 0.085 um in, and `crosspoint pinaccess` must then fail on A0.
+tests/cases/pinaccess.py describes the macros that the tests write: a strap whose centre landing stands 0.070, 0.085 and 0.090 um in from the left edge and 0.070 and 0.090 um from the right, a pin whose every Via1 lies 0.175 um from other-net Metal1 and the same at 0.180 um, a pin under its own Metal2, a strap whose end reaches 0.085 and 0.090 um in, two shapes in both orders, neighbours 0.085 and 0.090 um inside their edge and two neighbours in both orders, a tech LEF whose least Via1 comes first or last, and LEF files that are garbled, missing or hold no Via1. A pin shape that lies off the layout's Metal1 and a layout cell without a LEF macro also end the run with an error. The planted fault mux4c_edge_pin moves A0 and A2 back to 0.12 um from the edges, where a Via1 at their centre stands 0.085 um in, and `crosspoint pinaccess` must then fail on A0.
 
 The abutted pairs were routed in a small OpenROAD block (tile/pairs), which stands in for the routing tile until the tile is built. It holds every row cell with itself in R0 R0, MX MX, R0 MY and MY R0, each at all seven positions of its shared edge against the 0.42 um Metal2 tracks, and each cell between kit neighbours (sg13g2_mux4_1, sg13g2_dlhq_1 and sg13g2_and2_1, whose A lies 0.105 um from its edge, the nearest of any kit signal metal). It is routed by OpenROAD-flow-scripts with the platform's own tracks and defaults, fixed placement and OR_SEED 42, on 2 cores, by `tile/pairs/run.sh`, which writes tile/pairs/route_report.txt. The detail-route violations of its runs are given below.
 
