@@ -3,16 +3,11 @@
 # ============================================================================
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 from crosspoint.errors import CrosspointError
-from crosspoint.pinaccess import read_macros
-
-KIT_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / (
-    "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
-)
+from crosspoint.pinaccess import KIT_LEF, kit_path, read_macros
 
 
 # ----------------------------------------------------------------------------
@@ -51,9 +46,15 @@ def load(paths):
 
 def main():
     parser = argparse.ArgumentParser(description="Rank kit cells by edge distance.")
-    parser.add_argument("--lef", type=Path, default=KIT_LEF)
+    parser.add_argument("--lef", type=Path, default=None, help="default: the kit's cell LEF")
     parser.add_argument("--count", type=int, default=10)
     arguments = parser.parse_args()
+
+    if arguments.lef is None:
+        try:
+            arguments.lef = kit_path(KIT_LEF)
+        except CrosspointError as error:
+            sys.exit(f"edge_metal: {error}")
 
     ranking = []
     for name, macro in load([arguments.lef]).items():

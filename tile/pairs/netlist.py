@@ -3,20 +3,18 @@
 # ============================================================================
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
 
 from crosspoint.errors import CrosspointError
-from crosspoint.pinaccess import read_macros
+from crosspoint.pinaccess import KIT_LEF, kit_path, read_macros
 
 HERE       = Path(__file__).resolve().parent
 REPOSITORY = HERE.parents[1]
 TABLE      = HERE / "groups.tcl"
 NETLIST    = HERE / "pairs.v"
 LEFS       = [REPOSITORY / "lef" / "CFGLATCH_X1.lef", REPOSITORY / "lef" / "MUX4C_X1.lef"]
-KIT_LEF    = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 
 # pins this close to a shared edge count as facing the other cell
 FACING_WINDOW = 1000
@@ -269,8 +267,8 @@ def main():
     if len(set(names)) != len(names):
         sys.exit("netlist: a group name appears twice in the table")
 
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_LEF
     try:
+        kit = kit_path(KIT_LEF)
         macros = {}
         for path in [kit] + arguments.lef:
             macros.update(read_macros(path))

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from crosspoint.errors import CrosspointError
-from crosspoint.pinaccess import read_macros
+from crosspoint.pinaccess import read_macros, space
 from edge_metal import edge_gaps
 
 NEAR_DISTANCE = 1.0
@@ -134,16 +134,10 @@ def read_instances(path):
     return instances
 
 
-def box_distance(first, second):
-    dx = max(first[0] - second[2], second[0] - first[2], 0.0)
-    dy = max(first[1] - second[3], second[1] - first[3], 0.0)
-    return (dx * dx + dy * dy) ** 0.5
-
-
 def nearest_instances(box, nets, instances):
     # Fillers carry no signal pins and are left out.
     ranked = sorted(
-        (box_distance(box, instance["box"]), instance["name"], instance)
+        (space(box, instance["box"]), instance["name"], instance)
         for instance in instances
         if instance["pins"]
     )
@@ -214,7 +208,7 @@ def mark_violations(edges, violations):
         if box is None:
             continue
         for edge in edges:
-            if box_distance(box, edge["segment"]) <= EDGE_DISTANCE:
+            if space(box, edge["segment"]) <= EDGE_DISTANCE:
                 edge["near"].append(number)
                 violation["edges"].append(edge)
 
