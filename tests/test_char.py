@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 FIXTURES = ROOT / "tests" / "fixtures" / "char"
 TYPICAL = "crosspoint_typ_1p20V_25C.lib"
 SLOW = "crosspoint_slow_1p08V_125C.lib"
+REPORT = "pin_capacitance.txt"
 
 
 def _run(tmp_path, corners, cells, netlists, merge=False):
@@ -21,11 +22,11 @@ def _run(tmp_path, corners, cells, netlists, merge=False):
                     lef_dir=ROOT / "lef", merge=merge)
 
 
-def _committed_copy(tmp_path):
+def _committed_copy(tmp_path, names=(TYPICAL, SLOW, REPORT)):
     (tmp_path / "lib").mkdir()
-    for name in (TYPICAL, SLOW):
+    for name in names:
         shutil.copy(ROOT / "lib" / name, tmp_path / "lib" / name)
-    return {name: (tmp_path / "lib" / name).read_bytes() for name in (TYPICAL, SLOW)}
+    return {name: (tmp_path / "lib" / name).read_bytes() for name in names}
 
 
 # ----------------------------------------------------------------------------
@@ -52,6 +53,14 @@ def test_no_corner_is_refused(tmp_path):
 def test_merge_needs_the_committed_liberty(tmp_path):
     with pytest.raises(CrosspointError, match="cannot read Liberty"):
         _run(tmp_path, ["typ"], ["CFGLATCH_X1"], tmp_path, merge=True)
+
+
+def test_merge_needs_the_committed_pin_capacitance_report(tmp_path):
+    before = _committed_copy(tmp_path, (TYPICAL, SLOW))
+
+    with pytest.raises(CrosspointError, match="cannot read the pin capacitance report"):
+        _run(tmp_path, ["typ"], ["CFGLATCH_X1"], tmp_path, merge=True)
+    assert {name: (tmp_path / "lib" / name).read_bytes() for name in before} == before
 
 
 # ----------------------------------------------------------------------------

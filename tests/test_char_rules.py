@@ -148,3 +148,57 @@ def test_slowest_states_refuses_a_state_without_the_edge():
     found = {(0,): {("X", 1): 203.0e-12, ("X", 0): 242.1e-12}, (1,): {("X", 1): 203.5e-12}}
     with pytest.raises(CrosspointError, match="X does not fall"):
         slowest_states(found, [("X", 1), ("X", 0)])
+
+
+# ----------------------------------------------------------------------------
+# Pin capacitance over side states
+# ----------------------------------------------------------------------------
+
+# MUX4C_X1 A0 at typ: 4.76 fF selected, 0.98 fF not
+SELECTED = {"!S0&!S1": {"rise": 4.746e-15, "fall": 4.750e-15}}
+UNSELECTED = {"S0&!S1": {"rise": 0.970e-15, "fall": 0.981e-15}}
+
+
+@pytest.mark.parametrize("states", [SELECTED | UNSELECTED, UNSELECTED | SELECTED])
+def test_pin_capacitance_is_the_greatest_state_in_either_order(states):
+    found = rules.pin_capacitance(states)
+
+    assert found["rise_capacitance"] == 4.746e-15
+    assert found["fall_capacitance"] == 4.750e-15
+    assert found["rise_capacitance_range"] == [0.970e-15, 4.746e-15]
+    assert found["fall_capacitance_range"] == [0.981e-15, 4.750e-15]
+    assert found["rise_state"] == found["fall_state"] == "!S0&!S1"
+    # the greater direction, not the mean of the two states (2.86 fF)
+    assert found["capacitance"] == 4.750e-15
+
+
+@pytest.mark.parametrize("states", [
+    {"WE": {"rise": 1.2e-15, "fall": 1.1e-15}, "!WE&Q": {"rise": 1.1e-15, "fall": 1.3e-15}},
+    {"!WE&Q": {"rise": 1.1e-15, "fall": 1.3e-15}, "WE": {"rise": 1.2e-15, "fall": 1.1e-15}},
+])
+def test_pin_capacitance_picks_each_direction_on_its_own(states):
+    found = rules.pin_capacitance(states)
+
+    assert (found["rise_state"], found["rise_capacitance"]) == ("WE", 1.2e-15)
+    assert (found["fall_state"], found["fall_capacitance"]) == ("!WE&Q", 1.3e-15)
+    assert found["capacitance"] == 1.3e-15
+
+
+def test_pin_capacitance_with_a_state_of_one_direction_only():
+    # WE opening to write 1 over 0 has no falling edge
+    found = rules.pin_capacitance({"D&!Q": {"rise": 3.6e-15, "fall": None},
+                                   "D&Q": {"rise": 3.2e-15, "fall": 3.3e-15}})
+
+    assert found["rise_capacitance_range"] == [3.2e-15, 3.6e-15]
+    assert found["fall_capacitance_range"] == [3.3e-15, 3.3e-15]
+
+
+@pytest.mark.parametrize("states, said", [
+    ({}, "no rise capacitance"),
+    ({"A": {"rise": 1e-15, "fall": None}}, "no fall capacitance"),
+    ({"A": {"rise": 1e-15, "fall": 1e-15}, "B": {"rise": 0.0, "fall": 1e-15}}, "rise capacitance of state B"),
+    ({"A": {"rise": 1e-15, "fall": -1e-15}}, "fall capacitance of state A"),
+])
+def test_pin_capacitance_refuses_missing_or_unusable_values(states, said):
+    with pytest.raises(CrosspointError, match=said):
+        rules.pin_capacitance(states)

@@ -43,7 +43,9 @@ def power(pin, related, when, code):
 
 def capacitance(femtofarads):
     return {"capacitance": femtofarads * 1e-15, "rise_capacitance": (femtofarads - 0.1) * 1e-15,
-            "fall_capacitance": (femtofarads + 0.1) * 1e-15}
+            "fall_capacitance": (femtofarads + 0.1) * 1e-15,
+            "rise_capacitance_range": [(femtofarads - 0.7) * 1e-15, (femtofarads - 0.1) * 1e-15],
+            "fall_capacitance_range": [(femtofarads - 0.5) * 1e-15, (femtofarads + 0.1) * 1e-15]}
 
 
 def constraint(pin, related, kind, code):
@@ -129,9 +131,12 @@ def test_liberty_read_back_in_liberty_units(lib_path):
     assert str(arcs[0]["related_pin"]) == '"D"'
     assert fall[3][4] == pytest.approx(3.034, rel=1e-12, abs=0)
 
-    # D capacitance 1.5 fF, rise 1.4 fF
-    assert pin_of(library, "CFGLATCH_X1", "D")["capacitance"] == pytest.approx(0.0015, rel=1e-12, abs=0)
-    assert pin_of(library, "CFGLATCH_X1", "D")["rise_capacitance"] == pytest.approx(0.0014, rel=1e-12, abs=0)
+    # D capacitance 1.5 fF, rise 1.4 fF over a range of 0.8 to 1.4 fF, fall 1.0 to 1.6 fF
+    d = pin_of(library, "CFGLATCH_X1", "D")
+    assert d["capacitance"] == pytest.approx(0.0015, rel=1e-12, abs=0)
+    assert d["rise_capacitance"] == pytest.approx(0.0014, rel=1e-12, abs=0)
+    assert [float(value) for value in d["rise_capacitance_range"]] == pytest.approx([0.0008, 0.0014], rel=1e-12, abs=0)
+    assert [float(value) for value in d["fall_capacitance_range"]] == pytest.approx([0.001, 0.0016], rel=1e-12, abs=0)
 
     # leakage 684.931 and 139.733 pW, cell value their mean
     values = [group["value"] for group in latch.get_groups("leakage_power")]

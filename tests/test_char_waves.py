@@ -167,23 +167,36 @@ def test_sequence_refuses_a_change_to_the_same_level():
 # Internal energy
 # ----------------------------------------------------------------------------
 
-def outcome(before, after, energy):
-    return Outcome(Step([], 1.0 * NS), [], 0.0, 1.0 * NS, before, after, energy=energy)
+def outcome(before, after, energy, loaded=None, swing=None):
+    return Outcome(Step([], 1.0 * NS), [], 0.0, 1.0 * NS, before, after, energy=energy,
+                   loaded=loaded or {}, swing=swing or {})
 
 
 def test_internal_energy_less_the_rising_load():
     loads = {"Q": 10e-15, "QN": 10e-15}
-    rose = outcome({"Q": 0, "QN": 1}, {"Q": 1, "QN": 0}, 30e-15)
+    # the supply put 14.3 fJ into Q's load on the run's time points; Q ends at VDD
+    rose = outcome({"Q": 0, "QN": 1}, {"Q": 1, "QN": 0}, 30e-15, {"Q": 14.3e-15, "QN": -14.4e-15},
+                   {"Q": VDD, "QN": -VDD})
 
     energy, sharing = steps.internal_energy(rose, loads, VDD)
 
-    # 10 fF x 1.44 V2 = 14.4 fJ, shared by Q and QN
-    assert energy == pytest.approx(30e-15 - 14.4e-15, rel=1e-12, abs=0)
+    # QN fell, so its load is not taken off; the energy is shared by Q and QN
+    assert energy == pytest.approx(30e-15 - 14.3e-15, rel=1e-12, abs=0)
     assert sharing == 2
 
 
+def test_internal_energy_less_what_the_load_still_lacks():
+    # Q rose 1.1 V of 1.2: 10 fF x 1.2 V x 0.1 V = 1.2 fJ of C VDD^2 is still to come
+    rose = outcome({"Q": 0}, {"Q": 1}, 30e-15, {"Q": 13.2e-15}, {"Q": 1.1})
+
+    energy, _ = steps.internal_energy(rose, {"Q": 10e-15}, VDD)
+
+    assert energy == pytest.approx(30e-15 - 13.2e-15 - 1.2e-15, rel=1e-12, abs=0)
+
+
 def test_internal_energy_with_one_output_rising_alone():
-    rose = outcome({"Q": 0, "QN": None}, {"Q": 1, "QN": 0}, 30e-15)
+    rose = outcome({"Q": 0, "QN": None}, {"Q": 1, "QN": 0}, 30e-15, {"Q": 14.4e-15, "QN": 0.0},
+                   {"Q": VDD, "QN": -0.1})
 
     energy, sharing = steps.internal_energy(rose, {"Q": 10e-15, "QN": 10e-15}, VDD)
 
@@ -193,6 +206,49 @@ def test_internal_energy_with_one_output_rising_alone():
 
 
 def test_internal_energy_with_no_output_switching():
-    quiet = outcome({"Q": 1, "QN": 0}, {"Q": 1, "QN": 0}, 5e-15)
+    quiet = outcome({"Q": 1, "QN": 0}, {"Q": 1, "QN": 0}, 5e-15, {"Q": 0.0, "QN": 0.0}, {"Q": 0.0, "QN": 0.0})
 
     assert steps.internal_energy(quiet, {"Q": 10e-15, "QN": 10e-15}, VDD) == (5e-15, 1)
+
+
+def test_internal_energy_at_300_ff_on_coarse_time_points():
+    # 300 fF charged through 5 kohm (tau 1.5 ns) and 1.5 fJ of internal charge
+    # in a 0.2 ns triangle, on points 0.75 ns apart, as a run of 50 points.
+    # The supply's sum is off by about 6.5 fJ there; taken off with the load's
+    # sum on the same points, the figure is within 1% of 1.5 fJ.
+    load, tau, internal = 300e-15, 1.5 * NS, 1.5e-15
+    time = np.unique(np.concatenate([np.arange(0, 15.01, 0.75), [0.1, 0.2]])) * NS
+    flowing = load * VDD / tau * np.exp(-time / tau)
+    pulse = np.interp(time, [0.0, 0.1 * NS, 0.2 * NS], [0.0, 2 * internal / VDD / (0.2 * NS), 0.0])
+    volts = VDD * (1 - np.exp(-time / tau))
+    waves = Waves(time, {"Q": volts}, {"vvdd": flowing + pulse, "vl_q": flowing}, VDD)
+    end = time[-1]
+    swing = waves.at("Q", end) - waves.at("Q", 0.0)
+    rose = outcome({"Q": 0}, {"Q": 1}, VDD * waves.charge("vvdd", 0.0, end),
+                   {"Q": VDD * waves.charge("vl_q", 0.0, end)}, {"Q": swing})
+
+    energy, _ = steps.internal_energy(rose, {"Q": load}, VDD)
+    lacking = load * VDD * (VDD - swing)
+
+    assert energy == pytest.approx(internal - lacking, rel=0.01)
+    assert abs(rose.energy - load * VDD ** 2 - internal) > 4 * internal
+
+
+# ----------------------------------------------------------------------------
+# ngspice command length
+# ----------------------------------------------------------------------------
+
+def test_a_command_just_inside_the_length_passes():
+    from crosspoint.char import ngspice
+
+    text = "alter @v_a0[pwl] = [ " + "0" * (ngspice.LONGEST - 23) + " ]"
+    assert len(text) == ngspice.LONGEST
+    assert ngspice.checked(text) == text
+
+
+def test_a_command_just_past_the_length_is_refused():
+    from crosspoint.char import ngspice
+
+    text = "alter @v_a0[pwl] = [ " + "0" * (ngspice.LONGEST - 22) + " ]"
+    with pytest.raises(CrosspointError, match="a command of 1001 characters"):
+        ngspice.checked(text)

@@ -21,9 +21,9 @@ module CFGLATCH_X1 (D, WE, Q, QN);
     assign QN = ~IQ;
 
     specify
-        (D => Q) = (0.197, 0.253);
+        (D => Q) = (0.197, 0.252);
         (posedge WE => (Q +: D)) = (0.190, 0.298);
-        (D => QN) = (0.347, 0.288);
+        (D => QN) = (0.346, 0.288);
         (posedge WE => (QN -: D)) = (0.391, 0.280);
         $setup(posedge D, negedge WE, 0.169);
         $setup(negedge D, negedge WE, 0.117);

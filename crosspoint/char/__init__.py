@@ -10,8 +10,8 @@ import time
 from pathlib import Path
 
 from crosspoint.char import cells as library
-from crosspoint.char import liberty
-from crosspoint.char.corners import RESULTS
+from crosspoint.char import liberty, pins
+from crosspoint.char.corners import CORNERS, RESULTS
 from crosspoint.char.corners import corner as find_corner
 from crosspoint.errors import CrosspointError
 
@@ -69,10 +69,11 @@ def run(corners, names=None, lib_dir="build/lib", netlists=None, folder="build/c
     chosen = [find_corner(name, pdk_root) for name in dict.fromkeys(corners)]
     names = library.known(names or list(library.CELLS))
     areas = {name: liberty.lef_area(Path(lef_dir) / f"{name}.lef", name) for name in names}
-    bases = {}
+    bases, kept = {}, []
     if merge:
         for corner in chosen:
             bases[corner.name] = liberty.read(Path(lib_dir) / f"{corner.library}.lib")
+        kept = pins.read(Path(lib_dir) / pins.NAME)
     if netlists is None:
         extract(names)
         netlists = "build/extracted"
@@ -102,6 +103,8 @@ def run(corners, names=None, lib_dir="build/lib", netlists=None, folder="build/c
         path = Path(lib_dir) / f"{corner.library}.lib"
         liberty.write(path, groups[corner.name])
         written.append(path)
+    written.append(pins.write(Path(lib_dir) / pins.NAME, results, list(CORNERS), names, list(library.CELLS),
+                              kept))
 
     counts = {name: sum(results[name][cell]["counts"]["transients"] for cell in names) for name in results}
     return {"written": written, "seconds": seconds, "transients": counts, "cores": len(os.sched_getaffinity(0)),

@@ -4,6 +4,7 @@
 
 from crosspoint.char import steps as stepping
 from crosspoint.char.corners import LOADS, NS, PF, QUICK, SLEWS, TYPICAL_LOAD, TYPICAL_SLEW
+from crosspoint.char.ngspice import POINTS
 from crosspoint.char.rules import slowest
 from crosspoint.char.steps import Change, Step
 from crosspoint.char.waves import MeasureError, ramp
@@ -22,11 +23,11 @@ def where(cell, arc, corner):
     return f"{cell} {arc} at {corner}"
 
 
-def toggles(pin, level, slew, load, name):
-    """Two steps that move pin away from level and back."""
+def toggles(pin, level, slew, load, name, state=""):
+    """Two steps that move pin away from level and back, in the named state of the other inputs."""
     span = window(slew, load)
-    return [Step([Change(pin, 1 - level, slew)], span, f"{name} {pin}{'+-'[level]}", measure=True),
-            Step([Change(pin, level, slew)], span, f"{name} {pin}{'-+'[level]}", measure=True)]
+    return [Step([Change(pin, 1 - level, slew)], span, f"{name} {pin}{'+-'[level]}", measure=True, state=state),
+            Step([Change(pin, level, slew)], span, f"{name} {pin}{'-+'[level]}", measure=True, state=state)]
 
 
 def quick(changes, name, load=LOADS[0] * PF):
@@ -41,11 +42,11 @@ class Runner:
     def __init__(self, bench, logic, corner):
         self.bench, self.logic, self.corner = bench, logic, corner
 
-    def run(self, arc, start, steps, load, keep=False, judged=None):
+    def run(self, arc, start, steps, load, keep=False, judged=None, largest_step=None):
         """Outcomes of the steps; the first judged steps (default: all) must settle as the logic says."""
         loads = {pin: load for pin in self.bench.outputs}
         try:
-            outcomes = stepping.run(self.bench, start, steps, loads, arc, keep=keep)
+            outcomes = stepping.run(self.bench, start, steps, loads, arc, keep=keep, largest_step=largest_step)
             levels, state = dict(start), self.logic.initial(start)
             for outcome in outcomes[:judged]:
                 for change in outcome.step.changes:
@@ -147,16 +148,27 @@ def input_power(runner, pin, start, prefix):
 
 
 def capacitance(runner, pin, plans):
-    """(rise, fall) charge over swing of pin, averaged over the steps in plans that move it."""
-    rises, falls = [], []
+    """{state: {"rise": charge over swing, "fall": ...}} of pin, from the steps of plans that move it.
+
+    plans are (start, steps) pairs, one transient each, and every step that
+    moves pin names the state of the other inputs in step.state; a state's
+    figure is the mean over its edges of that direction. The largest time
+    step is that of a two-step run of the shortest step, so a plan that
+    walks through many states is integrated as finely as one that toggles
+    the pin once.
+    """
+    found = {}
     for start, plan in plans:
-        outcomes, _ = runner.run(f"{pin} capacitance", start, plan, LOADS[0] * PF)
+        largest = 2 * min(step.window for step in plan) / POINTS
+        outcomes, _ = runner.run(f"{pin} capacitance", start, plan, LOADS[0] * PF, largest_step=largest)
         for outcome in outcomes:
             for change in outcome.step.changes:
                 if change.pin == pin:
                     value = abs(outcome.charge[pin]) / runner.bench.vdd
-                    (rises if change.level else falls).append(value)
-    if not rises or not falls:
+                    edges = found.setdefault(outcome.step.state, {"rise": [], "fall": []})
+                    edges["rise" if change.level else "fall"].append(value)
+    if not any(edges["rise"] for edges in found.values()) or not any(edges["fall"] for edges in found.values()):
         raise CrosspointError(f"{where(runner.bench.cell, pin + ' capacitance', runner.corner.name)}: "
                               "no rising or no falling edge measured")
-    return sum(rises) / len(rises), sum(falls) / len(falls)
+    return {state: {kind: sum(values) / len(values) if values else None for kind, values in edges.items()}
+            for state, edges in found.items()}

@@ -30,6 +30,11 @@ def source(pin):
     return f"v_{pin.lower()}"
 
 
+def load(pin):
+    """The 0 V source in series with an output's load capacitor."""
+    return f"vl_{pin.lower()}"
+
+
 class Bench:
     """The cell between ideal ramp sources and load capacitors; counts its transients."""
 
@@ -46,7 +51,8 @@ class Bench:
         self.deck = self._write(f"{cell}.cir", dict.fromkeys(self.inputs, 0))
         session.load(self.deck)
         self.saved = ([pin.lower() for pin in self.inputs + self.outputs]
-                      + [f"{name}#branch" for name in [SUPPLY] + [source(pin) for pin in self.inputs]])
+                      + [f"{name}#branch" for name in [SUPPLY] + [source(pin) for pin in self.inputs]]
+                      + [f"{load(pin)}#branch" for pin in self.outputs])
 
     def _write(self, name, levels, nodeset=None):
         lines = [f"* {self.cell} characterisation bench, corner {self.corner.name}",
@@ -55,7 +61,8 @@ class Bench:
                  f"{SUPPLY} vdd 0 {self.vdd:g}", "vvss vss 0 0"]
         lines += [f"{source(pin)} {pin.lower()} 0 pwl(0 {levels[pin] * self.vdd:g} 1 {levels[pin] * self.vdd:g})"
                   for pin in self.inputs]
-        lines += [f"c_{pin.lower()} {pin.lower()} 0 1f" for pin in self.outputs]
+        for pin in self.outputs:
+            lines += [f"{load(pin)} {pin.lower()} {pin.lower()}_load 0", f"c_{pin.lower()} {pin.lower()}_load 0 1f"]
         lines += [f".nodeset v({pin.lower()})={level * self.vdd:g}" for pin, level in (nodeset or {}).items()]
         lines += [f".option {OPTIONS}", ".end"]
         path = self.folder / name
@@ -78,7 +85,7 @@ class Bench:
         if unknown:
             raise CrosspointError(f"trial {trial.name}: start levels do not match the inputs")
         self._apply(trial)
-        step = max(1e-12, trial.end / POINTS)
+        step = trial.largest_step or max(1e-12, trial.end / POINTS)
         self.session.command(f"save time {' '.join(self.saved)}")
         self.session.command(f"tran {step:.6g} {trial.end:.9g} 0 {step:.6g}")
         self.transients += 1
@@ -87,6 +94,8 @@ class Bench:
             volts = {pin: self.session.vector(pin.lower()) for pin in self.inputs + self.outputs}
             amperes = {name: -self.session.vector(f"{name}#branch")
                        for name in [SUPPLY] + [source(pin) for pin in self.inputs]}
+            # a load source's current flows from the output into its capacitor
+            amperes |= {load(pin): self.session.vector(f"{load(pin)}#branch") for pin in self.outputs}
         finally:
             self.session.command("destroy all")
         if time[-1] < trial.end * 0.9999:

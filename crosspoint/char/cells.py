@@ -3,11 +3,12 @@
 # ============================================================================
 
 import itertools
+from dataclasses import replace
 
 from crosspoint.char import arcs
 from crosspoint.char.arcs import Runner, quick, toggles, window
 from crosspoint.char.corners import CONSTRAINTS, LOADS, NS, PF, QUICK
-from crosspoint.char.rules import greatest, hold_passes, pushout_passes, search
+from crosspoint.char.rules import greatest, hold_passes, pin_capacitance, pushout_passes, search
 from crosspoint.char.steps import Change, Step
 from crosspoint.char.waves import ramp
 from crosspoint.errors import CrosspointError
@@ -72,8 +73,13 @@ def input_power(runner, pin, start, prefix=()):
 
 
 def capacitances(runner, pin, plans):
-    rise, fall = arcs.capacitance(runner, pin, plans)
-    return {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": (rise + fall) / 2}
+    """The pin's Liberty capacitances, the greatest over the states that plans walk through."""
+    states = arcs.capacitance(runner, pin, plans)
+    try:
+        return pin_capacitance(states)
+    except CrosspointError as error:
+        raise CrosspointError(f"{arcs.where(runner.bench.cell, pin + ' capacitance', runner.corner.name)}: "
+                              f"{error}") from None
 
 
 # ----------------------------------------------------------------------------
@@ -92,6 +98,26 @@ def latch_write_plan(slew, load):
             quick({"D": 0}, "D low", load),
             Step([Change("WE", 1, slew)], span, "WE+ writes 0", measure=True),
             Step([Change("WE", 0, slew)], span, "WE- holds 0")]
+
+
+def latch_capacitance_plans(pin):
+    """Transients that move pin in every state of the other input and the stored bit, each edge named by it.
+
+    D: transparent, and closed over each stored level. WE: closing and
+    opening over a stored level equal to D (the output quiet), and opening
+    to write 1 over 0 and 0 over 1.
+    """
+    fast, light = QUICK * NS, LOADS[0] * PF
+    if pin == "D":
+        return [(LATCH_START, toggles("D", 0, fast, light, "D", "WE")),
+                (LATCH_START, [quick({"WE": 0}, "close")] + toggles("D", 0, fast, light, "D", "!WE&!Q")),
+                ({"D": 1, "WE": 1}, [quick({"WE": 0}, "close")] + toggles("D", 1, fast, light, "D", "!WE&Q"))]
+    # close, D high, WE+ writes 1, WE- holds 1, D low, WE+ writes 0, WE- holds 0
+    states = ["!D&!Q", "", "D&!Q", "D&Q", "", "!D&Q", "!D&!Q"]
+    writes = [replace(step, state=state) for step, state in zip(latch_write_plan(fast, light), states, strict=True)]
+    return [(LATCH_START, toggles("WE", 1, fast, light, "WE", "!D&!Q")),
+            ({"D": 1, "WE": 1}, toggles("WE", 1, fast, light, "WE", "D&Q")),
+            (LATCH_START, writes)]
 
 
 def constraint_trial(runner, kind, level, constrained, related, value, load):
@@ -222,14 +248,9 @@ def latch(bench, corner):
     found["power"] += [input_power(runner, "D", LATCH_START, [quick({"WE": 0}, "close")]),
                        input_power(runner, "WE", LATCH_START)]
 
-    # pin capacitance, on switching and quiet edges
-    fast = QUICK * NS
-    found["pins"]["D"] = capacitances(runner, "D", [
-        (LATCH_START, toggles("D", 0, fast, LOADS[0] * PF, "D")),
-        (LATCH_START, [quick({"WE": 0}, "close")] + toggles("D", 0, fast, LOADS[0] * PF, "D"))])
-    found["pins"]["WE"] = capacitances(runner, "WE", [
-        (LATCH_START, toggles("WE", 1, fast, LOADS[0] * PF, "WE")),
-        (LATCH_START, latch_write_plan(fast, LOADS[0] * PF))])
+    # pin capacitance in every state of the other input and the stored bit
+    found["pins"]["D"] = capacitances(runner, "D", latch_capacitance_plans("D"))
+    found["pins"]["WE"] = capacitances(runner, "WE", latch_capacitance_plans("WE"))
 
     # leakage in each state, by operating point from the stored level
     for when in ("!D&!WE&!Q", "D&!WE&!Q", "D&WE&Q", "D&!WE&Q", "!D&!WE&Q", "!D&WE&!Q"):
@@ -277,6 +298,31 @@ def mux_arc(runner, found, related, base, sides, when, sense):
     found["power"].append(power("X", related, when, rise["energy"], fall["energy"]))
 
 
+def every_state(pin, base, per_run=4):
+    """Plans that toggle pin in each state of the other inputs, per_run states a transient.
+
+    Within a transient, quick steps move the other inputs from one state to
+    the next. A few states a run keep each input's PWL inside the length of
+    an ngspice command (see ngspice.LONGEST).
+    """
+    fast, light = QUICK * NS, LOADS[0] * PF
+    sides = [other for other in base if other != pin]
+    states = [dict(zip(sides, levels)) for levels in itertools.product((0, 1), repeat=len(sides))]
+    plans = []
+    for first in range(0, len(states), per_run):
+        chunk = states[first:first + per_run]
+        start = dict(base) | chunk[0]
+        plan, current = [], dict(start)
+        for state in chunk:
+            wanted = {other: level for other, level in state.items() if current[other] != level}
+            if wanted:
+                plan.append(quick(wanted, f"side {condition(state)}", light))
+                current.update(wanted)
+            plan += toggles(pin, base[pin], fast, light, pin, condition(state))
+        plans.append((start, plan))
+    return plans
+
+
 def mux4(bench, corner):
     runner = Runner(bench, MuxLogic(), corner)
     found = {"timing": [], "constraints": [], "power": [], "leakage": [], "pins": {}, "counts": {}}
@@ -303,17 +349,9 @@ def mux4(bench, corner):
         found["power"].append(input_power(runner, pin, zeros | unselected))
     found["power"] += [input_power(runner, "S0", zeros), input_power(runner, "S1", zeros)]
 
-    # pin capacitance, on switching and quiet edges
-    fast, light = QUICK * NS, LOADS[0] * PF
-    for index, pin in enumerate(DATA):
-        selected = {"S0": index & 1, "S1": index >> 1}
-        unselected = {"S0": 1 - (index & 1), "S1": index >> 1}
-        found["pins"][pin] = capacitances(runner, pin, [(zeros | selected, toggles(pin, 0, fast, light, pin)),
-                                                        (zeros | unselected, toggles(pin, 0, fast, light, pin))])
-    found["pins"]["S0"] = capacitances(runner, "S0", [(zeros | {"A1": 1}, toggles("S0", 0, fast, light, "S0")),
-                                                      (zeros, toggles("S0", 0, fast, light, "S0"))])
-    found["pins"]["S1"] = capacitances(runner, "S1", [(zeros | {"A2": 1}, toggles("S1", 0, fast, light, "S1")),
-                                                      (zeros, toggles("S1", 0, fast, light, "S1"))])
+    # pin capacitance in every state of the other five inputs
+    for pin in MUX_VIEW["inputs"]:
+        found["pins"][pin] = capacitances(runner, pin, every_state(pin, zeros))
 
     # leakage at every input state, by operating point
     for levels in itertools.product((0, 1), repeat=6):

@@ -159,9 +159,11 @@ def cell(name, view, found, area):
         if pin in view["clock"]:
             attributes_pin.insert(0, Attribute("clock", "true"))
         attributes_pin += [Attribute("max_transition", SLEWS[-1]),
-                           Attribute("capacitance", figure(measured["capacitance"], PF)),
-                           Attribute("rise_capacitance", figure(measured["rise_capacitance"], PF)),
-                           Attribute("fall_capacitance", figure(measured["fall_capacitance"], PF))]
+                           Attribute("capacitance", figure(measured["capacitance"], PF))]
+        for kind in ("rise", "fall"):
+            attributes_pin += [Attribute(f"{kind}_capacitance", figure(measured[f"{kind}_capacitance"], PF)),
+                               Attribute(f"{kind}_capacitance_range",
+                                         [figure(value, PF) for value in measured[f"{kind}_capacitance_range"]])]
         arcs = [_constraint(arc) for arc in found["constraints"] if arc["pin"] == pin]
         powers = [_power(entry) for entry in found["power"] if entry["pin"] == pin]
         groups.append(Group("pin", [pin], attributes_pin, arcs + powers))

@@ -26,6 +26,12 @@ MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=1"
 POINTS = 50
 
+# ngspice reads a control command into a buffer of about 1,024 characters.
+# A longer alter of a PWL source was seen to take garbled points without an
+# error (a 1,078-character command set 9.5 V on a 1.2 V source), so a longer
+# command is refused here.
+LONGEST = 1000
+
 FAILURES = ("error", "fatal", "timestep too small", "simulation(s) aborted",
             "no such command", "unable to open", "singular matrix")
 
@@ -86,6 +92,7 @@ class Session:
 
     def command(self, text):
         """Run one control command; ngspice's error lines raise, naming the command."""
+        checked(text)
         begun = len(self.lines)
         self.log.write(f"> {text}\n")
         status = self.spice.ngSpice_Command(text.encode())
@@ -112,6 +119,14 @@ class Session:
 
     def close(self):
         self.log.close()
+
+
+def checked(text):
+    """text, unless it is longer than ngspice reads whole."""
+    if len(text) > LONGEST:
+        raise CrosspointError(f"ngspice: {text.split()[0]}: a command of {len(text)} characters, "
+                              f"over the {LONGEST} that ngspice reads whole")
+    return text
 
 
 def model_lines(pdk_root, process, temperature):

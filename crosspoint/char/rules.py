@@ -91,3 +91,27 @@ def greatest(values):
         raise CrosspointError("no value to choose from")
     name = slowest(values)
     return name, values[name]
+
+
+def pin_capacitance(states):
+    """Liberty capacitances of an input from {state: {"rise": farads or None, "fall": ...}}.
+
+    Each direction takes the greatest over the states, so the load in the
+    state where the pin switches the output is never under-read; its range
+    runs from the least to the greatest, and capacitance is the greater of
+    the two directions. Each pick keeps the state that gave it.
+    """
+    found = {"states": states}
+    for kind in ("rise", "fall"):
+        values = {state: edges.get(kind) for state, edges in states.items() if edges.get(kind) is not None}
+        if not values:
+            raise CrosspointError(f"no {kind} capacitance in any state")
+        wrong = [state for state, value in values.items() if not value > 0]
+        if wrong:
+            raise CrosspointError(f"{kind} capacitance of state {wrong[0]} is {values[wrong[0]]:.4g} F, not positive")
+        state, value = greatest(values)
+        found[f"{kind}_capacitance"] = value
+        found[f"{kind}_capacitance_range"] = [min(values.values()), value]
+        found[f"{kind}_state"] = state
+    found["capacitance"] = max(found["rise_capacitance"], found["fall_capacitance"])
+    return found

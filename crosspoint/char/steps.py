@@ -4,7 +4,7 @@
 
 from dataclasses import dataclass, field
 
-from crosspoint.char.bench import SUPPLY, source
+from crosspoint.char.bench import SUPPLY, load, source
 from crosspoint.char.waves import Edge, MeasureError, Trial, ramp
 
 LEAD = 0.2e-9
@@ -28,6 +28,7 @@ class Step:
     name: str = ""
     timed: int = -1
     measure: bool = False
+    state: str = ""
 
 
 @dataclass
@@ -41,6 +42,8 @@ class Outcome:
     delay: dict = field(default_factory=dict)
     slew: dict = field(default_factory=dict)
     energy: float = 0.0
+    loaded: dict = field(default_factory=dict)
+    swing: dict = field(default_factory=dict)
     charge: dict = field(default_factory=dict)
     waves: object = None
 
@@ -56,8 +59,8 @@ def level_at(waves, pin, time):
     return 0 if volts <= SETTLED else 1 if volts >= 1 - SETTLED else None
 
 
-def sequence(start, steps, loads, name):
-    """The trial and each step's (edges, begin, end)."""
+def sequence(start, steps, loads, name, largest_step=None):
+    """The trial and each step's (edges, begin, end); largest_step, if given, bounds the time step."""
     levels, edges, spans = dict(start), [], []
     time = LEAD
     for step in steps:
@@ -72,12 +75,12 @@ def sequence(start, steps, loads, name):
         edges += made
         spans.append((made, begin, time + step.window))
         time += step.window
-    return Trial(dict(start), edges, dict(loads), time, name=name), spans
+    return Trial(dict(start), edges, dict(loads), time, name=name, largest_step=largest_step), spans
 
 
-def run(bench, start, steps, loads, name, keep=False):
-    """Outcomes of every step of one transient."""
-    trial, spans = sequence(start, steps, loads, name)
+def run(bench, start, steps, loads, name, keep=False, largest_step=None):
+    """Outcomes of every step of one transient; largest_step, if given, bounds the time step."""
+    trial, spans = sequence(start, steps, loads, name, largest_step)
     waves = bench.run(trial)
     outcomes = []
     for step, (edges, begin, end) in zip(steps, spans):
@@ -85,6 +88,8 @@ def run(bench, start, steps, loads, name, keep=False):
         after = {pin: level_at(waves, pin, end) for pin in bench.outputs}
         outcome = Outcome(step, edges, begin, end, before, after, waves=waves if keep else None)
         outcome.energy = bench.vdd * waves.charge(SUPPLY, begin, end)
+        outcome.loaded = {pin: bench.vdd * waves.charge(load(pin), begin, end) for pin in bench.outputs}
+        outcome.swing = {pin: waves.at(pin, end) - waves.at(pin, begin) for pin in bench.outputs}
         outcome.charge = {edge.pin: waves.charge(source(edge.pin), begin, end) for edge in edges}
         timed = edges[step.timed] if step.timed is not None else None
         for pin, level in outcome.switched.items() if timed else ():
@@ -106,7 +111,17 @@ def expect(outcome, levels, where):
 
 
 def internal_energy(outcome, loads, vdd):
-    """Supply energy of the step less the charge of every load that rose; (energy, outputs that share it)."""
+    """Supply energy of the step less C VDD^2 of every load that rose; (energy, outputs that share it).
+
+    At 300 fF, C VDD^2 is 432 fJ against an internal energy near 1.5 fJ, and
+    the supply's charge, summed on the transient's own time points, is off by
+    about 0.5% where the largest step is a fiftieth of the run. So the energy
+    that the supply delivered into a rising load is taken off as summed on
+    the same time points, where the same error cancels, and only what the
+    load still lacks of C VDD^2 at the step's end, C VDD (VDD - swing), is
+    taken off as a figure.
+    """
     rose = [pin for pin, level in outcome.switched.items() if level]
-    energy = outcome.energy - sum(loads[pin] for pin in rose) * vdd ** 2
+    energy = outcome.energy - sum(outcome.loaded[pin] + loads[pin] * vdd * (vdd - outcome.swing[pin])
+                                  for pin in rose)
     return energy, max(1, len(outcome.switched))

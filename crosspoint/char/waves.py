@@ -46,6 +46,7 @@ class Trial:
     loads: dict
     end: float
     name: str = ""
+    largest_step: float = None
 
 
 def pwl(level, edges, vdd):
