@@ -16,6 +16,8 @@ LAYERS     := $(BUILD)/layers.txt
 MERGED     := $(BUILD)/cells.gds
 KIT_GDS     = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 KIT_LEF     = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+LIBRARY_DONE := $(BUILD)/library.done
+SOURCES    := $(shell find crosspoint -name '*.py') $(wildcard cells/*.cdl) template.yaml esd.yaml pyproject.toml
 
 # Python 3.12
 # A pyenv shim needs a HOME to find its versions, so a shim on PATH is
@@ -55,9 +57,15 @@ unexport PDK
 
 .PHONY: all library venv template-check cells merge esd pinaccess pairs char views char-cells reports test check clean
 
-all: library char
+all: char
 
 library: venv template-check cells merge esd pinaccess
+	@touch $(LIBRARY_DONE)
+
+# char and pairs draw the library again only when it has not been drawn or
+# is older than its sources, so that one CI run draws it once
+$(LIBRARY_DONE): $(STAMP) $(SOURCES)
+	$(MAKE) library
 
 # ----------------------------------------------------------------------------
 # virtual environment
@@ -115,28 +123,28 @@ pinaccess: cells
 
 # abutted pairs of every row cell routed by ORFS with the platform's own
 # tracks; fails on any detail-route violation or broken abutment
-pairs: library
+pairs: $(LIBRARY_DONE)
 	tile/pairs/run.sh --report $(BUILD)/pairs/route_report.txt
 
 # ----------------------------------------------------------------------------
 # characterisation
 # ----------------------------------------------------------------------------
 
-# Liberty of every cell at typ and slow into build/lib, Verilog from the
-# committed typical Liberty into build/verilog; both are compared with the
-# committed views by signoff
-char: library
+# Liberty of every cell at typ and slow, with the per-state pin capacitance
+# report, into build/lib, Verilog from the committed typical Liberty into
+# build/verilog; all are compared with the committed views by signoff
+char: $(LIBRARY_DONE)
 	$(CROSSPOINT) char $(CORNERS) --lib $(BUILD)/lib
 	$(CROSSPOINT) verilog --lib $(TYPICAL) --out $(BUILD)/verilog
 
 # committed views from the last full run
 views:
 	mkdir -p lib
-	cp $(BUILD)/lib/*.lib lib/
+	cp $(BUILD)/lib/*.lib $(BUILD)/lib/pin_capacitance.txt lib/
 	$(CROSSPOINT) verilog --lib $(TYPICAL) --out verilog
 
 # some cells only, merged into the committed Liberty: make char-cells CHAR=MUX4C_X1
-char-cells: library
+char-cells: $(LIBRARY_DONE)
 	$(CROSSPOINT) char $(CORNERS) --cells $(CHAR) --lib lib
 	$(CROSSPOINT) verilog --lib $(TYPICAL) --out verilog
 

@@ -19,7 +19,8 @@ The fixes in Table 1 are already part of the architecture. The fixes in
 Table 2 are rules for later steps, built as those steps land. Table 3 keeps the
 cases met while MUX4C_X1 was drawn, which change how the cell is built, and
 Table 4 those met while the first two cells were characterised. Table 5 keeps
-the cases met while the router's access to the pins was repaired.
+the cases met while the router's access to the pins was repaired, and Table 6
+those met while the characterisation was repaired.
 
 
 1. Findings of the plan review
@@ -423,4 +424,39 @@ Metal1 spacing violations between abutted MUX4C_X1 in a routed block.
        block.
      - reports/pinaccess_kit.txt and the kit-neighbour groups of the pairs
        block.
+
+
+6. Cases met in the characterisation repairs
+============================================
+
+The case in Table 6 was found while the internal power at heavy loads and
+the capacitance of state-dependent inputs were repaired (findings 15 and 17
+of the design review of the plan; README, section 12), with the run that
+showed it.
+
+.. list-table:: Table 6. Cases met in the characterisation repairs
+   :header-rows: 1
+   :widths: 4 14 32 8 24 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Long ngspice commands are garbled without an error
+     - The first sweep of MUX4C_X1's A0 through all 32 side states in one
+       transient sent an ``alter`` of 2,491 characters for A0's PWL. ngspice
+       reported nothing, A0 never rose, and only the characteriser's logic
+       check stopped the run (X did not settle at 1). On a resistor deck, a
+       1,078-character ``alter`` put 9.5 V on a 1.2 V source, while
+       commands up to 1,026 characters were read whole.
+     - high
+     - The session refuses any command of over 1,000 characters, and the
+       capacitance sweep runs four states a transient. Before this, the
+       longest command of a characterisation run was 643 characters.
+     - tests/test_char_waves.py (commands of 1,000 and 1,001 characters)
+       and tests/test_char_pincap.py (every PWL of the sweep within the
+       limit).
 

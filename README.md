@@ -64,15 +64,16 @@ The timing and leakage below are read from lib/crosspoint_typ_1p20V_25C.lib, wri
 
 | Figure (typ, 1.2 V, 25 C) | CFGLATCH_X1 | sg13g2_dlhq_1 |
 |---|---|---|
-| D to Q, rise and fall (ps) | 197.4, 252.6 | 236.9, 212.2 |
+| D to Q, rise and fall (ps) | 197.4, 252.5 | 236.9, 212.2 |
 | WE (GATE) to Q, rise and fall (ps) | 190.0, 298.3 | 211.0, 217.7 |
-| Q slew, rise and fall (ps) | 97.8, 100.1 | 51.7, 41.1 |
+| Q slew, rise and fall (ps) | 97.8, 100.0 | 51.7, 41.1 |
 | setup of D to WE falling, D rise and fall (ps) | 110.8, 113.0 | 102.7, 46.5 |
 | hold of D to WE falling, D rise and fall (ps) | -75.2, -72.6 | -95.4, -36.7 |
 | leakage, least to greatest of 6 states (pW) | 123.1 to 160.8 | 339.7 to 417.2 |
 | leakage, mean (pW) | 140.5 | 368.5 |
+| input capacitance of D and WE (GATE), greatest state (fF) | 1.736, 3.861 | 2.470, 2.814 |
 
-The setup figures are larger because of the 10% push-out rule of section 12. QN is driven from Q, so with equal loads on both outputs the D to QN delay adds the QN inverter to D to Q.
+The setup figures are larger because of the 10% push-out rule of section 12. QN is driven from Q, so with equal loads on both outputs the D to QN delay adds the QN inverter to D to Q. The input capacitance is the greatest of every state (section 12), in the kit's file the greatest end of its rise_capacitance_range and fall_capacitance_range. D's greatest is while WE is high and the input stage drives the storage node; WE's is when it opens to write 0 over a stored 1.
 
 ## 4. MUX4C_X1
 
@@ -135,11 +136,13 @@ Timing and leakage from the typical Liberty files, at 0.0966 ns and 10 fF as for
 | Figure (typ, 1.2 V, 25 C) | MUX4C_X1 | sg13g2_mux4_1 |
 |---|---|---|
 | A0 to X with S0 = S1 = 0, rise and fall (ps) | 203.2, 242.2 | 202.5, 223.9 |
-| X slew, rise and fall (ps) | 73.8, 73.8 | 61.5, 58.7 |
+| X slew, rise and fall (ps) | 73.8, 74.0 | 61.5, 58.7 |
 | leakage, least to greatest of 64 states (pW) | 117.2 to 230.4 | 346.8 to 578.4 |
 | leakage, mean (pW) | 174.9 | 465.0 |
+| input capacitance of A0, A1, A2, A3, greatest state (fF) | 4.734, 5.097, 5.179, 5.560 | 3.110, 3.105, 3.106, 3.174 |
+| input capacitance of S0, S1, greatest state (fF) | 9.380, 3.767 | 11.163, 5.949 |
 
-MUX4C_X1's leakage counts the power of inputs held high as well as VDD, because through the transmission gates they feed leakage that their drivers draw from VDD.
+MUX4C_X1's leakage counts the power of inputs held high as well as VDD, because through the transmission gates they feed leakage that their drivers draw from VDD. A data input drives the transmission gate straight, so the selected one loads its driver with the internal node and the clocked inverter's gates behind it: At typ, A0 reads 4.72 to 4.73 fF selected, 4.15 to 4.26 fF with S0 = 0 and S1 = 1 (its transmission gate on, the clocked inverter behind it off) and 0.97 fF with S0 = 1 (lib/pin_capacitance.txt), against at most 3.110 fF for the kit's A0.
 
 The specification's area row for MUX4C_X1 reads the bounding box with the NWell and the rails, 46.36 um2 against its limit of 38.10 um2. It is a stretch row, and the miss stands on the pending list.
 
@@ -264,12 +267,12 @@ The make targets are listed below.
 | esd | esdcheck on build/cells.gds (build/esd.txt, fails on an error) and on the kit (build/reports/esd_kit.txt) |
 | pinaccess | `crosspoint pinaccess` on the library's LEF and GDS (build/reports/pinaccess.txt, fails on a pin without access) and on the kit's LEF (build/reports/pinaccess_kit.txt) |
 | reports | esd and pinaccess, then copies esd_kit.txt, pinaccess.txt and pinaccess_kit.txt to reports/ |
-| library | venv, template-check, cells, merge, esd and pinaccess |
-| pairs | library, then `tile/pairs/run.sh`, the routed block of abutted pairs (build/pairs, report build/pairs/route_report.txt), which fails on any detail-route violation or broken abutment |
-| char | library, then `crosspoint char` at typ and slow into build/lib and `crosspoint verilog` from the committed typical Liberty into build/verilog |
-| views | copies build/lib to lib/ and writes verilog/ from it, after a full char run |
+| library | venv, template-check, cells, merge, esd and pinaccess; marks the drawing done in build/library.done |
+| pairs | library where build/library.done is missing or older than the sources, then `tile/pairs/run.sh`, the routed block of abutted pairs (build/pairs, report build/pairs/route_report.txt), which fails on any detail-route violation or broken abutment |
+| char | library where build/library.done is missing or older than the sources, then `crosspoint char` at typ and slow into build/lib (the Liberty files and pin_capacitance.txt) and `crosspoint verilog` from the committed typical Liberty into build/verilog |
+| views | copies the Liberty files and pin_capacitance.txt from build/lib to lib/ and writes verilog/ from the typical Liberty, after a full char run |
 | char-cells | `crosspoint char --cells $(CHAR)` merged into lib/, then verilog/ (for example `make char-cells CHAR=MUX4C_X1`) |
-| all | library and char (the default) |
+| all | char, with the library drawn first where it needs to be (the default) |
 | test | pytest on tests/ |
 | check | test, then `signoff run signoff/crosspoint.toml` |
 | clean | removes build/ |
@@ -307,7 +310,7 @@ The repository holds the folders below.
 |---|---|
 | crosspoint/ | the Python package: cli, template, layers, cells/, esd, guard, char/, views/ |
 | cells/ | CDL schematics |
-| lef/, lib/, verilog/ | committed views |
+| lef/, lib/, verilog/ | committed views; lib/ also holds pin_capacitance.txt, the per-state input capacitances |
 | benches/ | SPICE benches for energy, leakage and the guard strip, and the MUX4C topology comparison |
 | tile/ | tile Verilog, flow configuration, SDC; tile/pairs holds the block of abutted pairs routed for pin access |
 | signoff/ | crosspoint.toml, the locked limits file, pending |
@@ -331,6 +334,7 @@ Each cell has the views below. All but the CDL are generated, and a committed ge
 | LEF (lef/CELL.lef) | `crosspoint build`, from the layout | yes, equal to the rebuilt one | CFGLATCH_X1, MUX4C_X1 |
 | Verilog (verilog/CELL.v) | `crosspoint verilog`, with specify, from the committed typical Liberty | yes, exactly equal to the rebuilt one | CFGLATCH_X1, MUX4C_X1 |
 | Liberty (lib/crosspoint_typ_1p20V_25C.lib, lib/crosspoint_slow_1p08V_125C.lib) | `crosspoint char` | yes, equal to the rebuilt one within 1% | CFGLATCH_X1, MUX4C_X1 |
+| input capacitance in every state (lib/pin_capacitance.txt) | `crosspoint char`, beside the Liberty | yes, equal to the rebuilt one | CFGLATCH_X1, MUX4C_X1 |
 | Liberty at fast (build/lib) | not made yet | no | none |
 | datasheet (doc/datasheet.rst) | written before `signoff run` from the Liberty, the esdcheck report and the energy report | yes, exactly equal to the rebuilt one | later |
 
@@ -362,9 +366,9 @@ Inputs are driven by straight ramps from ideal sources, and the tables use the k
 
 The measured quantities are defined as follows.
 
-- Internal energy of an output edge is the energy drawn from VDD over the step, less the standing current at its end and less C V^2 for each load that the step charges. When Q and QN switch together, each is given half.
+- Internal energy of an output edge is the energy drawn from VDD over the step, less the standing current at its end and less C V^2 for each load that the step charges. When Q and QN switch together, each is given half. At 300 fF, C V^2 is 432 fJ against an internal energy near 1.5 fJ, and the supply's charge summed on the transient's own time points is off by about 0.5%. So each load hangs on its output through a 0 V source, the energy that the supply put into a rising load is summed through that source on the same time points and taken off as summed, and the same error cancels. What the load still lacks of C V^2 at the step's end, C VDD (VDD less its swing), is taken off as a figure.
 - Input internal energy is measured with the outputs quiet, at the lightest load.
-- Pin capacitance is the charge from the pin's source over the swing, averaged over an edge that switches the output and one that does not, at 50 ps.
+- Pin capacitance is the charge from the pin's source over the swing at 50 ps into 1 fF loads, in every state of the other inputs and of the stored bit: all 32 states of the other five inputs for each MUX4C_X1 input, four a transient; for D, WE high and WE low over each stored level; for WE, closing and opening over a stored level equal to D, and opening to write 1 over 0 and 0 over 1. rise_capacitance and fall_capacitance are each the greatest over the states, so the load in the state where the input switches the output is never under-read. rise_capacitance_range and fall_capacitance_range run from the least state to the greatest, and capacitance is the greater of rise and fall. lib/pin_capacitance.txt, written with the Liberty files, gives each state's figures and marks the state that each pick came from.
 - Leakage is found by operating point in each state, with the stored level of CFGLATCH_X1 set by nodeset. It is the power of every source, so inputs held high count too.
 
 The data arcs of MUX4C_X1 carry `when` conditions on the selects and the select arcs conditions on the select and the two data inputs that it chooses between. For each arc one transient at 0.0966 ns and 10 fF steps through every state of the other data inputs, and the slowest state of each output edge is then run over the whole grid. In the CI run of this step (build/char/typ/results.json, which keeps the delay of every side state), the side states moved the S0 arcs by up to 38.8 ps (14.8%, X falling with S1 = 0, A0 = 1 and A1 = 0), the data arcs by up to 4.4 ps (1.8%) and the S1 arcs by up to 1.2 ps.
@@ -373,7 +377,11 @@ Setup and hold of D against the falling WE and the least WE pulse are searched b
 
 In two CI runs on clean clones with 2 cores, the char stage took 119 s and 131 s, with 1174 transients at typ and 1250 at slow run side by side. A constraint trial of CFGLATCH_X1 took about 0.06 s and a grid transient of MUX4C_X1 about 0.14 s. The committed Liberty files and those rebuilt there were identical byte for byte.
 
-The runs use the integration settings of signoff's re-simulation except trtol, which is 1 instead of 0.15, with the largest step a fiftieth of each run. At the point that tests/test_char_setup.py simulates again at trtol 0.15, D to Q with early data is 158.3 ps against 158.1 ps in the table. A probe of three grid points of MUX4C_X1 in both settings, whose deck was not kept, moved delays by under 0.4% and energies by under 1%, and the runs took half as long.
+The runs use the integration settings of signoff's re-simulation except trtol, which is 1 instead of 0.15, with the largest step a fiftieth of each run. A capacitance run, which steps through up to four states, takes the largest step of a two-step run of its shortest step instead. At the point that tests/test_char_setup.py simulates again at trtol 0.15, D to Q with early data is 158.3 ps against 158.1 ps in the table. A probe of three grid points of MUX4C_X1 in both settings, whose deck was not kept, moved delays by under 0.4% and energies by under 1%, and the runs took half as long.
+
+In a run of `signoff run signoff/crosspoint.toml --only arcs,liberty,rebuilt` on this machine with the Liberty files of this repair, the arcs check passed the capacitance of every input of both cells at both corners. It measures charge over swing in states of its own choosing. Its highest state lies within 0.3% of the Liberty's greatest for every MUX4C_X1 input and for D (typ A0: 4.734 fF in the Liberty, 4.746 fF its highest). For CFGLATCH_X1's WE it tries no state that writes 0 over 1, so its 3.177 to 3.483 fF at typ lie below the Liberty's 3.861 fF, and at slow MUX4C_X1's S0 reads 9.208 fF against its 8.062 to 8.802 fF. tests/test_char_pincap.py simulates two states each of A0 and D again at a 2 ps step and reads the Liberty against lib/pin_capacitance.txt; the report's figures lay within 0.6% of the second simulation, mostly below it (A0 selected, rising: 4.732 fF against 4.753 fF).
+
+ngspice reads a control command into a buffer of about 1,024 characters, and a longer `alter` of a PWL source was seen to set garbled points without an error (a 1,078-character command put 9.5 V on a 1.2 V source). The session refuses any command of over 1,000 characters, so an input with too many edges in one transient stops characterisation instead.
 
 A missing netlist, a measurement that the waveform does not allow (an output that does not settle, a threshold never crossed), a netlist that ngspice cannot load, an unreadable result of a corner, an unknown corner and a cell outside the library each end the command with an error that names the cell, the arc or bench, and the corner. No Liberty is written then, and the files in `--lib` are left unchanged.
 
@@ -386,3 +394,19 @@ tests/test_char_setup.py applies one entry of each constraint table again in a d
 | setup, D rising | 168.5 ps | D to Q 169.4 ps | 158.3 ps (the D to Q table at 0.0966 ns and 1 fF gives 158.1 ps) | not stored |
 | hold, D rising | -126.8 ps | Q strays 9.0% of VDD | | Q flips |
 | pulse, writing 1 | 161.6 ps | WE to Q 160.5 ps | 150.4 ps | |
+
+tests/test_char_energy.py simulates the heavy-load corner of the output internal-power tables again through crosspoint.char.second: a deck of its own, run by the ngspice program at a 2 ps largest step and reltol 1e-4, with windows longer than the characteriser's, the supply's current summed on that grid and C V^2 taken off as a figure. It compares the 300 fF entries of CFGLATCH_X1's D to Q rise_power and fall_power at 2.5074 ns, and of MUX4C_X1's A0 to X at 2.5074 ns and 0.0966 ns at typ and at 2.5074 ns at slow, in the side states that the characteriser picked (build/char/CORNER/results.json). An entry agrees when it lies within 5% of the second figure plus 0.1 fJ and is not negative where the second figure is not, and a copy of the typical Liberty with the A0 to X entry at 0.0966 ns turned negative must fail. In a run of the same simulations at a 1 ps step on this machine, the typical entries came out equal to four digits.
+
+The table below gives the entries of the Liberty files before this measurement was repaired (commit ee8b161) and after (this commit's lib/), beside the second simulation, from a one-off run of crosspoint.char.second on this machine that also took the 108 fF point. Run on the typical Liberty of ee8b161, the test failed at all three rise_power entries it then compared (CFGLATCH_X1 at 2.5074 ns, MUX4C_X1 at 2.5074 and 0.0966 ns) and passed the fall_power ones. Before the repair, 13 output internal-power entries in 4 tables of the typical Liberty and 5 in 2 tables of the slow one were negative; after it, none of the 800 in each file is.
+
+| Entry | Load (fF) | Slew (ns) | Before (fJ) | After (fJ) | Second simulation (fJ) |
+|---|---|---|---|---|---|
+| typ, MUX4C_X1 A0 to X, rise_power | 108 | 0.0966 | 0.806 | 1.412 | 1.440 |
+| typ, MUX4C_X1 A0 to X, rise_power | 300 | 0.0966 | -0.739 | 1.443 | 1.468 |
+| typ, MUX4C_X1 A0 to X, fall_power | 300 | 0.0966 | 9.250 | 9.250 | 9.289 |
+| typ, MUX4C_X1 A0 to X, rise_power | 300 | 2.5074 | 0.071 | 3.550 | 3.531 |
+| typ, MUX4C_X1 A0 to X, fall_power | 300 | 2.5074 | 11.310 | 11.248 | 11.204 |
+| typ, CFGLATCH_X1 D to Q, rise_power | 300 | 2.5074 | 5.557 | 6.206 | 6.199 |
+| typ, CFGLATCH_X1 D to Q, fall_power | 300 | 2.5074 | 7.291 | 7.178 | 7.159 |
+| slow, MUX4C_X1 A0 to X, rise_power | 300 | 2.5074 | -0.511 | 1.802 | 1.800 |
+| slow, MUX4C_X1 A0 to X, fall_power | 300 | 2.5074 | 8.065 | 8.064 | 8.037 |
