@@ -375,7 +375,7 @@ The data arcs of MUX4C_X1 carry `when` conditions on the selects and the select 
 
 Setup and hold of D against the falling WE and the least WE pulse are searched by bisection. The search of each table entry starts from its neighbours (the entry to the left, or the one above, or the plane through three neighbours), finds a bracket by steps of 20 ps plus 0.2 times the larger slew, and then halves it six times. The table holds the passing end of the final interval. A setup or pulse trial passes only when the value is stored and the delay of every switching output, from D or from WE rising, is within 10% of its delay with early, stable data, so a path timed at the tabulated setup never sees a longer delay than the delay table gives. In a hold trial the output must not move, so it passes only when the value is kept and the output strays from its rail by at most 10% of the swing. A pulse shorter than its own ramps is not tried. The pulse entry is the larger of the widths that write 1 and 0.
 
-In two CI runs on clean clones with 2 cores, the char stage took 119 s and 131 s, with 1174 transients at typ and 1250 at slow run side by side. A constraint trial of CFGLATCH_X1 took about 0.06 s and a grid transient of MUX4C_X1 about 0.14 s. The committed Liberty files and those rebuilt there were identical byte for byte.
+In the CI run of this version on a clean clone with 2 cores (commit 3e0ebc4), the char stage took 230 s, of which `crosspoint char` took 225 s, with 1262 transients at typ and 1288 at slow run side by side. A clean clone of the version before the characterisation repairs (commit ee8b161), run at the same time on two other cores, took 236 s for the stage: 188 s of `crosspoint char` (1249 and 1225 transients) and the rest for drawing the library a second time, which `make char` no longer does. The sweep of pin capacitance through every state costs MUX4C_X1 about 34 s a corner (192 states, in a one-core probe). The committed Liberty files and pin_capacitance.txt and those rebuilt in that run were identical byte for byte.
 
 The runs use the integration settings of signoff's re-simulation except trtol, which is 1 instead of 0.15, with the largest step a fiftieth of each run. A capacitance run, which steps through up to four states, takes the largest step of a two-step run of its shortest step instead. At the point that tests/test_char_setup.py simulates again at trtol 0.15, D to Q with early data is 158.3 ps against 158.1 ps in the table. A probe of three grid points of MUX4C_X1 in both settings, whose deck was not kept, moved delays by under 0.4% and energies by under 1%, and the runs took half as long.
 
