@@ -21,6 +21,8 @@ import numpy as np
 
 from crosspoint.char.bench import subcircuit_ports
 from crosspoint.char.ngspice import OSDI
+from crosspoint.char.steps import level_at
+from crosspoint.char.waves import Waves, ramp
 from crosspoint.errors import CrosspointError
 
 FINE_STEP = 2e-12
@@ -28,18 +30,12 @@ RELTOL = 1e-4
 LEAD = 0.2e-9
 SETTLE = 2.0e-9
 SETTLE_PER_FARAD = 6.0e4
-SETTLED = 0.1
 
 # |table - second| may be at most this share of the second figure plus this
 # many joules. The characteriser's old error at MUX4C_X1's A0 to X rise_power,
 # 0.0966 ns and 300 fF, was 2.26 fJ (-0.784 against +1.472 fJ).
 RELATIVE = 0.05
 ABSOLUTE = 0.1e-15
-
-
-def ramp(slew):
-    """A straight rail-to-rail ramp of the given 20-80% slew."""
-    return slew / 0.6
 
 
 def window(slew, load):
@@ -147,19 +143,13 @@ def energies(time, supply, volts, spans, load, vdd):
     step less its standing current at the step's end and less C VDD^2 for
     each output that rose, shared equally by the outputs that switched.
     """
+    waves = Waves(time, volts, {"vvdd": -np.asarray(supply)}, vdd)
     found = []
-    delivered = -np.asarray(supply)
     for begin, end in spans:
-        grid = np.concatenate([[begin], time[(time > begin) & (time < end)], [end]])
-        current = np.interp(grid, time, delivered)
-        charge = np.trapezoid(current, grid) - current[-1] * (end - begin)
-        switched = {}
-        for pin, trace in volts.items():
-            before, after = (np.interp(at, time, trace) / vdd for at in (begin, end))
-            low, high = before <= SETTLED and after >= 1 - SETTLED, before >= 1 - SETTLED and after <= SETTLED
-            if low or high:
-                switched[pin] = int(low)
-        energy = vdd * charge - sum(load * vdd ** 2 for level in switched.values() if level)
+        levels = {pin: (level_at(waves, pin, begin), level_at(waves, pin, end)) for pin in volts}
+        switched = {pin: after for pin, (before, after) in levels.items()
+                    if None not in (before, after) and before != after}
+        energy = vdd * waves.charge("vvdd", begin, end) - sum(load * vdd ** 2 for level in switched.values() if level)
         found.append({pin: energy / len(switched) for pin in switched})
     return found
 
@@ -177,13 +167,8 @@ def charges(time, current, spans, vdd):
     The standing current at the step's end is taken off, as the
     characteriser does.
     """
-    found = []
-    delivered = -np.asarray(current)
-    for begin, end in spans:
-        grid = np.concatenate([[begin], time[(time > begin) & (time < end)], [end]])
-        flowing = np.interp(grid, time, delivered)
-        found.append(abs(np.trapezoid(flowing, grid) - flowing[-1] * (end - begin)) / vdd)
-    return found
+    waves = Waves(time, {}, {"input": -np.asarray(current)}, vdd)
+    return [abs(waves.charge("input", begin, end)) / vdd for begin, end in spans]
 
 
 def pin_charges(cell, netlist, corner, start, steps, load, outputs, pin, folder, pdk_root):
