@@ -8,6 +8,7 @@
 
 import ctypes
 import os
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -97,8 +98,7 @@ class Session:
         self.log.write(f"> {text}\n")
         status = self.spice.ngSpice_Command(text.encode())
         said = self.lines[begun:]
-        wrong = [line for line in said if any(word in line.lower() for word in FAILURES)
-                 and "warning" not in line.lower()]
+        wrong = failures("\n".join(said))
         if status or wrong or self.exited is not None:
             raise CrosspointError(f"ngspice: {text.split()[0]}: "
                                   + ("; ".join(wrong[:2]) or f"status {status or self.exited}"))
@@ -119,6 +119,39 @@ class Session:
 
     def close(self):
         self.log.close()
+
+
+def failures(said):
+    """ngspice's error lines in its output, warnings left out."""
+    return [line.strip() for line in said.splitlines()
+            if any(word in line.lower() for word in FAILURES) and "warning" not in line.lower()]
+
+
+def batch(deck_path, pdk_root):
+    """ngspice's output of a deck run by the ngspice program in the deck's folder, with one thread.
+
+    The folder gets a .spiceinit with the kit's OSDI models, and the output
+    is kept beside the deck as DECK.log.
+    """
+    deck_path = Path(deck_path)
+    folder = deck_path.parent
+    osdi = sorted((Path(pdk_root) / OSDI).glob("*.osdi"))
+    if not osdi:
+        raise CrosspointError(f"no OSDI models under {Path(pdk_root) / OSDI}")
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {model}\n" for model in osdi))
+    log = folder / f"{deck_path.stem}.log"
+    try:
+        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True,
+                              env=dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1"))
+    except FileNotFoundError:
+        raise CrosspointError("ngspice is not on PATH") from None
+    said = done.stdout + done.stderr
+    log.write_text(said)
+    wrong = failures(said)
+    if done.returncode or wrong:
+        raise CrosspointError(f"ngspice stopped with status {done.returncode}"
+                              + (f" ({wrong[0]})" if wrong else "") + f"; see {log}")
+    return said
 
 
 def checked(text):

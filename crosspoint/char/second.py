@@ -13,14 +13,12 @@
 # swing of an input in a chosen state, which lib/pin_capacitance.txt
 # reports, is simulated again the same way.
 
-import os
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from crosspoint.char.bench import subcircuit_ports
-from crosspoint.char.ngspice import OSDI
+from crosspoint.char.ngspice import batch
 from crosspoint.char.steps import level_at
 from crosspoint.char.waves import Waves, ramp
 from crosspoint.errors import CrosspointError
@@ -101,21 +99,10 @@ def deck(cell, netlist, corner, start, steps, load, outputs, folder, current="vv
 
 def simulate(path, pdk_root, columns):
     """(time, [column values]) of the deck's wrdata output; columns: vectors written."""
-    folder = Path(path).parent
-    osdi = sorted((Path(pdk_root) / OSDI).glob("*.osdi"))
-    if not osdi:
-        raise CrosspointError(f"no OSDI models under {Path(pdk_root) / OSDI}")
-    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {model}\n" for model in osdi))
-    (folder / "second.txt").unlink(missing_ok=True)
-    try:
-        done = subprocess.run(["ngspice", "-b", Path(path).name], cwd=folder, capture_output=True, text=True,
-                              env=dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1"))
-    except FileNotFoundError:
-        raise CrosspointError("ngspice is not on PATH") from None
-    (folder / "second.log").write_text(done.stdout + done.stderr)
-    if done.returncode:
-        raise CrosspointError(f"ngspice stopped with status {done.returncode}; see {folder / 'second.log'}")
-    return read(folder / "second.txt", columns)
+    output = Path(path).parent / "second.txt"
+    output.unlink(missing_ok=True)
+    batch(path, pdk_root)
+    return read(output, columns)
 
 
 def read(path, columns):
