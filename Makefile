@@ -17,6 +17,8 @@ MERGED     := $(BUILD)/cells.gds
 KIT_GDS     = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 KIT_LEF     = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 LIBRARY_DONE := $(BUILD)/library.done
+comma      := ,
+space      := $(subst ,, )
 SOURCES    := $(shell find crosspoint -name '*.py') $(wildcard cells/*.cdl) template.yaml esd.yaml pyproject.toml
 
 # Python 3.12
@@ -55,7 +57,7 @@ endif
 export PDK_ROOT                      ?= /opt/pdk
 unexport PDK
 
-.PHONY: all library venv template-check cells merge esd pinaccess pairs char views char-cells reports test check clean
+.PHONY: all library venv template-check cells merge esd pinaccess pairs char views char-cells contacts reports test check clean
 
 all: char
 
@@ -148,7 +150,22 @@ char-cells: $(LIBRARY_DONE)
 	$(CROSSPOINT) char $(CORNERS) --cells $(CHAR) --lib lib
 	$(CROSSPOINT) verilog --lib $(TYPICAL) --out verilog
 
-# committed reports, rebuilt in CI and compared by signoff
+# ----------------------------------------------------------------------------
+# current through the rail-tied source contacts
+# ----------------------------------------------------------------------------
+
+# a report, not a gate: each cell's extracted netlist with every rail-tied
+# source split off its rail, driven as in the energy benches
+contacts: $(LIBRARY_DONE)
+	signoff extract $(CONFIG) $(subst $(comma),$(space),$(CELLS)) sg13g2_buf_1
+	$(CROSSPOINT) contacts --cells $(CELLS) --gds-dir $(BUILD)/gds --netlists $(BUILD)/extracted \
+	  --report $(BUILD)/reports/contact_current.txt
+
+# ----------------------------------------------------------------------------
+# committed reports
+# ----------------------------------------------------------------------------
+
+# rebuilt in CI and compared by signoff
 reports: esd pinaccess
 	mkdir -p reports
 	cp $(BUILD)/reports/esd_kit.txt reports/esd_kit.txt

@@ -77,6 +77,20 @@ def _char(args):
     print(f"crosspoint char: {done['seconds']:.0f} s on {done['cores']} cores; transients a corner: {counts}")
 
 
+def _contacts(args):
+    from crosspoint import contacts
+
+    cells = [name.strip() for name in args.cells.split(",") if name.strip()]
+    rows, text = contacts.run(cells, gds_dir=args.gds_dir, netlists=args.netlists,
+                              report_path=args.report, corner_name=args.corner, folder=args.folder,
+                              driver=args.driver, kit=args.kit, pdk_root=args.pdk_root)
+    if args.report:
+        print("\n".join(contacts.summary(rows, cells)))
+        print(f"crosspoint contacts: wrote {args.report}")
+    else:
+        print(text, end="")
+
+
 def _verilog(args):
     from crosspoint.views import verilog
 
@@ -135,6 +149,19 @@ def parser():
     cmd.add_argument("--lef", default="lef", help="folder of the LEF files that give the areas")
     cmd.add_argument("--pdk-root", default=None, help="default: $PDK_ROOT")
     cmd.set_defaults(run=_char)
+
+    cmd = sub.add_parser("contacts", help="peak and average current through each rail-tied source contact")
+    cmd.add_argument("--cells", default="CFGLATCH_X1,MUX4C_X1", help="comma-separated cell names")
+    cmd.add_argument("--gds-dir", default="build/gds", help="folder of CELL.gds")
+    cmd.add_argument("--netlists", default="build/extracted", help="folder of the extracted CELL.spice")
+    cmd.add_argument("--driver", default=None,
+                     help="extracted sg13g2_buf_1 netlist (default: sg13g2_buf_1.spice in --netlists)")
+    cmd.add_argument("--corner", default="typ", help="typ, slow or fast")
+    cmd.add_argument("--folder", default="build/contacts", help="run folders, one a cell")
+    cmd.add_argument("--report", default=None, help="text report")
+    cmd.add_argument("--kit", default="ihp-sg13g2")
+    cmd.add_argument("--pdk-root", default=None, help="default: $PDK_ROOT")
+    cmd.set_defaults(run=_contacts)
 
     cmd = sub.add_parser("verilog", help="Verilog views with specify delays from a Liberty file")
     cmd.add_argument("--lib", default="lib/crosspoint_typ_1p20V_25C.lib")

@@ -1,0 +1,263 @@
+# ============================================================================
+# test_contacts.py : rail-tied source contact currents and their mapping
+# ============================================================================
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import klayout.db as kdb
+import numpy as np
+import pytest
+
+from crosspoint import contacts, esd
+from crosspoint.char.corners import Corner
+from crosspoint.char.ngspice import MODELS, OSDI
+from crosspoint.errors import CrosspointError
+
+ROOT = Path(__file__).resolve().parents[1]
+GDS = ROOT / "build/gds"
+NETLISTS = ROOT / "build/extracted"
+DRIVER = NETLISTS / "sg13g2_buf_1.spice"
+ACTIV, GATPOLY, CONT = 1, 5, 6
+
+# Peak through the output pull-down's source over its I_D at VGS = VDS =
+# 1.2 V. The simulated peak is 0.59 I_D: xb is driven by a clocked inverter
+# of 0.30 and 0.36 um devices, so X is already half way down (about 0.55 V)
+# when xb passes 1.05 V and the current tops out. A wrong contact count or a
+# halved or doubled current gives 0.29 or 1.18.
+PEAK_SHARE = (0.45, 0.85)
+
+# Average through that source over C VDD f of the load and the wiring on X.
+# C VDD f is the least the source can carry. The simulated greatest is 1.66
+# times it, in S1S0=10, where X11 shares the source and discharges xb every
+# period; the rest is X's junction and overlap charge and the crowbar
+# current. Halved or doubled it gives 0.83 or 3.3.
+AVERAGE_SHARE = (1.0, 2.0)
+
+
+@pytest.fixture(scope="module")
+def kit():
+    pdk_root = os.environ.get("PDK_ROOT")
+    assert pdk_root, "PDK_ROOT is not set"
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    for path in (GDS / "MUX4C_X1.gds", GDS / "CFGLATCH_X1.gds", NETLISTS / "MUX4C_X1.spice",
+                 NETLISTS / "CFGLATCH_X1.spice"):
+        assert path.is_file(), f"{path} is missing; make library and the characterisation write it"
+    if not DRIVER.is_file():
+        subprocess.run(["signoff", "extract", "signoff/crosspoint.toml", "sg13g2_buf_1"], cwd=ROOT, check=True)
+    return pdk_root
+
+
+@pytest.fixture(scope="module")
+def mux(kit, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("contacts")
+    rows, _ = contacts.run(["MUX4C_X1"], gds_dir=GDS, netlists=NETLISTS, report_path=folder / "report.txt",
+                           folder=folder, pdk_root=kit)
+    return rows, (folder / "report.txt").read_text()
+
+
+def mapped(cell, kit, netlist=None):
+    layers = esd.layer_map("ihp-sg13g2", kit)
+    return contacts.layout_terminals(cell, GDS / f"{cell}.gds", netlist or NETLISTS / f"{cell}.spice", layers,
+                                     esd.load_settings())
+
+
+# ----------------------------------------------------------------------------
+# Hand check
+# ----------------------------------------------------------------------------
+
+def pull_down():
+    """Name and parameters of MUX4C_X1's W = 0.55 um NMOS with drain X and source VSS."""
+    found = []
+    for line in (NETLISTS / "MUX4C_X1.spice").read_text().splitlines():
+        words = line.split()
+        if len(words) > 5 and words[5] == "sg13_lv_nmos" and words[1] == "X" and words[3] == "VSS" \
+                and "w=0.55u" in words:
+            found.append(words)
+    assert len(found) == 1, found
+    return found[0][0], " ".join(found[0][5:])
+
+
+def drain_current(kit, device, folder):
+    """I_D at VGS = VDS = 1.2 V of one device, from a one-device operating point."""
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = sorted((Path(kit) / OSDI).glob("*.osdi"))
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {path}\n" for path in osdi))
+    (folder / "id.cir").write_text("\n".join([
+        "* drain current of the output pull-down",
+        f".lib {Path(kit) / MODELS}/cornerMOSlv.lib mos_tt", ".temp 25",
+        "vd d 0 1.2", "vg g 0 1.2", f"xdevice d g 0 0 {device}",
+        ".control", "op", "print i(vd)", "quit", ".endc", ".end"]) + "\n")
+    done = subprocess.run(["ngspice", "-b", "id.cir"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1"))
+    found = re.search(r"i\(vd\)\s*=\s*(\S+)", done.stdout)
+    assert found, done.stdout + done.stderr
+    return abs(float(found[1]))
+
+
+def contacts_at(cell, x_um, y_um):
+    """Contacts on the diffusion piece centred at (x_um, y_um), counted from the GDS."""
+    layout = kdb.Layout()
+    layout.read(str(GDS / f"{cell}.gds"))
+    top = layout.top_cell()
+
+    def drawn(number):
+        return kdb.Region(layout.begin_shapes(top, layout.layer(number, 0)))
+
+    pieces = [polygon for polygon in (drawn(ACTIV) - drawn(GATPOLY)).each()
+              if polygon.bbox().center() == kdb.Point(round(x_um / layout.dbu), round(y_um / layout.dbu))]
+    assert len(pieces) == 1, pieces
+    return drawn(CONT).interacting(kdb.Region(pieces[0])).count()
+
+
+def wiring(net):
+    total = 0.0
+    for line in (NETLISTS / "MUX4C_X1.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("Cw") and net in words[1:3]:
+            total += float(words[3])
+    return total
+
+
+def test_output_pull_down_against_a_hand_calculation(kit, mux, tmp_path):
+    rows, text = mux
+    name, device = pull_down()
+    row = next(row for row in rows if name in row.devices)
+    assert (row.rail, row.kind) == ("VSS", "N+")
+
+    # the report's own figures
+    line = next(line for line in text.splitlines() if line.startswith("MUX4C_X1") and f" {name} " in f" {line} ")
+    found = re.search(r"\)\s+((?:X\d+ )+)\s*(\d+)\s+([\d.]+)\s+([\d.]+)", line)
+    assert found, line
+    peak, average = float(found[3]) * 1e-6, float(found[4]) * 1e-6
+    count = contacts_at("MUX4C_X1", row.x_um, row.y_um)
+    assert int(found[2]) == count
+
+    # peak against I_D a contact
+    current = drain_current(kit, device, tmp_path) / count
+    assert PEAK_SHARE[0] < peak / current < PEAK_SHARE[1], (peak, current)
+
+    # average against C VDD f
+    charge = (contacts.LOAD + wiring("X")) * 1.2 / contacts.PERIOD / count
+    assert AVERAGE_SHARE[0] < average / charge < AVERAGE_SHARE[1], (average, charge)
+
+
+def test_every_source_of_the_mux_is_within_the_limit(mux):
+    rows, text = mux
+    assert len(rows) == 8
+    assert all(row.peak_state.startswith("S1S0=") for row in rows)
+    lines = [line for line in text.splitlines() if line.startswith("MUX4C_X1")]
+    assert [line.split()[-1] for line in lines] == ["within"] * 8
+
+
+# ----------------------------------------------------------------------------
+# Mapping
+# ----------------------------------------------------------------------------
+
+def test_latch_sources_are_mapped_to_their_devices(kit):
+    places = contacts.assign("CFGLATCH_X1", *mapped("CFGLATCH_X1", kit))
+    assert len(places) == 6
+    shared = [place for place in places if len(place.devices) == 2]
+    assert shared and all(place.source.contacts == 1 for place in places)
+
+
+def test_region_left_unmatched_fails(kit):
+    places, terminals = mapped("CFGLATCH_X1", kit)
+    alone = places[-1]
+    kept = [terminal for terminal in terminals if alone.shape.interacting(terminal.shape).is_empty()]
+    assert len(kept) < len(terminals)
+
+    with pytest.raises(CrosspointError, match=re.escape(f"no extracted device has its rail terminal in the "
+                                                        f"source {alone.where()}")):
+        contacts.assign("CFGLATCH_X1", places, kept)
+
+
+def test_netlist_that_differs_from_the_layout_fails(kit, tmp_path):
+    netlist = tmp_path / "CFGLATCH_X1.spice"
+    text = (NETLISTS / "CFGLATCH_X1.spice").read_text()
+    netlist.write_text(re.sub(r"^(X2 .* w=)0\.55u", r"\g<1>1.1u", text, flags=re.M))
+    assert netlist.read_text() != text
+
+    with pytest.raises(CrosspointError, match="do not match the extracted netlist"):
+        mapped("CFGLATCH_X1", kit, netlist)
+
+
+# ----------------------------------------------------------------------------
+# Inputs that must fail
+# ----------------------------------------------------------------------------
+
+def test_missing_gds(kit, tmp_path):
+    with pytest.raises(CrosspointError, match="CFGLATCH_X1.gds: no such file"):
+        contacts.run(["CFGLATCH_X1"], gds_dir=tmp_path, netlists=NETLISTS, folder=tmp_path, pdk_root=kit)
+
+
+def test_missing_netlist(kit, tmp_path):
+    with pytest.raises(CrosspointError, match="no extracted netlist .*CFGLATCH_X1.spice"):
+        contacts.run(["CFGLATCH_X1"], gds_dir=GDS, netlists=tmp_path, driver=DRIVER, folder=tmp_path, pdk_root=kit)
+
+
+def fake_ngspice(folder, monkeypatch, script):
+    program = folder / "bin" / "ngspice"
+    program.parent.mkdir()
+    program.write_text("#!/bin/sh\n" + script)
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{program.parent}{os.pathsep}{os.environ['PATH']}")
+    deck = folder / "run" / "CELL.cir"
+    deck.parent.mkdir()
+    deck.write_text("* deck\n")
+    return deck
+
+
+@pytest.mark.parametrize("script, said", [
+    ('printf "time i(vrail_source_1_0)\\n0 1e-6\\n1e-12 2e-6\\n2e-12 #garbled\\n" > CELL.txt\n', "not numbers"),
+    ('printf "time v(x_0)\\n0 1e-6\\n1e-12 2e-6\\n2e-12 3e-6\\n" > CELL.txt\n', "has the columns"),
+    ("echo 'Error: unknown subckt: sg13g2_buf_1'\n", "Error: unknown subckt"),
+    ("exit 1\n", "status 1"),
+    (":\n", "wrote no readable"),
+])
+def test_garbled_ngspice_output(kit, tmp_path, monkeypatch, script, said):
+    deck = fake_ngspice(tmp_path, monkeypatch, script)
+    with pytest.raises(CrosspointError, match=re.escape(said)):
+        contacts.simulate(deck, kit, ["i(vrail_source_1_0)"])
+
+
+# ----------------------------------------------------------------------------
+# Figures and report
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_greatest_over_select_states(order):
+    figures = {"S1S0=00": (40e-6, 2.0e-6), "S1S0=01": (90e-6, 1.0e-6),
+               "S1S0=10": (60e-6, 3.0e-6), "S1S0=11": (70e-6, 0.5e-6)}
+    given = dict(list(figures.items())[::order])
+
+    assert contacts.greatest(given) == (90e-6, "S1S0=01", 3.0e-6, "S1S0=10")
+
+
+def test_figures_by_hand():
+    time = [0.0, 1e-9, 2e-9, 3e-9, 4e-9]
+    current = [0.0, -100e-6, 0.0, 50e-6, 0.0]
+
+    peak, average = contacts.figures(np.array(time), np.array(current), 0.0, 4e-9)
+    assert peak == pytest.approx(100e-6)
+    # triangles of 100 uA and 50 uA, each 2 ns wide, over 4 ns
+    assert average == pytest.approx((100e-6 + 50e-6) / 4)
+
+
+def row(peak, contacts_count=1):
+    return contacts.Row("MUX4C_X1", "VSS", "N+", 5.77, 0.755, ["X11", "X15"], contacts_count, 17.0 / contacts_count,
+                        peak, peak / 20, "S1S0=01", "S1S0=10")
+
+
+def test_figure_past_the_limit_is_marked_over():
+    corner = Corner("typ", "tt", 1.2, 25.0, "crosspoint_typ_1p20V_25C")
+    text = contacts.report([row(300.2e-6), row(299.8e-6), row(2 * 299.8e-6, 2)], corner, ["MUX4C_X1"], 17.0)
+    lines = [line for line in text.splitlines() if line.startswith("MUX4C_X1")]
+
+    assert lines[0].split()[-1] == "over" and "300.2" in lines[0]
+    assert lines[1].split()[-1] == "within" and "299.8" in lines[1]
+    assert lines[2].split()[-1] == "within" and "299.8" in lines[2]
+    assert "1 over the limit" in text
