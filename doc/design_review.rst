@@ -19,8 +19,9 @@ The fixes in Table 1 are already part of the architecture. The fixes in
 Table 2 are rules for later steps, built as those steps land. Table 3 keeps the
 cases met while MUX4C_X1 was drawn, which change how the cell is built, and
 Table 4 those met while the first two cells were characterised. Table 5 keeps
-the cases met while the router's access to the pins was repaired, and Table 6
-those met while the characterisation was repaired.
+the cases met while the router's access to the pins was repaired, Table 6
+those met while the characterisation was repaired, and Table 7 those met
+while the energy and leakage benches of the first two cells were written.
 
 
 1. Findings of the plan review
@@ -163,8 +164,12 @@ Design review of the crosspoint-cells plan, section 2.
      - The check runs with the cell removed and compares the driver into the
        load with C V^2 plus the driver's energy from the kit Liberty. The
        cell's share is compared with the internal power in its own Liberty.
-     - Energy bench tests, in step 4, not built yet. Pending under the
-       ``plan:`` row of the energy benches.
+     - tests/test_energy.py on the committed benches (step 4b): the driver
+       alone into 10 fF draws 18.27 fJ rising and 7.59 fJ falling against
+       20.12 and 5.66 fJ from C V^2 and the kit Liberty, 11.47 fJ for both
+       edges less C V^2 against 11.38 fJ; MUX4C_X1's own share is 1.32 and
+       8.90 fJ against 1.33 and 9.14 fJ in its Liberty (README, section
+       13).
    * - 11
      - SITE taken from the wrong LEF
      - sg13g2_tech.lef holds no CoreSite, which sg13g2_stdcell.lef defines.
@@ -227,8 +232,12 @@ cases in Table 2.
        (or CLK) are each driven through a kit sg13g2_buf_1 of their own whose
        supply is counted. Energy is integrated over whole write cycles that
        contain the D change, both WE or CLK edges and the settled output.
-     - The energy bench of step 4, not built yet. Pending as
-       ``plan:energy-bench:write-cycles``.
+     - benches/energy_CFGLATCH_X1.sp (step 4b): D and WE each through a
+       counted sg13g2_buf_1, windows of 8 ns holding the D change, the WE
+       pulse and the settled output. The WE driver draws 15.7 and 16.6 fJ a
+       write, near the cell's own 28.9 and 15.9 fJ, so a bench without it
+       would have left out a third of the energy. The flip-flops follow in
+       step 5 under their own ``crosspoint:spec:energy_`` rows.
    * - 2
      - Setup and hold searches have no bound on clock-to-output delay
      - A bisection that passes a trial whenever Q ends at the right value
@@ -459,4 +468,73 @@ showed it.
      - tests/test_char_waves.py (commands of 1,000 and 1,001 characters)
        and tests/test_char_pincap.py (every PWL of the sweep within the
        limit).
+
+
+7. Cases met in the energy benches
+==================================
+
+The cases in Table 7 were found while the energy and leakage benches of
+CFGLATCH_X1 and MUX4C_X1 were written and checked (README, section 13), each
+with the run that showed it.
+
+.. list-table:: Table 7. Cases met in the energy benches
+   :header-rows: 1
+   :widths: 4 14 32 8 24 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A nodeset does not hold a stored bit
+     - The first leakage deck set each latch's bit with ``.nodeset`` on Q
+       and read the supplies at an operating point. Both CFGLATCH_X1 copies
+       settled with Q high and both sg13g2_dlhq_1 copies with Q low, so the
+       "stored 0" leakage of CFGLATCH_X1 read 150.4 pW of a stored 1. In the
+       kit cell Q is buffered from the loop, so even an initial condition
+       on Q was lost.
+     - high
+     - The bit is set by ``.ic`` on the node of the storage loop (Q in
+       CFGLATCH_X1, qint in sg13g2_dlhq_1) and read at the end of a
+       transient. The deck prints each copy's Q, and crosspoint.energy fails
+       when it lies more than 10% of the supply off the bit's rail.
+     - tests/test_energy.py: a stored 0 at 0.121 V of 1.2 V refused and at
+       0.119 V accepted, a stored 1 at 1.07 V refused; the leakage equals the
+       Liberty's operating points (145.177 against 145.176 pW).
+   * - 2
+     - Leakage of a held-high input missing
+     - Reading the cell's supply alone gave CFGLATCH_X1 138.9 pW with 1
+       stored and D high, against 145.2 pW in its Liberty, which counts the
+       power of inputs held high. The rest is gate leakage into D.
+     - medium
+     - Each leakage copy has its own D source, whose power is counted for
+       both cells alike.
+     - tests/test_energy.py, within 2% of the Liberty states D&!WE&Q and
+       !D&!WE&!Q (equal to 0.01 pW at both corners in the ``signoff run``
+       of this step).
+   * - 3
+     - The kit's Liberty splits a driver's energy evenly between its edges
+     - The hand check of finding 10 expects the driver alone to draw C V^2
+       plus its Liberty energy rising and its Liberty energy falling. The
+       kit's sg13g2_buf_1 tables give 5.72 and 5.66 fJ, while its extracted
+       netlist draws 3.87 fJ over C V^2 rising and 7.59 fJ falling, when its
+       first stage charges. Each edge misses by about 1.9 fJ, and both
+       together agree to 0.8%.
+     - medium
+     - None in the kit. The hand check holds both edges together to 5%, the
+       rising edge to 15% and the falling one to 50%, so a factor of 2 in
+       C V^2 or in the internal energy, or a swapped edge, still fails.
+     - tests/test_energy.py, driver alone.
+   * - 4
+     - The bench's input slews lie at the edge of the tables
+     - The kit buffer drives the cells' inputs with 16 to 23 ps edges, and
+       MUX4C_X1's A0 falls in 18.592 ps, under the least slew index of
+       0.0186 ns, so a lookup of its Liberty stops.
+     - medium
+     - Lookups may run a tenth of the end interval past an index, along
+       the end interval's line.
+     - tests/test_energy.py: 0.99 and 1.01 tenths of the interval under
+       the least index, and 1.01 over the greatest.
 

@@ -75,6 +75,22 @@ The timing and leakage below are read from lib/crosspoint_typ_1p20V_25C.lib, wri
 
 The setup figures are larger because of the 10% push-out rule of section 12. QN is driven from Q, so with equal loads on both outputs the D to QN delay adds the QN inverter to D to Q. The input capacitance is the greatest of every state (section 12), in the kit's file the greatest end of its rise_capacitance_range and fall_capacitance_range. D's greatest is while WE is high and the input stage drives the storage node; WE's is when it opens to write 0 over a stored 1.
 
+The write energy and the leakage per stored bit against sg13g2_dlhq_1 come from the bench energy_CFGLATCH_X1 (section 13), in the `signoff run` of this version on this machine (build/signoff/crosspoint/spec). Energy is over whole write cycles with 10 fF on Q, from the cell's supply and those of its D and WE drivers, averaged over a write of 1 and a write of 0, less C V^2 / 2 of the load. QN is unloaded, because the kit cell has no QN.
+
+| Figure | CFGLATCH_X1 | sg13g2_dlhq_1 | Ratio |
+|---|---|---|---|
+| energy per output transition, typ (fJ) | 38.06 | 60.92 | 0.625 |
+| energy per output transition, slow (fJ) | 30.91 | 49.34 | 0.626 |
+| cell supply, write of 1 and write of 0, typ (fJ) | 28.92, 15.94 | 48.99, 42.00 | |
+| D driver, write of 1 and write of 0, typ (fJ) | 6.05, 7.31 | 7.51, 7.35 | |
+| WE driver, write of 1 and write of 0, typ (fJ) | 15.65, 16.65 | 15.38, 15.03 | |
+| leakage with 1 stored, WE low, typ (pW) | 145.18 | 315.38 | 0.460 |
+| leakage with 0 stored, WE low, typ (pW) | 123.99 | 320.90 | 0.386 |
+| leakage with 1 stored, WE low, slow (pW) | 697.04 | 1543.96 | 0.451 |
+| leakage with 0 stored, WE low, slow (pW) | 536.13 | 1627.69 | 0.329 |
+
+The specification's figures are the energy ratio at typ, 0.625 against at most 1.0, and the greater leakage ratio, 0.460 at typ and 0.451 at slow (with 1 stored). The WE driver costs both cells alike, because WE's greatest input capacitance, 3.861 fF, is near the kit's 2.814 fF, while the storage and output stages of CFGLATCH_X1 draw 22.4 fJ a write against 45.5 fJ. The leakage counts the D source when D is held high, as the Liberty does, and equals the Liberty's states D&!WE&Q and !D&!WE&!Q at both corners to 0.01 pW. On the same extracted netlist the kit cell leaks 315.4 and 320.9 pW at typ, below the 350.0 and 353.8 pW of the kit's own Liberty in those states.
+
 ## 4. MUX4C_X1
 
 MUX4C_X1 is the 4:1 routing multiplexer, X = A[S1 S0]. A transmission gate on S0 passes the selected input of each pair to a shared node, a clocked inverter on S1 takes one of the two shared nodes to XB, and an output inverter drives X, 24 transistors against the 26 of sg13g2_mux4_1. The selects are configuration bits, so the circuit was chosen for the least energy per data transition with the selects static. A data edge then charges only diffusion at the input pin, one shared node, one clocked-inverter gate pair and the output stage. The signal is restored after a single series gate, so the output inverter never sees the slow edge of two gates in series. The select devices of the clocked inverters sit at the rails, so the node between a select device and its data device stays at the rail of the enabled inverter.
@@ -89,7 +105,7 @@ The candidates were compared at schematic level by benches/mux4c_topology.sp, ru
 | transmission gates on S0, clocked inverters on S1, output inverter (MUX4C_X1) | 12.75 |
 | clocked inverters on S0 and on S1, the second pair driving X | 15.32 |
 
-tests/test_topology.py runs the deck again and checks that the drawn form is the least. It also checks the deck against a hand calculation: 10 fF more on the driver costs 14.50 fJ on a rising edge against C V^2 = 14.40 fJ, and 0.09 fJ on a falling one. The post-extraction figure against sg13g2_mux4_1 comes with the energy bench of step 4b.
+tests/test_topology.py runs the deck again and checks that the drawn form is the least. It also checks the deck against a hand calculation: 10 fF more on the driver costs 14.50 fJ on a rising edge against C V^2 = 14.40 fJ, and 0.09 fJ on a falling one. The post-extraction figure against sg13g2_mux4_1 is given further down, from the energy bench of section 13.
 
 Each transmission-gate pair sits at one end of the cell with its data inputs on full-height Metal1 straps and its own S0 inverter, so only S0 runs the whole length. Inside a pair the two select phases cross, S0 on GatPoly and S0B on Metal1. The shared node of each pair and the nodes S0B, S1B and XB cross the rows on short Metal2 joins, and each shared node leaves its pair on a Metal2 jog over the inner data strap. X crosses the rows on a 0.30 um wide GatPoly riser beside the output diffusion, so no Metal2 lies over the output.
 
@@ -144,6 +160,17 @@ Timing and leakage from the typical Liberty files, at 0.0966 ns and 10 fF as for
 
 MUX4C_X1's leakage counts the power of inputs held high as well as VDD, because through the transmission gates they feed leakage that their drivers draw from VDD. A data input drives the transmission gate straight, so the selected one loads its driver with the internal node and the clocked inverter's gates behind it: At typ, A0 reads 4.72 to 4.73 fF selected, 4.15 to 4.26 fF with S0 = 0 and S1 = 1 (its transmission gate on, the clocked inverter behind it off) and 0.97 fF with S0 = 1 (lib/pin_capacitance.txt), against at most 3.110 fF for the kit's A0.
 
+The energy per data transition against sg13g2_mux4_1 comes from the bench energy_MUX4C_X1 (section 13) at typ, in the `signoff run` of this version on this machine. Each select state has its own pair of muxes, the selected input toggling through a kit sg13g2_buf_1 and 10 fF on X, and the energy is that of the cell and its driver, averaged over the rising and falling output, less C V^2 / 2.
+
+| Selects S1 S0 | Toggling input | MUX4C_X1 (fJ) | sg13g2_mux4_1 (fJ) | Ratio |
+|---|---|---|---|---|
+| 0 0 | A0 | 14.07 | 20.01 | 0.703 |
+| 0 1 | A1 | 14.35 | 20.16 | 0.712 |
+| 1 0 | A2 | 14.56 | 20.63 | 0.706 |
+| 1 1 | A3 | 14.85 | 20.73 | 0.716 |
+
+The specification's figure is the greatest ratio, 0.716 with S1 = S0 = 1, against at most 1.0. MUX4C_X1's data inputs load the driver more than the kit's (4.7 to 5.6 fF against 3.1 fF), so its driver draws 10.5 to 11.8 fJ on a rising input against the kit's 7.5 to 8.0 fJ, and the cell itself draws 1.3 to 2.8 fJ over C V^2 on a rising output and 7.5 to 9.1 fJ on a falling one, against the kit cell's 8.1 to 13.0 fJ and 12.2 to 18.0 fJ.
+
 The specification's area row for MUX4C_X1 reads the bounding box with the NWell and the rails, 46.36 um2 against its limit of 38.10 um2. It is a stretch row, and the miss stands on the pending list.
 
 ## 5. ESD and latchup
@@ -171,10 +198,10 @@ esd.yaml holds the three settings, each with its written reason.
 | Setting | Value | Source |
 |---|---|---|
 | npn_space_um | 20.0 um | SG13G2 latchup rule LU.b; the process gives no n-p-n snapback figure, so the rule keeps VDD-tied N+ out of the p-well of the row |
-| src_contacts | 1 | the fewest that ties a source; the current per contact is measured with the energy benches |
+| src_contacts | 1 | the fewest that ties a source; the most loaded source of either cell peaks at 44% of 0.3 mA a contact (section 13) |
 | contact_ohm | 17 ohm | SG13G2 Process Specification, section 2.14, contact on nSD and pSD Activ |
 
-The paper's spacings, its 80 to 120 ohm and its 1 mA per contact belong to older processes and are not used. The current per source contact, against the Process Specification's 0.3 mA per contact (section 2.15), comes with the energy benches.
+The paper's spacings, its 80 to 120 ohm and its 1 mA per contact belong to older processes and are not used. The current through each source's contacts, against the Process Specification's 0.3 mA per contact (section 2.15), is reported by `crosspoint contacts` (section 13).
 
 The table below gives the outcomes of `make` (build/esd.txt) for the library and of reports/esd_kit.txt for the kit. Both are written by the same esdcheck run on this machine.
 
@@ -272,12 +299,13 @@ The make targets are listed below.
 | char | library where build/library.done is missing or older than the sources, then `crosspoint char` at typ and slow into build/lib (the Liberty files and pin_capacitance.txt) and `crosspoint verilog` from the committed typical Liberty into build/verilog |
 | views | copies the Liberty files and pin_capacitance.txt from build/lib to lib/ and writes verilog/ from the typical Liberty, after a full char run |
 | char-cells | `crosspoint char --cells $(CHAR)` merged into lib/, then verilog/ (for example `make char-cells CHAR=MUX4C_X1`) |
+| contacts | library where needed, `signoff extract` of the cells and sg13g2_buf_1, then `crosspoint contacts` (build/reports/contact_current.txt), the current through each rail-tied source contact |
 | all | char, with the library drawn first where it needs to be (the default) |
 | test | pytest on tests/ |
 | check | test, then `signoff run signoff/crosspoint.toml` |
 | clean | removes build/ |
 
-Every cache is kept under build/, so the build does not depend on HOME. CI runs `bash .ci/run`, which installs the Debian packages it uses and then runs `make venv`, `make library`, `make char`, `make pairs` and `make check` with an empty HOME, printing the time of each stage, the core count, the transients of each corner and the pending list.
+Every cache is kept under build/, so the build does not depend on HOME. CI runs `bash .ci/run`, which installs the Debian packages it uses and then runs `make venv`, `make library`, `make char`, `make contacts`, `make pairs` and `make check` with an empty HOME, printing the time of each stage, the core count, the transients of each corner, the contact-current report and the pending list.
 
 ## 8. Required tools
 
@@ -410,3 +438,42 @@ The table below gives the entries of the Liberty files before this measurement w
 | typ, CFGLATCH_X1 D to Q, fall_power | 300 | 2.5074 | 7.291 | 7.178 | 7.159 |
 | slow, MUX4C_X1 A0 to X, rise_power | 300 | 2.5074 | -0.511 | 1.802 | 1.800 |
 | slow, MUX4C_X1 A0 to X, fall_power | 300 | 2.5074 | 8.065 | 8.064 | 8.037 |
+
+## 13. Energy and leakage
+
+Each cell is compared with its nearest kit cell in one ngspice deck under benches/, run by signoff on the netlists that `signoff extract` writes for both cells. The deck places the two cells side by side, feeds each switching input through a kit sg13g2_buf_1 of its own from an ideal 0.1 ns ramp, hangs 10 fF on the output and gives every cell and every driver a supply of its own. Energy is summed from the supply currents over each window at a 2 ps largest step (gear, reltol 1e-4), less the standing current at the window's end. A side's figure is its cell's and its drivers' energy averaged over a rising and a falling output, less C V^2 / 2 of the load.
+
+| Bench | Against | Stimulus | Figures |
+|---|---|---|---|
+| energy_CFGLATCH_X1 | sg13g2_dlhq_1 | a write of 0 to start, then a write of 1 and a write of 0, 8 ns each: D moves, WE rises 0.5 ns later, stays high 1 ns, and the output settles | ratio, leakage_ratio (the greater of the two stored bits) |
+| energy_MUX4C_X1 | sg13g2_mux4_1 | one pair of muxes for each select state, the selected input toggling, the selects and the other inputs static | ratio (the greatest of the four states), ratio_s1 and ratio_s0 (its state), ratio_00 to ratio_11 |
+
+Leakage per stored bit is measured on four more copies of the latches, each holding one bit with WE low and D at that bit, set by an initial condition on the node of the storage loop (Q in CFGLATCH_X1, qint in sg13g2_dlhq_1). It is the power of the cell's supply and of its D source, at the end of the run. The deck prints each energy, each leakage and the stored levels, and `python -m crosspoint.energy latch` or `mux`, run by signoff after the deck, prints the ratios from them. It fails, and the row then has no figure, when a name is missing or printed twice, a value is not a number, the kit's energy is not positive or a stored level lies more than 10% of the supply off its rail. `signoff sim signoff/crosspoint.toml energy_CFGLATCH_X1 --corner typ` runs one bench alone in about 40 s.
+
+tests/test_energy.py checks the benches against a hand calculation and against the Liberty files, running the committed decks with the header that signoff supplies (crosspoint.energy.run_deck, which refuses a deck that names the kit's sg13g2_stdcell.spice, because its cells could stand in for the extracted ones). The figures of its run on this machine are given below. For the driver alone, both muxes are taken out and the 10 fF hangs on the driver, which sees a 0.06 ns input slew (20 to 80% of the ramp).
+
+| Check (typ) | Bench (fJ) | Hand or Liberty (fJ) | Bound |
+|---|---|---|---|
+| driver alone, rising output | 18.27 | C V^2 14.40 + kit Liberty 5.72 = 20.12 | 15% |
+| driver alone, falling output | 7.59 | kit Liberty 5.66 | 50% |
+| driver alone, both edges less C V^2 | 11.47 | kit Liberty 11.38 | 5% |
+| MUX4C_X1 share, A0 rising, S1 = S0 = 0 (22.0 ps input slew) | 1.32 | Liberty A0 to X rise_power 1.33 | 10% + 0.1 fJ |
+| MUX4C_X1 share, A0 falling (18.6 ps) | 8.90 | Liberty fall_power 9.14 | 10% + 0.1 fJ |
+| CFGLATCH_X1 share, write of 1, less C V^2 | 14.52 | Liberty D, WE to Q and QN, and WE entries 13.41 | 10% + 0.5 fJ |
+| CFGLATCH_X1 share, write of 0 | 15.94 | 16.26 | 10% + 0.5 fJ |
+| CFGLATCH_X1 leakage, 1 stored (pW) | 145.177 | Liberty D&!WE&Q 145.176 | 2% |
+| CFGLATCH_X1 leakage, 0 stored (pW) | 123.985 | Liberty !D&!WE&!Q 123.985 | 2% |
+
+The kit's Liberty gives sg13g2_buf_1 about the same internal energy on either edge, while its extracted netlist draws 3.9 fJ with the output rising and 7.6 fJ with it falling, when its first stage charges. So the edges are held loosely and their sum tightly. A factor of 2 in C V^2 or in the internal energy, or a swapped edge, fails at least one row. The Liberty entries are read at the slews that the bench measures at the cell's inputs, with lookups allowed a tenth of the end interval past the index (the falling A0 edge lies 0.01 ps under the 0.0186 ns index). QN of CFGLATCH_X1 is unloaded in the bench and read at the least load of the tables, 1 fF.
+
+`crosspoint contacts` reports the current through the contacts of every rail-tied source, for the ESD and latchup figures of section 5. It extracts MOS devices from each layout with klayout.db, maps them onto the extracted netlist by a netlist comparison, and splits every source region that esdcheck finds off its rail with a 0 V source in a copy of the extracted netlist, so that a source shared by two devices carries both currents. The stimulus is that of the benches at typ, with the output rising and falling once every 10 ns (100 MHz): CFGLATCH_X1 writes 1 and then 0 each period, and MUX4C_X1 toggles the selected input in each select state, the greatest state being taken. Peak is the greatest current in the period and average its mean magnitude, each divided by the source's contacts. The figures below are those of build/reports/contact_current.txt from `make contacts` on this machine, beside the Process Specification's 0.3 mA per contact (section 2.15) and 17 ohm per contact (section 2.14).
+
+| Cell | Most loaded source | Devices | Contacts | Peak (uA a contact) | Average (uA a contact) | Share of 0.3 mA, peak |
+|---|---|---|---|---|---|---|
+| CFGLATCH_X1 | VDD P+ at (2.927, 2.880) | Q output and input-stage PMOS | 1 | 131.7 | 3.03 | 43.9% |
+| CFGLATCH_X1 | VSS N+ at (2.927, 0.755) | Q output and input-stage NMOS | 1 | 121.1 | 3.07 | 40.4% |
+| MUX4C_X1 | VDD P+ at (5.770, 2.880) | X output and clocked-inverter PMOS | 1 | 132.9 | 2.13 | 44.3% |
+| MUX4C_X1 | VSS N+ at (5.770, 0.755) | X output and clocked-inverter NMOS | 1 | 124.5 | 2.16 | 41.5% |
+
+Every one of the 14 sources stays within the limit, so one contact a source holds for both cells. The 17 ohm of a contact at the greatest peak drops 2.3 mV. tests/test_contacts.py compares the pull-down of MUX4C_X1's output with a hand calculation: its drain current at VGS = VDS = 1.2 V is 211.6 uA, one contact is counted in the GDS, and the peak of 124.5 uA is 0.59 of it, because the clocked inverter that drives its gate rises slower than X falls (bound 0.45 to 0.85). Its average of 2.16 uA is 1.66 times C VDD f of the 10 fF and the 0.82 fF of wiring on X (1.30 uA), the rest being junction and crowbar charge and the clocked inverter's own discharge through the shared source (bound 1.0 to 2.0). The report is not a gate, but a file, netlist or tool that is missing, an ngspice error and a device that does not map onto a source stop `make contacts`, and CI with it.
+
