@@ -477,3 +477,5 @@ The kit's Liberty gives sg13g2_buf_1 about the same internal energy on either ed
 
 Every one of the 14 sources stays within the limit, so one contact a source holds for both cells. The 17 ohm of a contact at the greatest peak drops 2.3 mV. tests/test_contacts.py compares the pull-down of MUX4C_X1's output with a hand calculation: its drain current at VGS = VDS = 1.2 V is 211.6 uA, one contact is counted in the GDS, and the peak of 124.5 uA is 0.59 of it, because the clocked inverter that drives its gate rises slower than X falls (bound 0.45 to 0.85). Its average of 2.16 uA is 1.66 times C VDD f of the 10 fF and the 0.82 fF of wiring on X (1.30 uA), the rest being junction and crowbar charge and the clocked inverter's own discharge through the shared source (bound 1.0 to 2.0). The report is not a gate, but a file, netlist or tool that is missing, an ngspice error and a device that does not map onto a source stop `make contacts`, and CI with it.
 
+In the CI run of this version on a clean clone with 2 cores (commit 77be071), the contacts stage took 20 s, pytest 210 s (472 tests, against 124 to 182 s before the benches), and `signoff run` 277 s, of which its spec check, which runs energy_CFGLATCH_X1 at typ and slow and energy_MUX4C_X1 at typ, took 103 s. The whole .ci/run took 1123 s. The bench figures and the contact-current report of that run equal those given above.
+
