@@ -14,7 +14,7 @@ import pytest
 
 from crosspoint import contacts, esd
 from crosspoint.char.corners import Corner
-from crosspoint.char.ngspice import MODELS, OSDI
+from crosspoint.char.ngspice import MODELS, batch
 from crosspoint.errors import CrosspointError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -84,17 +84,15 @@ def pull_down():
 def drain_current(kit, device, folder):
     """I_D at VGS = VDS = 1.2 V of one device, from a one-device operating point."""
     folder.mkdir(parents=True, exist_ok=True)
-    osdi = sorted((Path(kit) / OSDI).glob("*.osdi"))
-    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {path}\n" for path in osdi))
-    (folder / "id.cir").write_text("\n".join([
+    deck = folder / "id.cir"
+    deck.write_text("\n".join([
         "* drain current of the output pull-down",
         f".lib {Path(kit) / MODELS}/cornerMOSlv.lib mos_tt", ".temp 25",
         "vd d 0 1.2", "vg g 0 1.2", f"xdevice d g 0 0 {device}",
         ".control", "op", "print i(vd)", "quit", ".endc", ".end"]) + "\n")
-    done = subprocess.run(["ngspice", "-b", "id.cir"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1"))
-    found = re.search(r"i\(vd\)\s*=\s*(\S+)", done.stdout)
-    assert found, done.stdout + done.stderr
+    said = batch(deck, kit)
+    found = re.search(r"i\(vd\)\s*=\s*(\S+)", said)
+    assert found, said
     return abs(float(found[1]))
 
 
