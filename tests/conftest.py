@@ -19,3 +19,11 @@ def mux():
     from crosspoint import cells
 
     return cells.mux4c()
+
+
+@pytest.fixture(scope="session")
+def flop():
+    """CFGDFF_X1 drawn once for the session."""
+    from crosspoint import cells
+
+    return cells.cfgdff()

@@ -6,13 +6,14 @@ from pathlib import Path
 
 import yaml
 
-from crosspoint.cells import latch, mux
+from crosspoint.cells import dff, latch, mux
 from crosspoint.errors import CrosspointError
 
 TEMPLATE = Path(__file__).resolve().parents[2] / "template.yaml"
 
 PORTS = {
     "CFGLATCH_X1": latch.PORTS,
+    "CFGDFF_X1": dff.PORTS,
     "MUX4C_X1": mux.PORTS,
 }
 
@@ -30,6 +31,11 @@ def cfglatch(drive=1, src_contacts=1, template=None):
     return latch.cfglatch(template or load_template(), drive=drive, src_contacts=src_contacts)
 
 
+def cfgdff(drive=1, src_contacts=1, template=None):
+    """CFGDFF_X<drive> as a drawn canvas with its figures."""
+    return dff.cfgdff(template or load_template(), drive=drive, src_contacts=src_contacts)
+
+
 def mux4c(drive=1, src_contacts=1, template=None):
     """MUX4C_X<drive> as a drawn canvas with its figures."""
     return mux.mux4c(template or load_template(), drive=drive, src_contacts=src_contacts)
@@ -37,5 +43,6 @@ def mux4c(drive=1, src_contacts=1, template=None):
 
 GENERATORS = {
     "CFGLATCH_X1": lambda template: cfglatch(drive=1, template=template),
+    "CFGDFF_X1": lambda template: cfgdff(drive=1, template=template),
     "MUX4C_X1": lambda template: mux4c(drive=1, template=template),
 }
