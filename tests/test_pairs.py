@@ -3,6 +3,7 @@
 # ============================================================================
 
 import importlib.util
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -23,11 +24,11 @@ INPUTS = {
 }
 
 
-def load_report_module():
-    """route_report.py imported by path; it finds edge_metal.py beside it."""
+def load_module(name):
+    """A script of tile/pairs imported by path, with its folder on the path."""
     sys.path.insert(0, str(PAIRS))
     try:
-        spec = importlib.util.spec_from_file_location("route_report", PAIRS / "route_report.py")
+        spec = importlib.util.spec_from_file_location(name, PAIRS / f"{name}.py")
         module = importlib.util.module_from_spec(spec)
         spec.loader.exec_module(module)
     finally:
@@ -35,7 +36,10 @@ def load_report_module():
     return module
 
 
-route_report = load_report_module()
+route_report = load_module("route_report")
+netlist      = load_module("netlist")
+
+SELF_KINDS = ["same", "flipped", "facing", "away"]
 
 
 def run_report(folder, **changes):
@@ -173,3 +177,62 @@ def test_netlist_check_fails_on_altered_copy(tmp_path):
     result = run_netlist("--output", str(copy))
     assert result.returncode != 0
     assert "out of date" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# group table
+# ----------------------------------------------------------------------------
+
+def test_table_covers_every_cell():
+    groups = [group for group, _row, _site, _orientations in netlist.read_table(netlist.TABLE)]
+    for cell in netlist.LIBRARY:
+        for kind in SELF_KINDS:
+            phases = sorted(int(group.rsplit("_", 1)[1]) for group in groups
+                            if group.startswith(f"{cell}_{kind}_"))
+            assert phases == list(range(7)), f"{cell}_{kind}"
+        for kind in netlist.KIT:
+            assert any(group.startswith(f"{cell}_{kind}_") for group in groups), f"{cell}_{kind}"
+
+
+def test_cell_lists_agree():
+    cells = set(netlist.LIBRARY.values())
+    run = re.search(r"^cells=\(([^)]*)\)", (PAIRS / "run.sh").read_text(), re.M)
+    config = re.search(r"^PAIRS_CELLS\s*\?=(.*)$", (PAIRS / "config.mk").read_text(), re.M)
+    assert run and config
+    assert set(run.group(1).split()) == cells
+    assert set(config.group(1).split()) == cells
+    check = (PAIRS / "check_pairs.tcl").read_text()
+    for cell in cells:
+        assert cell in check
+
+
+def load_macros():
+    macros = netlist.read_macros(netlist.kit_path(netlist.KIT_LEF))
+    for path in netlist.LEFS:
+        macros.update(netlist.read_macros(path))
+    return macros
+
+
+def test_facing_check_finds_a_shared_net(monkeypatch):
+    # D of both flops on shared_d puts one net on both sides of the away edge.
+    original = netlist.self_pair
+
+    def shared_d(cell):
+        pair = original(cell)
+        if cell == "dff":
+            pair[1][2]["D"] = "shared_d"
+        return pair
+
+    monkeypatch.setattr(netlist, "self_pair", shared_d)
+    with pytest.raises(SystemExit, match="face each other on shared_d"):
+        netlist.check_facing([("dff_away_0", 34, 228, ["MY", "R0"])], load_macros())
+    netlist.check_facing([("dff_same_0", 0, 228, ["R0", "R0"])], load_macros())
+
+
+def test_separation_check_finds_touching_groups():
+    macros = load_macros()
+    apart = [("dff_same_6", 0, 192, ["R0", "R0"]), ("dff_same_0", 0, 227, ["R0", "R0"])]
+    netlist.check_separation(apart, macros)
+    touching = [("dff_same_6", 0, 192, ["R0", "R0"]), ("dff_same_0", 0, 226, ["R0", "R0"])]
+    with pytest.raises(SystemExit, match="touch or overlap in row 0"):
+        netlist.check_separation(touching, macros)

@@ -1,5 +1,5 @@
 # ============================================================================
-# check_pairs.tcl : abutment, phase and nets of the placed pair groups
+# check_pairs.tcl : abutment, phase, stripe gap and nets of pair groups
 # ============================================================================
 
 # Run as: PAIRS_ODB=<odb> [PAIRS_INSTANCES=<file>] openroad -no_init -exit check_pairs.tcl
@@ -67,6 +67,7 @@ foreach {group row_index site orientations phases} $pair_groups {
     set first     [[$block findInst [lindex $instances 0]] getBBox]
     set last      [[$block findInst [lindex $instances end]] getBBox]
     set gap       [stripe_gap [$first xMin] [$last xMax] [$first yMin] [$first yMax]]
+    set crowded   [expr { $gap != "" && $gap < round($stripe_clearance * $units) }]
     if { $gap != "" } {
         set gap [format "%.2f" [expr { $gap / $units }]]
     } else {
@@ -97,10 +98,13 @@ foreach {group row_index site orientations phases} $pair_groups {
         if { [$left_box yMin] != [$right_box yMin] } {
             lappend problems "rows differ"
         }
+        if { $crowded } {
+            lappend problems "TopMetal1 within $stripe_clearance um"
+        }
 
         set phase  [track_phase $block [$left_box xMax]]
         set cells  "[[$left getMaster] getName]/[[$right getMaster] getName]"
-        set cells  [string map {CFGLATCH_X1 latch MUX4C_X1 mux sg13g2_ ""} $cells]
+        set cells  [string map {CFGLATCH_X1 latch CFGDFF_X1 dff MUX4C_X1 mux sg13g2_ ""} $cells]
         set actual "[$left getOrient] [$right getOrient]"
         if { [llength $problems] == 0 } {
             set verdict yes

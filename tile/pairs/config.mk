@@ -20,12 +20,14 @@ export SDC_FILE            = $(PAIRS_DIR)/pairs.sdc
 # library views
 # ----------------------------------------------------------------------------
 
-# run.sh points PAIRS_LEF_DIR elsewhere to route against a committed LEF.
+# run.sh passes its own cell list and points PAIRS_LEF_DIR elsewhere to route
+# against a committed LEF.
+PAIRS_CELLS               ?= CFGLATCH_X1 CFGDFF_X1 MUX4C_X1
 PAIRS_LEF_DIR             ?= $(REPOSITORY)/lef
 
-export ADDITIONAL_LEFS     = $(addprefix $(PAIRS_LEF_DIR)/,CFGLATCH_X1.lef MUX4C_X1.lef)
+export ADDITIONAL_LEFS     = $(foreach cell,$(PAIRS_CELLS),$(PAIRS_LEF_DIR)/$(cell).lef)
 export ADDITIONAL_LIBS     = $(REPOSITORY)/lib/crosspoint_typ_1p20V_25C.lib
-export ADDITIONAL_GDS      = $(addprefix $(REPOSITORY)/build/gds/,CFGLATCH_X1.gds MUX4C_X1.gds)
+export ADDITIONAL_GDS      = $(foreach cell,$(PAIRS_CELLS),$(REPOSITORY)/build/gds/$(cell).gds)
 
 # The ihp-sg13g2 platform builds LIB_FILES from the corner lists only, so the
 # typical Liberty is passed on as a typical-corner library as well.
@@ -37,10 +39,11 @@ export ADDITIONAL_TYP_LIBS = $(ADDITIONAL_LIBS)
 
 # The core starts at x = 20.16 um, on both the 0.48 um site and the 0.42 um
 # Metal2 pitch, and at y = 22.68 um, where the floorplan would snap it anyway.
-# It holds 262 sites by 30 rows, with 20.16 um left for the power ring. The
-# core ends before a fourth TopMetal1 stripe would fit (x = 146.06 um).
-export DIE_AREA            = 0 0 166.08 156.24
-export CORE_AREA           = 20.16 22.68 145.92 136.08
+# It holds 262 sites by 41 rows, with 20.16 um left for the power ring. The
+# core ends before a fourth TopMetal1 stripe would fit (x = 146.06 um), so
+# the block grows in rows only.
+export DIE_AREA            = 0 0 166.08 197.82
+export CORE_AREA           = 20.16 22.68 145.92 177.66
 
 export POST_FLOORPLAN_TCL  = $(PAIRS_DIR)/place_pairs.tcl
 

@@ -17,9 +17,13 @@
 # steps, and place_pairs.tcl stops if the phases column disagrees with the
 # track grid.
 #
-# Every group lies within sites 35-101, 113-180 or 192-258, at least 1.7 um
-# clear of the TopMetal1 stripes at x = 32.66, 70.46 and 108.26 um, whose via
-# stacks reach down to the Metal1 rails.
+# Every group lies within sites 35-101, 113-180 or 192-262, at least 1.7 um
+# clear of the TopMetal1 stripes at x = 32.66, 70.46 and 108.26 um and of the
+# ring, whose via stacks reach down to the Metal1 rails; check_pairs.tcl fails
+# a group that comes closer. netlist.py stops if two groups in a row touch,
+# so every shared edge in the block is one that the table lists.
+
+set stripe_clearance 1.7
 
 # ----------------------------------------------------------------------------
 # group table
@@ -108,6 +112,47 @@ set pair_groups {
 
     mux_and2_3          26   194  {R0 R0 R0}    {0.18 0.18}
     mux_and2_6          28    36  {R0 R0 R0}    {0.36 0.36}
+
+    dff_same_0           0   228  {R0 R0}       0.00
+    dff_same_1          30    54  {R0 R0}       0.06
+    dff_same_2          28   223  {R0 R0}       0.12
+    dff_same_3           0    35  {R0 R0}       0.18
+    dff_same_4           0   113  {R0 R0}       0.24
+    dff_same_5          30   128  {R0 R0}       0.30
+    dff_same_6           0   192  {R0 R0}       0.36
+
+    dff_flipped_0       31    53  {MX MX}       0.00
+    dff_flipped_1       31   208  {MX MX}       0.06
+    dff_flipped_2       33   132  {MX MX}       0.12
+    dff_flipped_3       35    49  {MX MX}       0.18
+    dff_flipped_4       35   211  {MX MX}       0.24
+    dff_flipped_5       37   128  {MX MX}       0.30
+    dff_flipped_6       39   213  {MX MX}       0.36
+
+    dff_facing_0        30   228  {R0 MY}       0.00
+    dff_facing_1        32    54  {R0 MY}       0.06
+    dff_facing_2        32   132  {R0 MY}       0.12
+    dff_facing_3        32   210  {R0 MY}       0.18
+    dff_facing_4        34    50  {R0 MY}       0.24
+    dff_facing_5        34   128  {R0 MY}       0.30
+    dff_facing_6        30   192  {R0 MY}       0.36
+
+    dff_away_0          34   228  {MY R0}       0.00
+    dff_away_1          36    54  {MY R0}       0.06
+    dff_away_2          36   132  {MY R0}       0.12
+    dff_away_3          36   210  {MY R0}       0.18
+    dff_away_4          38   211  {MY R0}       0.24
+    dff_away_5          40   212  {MY R0}       0.30
+    dff_away_6          34   192  {MY R0}       0.36
+
+    dff_mux4_0          38    35  {R0 R0 R0}    {0.00 0.18}
+    dff_mux4_4          40    39  {R0 R0 R0}    {0.24 0.00}
+
+    dff_dlhq_1          38   117  {R0 R0 R0}    {0.06 0.24}
+    dff_dlhq_5          40   121  {R0 R0 R0}    {0.30 0.06}
+
+    dff_and2_2           0   151  {R0 R0 R0}    {0.12 0.30}
+    dff_and2_6           0    71  {R0 R0 R0}    {0.36 0.12}
 }
 
 # ----------------------------------------------------------------------------

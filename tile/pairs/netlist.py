@@ -14,15 +14,19 @@ HERE       = Path(__file__).resolve().parent
 REPOSITORY = HERE.parents[1]
 TABLE      = HERE / "groups.tcl"
 NETLIST    = HERE / "pairs.v"
-LEFS       = [REPOSITORY / "lef" / "CFGLATCH_X1.lef", REPOSITORY / "lef" / "MUX4C_X1.lef"]
 
 # pins this close to a shared edge count as facing the other cell
 FACING_WINDOW = 1000
 
-LIBRARY = {"latch": "CFGLATCH_X1", "mux": "MUX4C_X1"}
+# CoreSite width
+SITE_WIDTH    = 480
+
+LIBRARY = {"latch": "CFGLATCH_X1", "dff": "CFGDFF_X1", "mux": "MUX4C_X1"}
 KIT     = {"mux4": "sg13g2_mux4_1", "dlhq": "sg13g2_dlhq_1", "and2": "sg13g2_and2_1"}
+LEFS    = [REPOSITORY / "lef" / f"{cell}.lef" for cell in LIBRARY.values()]
 OUTPUTS = {
     "CFGLATCH_X1":   {"Q", "QN"},
+    "CFGDFF_X1":     {"Q", "QN"},
     "MUX4C_X1":      {"X"},
     "sg13g2_mux4_1": {"X"},
     "sg13g2_dlhq_1": {"Q"},
@@ -54,6 +58,13 @@ def self_pair(cell):
             ("left",  "MUX4C_X1", {**MUX_LEFT,  "X": "@left_x"}),
             ("right", "MUX4C_X1", {**MUX_RIGHT, "A0": "@left_x", "X": "@right_x"}),
         ]
+    if cell == "dff":
+        return [
+            ("left",  "CFGDFF_X1", {"D": "shared_d", "CLK": "shared_clk",
+                                    "Q": "@left_q", "QN": "@left_qn"}),
+            ("right", "CFGDFF_X1", {"D": "@left_q", "CLK": "shared_clk",
+                                    "Q": "@right_q", "QN": "@right_qn"}),
+        ]
     return [
         ("left",  "CFGLATCH_X1", {"D": "shared_d", "WE": "shared_we_left",
                                   "Q": "@left_q", "QN": "@left_qn"}),
@@ -83,6 +94,28 @@ KIT_GROUPS = {
         ("middle", "CFGLATCH_X1",   {"D": "@left_x", "WE": "shared_we_left",
                                      "Q": "@middle_q", "QN": "@middle_qn"}),
         ("right",  "sg13g2_and2_1", {"A": "shared_b1", "B": "shared_b2", "X": "@right_x"}),
+    ],
+    # D of CFGDFF_X1 lies at its left edge beside the kit cell's output, so
+    # the flop takes D from the shared port and the left kit output goes to
+    # a port of its own.
+    ("dff", "mux4"): [
+        ("left",   "sg13g2_mux4_1", {**MUX_LEFT, "X": "@left_x"}),
+        ("middle", "CFGDFF_X1",     {"D": "shared_d", "CLK": "shared_clk",
+                                     "Q": "@middle_q", "QN": "@middle_qn"}),
+        ("right",  "sg13g2_mux4_1", {**MUX_RIGHT, "A0": "@middle_q", "A1": "@middle_qn",
+                                     "X": "@right_x"}),
+    ],
+    ("dff", "dlhq"): [
+        ("left",   "sg13g2_dlhq_1", {"D": "shared_d", "GATE": "shared_we_left", "Q": "@left_q"}),
+        ("middle", "CFGDFF_X1",     {"D": "shared_d", "CLK": "shared_clk",
+                                     "Q": "@middle_q", "QN": "@middle_qn"}),
+        ("right",  "sg13g2_dlhq_1", {"D": "@middle_q", "GATE": "shared_we_left", "Q": "@right_q"}),
+    ],
+    ("dff", "and2"): [
+        ("left",   "sg13g2_and2_1", {"A": "shared_a0", "B": "shared_a1", "X": "@left_x"}),
+        ("middle", "CFGDFF_X1",     {"D": "shared_d", "CLK": "shared_clk",
+                                     "Q": "@middle_q", "QN": "@middle_qn"}),
+        ("right",  "sg13g2_and2_1", {"A": "@middle_q", "B": "shared_b2", "X": "@right_x"}),
     ],
     ("mux", "mux4"): [
         ("left",   "sg13g2_mux4_1", {**MUX_LEFT, "X": "@left_x"}),
@@ -204,6 +237,22 @@ def check_facing(groups, macros):
                 sys.exit(f"netlist: {left[0]} and {right[0]} face each other on {', '.join(sorted(shared))}")
 
 
+def check_separation(groups, macros):
+    """Groups in one row must leave at least one site between them."""
+    spans = {}
+    for group, row, site, orientations in groups:
+        width = sum(macros[master].width for _name, master, _orientation, _pins
+                    in instances_of(group, orientations))
+        if width % SITE_WIDTH:
+            sys.exit(f"netlist: group {group} is not a whole number of sites wide")
+        spans.setdefault(row, []).append((site, site + width // SITE_WIDTH, group))
+    for row, entries in spans.items():
+        entries.sort()
+        for (_start, end, first), (start, _end, second) in zip(entries, entries[1:]):
+            if start <= end:
+                sys.exit(f"netlist: {first} and {second} touch or overlap in row {row}")
+
+
 # ----------------------------------------------------------------------------
 # Verilog
 # ----------------------------------------------------------------------------
@@ -238,8 +287,8 @@ def write_verilog(groups):
         *(f"    wire   {net};" for net in wires),
     ]
 
-    for cell, title in (("latch", "CFGLATCH_X1 groups"), ("mux", "MUX4C_X1 groups")):
-        out += ["", "    // " + "-" * 72, f"    // {title}", "    // " + "-" * 72]
+    for cell, master in LIBRARY.items():
+        out += ["", "    // " + "-" * 72, f"    // {master} groups", "    // " + "-" * 72]
         for group, row, site, orientations in groups:
             if group.split("_")[0] != cell:
                 continue
@@ -274,7 +323,13 @@ def main():
             macros.update(read_macros(path))
     except CrosspointError as error:
         sys.exit(f"netlist: {error}")
+    masters = {master for group in groups for _name, master, _orientation, _pins
+               in instances_of(group[0], group[3])}
+    missing = sorted(masters - set(macros))
+    if missing:
+        sys.exit(f"netlist: no LEF macro for {', '.join(missing)}")
     check_facing(groups, macros)
+    check_separation(groups, macros)
 
     text = write_verilog(groups)
     if arguments.check:

@@ -3,8 +3,8 @@
 # ============================================================================
 
 # The ports are timed against a virtual clock. No clock reaches the latch
-# enables, so the latch data pins stay unconstrained, which a routing test
-# can accept.
+# enables or the flop clocks, so their data pins stay unconstrained, which a
+# routing test can accept.
 create_clock -name virtual_clock -period 10.0
 
 set_input_delay  1.0 -clock virtual_clock [all_inputs]

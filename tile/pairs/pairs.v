@@ -12,6 +12,7 @@ module pairs (
     shared_b1,
     shared_b2,
     shared_b3,
+    shared_clk,
     shared_d,
     shared_s0,
     shared_s1,
@@ -148,7 +149,107 @@ module pairs (
     mux_dlhq_4_right_q,
     mux_dlhq_6_right_q,
     mux_and2_3_right_x,
-    mux_and2_6_right_x
+    mux_and2_6_right_x,
+    dff_same_0_left_qn,
+    dff_same_0_right_q,
+    dff_same_0_right_qn,
+    dff_same_1_left_qn,
+    dff_same_1_right_q,
+    dff_same_1_right_qn,
+    dff_same_2_left_qn,
+    dff_same_2_right_q,
+    dff_same_2_right_qn,
+    dff_same_3_left_qn,
+    dff_same_3_right_q,
+    dff_same_3_right_qn,
+    dff_same_4_left_qn,
+    dff_same_4_right_q,
+    dff_same_4_right_qn,
+    dff_same_5_left_qn,
+    dff_same_5_right_q,
+    dff_same_5_right_qn,
+    dff_same_6_left_qn,
+    dff_same_6_right_q,
+    dff_same_6_right_qn,
+    dff_flipped_0_left_qn,
+    dff_flipped_0_right_q,
+    dff_flipped_0_right_qn,
+    dff_flipped_1_left_qn,
+    dff_flipped_1_right_q,
+    dff_flipped_1_right_qn,
+    dff_flipped_2_left_qn,
+    dff_flipped_2_right_q,
+    dff_flipped_2_right_qn,
+    dff_flipped_3_left_qn,
+    dff_flipped_3_right_q,
+    dff_flipped_3_right_qn,
+    dff_flipped_4_left_qn,
+    dff_flipped_4_right_q,
+    dff_flipped_4_right_qn,
+    dff_flipped_5_left_qn,
+    dff_flipped_5_right_q,
+    dff_flipped_5_right_qn,
+    dff_flipped_6_left_qn,
+    dff_flipped_6_right_q,
+    dff_flipped_6_right_qn,
+    dff_facing_0_left_qn,
+    dff_facing_0_right_q,
+    dff_facing_0_right_qn,
+    dff_facing_1_left_qn,
+    dff_facing_1_right_q,
+    dff_facing_1_right_qn,
+    dff_facing_2_left_qn,
+    dff_facing_2_right_q,
+    dff_facing_2_right_qn,
+    dff_facing_3_left_qn,
+    dff_facing_3_right_q,
+    dff_facing_3_right_qn,
+    dff_facing_4_left_qn,
+    dff_facing_4_right_q,
+    dff_facing_4_right_qn,
+    dff_facing_5_left_qn,
+    dff_facing_5_right_q,
+    dff_facing_5_right_qn,
+    dff_facing_6_left_qn,
+    dff_facing_6_right_q,
+    dff_facing_6_right_qn,
+    dff_away_0_left_qn,
+    dff_away_0_right_q,
+    dff_away_0_right_qn,
+    dff_away_1_left_qn,
+    dff_away_1_right_q,
+    dff_away_1_right_qn,
+    dff_away_2_left_qn,
+    dff_away_2_right_q,
+    dff_away_2_right_qn,
+    dff_away_3_left_qn,
+    dff_away_3_right_q,
+    dff_away_3_right_qn,
+    dff_away_4_left_qn,
+    dff_away_4_right_q,
+    dff_away_4_right_qn,
+    dff_away_5_left_qn,
+    dff_away_5_right_q,
+    dff_away_5_right_qn,
+    dff_away_6_left_qn,
+    dff_away_6_right_q,
+    dff_away_6_right_qn,
+    dff_mux4_0_left_x,
+    dff_mux4_0_right_x,
+    dff_mux4_4_left_x,
+    dff_mux4_4_right_x,
+    dff_dlhq_1_left_q,
+    dff_dlhq_1_middle_qn,
+    dff_dlhq_1_right_q,
+    dff_dlhq_5_left_q,
+    dff_dlhq_5_middle_qn,
+    dff_dlhq_5_right_q,
+    dff_and2_2_left_x,
+    dff_and2_2_middle_qn,
+    dff_and2_2_right_x,
+    dff_and2_6_left_x,
+    dff_and2_6_middle_qn,
+    dff_and2_6_right_x
 );
 
     // ------------------------------------------------------------------------
@@ -162,6 +263,7 @@ module pairs (
     input  shared_b1;
     input  shared_b2;
     input  shared_b3;
+    input  shared_clk;
     input  shared_d;
     input  shared_s0;
     input  shared_s1;
@@ -300,6 +402,106 @@ module pairs (
     output mux_dlhq_6_right_q;
     output mux_and2_3_right_x;
     output mux_and2_6_right_x;
+    output dff_same_0_left_qn;
+    output dff_same_0_right_q;
+    output dff_same_0_right_qn;
+    output dff_same_1_left_qn;
+    output dff_same_1_right_q;
+    output dff_same_1_right_qn;
+    output dff_same_2_left_qn;
+    output dff_same_2_right_q;
+    output dff_same_2_right_qn;
+    output dff_same_3_left_qn;
+    output dff_same_3_right_q;
+    output dff_same_3_right_qn;
+    output dff_same_4_left_qn;
+    output dff_same_4_right_q;
+    output dff_same_4_right_qn;
+    output dff_same_5_left_qn;
+    output dff_same_5_right_q;
+    output dff_same_5_right_qn;
+    output dff_same_6_left_qn;
+    output dff_same_6_right_q;
+    output dff_same_6_right_qn;
+    output dff_flipped_0_left_qn;
+    output dff_flipped_0_right_q;
+    output dff_flipped_0_right_qn;
+    output dff_flipped_1_left_qn;
+    output dff_flipped_1_right_q;
+    output dff_flipped_1_right_qn;
+    output dff_flipped_2_left_qn;
+    output dff_flipped_2_right_q;
+    output dff_flipped_2_right_qn;
+    output dff_flipped_3_left_qn;
+    output dff_flipped_3_right_q;
+    output dff_flipped_3_right_qn;
+    output dff_flipped_4_left_qn;
+    output dff_flipped_4_right_q;
+    output dff_flipped_4_right_qn;
+    output dff_flipped_5_left_qn;
+    output dff_flipped_5_right_q;
+    output dff_flipped_5_right_qn;
+    output dff_flipped_6_left_qn;
+    output dff_flipped_6_right_q;
+    output dff_flipped_6_right_qn;
+    output dff_facing_0_left_qn;
+    output dff_facing_0_right_q;
+    output dff_facing_0_right_qn;
+    output dff_facing_1_left_qn;
+    output dff_facing_1_right_q;
+    output dff_facing_1_right_qn;
+    output dff_facing_2_left_qn;
+    output dff_facing_2_right_q;
+    output dff_facing_2_right_qn;
+    output dff_facing_3_left_qn;
+    output dff_facing_3_right_q;
+    output dff_facing_3_right_qn;
+    output dff_facing_4_left_qn;
+    output dff_facing_4_right_q;
+    output dff_facing_4_right_qn;
+    output dff_facing_5_left_qn;
+    output dff_facing_5_right_q;
+    output dff_facing_5_right_qn;
+    output dff_facing_6_left_qn;
+    output dff_facing_6_right_q;
+    output dff_facing_6_right_qn;
+    output dff_away_0_left_qn;
+    output dff_away_0_right_q;
+    output dff_away_0_right_qn;
+    output dff_away_1_left_qn;
+    output dff_away_1_right_q;
+    output dff_away_1_right_qn;
+    output dff_away_2_left_qn;
+    output dff_away_2_right_q;
+    output dff_away_2_right_qn;
+    output dff_away_3_left_qn;
+    output dff_away_3_right_q;
+    output dff_away_3_right_qn;
+    output dff_away_4_left_qn;
+    output dff_away_4_right_q;
+    output dff_away_4_right_qn;
+    output dff_away_5_left_qn;
+    output dff_away_5_right_q;
+    output dff_away_5_right_qn;
+    output dff_away_6_left_qn;
+    output dff_away_6_right_q;
+    output dff_away_6_right_qn;
+    output dff_mux4_0_left_x;
+    output dff_mux4_0_right_x;
+    output dff_mux4_4_left_x;
+    output dff_mux4_4_right_x;
+    output dff_dlhq_1_left_q;
+    output dff_dlhq_1_middle_qn;
+    output dff_dlhq_1_right_q;
+    output dff_dlhq_5_left_q;
+    output dff_dlhq_5_middle_qn;
+    output dff_dlhq_5_right_q;
+    output dff_and2_2_left_x;
+    output dff_and2_2_middle_qn;
+    output dff_and2_2_right_x;
+    output dff_and2_6_left_x;
+    output dff_and2_6_middle_qn;
+    output dff_and2_6_right_x;
 
     // ------------------------------------------------------------------------
     // links between neighbours
@@ -383,6 +585,42 @@ module pairs (
     wire   mux_and2_3_middle_x;
     wire   mux_and2_6_left_x;
     wire   mux_and2_6_middle_x;
+    wire   dff_same_0_left_q;
+    wire   dff_same_1_left_q;
+    wire   dff_same_2_left_q;
+    wire   dff_same_3_left_q;
+    wire   dff_same_4_left_q;
+    wire   dff_same_5_left_q;
+    wire   dff_same_6_left_q;
+    wire   dff_flipped_0_left_q;
+    wire   dff_flipped_1_left_q;
+    wire   dff_flipped_2_left_q;
+    wire   dff_flipped_3_left_q;
+    wire   dff_flipped_4_left_q;
+    wire   dff_flipped_5_left_q;
+    wire   dff_flipped_6_left_q;
+    wire   dff_facing_0_left_q;
+    wire   dff_facing_1_left_q;
+    wire   dff_facing_2_left_q;
+    wire   dff_facing_3_left_q;
+    wire   dff_facing_4_left_q;
+    wire   dff_facing_5_left_q;
+    wire   dff_facing_6_left_q;
+    wire   dff_away_0_left_q;
+    wire   dff_away_1_left_q;
+    wire   dff_away_2_left_q;
+    wire   dff_away_3_left_q;
+    wire   dff_away_4_left_q;
+    wire   dff_away_5_left_q;
+    wire   dff_away_6_left_q;
+    wire   dff_mux4_0_middle_q;
+    wire   dff_mux4_0_middle_qn;
+    wire   dff_mux4_4_middle_q;
+    wire   dff_mux4_4_middle_qn;
+    wire   dff_dlhq_1_middle_q;
+    wire   dff_dlhq_5_middle_q;
+    wire   dff_and2_2_middle_q;
+    wire   dff_and2_6_middle_q;
 
     // ------------------------------------------------------------------------
     // CFGLATCH_X1 groups
@@ -902,6 +1140,526 @@ module pairs (
         .A (shared_b1),
         .B (shared_b2),
         .X (latch_and2_5_right_x)
+    );
+
+    // ------------------------------------------------------------------------
+    // CFGDFF_X1 groups
+    // ------------------------------------------------------------------------
+
+    // dff_same_0: both R0, row 0 site 228
+    CFGDFF_X1 dff_same_0_left (
+        .D   (shared_d),
+        .CLK (shared_clk),
+        .Q   (dff_same_0_left_q),
+        .QN  (dff_same_0_left_qn)
+    );
+    CFGDFF_X1 dff_same_0_right (
+        .D   (dff_same_0_left_q),
+        .CLK (shared_clk),
+        .Q   (dff_same_0_right_q),
+        .QN  (dff_same_0_right_qn)
+    );
+
+    // dff_same_1: both R0, row 30 site 54
+    CFGDFF_X1 dff_same_1_left (
+        .D   (shared_d),
+        .CLK (shared_clk),
+        .Q   (dff_same_1_left_q),
+        .QN  (dff_same_1_left_qn)
+    );
+    CFGDFF_X1 dff_same_1_right (
+        .D   (dff_same_1_left_q),
+        .CLK (shared_clk),
+        .Q   (dff_same_1_right_q),
+        .QN  (dff_same_1_right_qn)
+    );
+
+    // dff_same_2: both R0, row 28 site 223
+    CFGDFF_X1 dff_same_2_left (
+        .D   (shared_d),
+        .CLK (shared_clk),
+        .Q   (dff_same_2_left_q),
+        .QN  (dff_same_2_left_qn)
+    );
+    CFGDFF_X1 dff_same_2_right (
+        .D   (dff_same_2_left_q),
+        .CLK (shared_clk),
+        .Q   (dff_same_2_right_q),
+        .QN  (dff_same_2_right_qn)
+    );
+
+    // dff_same_3: both R0, row 0 site 35
+    CFGDFF_X1 dff_same_3_left (
+        .D   (shared_d),
+        .CLK (shared_clk),
+        .Q   (dff_same_3_left_q),
+        .QN  (dff_same_3_left_qn)
+    );
+    CFGDFF_X1 dff_same_3_right (
+        .D   (dff_same_3_left_q),
+        .CLK (shared_clk),
+        .Q   (dff_same_3_right_q),
+        .QN  (dff_same_3_right_qn)
+    );
+
+    // dff_same_4: both R0, row 0 site 113
+    CFGDFF_X1 dff_same_4_left (
+        .D   (shared_d),
+        .CLK (shared_clk),
+        .Q   (dff_same_4_left_q),
+        .QN  (dff_same_4_left_qn)
+    );
+    CFGDFF_X1 dff_same_4_right (
+        .D   (dff_same_4_left_q),
+        .CLK (shared_clk),
+        .Q   (dff_same_4_right_q),
+        .QN  (dff_same_4_right_qn)
+    );
+
+    // dff_same_5: both R0, row 30 site 128
+    CFGDFF_X1 dff_same_5_left (
+        .D   (shared_d),
+        .CLK (shared_clk),
+        .Q   (dff_same_5_left_q),
+        .QN  (dff_same_5_left_qn)
+    );
+    CFGDFF_X1 dff_same_5_right (
+        .D   (dff_same_5_left_q),
+        .CLK (shared_clk),
+        .Q   (dff_same_5_right_q),
+        .QN  (dff_same_5_right_qn)
+    );
+
+    // dff_same_6: both R0, row 0 site 192
+    CFGDFF_X1 dff_same_6_left (
+        .D   (shared_d),
+        .CLK (shared_clk),
+        .Q   (dff_same_6_left_q),
+        .QN  (dff_same_6_left_qn)
+    );
+    CFGDFF_X1 dff_same_6_right (
+        .D   (dff_same_6_left_q),
+        .CLK (shared_clk),
+        .Q   (dff_same_6_right_q),
+        .QN  (dff_same_6_right_qn)
+    );
+
+    // dff_flipped_0: both MX, in a flipped row, row 31 site 53
+    CFGDFF_X1 dff_flipped_0_left (
+        .D   (shared_d),
+        .CLK (shared_clk),
+        .Q   (dff_flipped_0_left_q),
+        .QN  (dff_flipped_0_left_qn)
+    );
+    CFGDFF_X1 dff_flipped_0_right (
+        .D   (dff_flipped_0_left_q),
+        .CLK (shared_clk),
+        .Q   (dff_flipped_0_right_q),
+        .QN  (dff_flipped_0_right_qn)
+    );
+
+    // dff_flipped_1: both MX, in a flipped row, row 31 site 208
+    CFGDFF_X1 dff_flipped_1_left (
+        .D   (shared_d),
+        .CLK (shared_clk),
+        .Q   (dff_flipped_1_left_q),
+        .QN  (dff_flipped_1_left_qn)
+    );
+    CFGDFF_X1 dff_flipped_1_right (
+        .D   (dff_flipped_1_left_q),
+        .CLK (shared_clk),
+        .Q   (dff_flipped_1_right_q),
+        .QN  (dff_flipped_1_right_qn)
+    );
+
+    // dff_flipped_2: both MX, in a flipped row, row 33 site 132
+    CFGDFF_X1 dff_flipped_2_left (
+        .D   (shared_d),
+        .CLK (shared_clk),
+        .Q   (dff_flipped_2_left_q),
+        .QN  (dff_flipped_2_left_qn)
+    );
+    CFGDFF_X1 dff_flipped_2_right (
+        .D   (dff_flipped_2_left_q),
+        .CLK (shared_clk),
+        .Q   (dff_flipped_2_right_q),
+        .QN  (dff_flipped_2_right_qn)
+    );
+
+    // dff_flipped_3: both MX, in a flipped row, row 35 site 49
+    CFGDFF_X1 dff_flipped_3_left (
+        .D   (shared_d),
+        .CLK (shared_clk),
+        .Q   (dff_flipped_3_left_q),
+        .QN  (dff_flipped_3_left_qn)
+    );
+    CFGDFF_X1 dff_flipped_3_right (
+        .D   (dff_flipped_3_left_q),
+        .CLK (shared_clk),
+        .Q   (dff_flipped_3_right_q),
+        .QN  (dff_flipped_3_right_qn)
+    );
+
+    // dff_flipped_4: both MX, in a flipped row, row 35 site 211
+    CFGDFF_X1 dff_flipped_4_left (
+        .D   (shared_d),
+        .CLK (shared_clk),
+        .Q   (dff_flipped_4_left_q),
+        .QN  (dff_flipped_4_left_qn)
+    );
+    CFGDFF_X1 dff_flipped_4_right (
+        .D   (dff_flipped_4_left_q),
+        .CLK (shared_clk),
+        .Q   (dff_flipped_4_right_q),
+        .QN  (dff_flipped_4_right_qn)
+    );
+
+    // dff_flipped_5: both MX, in a flipped row, row 37 site 128
+    CFGDFF_X1 dff_flipped_5_left (
+        .D   (shared_d),
+        .CLK (shared_clk),
+        .Q   (dff_flipped_5_left_q),
+        .QN  (dff_flipped_5_left_qn)
+    );
+    CFGDFF_X1 dff_flipped_5_right (
+        .D   (dff_flipped_5_left_q),
+        .CLK (shared_clk),
+        .Q   (dff_flipped_5_right_q),
+        .QN  (dff_flipped_5_right_qn)
+    );
+
+    // dff_flipped_6: both MX, in a flipped row, row 39 site 213
+    CFGDFF_X1 dff_flipped_6_left (
+        .D   (shared_d),
+        .CLK (shared_clk),
+        .Q   (dff_flipped_6_left_q),
+        .QN  (dff_flipped_6_left_qn)
+    );
+    CFGDFF_X1 dff_flipped_6_right (
+        .D   (dff_flipped_6_left_q),
+        .CLK (shared_clk),
+        .Q   (dff_flipped_6_right_q),
+        .QN  (dff_flipped_6_right_qn)
+    );
+
+    // dff_facing_0: R0 and MY, facing, row 30 site 228
+    CFGDFF_X1 dff_facing_0_left (
+        .D   (shared_d),
+        .CLK (shared_clk),
+        .Q   (dff_facing_0_left_q),
+        .QN  (dff_facing_0_left_qn)
+    );
+    CFGDFF_X1 dff_facing_0_right (
+        .D   (dff_facing_0_left_q),
+        .CLK (shared_clk),
+        .Q   (dff_facing_0_right_q),
+        .QN  (dff_facing_0_right_qn)
+    );
+
+    // dff_facing_1: R0 and MY, facing, row 32 site 54
+    CFGDFF_X1 dff_facing_1_left (
+        .D   (shared_d),
+        .CLK (shared_clk),
+        .Q   (dff_facing_1_left_q),
+        .QN  (dff_facing_1_left_qn)
+    );
+    CFGDFF_X1 dff_facing_1_right (
+        .D   (dff_facing_1_left_q),
+        .CLK (shared_clk),
+        .Q   (dff_facing_1_right_q),
+        .QN  (dff_facing_1_right_qn)
+    );
+
+    // dff_facing_2: R0 and MY, facing, row 32 site 132
+    CFGDFF_X1 dff_facing_2_left (
+        .D   (shared_d),
+        .CLK (shared_clk),
+        .Q   (dff_facing_2_left_q),
+        .QN  (dff_facing_2_left_qn)
+    );
+    CFGDFF_X1 dff_facing_2_right (
+        .D   (dff_facing_2_left_q),
+        .CLK (shared_clk),
+        .Q   (dff_facing_2_right_q),
+        .QN  (dff_facing_2_right_qn)
+    );
+
+    // dff_facing_3: R0 and MY, facing, row 32 site 210
+    CFGDFF_X1 dff_facing_3_left (
+        .D   (shared_d),
+        .CLK (shared_clk),
+        .Q   (dff_facing_3_left_q),
+        .QN  (dff_facing_3_left_qn)
+    );
+    CFGDFF_X1 dff_facing_3_right (
+        .D   (dff_facing_3_left_q),
+        .CLK (shared_clk),
+        .Q   (dff_facing_3_right_q),
+        .QN  (dff_facing_3_right_qn)
+    );
+
+    // dff_facing_4: R0 and MY, facing, row 34 site 50
+    CFGDFF_X1 dff_facing_4_left (
+        .D   (shared_d),
+        .CLK (shared_clk),
+        .Q   (dff_facing_4_left_q),
+        .QN  (dff_facing_4_left_qn)
+    );
+    CFGDFF_X1 dff_facing_4_right (
+        .D   (dff_facing_4_left_q),
+        .CLK (shared_clk),
+        .Q   (dff_facing_4_right_q),
+        .QN  (dff_facing_4_right_qn)
+    );
+
+    // dff_facing_5: R0 and MY, facing, row 34 site 128
+    CFGDFF_X1 dff_facing_5_left (
+        .D   (shared_d),
+        .CLK (shared_clk),
+        .Q   (dff_facing_5_left_q),
+        .QN  (dff_facing_5_left_qn)
+    );
+    CFGDFF_X1 dff_facing_5_right (
+        .D   (dff_facing_5_left_q),
+        .CLK (shared_clk),
+        .Q   (dff_facing_5_right_q),
+        .QN  (dff_facing_5_right_qn)
+    );
+
+    // dff_facing_6: R0 and MY, facing, row 30 site 192
+    CFGDFF_X1 dff_facing_6_left (
+        .D   (shared_d),
+        .CLK (shared_clk),
+        .Q   (dff_facing_6_left_q),
+        .QN  (dff_facing_6_left_qn)
+    );
+    CFGDFF_X1 dff_facing_6_right (
+        .D   (dff_facing_6_left_q),
+        .CLK (shared_clk),
+        .Q   (dff_facing_6_right_q),
+        .QN  (dff_facing_6_right_qn)
+    );
+
+    // dff_away_0: MY and R0, back to back, row 34 site 228
+    CFGDFF_X1 dff_away_0_left (
+        .D   (shared_d),
+        .CLK (shared_clk),
+        .Q   (dff_away_0_left_q),
+        .QN  (dff_away_0_left_qn)
+    );
+    CFGDFF_X1 dff_away_0_right (
+        .D   (dff_away_0_left_q),
+        .CLK (shared_clk),
+        .Q   (dff_away_0_right_q),
+        .QN  (dff_away_0_right_qn)
+    );
+
+    // dff_away_1: MY and R0, back to back, row 36 site 54
+    CFGDFF_X1 dff_away_1_left (
+        .D   (shared_d),
+        .CLK (shared_clk),
+        .Q   (dff_away_1_left_q),
+        .QN  (dff_away_1_left_qn)
+    );
+    CFGDFF_X1 dff_away_1_right (
+        .D   (dff_away_1_left_q),
+        .CLK (shared_clk),
+        .Q   (dff_away_1_right_q),
+        .QN  (dff_away_1_right_qn)
+    );
+
+    // dff_away_2: MY and R0, back to back, row 36 site 132
+    CFGDFF_X1 dff_away_2_left (
+        .D   (shared_d),
+        .CLK (shared_clk),
+        .Q   (dff_away_2_left_q),
+        .QN  (dff_away_2_left_qn)
+    );
+    CFGDFF_X1 dff_away_2_right (
+        .D   (dff_away_2_left_q),
+        .CLK (shared_clk),
+        .Q   (dff_away_2_right_q),
+        .QN  (dff_away_2_right_qn)
+    );
+
+    // dff_away_3: MY and R0, back to back, row 36 site 210
+    CFGDFF_X1 dff_away_3_left (
+        .D   (shared_d),
+        .CLK (shared_clk),
+        .Q   (dff_away_3_left_q),
+        .QN  (dff_away_3_left_qn)
+    );
+    CFGDFF_X1 dff_away_3_right (
+        .D   (dff_away_3_left_q),
+        .CLK (shared_clk),
+        .Q   (dff_away_3_right_q),
+        .QN  (dff_away_3_right_qn)
+    );
+
+    // dff_away_4: MY and R0, back to back, row 38 site 211
+    CFGDFF_X1 dff_away_4_left (
+        .D   (shared_d),
+        .CLK (shared_clk),
+        .Q   (dff_away_4_left_q),
+        .QN  (dff_away_4_left_qn)
+    );
+    CFGDFF_X1 dff_away_4_right (
+        .D   (dff_away_4_left_q),
+        .CLK (shared_clk),
+        .Q   (dff_away_4_right_q),
+        .QN  (dff_away_4_right_qn)
+    );
+
+    // dff_away_5: MY and R0, back to back, row 40 site 212
+    CFGDFF_X1 dff_away_5_left (
+        .D   (shared_d),
+        .CLK (shared_clk),
+        .Q   (dff_away_5_left_q),
+        .QN  (dff_away_5_left_qn)
+    );
+    CFGDFF_X1 dff_away_5_right (
+        .D   (dff_away_5_left_q),
+        .CLK (shared_clk),
+        .Q   (dff_away_5_right_q),
+        .QN  (dff_away_5_right_qn)
+    );
+
+    // dff_away_6: MY and R0, back to back, row 34 site 192
+    CFGDFF_X1 dff_away_6_left (
+        .D   (shared_d),
+        .CLK (shared_clk),
+        .Q   (dff_away_6_left_q),
+        .QN  (dff_away_6_left_qn)
+    );
+    CFGDFF_X1 dff_away_6_right (
+        .D   (dff_away_6_left_q),
+        .CLK (shared_clk),
+        .Q   (dff_away_6_right_q),
+        .QN  (dff_away_6_right_qn)
+    );
+
+    // dff_mux4_0: between two sg13g2_mux4_1, row 38 site 35
+    sg13g2_mux4_1 dff_mux4_0_left (
+        .A0 (shared_a0),
+        .A1 (shared_a1),
+        .A2 (shared_a2),
+        .A3 (shared_a3),
+        .S0 (shared_s0),
+        .S1 (shared_s1),
+        .X  (dff_mux4_0_left_x)
+    );
+    CFGDFF_X1 dff_mux4_0_middle (
+        .D   (shared_d),
+        .CLK (shared_clk),
+        .Q   (dff_mux4_0_middle_q),
+        .QN  (dff_mux4_0_middle_qn)
+    );
+    sg13g2_mux4_1 dff_mux4_0_right (
+        .A1 (dff_mux4_0_middle_qn),
+        .A2 (shared_b2),
+        .A3 (shared_b3),
+        .S0 (shared_s0),
+        .S1 (shared_s1),
+        .A0 (dff_mux4_0_middle_q),
+        .X  (dff_mux4_0_right_x)
+    );
+
+    // dff_mux4_4: between two sg13g2_mux4_1, row 40 site 39
+    sg13g2_mux4_1 dff_mux4_4_left (
+        .A0 (shared_a0),
+        .A1 (shared_a1),
+        .A2 (shared_a2),
+        .A3 (shared_a3),
+        .S0 (shared_s0),
+        .S1 (shared_s1),
+        .X  (dff_mux4_4_left_x)
+    );
+    CFGDFF_X1 dff_mux4_4_middle (
+        .D   (shared_d),
+        .CLK (shared_clk),
+        .Q   (dff_mux4_4_middle_q),
+        .QN  (dff_mux4_4_middle_qn)
+    );
+    sg13g2_mux4_1 dff_mux4_4_right (
+        .A1 (dff_mux4_4_middle_qn),
+        .A2 (shared_b2),
+        .A3 (shared_b3),
+        .S0 (shared_s0),
+        .S1 (shared_s1),
+        .A0 (dff_mux4_4_middle_q),
+        .X  (dff_mux4_4_right_x)
+    );
+
+    // dff_dlhq_1: between two sg13g2_dlhq_1, row 38 site 117
+    sg13g2_dlhq_1 dff_dlhq_1_left (
+        .D    (shared_d),
+        .GATE (shared_we_left),
+        .Q    (dff_dlhq_1_left_q)
+    );
+    CFGDFF_X1 dff_dlhq_1_middle (
+        .D   (shared_d),
+        .CLK (shared_clk),
+        .Q   (dff_dlhq_1_middle_q),
+        .QN  (dff_dlhq_1_middle_qn)
+    );
+    sg13g2_dlhq_1 dff_dlhq_1_right (
+        .D    (dff_dlhq_1_middle_q),
+        .GATE (shared_we_left),
+        .Q    (dff_dlhq_1_right_q)
+    );
+
+    // dff_dlhq_5: between two sg13g2_dlhq_1, row 40 site 121
+    sg13g2_dlhq_1 dff_dlhq_5_left (
+        .D    (shared_d),
+        .GATE (shared_we_left),
+        .Q    (dff_dlhq_5_left_q)
+    );
+    CFGDFF_X1 dff_dlhq_5_middle (
+        .D   (shared_d),
+        .CLK (shared_clk),
+        .Q   (dff_dlhq_5_middle_q),
+        .QN  (dff_dlhq_5_middle_qn)
+    );
+    sg13g2_dlhq_1 dff_dlhq_5_right (
+        .D    (dff_dlhq_5_middle_q),
+        .GATE (shared_we_left),
+        .Q    (dff_dlhq_5_right_q)
+    );
+
+    // dff_and2_2: between two sg13g2_and2_1, row 0 site 151
+    sg13g2_and2_1 dff_and2_2_left (
+        .A (shared_a0),
+        .B (shared_a1),
+        .X (dff_and2_2_left_x)
+    );
+    CFGDFF_X1 dff_and2_2_middle (
+        .D   (shared_d),
+        .CLK (shared_clk),
+        .Q   (dff_and2_2_middle_q),
+        .QN  (dff_and2_2_middle_qn)
+    );
+    sg13g2_and2_1 dff_and2_2_right (
+        .A (dff_and2_2_middle_q),
+        .B (shared_b2),
+        .X (dff_and2_2_right_x)
+    );
+
+    // dff_and2_6: between two sg13g2_and2_1, row 0 site 71
+    sg13g2_and2_1 dff_and2_6_left (
+        .A (shared_a0),
+        .B (shared_a1),
+        .X (dff_and2_6_left_x)
+    );
+    CFGDFF_X1 dff_and2_6_middle (
+        .D   (shared_d),
+        .CLK (shared_clk),
+        .Q   (dff_and2_6_middle_q),
+        .QN  (dff_and2_6_middle_qn)
+    );
+    sg13g2_and2_1 dff_and2_6_right (
+        .A (dff_and2_6_middle_q),
+        .B (shared_b2),
+        .X (dff_and2_6_right_x)
     );
 
     // ------------------------------------------------------------------------

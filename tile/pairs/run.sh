@@ -25,6 +25,7 @@ export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 
 cores=2
 seed=42
+cells=(CFGLATCH_X1 CFGDFF_X1 MUX4C_X1)
 results=$work/results/ihp-sg13g2/pairs/base
 logs=$work/logs/ihp-sg13g2/pairs/base
 reports=$work/reports/ihp-sg13g2/pairs/base
@@ -42,21 +43,25 @@ mkdir -p "$lef_dir"
 if [[ -n $lef_revision ]]; then
     commit=$(git -C "$repository" rev-parse --short "$lef_revision^{commit}")
     lef_source="lef/ at commit $commit"
-    for cell in CFGLATCH_X1 MUX4C_X1; do
+    for cell in "${cells[@]}"; do
         git -C "$repository" show "$commit:lef/$cell.lef" > "$lef_dir/$cell.lef"
     done
 else
     lef_source="lef/ in the working tree"
-    cp "$repository"/lef/{CFGLATCH_X1,MUX4C_X1}.lef "$lef_dir/"
+    for cell in "${cells[@]}"; do
+        cp "$repository/lef/$cell.lef" "$lef_dir/"
+    done
 fi
+lefs=("${cells[@]/#/$lef_dir/}")
+lefs=("${lefs[@]/%/.lef}")
 
 # ----------------------------------------------------------------------------
 # netlist
 # ----------------------------------------------------------------------------
 
-# pairs.v must match the group table, and no pin may face a pin of its own
-# net across a shared edge in the LEF being routed.
-"$python" -B "$here/netlist.py" --check --lef "$lef_dir"/{CFGLATCH_X1,MUX4C_X1}.lef
+# pairs.v must match the group table, no pin may face a pin of its own net
+# across a shared edge in the LEF being routed, and no two groups may touch.
+"$python" -B "$here/netlist.py" --check --lef "${lefs[@]}"
 
 # ----------------------------------------------------------------------------
 # flow
@@ -70,6 +75,7 @@ mkdir -p "$work"
 start=$(date +%s)
 make -C "$work" -f "$flow_home/Makefile" \
     DESIGN_CONFIG="$here/config.mk" \
+    PAIRS_CELLS="${cells[*]}" \
     PAIRS_LEF_DIR="$lef_dir" \
     NUM_CORES=$cores \
     OR_SEED=$seed \
@@ -96,7 +102,7 @@ report_status=0
     --drc        "$reports/5_route_drc.rpt" \
     --check      "$work/pairs_check.txt" \
     --instances  "$work/instances.txt" \
-    --lef        "$lef_dir/CFGLATCH_X1.lef" "$lef_dir/MUX4C_X1.lef" \
+    --lef        "${lefs[@]}" \
     --lef-source "$lef_source" \
     --seconds    "$seconds" \
     --cores      "$cores" \
