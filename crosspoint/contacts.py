@@ -72,6 +72,17 @@ LATCH = Stimulus(
     states={"": {"D": "d", "WE": "we"}},
     text="writes 1 and then 0 each period, D leading a 1 ns WE pulse by 0.5 ns, after a write of 0")
 
+# The flip-flop starts with CLK and D low: the master holds 0 and a CLK
+# pulse before the period writes it into the slave. Each period writes 1
+# and then 0, D leading the 1 ns CLK pulse by 0.5 ns.
+FLIP_FLOP = Stimulus(
+    output="Q",
+    unloaded=["QN"],
+    waves={"d":   edges(0, [BEGIN + 0.5e-9, BEGIN + 5.5e-9]),
+           "clk": edges(0, [0.2e-9, 0.7e-9, BEGIN + 1.0e-9, BEGIN + 2.0e-9, BEGIN + 6.0e-9, BEGIN + 7.0e-9])},
+    states={"": {"D": "d", "CLK": "clk"}},
+    text="writes 1 and then 0 each period, D leading a 1 ns CLK pulse by 0.5 ns, after a write of 0")
+
 MUX = Stimulus(
     output="X",
     unloaded=[],
@@ -81,7 +92,7 @@ MUX = Stimulus(
         "S0": select & 1, "S1": select >> 1} for select in range(4)},
     text="toggles the selected input in each select state, every other input static")
 
-STIMULI = {"CFGLATCH_X1": LATCH, "MUX4C_X1": MUX}
+STIMULI = {"CFGLATCH_X1": LATCH, "CFGDFF_X1": FLIP_FLOP, "MUX4C_X1": MUX}
 
 
 # ----------------------------------------------------------------------------

@@ -4,8 +4,8 @@
 #
 # signoff runs benches/energy_CELL.sp and then this module on the deck's
 # output (run.log in $SIGNOFF_DIR). The deck prints energies, leakages and
-# stored levels; the ratios against the kit cell, and the greatest of them,
-# are worked here and printed as figures of the same bench.
+# the written and stored levels; the ratios against the kit cell, and the
+# greatest of them, are worked here and printed as figures of the same bench.
 
 import argparse
 import functools
@@ -24,6 +24,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 
 SELECT_STATES = ("00", "01", "10", "11")
 STORED = ("1", "0")
+WRITTEN = {"one": 1, "zero": 0}
 
 # a lookup may run past either end of an index by this share of the end
 # interval, taken along the end interval's line
@@ -76,9 +77,18 @@ def greatest(ratios):
     return key, ratios[key]
 
 
+def off_rail(level, bit, supply):
+    return abs(level - bit * supply) > LEVEL_MARGIN * supply
+
+
 def stored_level(level, bit, supply, what):
-    if abs(level - bit * supply) > LEVEL_MARGIN * supply:
+    if off_rail(level, bit, supply):
         raise CrosspointError(f"{what}: Q sits at {level:.3g} V, so the bit {bit} was not held")
+
+
+def written_level(level, bit, supply, what):
+    if off_rail(level, bit, supply):
+        raise CrosspointError(f"{what}: Q settles at {level:.3g} V, so the write of {bit} did not take")
 
 
 # ----------------------------------------------------------------------------
@@ -98,11 +108,14 @@ def mux_figures(text):
 
 
 def latch_figures(text):
-    """Figures of a configuration-latch bench: the write-energy ratio and the leakage ratio."""
+    """Figures of a configuration-latch or flip-flop bench: the write-energy ratio and the leakage ratio."""
     names = ["supply", "energy_dut", "energy_kit"]
+    names += [f"q_after_{write}_{side}" for write in WRITTEN for side in ("dut", "kit")]
     names += [f"{kind}_{side}_{bit}" for kind in ("leakage", "stored") for side in ("dut", "kit") for bit in STORED]
     found = figures(text, names)
     for side in ("dut", "kit"):
+        for write, bit in WRITTEN.items():
+            written_level(found[f"q_after_{write}_{side}"], bit, found["supply"], f"{side} write of {bit}")
         for bit in STORED:
             stored_level(found[f"stored_{side}_{bit}"], int(bit), found["supply"], f"{side} leakage, bit {bit}")
     lines = [("ratio", ratio(found["energy_dut"], found["energy_kit"], "write energy"))]

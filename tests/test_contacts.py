@@ -184,6 +184,54 @@ def test_netlist_that_differs_from_the_layout_fails(kit, tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# CFGDFF_X1
+# ----------------------------------------------------------------------------
+
+def rising(points):
+    return [time for (time, level), (_, after) in zip(points, points[1:]) if level == 0 and after == 1]
+
+
+def test_flip_flop_stimulus_writes_one_and_then_zero_each_period():
+    stimulus = contacts.STIMULI["CFGDFF_X1"]
+    data, clock = stimulus.waves["d"], stimulus.waves["clk"]
+    begin, end = contacts.BEGIN, contacts.BEGIN + contacts.PERIOD
+
+    # the bit on D when CLK starts to rise
+    written = [round(np.interp(time, *zip(*data))) for time in rising(clock)]
+    assert written == [0, 1, 0]
+    assert rising(clock)[0] + 1e-9 < begin and all(begin < time < end for time in rising(clock)[1:])
+
+    # D leads each rising CLK edge of the period by 0.5 ns, and the pulse is 1 ns wide
+    changes = [time for (time, level), (_, after) in zip(data, data[1:]) if level != after]
+    assert np.allclose(np.array(rising(clock)[1:]) - changes, 0.5e-9)
+    falling = [time for (time, level), (_, after) in zip(clock, clock[1:]) if level == 1 and after == 0]
+    assert np.allclose(np.array(falling[1:]) - rising(clock)[1:], 1e-9)
+
+    # both inputs low again well before the period ends
+    assert data[-1][1] == clock[-1][1] == 0 and max(data[-1][0], clock[-1][0]) < end - 2e-9
+    assert stimulus.states == {"": {"D": "d", "CLK": "clk"}}
+
+
+@pytest.fixture(scope="module")
+def flip_flop(kit, tmp_path_factory):
+    for path in (GDS / "CFGDFF_X1.gds", NETLISTS / "CFGDFF_X1.spice"):
+        if not path.is_file():
+            pytest.fail(f"{path} is missing; make library and the characterisation write it")
+    folder = tmp_path_factory.mktemp("contacts_dff")
+    rows, text = contacts.run(["CFGDFF_X1"], gds_dir=GDS, netlists=NETLISTS, folder=folder, pdk_root=kit)
+    return rows, text
+
+
+def test_every_source_of_the_flip_flop_is_within_the_limit(flip_flop):
+    rows, text = flip_flop
+    assert rows and all(row.devices and row.contacts >= 1 for row in rows)
+    assert all(row.peak_state == row.average_state == "" for row in rows)
+    lines = [line for line in text.splitlines() if line.startswith("CFGDFF_X1")]
+    assert [line.split()[-1] for line in lines] == ["within"] * len(rows)
+    assert "CFGDFF_X1 writes 1 and then 0 each period" in text
+
+
+# ----------------------------------------------------------------------------
 # Inputs that must fail
 # ----------------------------------------------------------------------------
 

@@ -38,7 +38,8 @@ def mux_text(energies):
 def latch_text(**changed):
     values = {"supply": 1.2, "energy_dut": 38.0, "energy_kit": 60.0,
               "leakage_dut_1": 145.0, "leakage_dut_0": 124.0, "leakage_kit_1": 315.0, "leakage_kit_0": 320.0,
-              "stored_dut_1": 1.2, "stored_dut_0": 0.0, "stored_kit_1": 1.2, "stored_kit_0": 0.0}
+              "stored_dut_1": 1.2, "stored_dut_0": 0.0, "stored_kit_1": 1.2, "stored_kit_0": 0.0,
+              "q_after_one_dut": 1.2, "q_after_zero_dut": 0.0, "q_after_one_kit": 1.2, "q_after_zero_kit": 0.0}
     values.update(changed)
     return "".join(f"{name}  =  {value}\n" for name, value in values.items() if value is not None)
 
@@ -87,8 +88,18 @@ def test_a_stored_one_that_fell_is_a_lost_bit():
         energy.latch_figures(latch_text(stored_kit_1=1.07))
 
 
+@pytest.mark.parametrize("changed, said", [
+    ({"q_after_one_dut": 1.07}, "dut write of 1: Q settles at 1.07 V, so the write of 1 did not take"),
+    ({"q_after_zero_kit": 0.13}, "kit write of 0: Q settles at 0.13 V"),
+])
+def test_a_write_that_did_not_take_is_refused(changed, said):
+    with pytest.raises(CrosspointError, match=re.escape(said)):
+        energy.latch_figures(latch_text(**changed))
+
+
 @pytest.mark.parametrize("text, said", [
     (latch_text(energy_kit=None), "no figure for energy_kit"),
+    (latch_text(q_after_zero_dut=None), "no figure for q_after_zero_dut"),
     (latch_text(energy_dut="nan"), "energy_dut is printed as 'nan'"),
     (latch_text(energy_dut="1.2e-14fJ"), "not a number"),
     (latch_text() + "energy_dut = 38.0\n", "printed twice"),
@@ -288,11 +299,113 @@ def test_latch_write_share_and_leakage_agree_with_its_liberty(netlists, tmp_path
     assert found["leakage_dut_0"] == pytest.approx(leakage_state("!D&!WE&!Q"), rel=0.02)
 
 
-def leakage_state(when):
+def leakage_state(when, name="CFGLATCH_X1"):
     from crosspoint.char import liberty
 
-    cell = [child for child in liberty.read(TYPICAL).get_groups("cell") if child.args[0] == "CFGLATCH_X1"][0]
+    cell = [child for child in liberty.read(TYPICAL).get_groups("cell") if child.args[0] == name][0]
     for group in cell.get_groups("leakage_power"):
         if str(group["when"]).strip('"') == when:
             return float(group["value"])
-    raise AssertionError(f"no leakage state {when}")
+    raise AssertionError(f"no leakage state {when} of {name}")
+
+
+# ----------------------------------------------------------------------------
+# CFGDFF_X1 bench on the extracted netlists
+# ----------------------------------------------------------------------------
+
+DFF = "CFGDFF_X1"
+DFF_KIT_CELLS = ("sg13g2_buf_1", "sg13g2_dfrbpq_1")
+
+
+@pytest.fixture(scope="module")
+def dff_output(tmp_path_factory):
+    """ngspice's output of the whole CFGDFF_X1 deck at typ, both sides."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        pytest.fail("PDK_ROOT is not set")
+    if not (NETLISTS / f"{DFF}.spice").is_file():
+        pytest.fail(f"no extracted netlist of {DFF}; make char writes it")
+    kit = [cell for cell in DFF_KIT_CELLS if not (NETLISTS / f"{cell}.spice").is_file()]
+    if kit:
+        done = subprocess.run(["signoff", "extract", "signoff/crosspoint.toml", *kit], cwd=REPO,
+                              capture_output=True, text=True)
+        assert done.returncode == 0, done.stderr[-2000:]
+    deck = (BENCHES / f"energy_{DFF}.sp").read_text()
+    return energy.run_deck(deck, "typ", NETLISTS, tmp_path_factory.mktemp("dff"), pdk_root)
+
+
+def moved(text, name, value):
+    """The output with the figure name printed as value."""
+    changed, count = re.subn(rf"(?m)^(\s*{name}\s*=\s*)\S+", rf"\g<1>{value}", text)
+    assert count == 1, name
+    return changed
+
+
+def test_dff_bench_prints_every_figure_of_its_post(dff_output):
+    lines = dict(energy.latch_figures(dff_output))
+    parts = [f"{side}_{part}_write_{bit}" for side in ("dut", "kit") for part in ("cell", "d", "clk")
+             for bit in energy.STORED]
+    found = energy.figures(dff_output, ["energy_dut", "energy_kit", *parts])
+
+    assert found["energy_kit"] > 0
+    assert 0 < lines["ratio"] and 0 < lines["leakage_ratio"]
+    assert lines["ratio"] == pytest.approx(found["energy_dut"] / found["energy_kit"], rel=1e-5)
+
+    # every supply of both sides draws on both writes, the drivers included
+    assert all(found[name] > 0 for name in parts), {name: found[name] for name in parts}
+
+
+@pytest.mark.parametrize("name, level, said", [
+    ("stored_dut_1", 0.6, "dut leakage, bit 1"),
+    ("stored_kit_0", 0.13, "kit leakage, bit 0"),
+    ("q_after_one_kit", 0.0, "kit write of 1"),
+])
+def test_dff_bench_output_with_a_level_off_its_rail_is_refused(dff_output, name, level, said):
+    with pytest.raises(CrosspointError, match=said):
+        energy.latch_figures(moved(dff_output, name, level))
+
+
+def test_dff_bench_output_without_kit_energy_is_refused(dff_output):
+    with pytest.raises(CrosspointError, match="the kit cell's figure is 0"):
+        energy.latch_figures(moved(dff_output, "energy_kit", 0.0))
+
+
+# ----------------------------------------------------------------------------
+# CFGDFF_X1 share against its Liberty
+# ----------------------------------------------------------------------------
+
+def need_dff_liberty():
+    from crosspoint.char import liberty
+
+    if not any(child.args[0] == DFF for child in liberty.read(TYPICAL).get_groups("cell")):
+        pytest.fail(f"{TYPICAL.name} has no cell {DFF} yet, so its share cannot be checked")
+
+
+def test_dff_write_share_and_leakage_agree_with_its_liberty(dff_output):
+    need_dff_liberty()
+    found = energy.figures(dff_output, ["dut_cell_write_1", "dut_cell_write_0", "dut_d_slew_rise",
+                                        "dut_d_slew_fall", "dut_clk_slew_rise", "dut_clk_slew_fall",
+                                        "leakage_dut_1", "leakage_dut_0"])
+
+    def table(pin, related, edge, slew, load=None):
+        return 1e3 * energy.table_energy(TYPICAL, DFF, pin, related, edge, found[f"dut_{slew}"] * 1e-3, load)
+
+    # a write: D moves with CLK low and the master follows it, CLK rises and
+    # Q and QN switch, CLK falls; QN is unloaded in the bench, so its entry
+    # is read at the least load
+    written = {
+        "1": table("D", None, "rise", "d_slew_rise") + table("Q", "CLK", "rise", "clk_slew_rise", 0.01)
+        + table("QN", "CLK", "fall", "clk_slew_rise", 0.001) + table("CLK", None, "fall", "clk_slew_fall"),
+        "0": table("D", None, "fall", "d_slew_fall") + table("Q", "CLK", "fall", "clk_slew_rise", 0.01)
+        + table("QN", "CLK", "rise", "clk_slew_rise", 0.001) + table("CLK", None, "fall", "clk_slew_fall"),
+    }
+
+    # Q's and QN's rise and fall entries are nearly equal, so a swap of their
+    # edges stays within the bound; a swapped D or CLK edge, or a factor of 2
+    # in C V^2 or in an arc's entry, does not
+    assert found["dut_cell_write_1"] - C_V2 == pytest.approx(written["1"], rel=0.1, abs=0.5)
+    assert found["dut_cell_write_0"] == pytest.approx(written["0"], rel=0.1, abs=0.5)
+
+    # leakage with CLK low, D at the stored bit
+    assert found["leakage_dut_1"] == pytest.approx(leakage_state("D&!CLK&Q", DFF), rel=0.02)
+    assert found["leakage_dut_0"] == pytest.approx(leakage_state("!D&!CLK&!Q", DFF), rel=0.02)
