@@ -3,7 +3,8 @@
 # ============================================================================
 #
 # The entries at 300 fF of one rise_power and one fall_power table of each
-# cell, in the committed typical Liberty, are simulated again by
+# cell (D to Q of CFGLATCH_X1, CLK to Q of CFGDFF_X1, A0 to X of MUX4C_X1),
+# in the committed typical Liberty, are simulated again by
 # crosspoint.char.second: the ngspice program at a 2 ps largest step and
 # reltol 1e-4. MUX4C_X1's A0 to X table is compared at the slowest input
 # slew and at 0.0966 ns, where the characteriser once read -0.784 fJ against
@@ -33,6 +34,7 @@ HEAVY = len(LOADS) - 1
 
 # (corner, cell, output, related pin, when, row of the input slew) at the heaviest load
 CASES = [("typ", "CFGLATCH_X1", "Q", "D", None, 4),
+         ("typ", "CFGDFF_X1", "Q", "CLK", None, 4),
          ("typ", "MUX4C_X1", "X", "A0", "!S0&!S1", 4),
          ("typ", "MUX4C_X1", "X", "A0", "!S0&!S1", 1),
          ("slow", "MUX4C_X1", "X", "A0", "!S0&!S1", 4)]
@@ -52,7 +54,9 @@ def mux_side_states(name):
     """The side states of A1, A2, A3 picked for A0 to X rising and falling at a corner."""
     path = Path(str(RESULTS).format(corner=name))
     assert path.is_file(), f"run make char first: {path} is missing"
-    for arc in json.loads(path.read_text())["MUX4C_X1"]["timing"]:
+    found = json.loads(path.read_text())
+    assert "MUX4C_X1" in found, f"run make char first: {path} holds no MUX4C_X1 (make char-cells keeps only its cells)"
+    for arc in found["MUX4C_X1"]["timing"]:
         if arc["related"] == "A0":
             return dict(zip(arc["side"]["pins"], arc["side"]["rise"])), dict(zip(arc["side"]["pins"], arc["side"]["fall"]))
     raise AssertionError(f"{path} has no A0 arc of MUX4C_X1")
@@ -69,6 +73,13 @@ def simulate(name, cell, row, folder):
         found = second.run(cell, netlist, chosen, {"D": 0, "WE": 1}, [({"D": 1}, slew), ({"D": 0}, slew)],
                            load, ["Q", "QN"], folder, root)
         return {"rise_power": found[0]["Q"], "fall_power": found[1]["Q"]}
+    if cell == "CFGDFF_X1":
+        # store 0, then CLK rises on D = 1 over 0 and on D = 0 over 1
+        steps = [({"CLK": 1}, QUICK), ({"CLK": 0}, QUICK), ({"D": 1}, QUICK), ({"CLK": 1}, slew),
+                 ({"CLK": 0}, QUICK), ({"D": 0}, QUICK), ({"CLK": 1}, slew)]
+        found = second.run(cell, netlist, chosen, {"D": 0, "CLK": 0}, steps, load, ["Q", "QN"], folder, root)
+        assert set(found[3]) == set(found[6]) == {"Q", "QN"}, f"Q and QN did not switch as planned: {found}"
+        return {"rise_power": found[3]["Q"], "fall_power": found[6]["Q"]}
     rising, falling = mux_side_states(name)
     start = {"A0": 0, "S0": 0, "S1": 0} | rising
     moved = {pin: level for pin, level in falling.items() if rising[pin] != level}

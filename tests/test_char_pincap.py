@@ -5,8 +5,9 @@
 # lib/pin_capacitance.txt gives each input's charge over swing in every
 # state, and the Liberty its greatest. Here the Liberty is read against the
 # report at both corners, and two states of one input of each cell, one
-# where it switches the output and one where it does not, are simulated
-# again by crosspoint.char.second (the ngspice program, 2 ps largest step).
+# where it reaches the output (or the flip-flop's master) and one where it
+# does not, are simulated again by crosspoint.char.second (the ngspice
+# program, 2 ps largest step).
 
 import os
 from pathlib import Path
@@ -24,7 +25,7 @@ NS = 1e-9
 FF = 1e-15
 FAST = 0.05 * NS
 LIGHT = 1 * FF
-OUTPUTS = {"CFGLATCH_X1": ["Q", "QN"], "MUX4C_X1": ["X"]}
+OUTPUTS = {"CFGLATCH_X1": ["Q", "QN"], "CFGDFF_X1": ["Q", "QN"], "MUX4C_X1": ["X"]}
 
 # within 3% plus 0.02 fF of the second simulation
 RELATIVE = 0.03
@@ -61,7 +62,7 @@ def test_liberty_holds_the_greatest_state_of_the_report():
                 assert float(pin["capacitance"]) == pytest.approx(
                     max(float(pin["rise_capacitance"]), float(pin["fall_capacitance"])), rel=1e-9)
                 seen += 1
-    assert seen == 2 * (2 + 6)
+    assert seen == 2 * (2 + 2 + 6)
 
 
 # (cell, pin, state in the report, start levels, steps before the pin's toggles)
@@ -70,6 +71,8 @@ CASES = [
     ("MUX4C_X1", "A0", "!A1&!A2&!A3&S0&!S1", dict.fromkeys(["A0", "A1", "A2", "A3", "S1"], 0) | {"S0": 1}, []),
     ("CFGLATCH_X1", "D", "WE", {"D": 0, "WE": 1}, []),
     ("CFGLATCH_X1", "D", "!WE&!Q", {"D": 0, "WE": 1}, [({"WE": 0}, FAST)]),
+    ("CFGDFF_X1", "D", "!CLK&!Q", {"D": 0, "CLK": 0}, [({"CLK": 1}, FAST), ({"CLK": 0}, FAST)]),
+    ("CFGDFF_X1", "D", "CLK&!Q", {"D": 0, "CLK": 0}, [({"CLK": 1}, FAST)]),
 ]
 
 

@@ -8,13 +8,13 @@ import pytest
 from liberty.types import EscapedString
 
 from crosspoint.char import liberty
-from crosspoint.char.cells import CELLS, LATCH_VIEW, MUX_VIEW
+from crosspoint.char.cells import CELLS, FLOP_VIEW, LATCH_VIEW, MUX_VIEW
 from crosspoint.char.corners import CONSTRAINTS, LOADS, SLEWS, TYPICAL_LOAD, TYPICAL_SLEW, corner
 from crosspoint.errors import CrosspointError
 from crosspoint.views import verilog
 
 NS, PJ = 1e-9, 1e-12
-LATCH_AREA, MUX_AREA = 19.9584, 38.1024
+LATCH_AREA, MUX_AREA, FLOP_AREA = 19.9584, 38.1024, 30.2400
 
 # typical points inside the table indices
 SLEW_AT = SLEWS.index(TYPICAL_SLEW)
@@ -48,10 +48,14 @@ def capacitance(femtofarads):
             "fall_capacitance_range": [(femtofarads - 0.5) * 1e-15, (femtofarads + 0.1) * 1e-15]}
 
 
-def constraint(pin, related, kind, code):
+def constraint(pin, related, kind, code, low=None):
+    """Tables coded from code; a pulse width's low table, if any, from low."""
     size = len(CONSTRAINTS)
     if kind == "min_pulse_width":
-        return {"pin": pin, "related": related, "type": kind, "tables": {"rise_constraint": grid(code, 1, size)[0]}}
+        tables = {"rise_constraint": grid(code, 1, size)[0]}
+        if low is not None:
+            tables["fall_constraint"] = grid(low, 1, size)[0]
+        return {"pin": pin, "related": related, "type": kind, "tables": tables}
     return {"pin": pin, "related": related, "type": kind,
             "tables": {"rise_constraint": grid(code, size, size), "fall_constraint": grid(code + 1, size, size)}}
 
@@ -67,6 +71,16 @@ LATCH_FOUND = {
               power("QN", "WE", None, 57), power("D", None, None, 59), power("WE", None, None, 61)],
     "leakage": [{"when": "!D&!WE&!Q", "value": 684.931e-12}, {"when": "D&WE&Q", "value": 139.733e-12}],
     "pins": {"D": capacitance(1.5), "WE": capacitance(2.5)},
+}
+FLOP_FOUND = {
+    "timing": [timing("Q", "CLK", "rising_edge", "non_unate", None, 21),
+               timing("QN", "CLK", "rising_edge", "non_unate", None, 25)],
+    "constraints": [constraint("D", "CLK", "setup_rising", 81), constraint("D", "CLK", "hold_rising", 83),
+                    constraint("CLK", "CLK", "min_pulse_width", 85, low=86)],
+    "power": [power("Q", "CLK", None, 91), power("QN", "CLK", None, 93), power("D", None, None, 95),
+              power("CLK", None, None, 97)],
+    "leakage": [{"when": "!D&!CLK&!Q", "value": 146.8e-12}, {"when": "!D&CLK&Q", "value": 203.7e-12}],
+    "pins": {"D": capacitance(4.7), "CLK": capacitance(3.2)},
 }
 MUX_FOUND = {
     "timing": [timing("X", "A0", "combinational", "positive_unate", "!S0&!S1", 41),
@@ -305,3 +319,116 @@ def test_verilog_refuses_a_liberty_without_cells(typical, tmp_path):
 
     with pytest.raises(CrosspointError, match="holds no cell"):
         verilog.write(path, tmp_path / "verilog")
+
+
+# ----------------------------------------------------------------------------
+# Flip-flop
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def flop_path(typical, tmp_path):
+    group = liberty.library(typical)
+    group.groups.append(liberty.cell("CFGDFF_X1", FLOP_VIEW, FLOP_FOUND, FLOP_AREA))
+    path = tmp_path / "flop.lib"
+    path.write_text(liberty.text(group))
+    return path
+
+
+def test_liberty_ff_group_and_clock(flop_path):
+    library = liberty.read(flop_path)
+    cell = library.get_group("cell", "CFGDFF_X1")
+
+    flop = cell.get_group("ff")
+    assert flop.args == ["IQ", "IQN"]
+    assert (str(flop["clocked_on"]), str(flop["next_state"])) == ('"CLK"', '"D"')
+    assert not cell.get_groups("latch")
+    assert str(pin_of(library, "CFGDFF_X1", "CLK")["clock"]) == "true"
+    assert pin_of(library, "CFGDFF_X1", "D")["clock"] is None
+    assert [str(pin_of(library, "CFGDFF_X1", pin)["function"]) for pin in ("Q", "QN")] == ['"IQ"', '"IQN"']
+    assert [pin.args[0] for pin in cell.get_groups("pin")] == ["Q", "QN", "D", "CLK"]
+
+
+def test_liberty_flop_arcs_and_both_pulse_widths(flop_path):
+    library = liberty.read(flop_path)
+
+    arcs = pin_of(library, "CFGDFF_X1", "Q").get_groups("timing")
+    assert [(str(arc["related_pin"]), str(arc["timing_type"])) for arc in arcs] == [('"CLK"', "rising_edge")]
+    # CLK to Q cell_rise at slew 1, load 2: 21.012 ns
+    assert arcs[0].get_group("cell_rise").get_array("values")[1][2] == pytest.approx(21.012, rel=1e-12, abs=0)
+
+    kinds = [str(arc["timing_type"]) for arc in pin_of(library, "CFGDFF_X1", "D").get_groups("timing")]
+    assert kinds == ["setup_rising", "hold_rising"]
+
+    width = pin_of(library, "CFGDFF_X1", "CLK").get_groups("timing")[0]
+    assert str(width["timing_type"]) == "min_pulse_width"
+    assert [group.group_name for group in width.groups] == ["rise_constraint", "fall_constraint"]
+    assert width.get_group("rise_constraint").get_array("values")[0][3] == pytest.approx(85.003, rel=1e-12, abs=0)
+    assert width.get_group("fall_constraint").get_array("values")[0][3] == pytest.approx(86.003, rel=1e-12, abs=0)
+
+
+def test_liberty_refuses_a_pulse_width_without_tables(typical):
+    found = dict(FLOP_FOUND, constraints=[{"pin": "CLK", "related": "CLK", "type": "min_pulse_width", "tables": {}}])
+
+    with pytest.raises(CrosspointError, match="min_pulse_width of CLK has no rise_constraint or fall_constraint"):
+        liberty.cell("CFGDFF_X1", FLOP_VIEW, found, FLOP_AREA)
+
+
+def test_verilog_flop_model_and_specify_entries(flop_path, tmp_path):
+    text = verilog.write(flop_path, tmp_path / "verilog")[0].read_text()
+
+    assert "module CFGDFF_X1 (D, CLK, Q, QN);" in text
+    assert "    always @(posedge CLK)\n        IQ <= D;\n" in text
+    assert "assign Q = IQ;" in text and "assign QN = ~IQ;" in text
+    assert "// CFGDFF_X1.v : configuration-chain flip-flop, rising edge" in text
+    assert specify(text) == [
+        f"(posedge CLK => (Q +: D)) = ({typical_delay(21)}, {typical_delay(23)});",
+        f"(posedge CLK => (QN -: D)) = ({typical_delay(25)}, {typical_delay(27)});",
+        f"$setup(posedge D, posedge CLK, {typical_constraint(81)});",
+        f"$setup(negedge D, posedge CLK, {typical_constraint(82)});",
+        f"$hold(posedge CLK, posedge D, {typical_constraint(83)});",
+        f"$hold(posedge CLK, negedge D, {typical_constraint(84)});",
+        f"$width(posedge CLK, {85 + CONSTRAINT_AT / 1000:.3f});",
+        f"$width(negedge CLK, {86 + CONSTRAINT_AT / 1000:.3f});",
+    ]
+    assert "$setup(posedge D, posedge CLK, 81.011);" in text
+
+
+@pytest.mark.parametrize("attribute", ["clocked_on", "next_state"])
+def test_verilog_refuses_an_ff_group_without_its_pins(flop_path, attribute):
+    library = liberty.read(flop_path)
+    cell = library.get_group("cell", "CFGDFF_X1")
+    flop = cell.get_group("ff")
+    flop.attributes = [item for item in flop.attributes if item.name != attribute]
+
+    with pytest.raises(CrosspointError, match=f"CFGDFF_X1: ff group lacks {attribute}"):
+        verilog.module(cell, "flop.lib")
+
+
+def test_verilog_refuses_an_output_that_is_no_flop_state(flop_path):
+    library = liberty.read(flop_path)
+    cell = library.get_group("cell", "CFGDFF_X1")
+    cell.get_group("pin", "QN")["function"] = EscapedString("IQB")
+
+    with pytest.raises(CrosspointError, match="output QN has function IQB, not a state of its ff group"):
+        verilog.module(cell, "flop.lib")
+
+
+@pytest.mark.parametrize("kind", ["rise_constraint", "fall_constraint"])
+def test_verilog_refuses_a_flop_pulse_index_without_the_typical_point(flop_path, kind):
+    library = liberty.read(flop_path)
+    cell = library.get_group("cell", "CFGDFF_X1")
+    table = pin_of(library, "CFGDFF_X1", "CLK").get_groups("timing")[0].get_group(kind)
+    table["index_1"] = [EscapedString("0.0186, 0.1, 0.6408, 2.5074")]
+
+    with pytest.raises(CrosspointError, match=f"{kind}: no index entry at {TYPICAL_SLEW:g}"):
+        verilog.module(cell, "flop.lib")
+
+
+def test_verilog_refuses_a_setup_without_its_fall_table(flop_path):
+    library = liberty.read(flop_path)
+    cell = library.get_group("cell", "CFGDFF_X1")
+    setup = pin_of(library, "CFGDFF_X1", "D").get_groups("timing")[0]
+    setup.groups = [group for group in setup.groups if group.group_name != "fall_constraint"]
+
+    with pytest.raises(CrosspointError, match="CFGDFF_X1: setup_rising of D lacks fall_constraint"):
+        verilog.module(cell, "flop.lib")

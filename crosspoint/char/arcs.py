@@ -151,7 +151,9 @@ def capacitance(runner, pin, plans):
     """{state: {"rise": charge over swing, "fall": ...}} of pin, from the steps of plans that move it.
 
     plans are (start, steps) pairs, one transient each, and every step that
-    moves pin names the state of the other inputs in step.state; a state's
+    moves pin in a known state names the state of the other inputs in
+    step.state; a step that names none only leads up to one (the flip-flop's
+    first CLK rise, over a bit the operating point left unset). A state's
     figure is the mean over its edges of that direction. The largest time
     step is that of a two-step run of the shortest step, so a plan that
     walks through many states is integrated as finely as one that toggles
@@ -163,7 +165,7 @@ def capacitance(runner, pin, plans):
         outcomes, _ = runner.run(f"{pin} capacitance", start, plan, LOADS[0] * PF, largest_step=largest)
         for outcome in outcomes:
             for change in outcome.step.changes:
-                if change.pin == pin:
+                if change.pin == pin and outcome.step.state:
                     value = abs(outcome.charge[pin]) / runner.bench.vdd
                     edges = found.setdefault(outcome.step.state, {"rise": [], "fall": []})
                     edges["rise" if change.level else "fall"].append(value)

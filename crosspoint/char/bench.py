@@ -26,6 +26,15 @@ def subcircuit_ports(path, cell):
     return [word for word in found[1].split() if "=" not in word]
 
 
+def subcircuit_text(path, cell):
+    """The body of cell's .subckt in an extracted netlist, + lines joined."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    found = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s[^\n]*$(.*?)^\.ends\b", text)
+    if not found:
+        raise CrosspointError(f"{cell}: {path} holds no .subckt {cell} with its .ends")
+    return found[1]
+
+
 def source(pin):
     return f"v_{pin.lower()}"
 
@@ -63,11 +72,20 @@ class Bench:
                   for pin in self.inputs]
         for pin in self.outputs:
             lines += [f"{load(pin)} {pin.lower()} {pin.lower()}_load 0", f"c_{pin.lower()} {pin.lower()}_load 0 1f"]
-        lines += [f".nodeset v({pin.lower()})={level * self.vdd:g}" for pin, level in (nodeset or {}).items()]
+        lines += [f".nodeset v({self._node(name)})={level * self.vdd:g}" for name, level in (nodeset or {}).items()]
         lines += [f".option {OPTIONS}", ".end"]
         path = self.folder / name
         path.write_text("\n".join(lines) + "\n")
         return path
+
+    def _node(self, name):
+        """A pin's node, or an internal net of the cell by its name in the netlist."""
+        if name in self.inputs + self.outputs:
+            return name.lower()
+        body = subcircuit_text(self.netlist, self.cell)
+        if not re.search(rf"(?im)(^|\s){re.escape(name)}(\s|$)", body):
+            raise CrosspointError(f"{self.cell}: no net {name} inside the extracted netlist {self.netlist}")
+        return f"xdut.{name.lower()}"
 
     def _apply(self, trial):
         for pin in self.inputs:
@@ -108,8 +126,9 @@ class Bench:
         Inputs held high count too: through pass gates they feed leakage that
         their drivers draw from VDD.
 
-        A stored state is found through nodeset, {output: level}, on a deck of
-        its own; the bench's deck is loaded again afterwards.
+        A stored state is found through nodeset, {output or internal net:
+        level}, on a deck of its own; the bench's deck is loaded again
+        afterwards.
         """
         if nodeset:
             self.session.load(self._write(f"{self.cell}.state.cir", levels, nodeset))

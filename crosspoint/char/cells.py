@@ -37,6 +37,30 @@ class LatchLogic:
         return {"Q": state, "QN": None if state is None else 1 - state}, state
 
 
+class FlopLogic:
+    """Takes D on each rising CLK edge; Q and QN unknown until the first.
+
+    The state is the stored bit and the CLK level it was last seen at.
+    """
+
+    def initial(self, start):
+        return None, _level(start, "CLK")
+
+    def evaluate(self, levels, state):
+        stored, clock = state
+        now = _level(levels, "CLK")
+        if now and not clock:
+            stored = _level(levels, "D")
+        return {"Q": stored, "QN": None if stored is None else 1 - stored}, (stored, now)
+
+
+def _level(levels, pin):
+    level = levels.get(pin)
+    if level not in (0, 1):
+        raise CrosspointError(f"{pin} is {level!r}, not a logic level 0 or 1")
+    return level
+
+
 class MuxLogic:
     def initial(self, start):
         return None
@@ -89,15 +113,19 @@ def capacitances(runner, pin, plans):
 LATCH_START = {"D": 0, "WE": 1}
 
 
-def latch_write_plan(slew, load):
-    """WE opens on D = 1 over a stored 0, then on D = 0 over a stored 1."""
+def write_plan(slew, load, clock="WE"):
+    """clock rises on D = 1 over a stored 0, then on D = 0 over a stored 1.
+
+    A rise of WE opens the latch; a rise of CLK passes the flip-flop's
+    master bit to its outputs.
+    """
     span = window(slew, load)
-    return [quick({"WE": 0}, "close", load), quick({"D": 1}, "D high", load),
-            Step([Change("WE", 1, slew)], span, "WE+ writes 1", measure=True),
-            Step([Change("WE", 0, slew)], span, "WE- holds 1"),
+    return [quick({clock: 0}, "close", load), quick({"D": 1}, "D high", load),
+            Step([Change(clock, 1, slew)], span, f"{clock}+ writes 1", measure=True),
+            Step([Change(clock, 0, slew)], span, f"{clock}- holds 1"),
             quick({"D": 0}, "D low", load),
-            Step([Change("WE", 1, slew)], span, "WE+ writes 0", measure=True),
-            Step([Change("WE", 0, slew)], span, "WE- holds 0")]
+            Step([Change(clock, 1, slew)], span, f"{clock}+ writes 0", measure=True),
+            Step([Change(clock, 0, slew)], span, f"{clock}- holds 0")]
 
 
 def latch_capacitance_plans(pin):
@@ -114,7 +142,7 @@ def latch_capacitance_plans(pin):
                 ({"D": 1, "WE": 1}, [quick({"WE": 0}, "close")] + toggles("D", 1, fast, light, "D", "!WE&Q"))]
     # close, D high, WE+ writes 1, WE- holds 1, D low, WE+ writes 0, WE- holds 0
     states = ["!D&!Q", "", "D&!Q", "D&Q", "", "!D&Q", "!D&!Q"]
-    writes = [replace(step, state=state) for step, state in zip(latch_write_plan(fast, light), states, strict=True)]
+    writes = [replace(step, state=state) for step, state in zip(write_plan(fast, light), states, strict=True)]
     return [(LATCH_START, toggles("WE", 1, fast, light, "WE", "!D&!Q")),
             ({"D": 1, "WE": 1}, toggles("WE", 1, fast, light, "WE", "D&Q")),
             (LATCH_START, writes)]
@@ -148,49 +176,59 @@ def constraint_trial(runner, kind, level, constrained, related, value, load):
 
 def _shorter_than_ramps(kind, value, constrained):
     """Whether a pulse is shorter than its own ramps, which no straight-ramp source can make."""
-    return kind == "pulse" and value <= ramp(constrained)
+    return kind.startswith("pulse") and value <= ramp(constrained)
 
 
 class ConstraintTrials:
-    """Trials of one constraint kind and D edge, with the early-data references they need."""
+    """Trials of one constraint kind and D edge, with the early-data references they need.
 
-    def __init__(self, runner, kind, level, load):
+    trial is the cell's trial, constraint_trial for the latch and flop_trial
+    for the flip-flop. variants are the trial kinds that must all pass for a
+    value of this kind, in the order tried (default: the kind alone).
+    """
+
+    def __init__(self, runner, kind, level, load, trial=None, variants=None):
         self.runner, self.kind, self.level, self.load = runner, kind, level, load
+        self.trial = trial or constraint_trial
+        self.variants = tuple(variants or (kind,))
         self.early = {}
         self.count = 0
 
-    def reference(self, constrained, related):
-        key = (constrained, related)
+    def reference(self, variant, constrained, related):
+        key = (variant, constrained, related)
         if key not in self.early:
             far = 2 * ramp(constrained + related) + window(QUICK * NS, self.load)
-            outcome, held = constraint_trial(self.runner, self.kind, self.level, constrained, related, far, self.load)
+            outcome, held = self.trial(self.runner, variant, self.level, constrained, related, far, self.load)
             self.count += 1
             if outcome.after != held:
-                raise CrosspointError(f"{arcs.where(self.runner.bench.cell, self.kind, self.runner.corner.name)}: "
-                                      f"the cell does not store {held['Q']} with early, stable data")
+                raise CrosspointError(f"{arcs.where(self.runner.bench.cell, variant, self.runner.corner.name)}: "
+                                      f"the cell does not store {held['Q']} at a relaxed {far * 1e12:.0f} ps")
             self.early[key] = dict(outcome.delay)
         return self.early[key]
 
     def passes(self, constrained, related, value):
         if _shorter_than_ramps(self.kind, value, constrained):
             return False
-        outcome, held = constraint_trial(self.runner, self.kind, self.level, constrained, related, value, self.load)
+        return all(self._passes(variant, constrained, related, value) for variant in self.variants)
+
+    def _passes(self, variant, constrained, related, value):
+        outcome, held = self.trial(self.runner, variant, self.level, constrained, related, value, self.load)
         self.count += 1
         captured = outcome.after == held
-        if self.kind == "hold":
+        if variant == "hold":
             departure = max(outcome.waves.departure(pin, held[pin], outcome.begin, outcome.end) for pin in held)
             return hold_passes(captured, departure)
-        return pushout_passes(captured, outcome.delay, self.reference(constrained, related))
+        return pushout_passes(captured, outcome.delay, self.reference(variant, constrained, related))
 
 
-def constraint_table(runner, kind, level, first):
-    """4 by 4 table (rows: D or WE slew, columns: WE slew), each entry searched from its neighbours.
+def constraint_table(runner, kind, level, first, trial=None, variants=None):
+    """4 by 4 table (rows: D or clock slew, columns: clock slew), each entry searched from its neighbours.
 
     The search starts at the entry to the left, or the one above in the first
     column, or, with both, at the plane through the three neighbours.
     """
-    trials = ConstraintTrials(runner, kind, level, LOADS[0] * PF)
-    columns = CONSTRAINTS if kind != "pulse" else (None,)
+    trials = ConstraintTrials(runner, kind, level, LOADS[0] * PF, trial, variants)
+    columns = CONSTRAINTS if not kind.startswith("pulse") else (None,)
     table = [[None] * len(columns) for _ in CONSTRAINTS]
     for row, constrained in enumerate(CONSTRAINTS):
         for column, related in enumerate(columns):
@@ -214,6 +252,36 @@ def constraint_table(runner, kind, level, first):
     return table, trials.count
 
 
+def setup_and_hold(runner, found, clock, edge, trial=None, variants=None):
+    """Setup and hold tables of D against the clock edge that closes the cell.
+
+    variants, {kind: trial kinds}, names the trials that must all pass for
+    each kind of table, as ConstraintTrials takes them.
+    """
+    for kind, first in (("setup", FIRST_SETUP), ("hold", FIRST_HOLD)):
+        tables = {}
+        for level, name in ((1, "rise_constraint"), (0, "fall_constraint")):
+            tables[name], found["counts"][f"{kind} {name}"] = constraint_table(
+                runner, kind, level, first, trial, (variants or {}).get(kind))
+        found["constraints"].append({"pin": "D", "related": clock, "type": f"{kind}_{edge}", "tables": tables})
+
+
+def widest(ones, zeros):
+    """At each slew the larger of the widths that write 1 and write 0."""
+    if len(ones) != len(zeros):
+        raise CrosspointError(f"{len(ones)} widths writing 1 against {len(zeros)} writing 0")
+    return [greatest({"writing 1": one, "writing 0": zero})[1] for one, zero in zip(ones, zeros)]
+
+
+def pulse_widths(runner, found, kind, trial=None):
+    """Least pulse of the kind at each clock slew, writing either level."""
+    widths = {}
+    for level in (1, 0):
+        table, found["counts"][f"{kind} writing {level}"] = constraint_table(runner, kind, level, FIRST_PULSE, trial)
+        widths[level] = [line[0] for line in table]
+    return widest(widths[1], widths[0])
+
+
 def latch(bench, corner):
     runner = Runner(bench, LatchLogic(), corner)
     found = {"timing": [], "constraints": [], "power": [], "leakage": [], "pins": {}, "counts": {}}
@@ -225,24 +293,15 @@ def latch(bench, corner):
     found["power"] += [power(pin, "D", None, through[(pin, 1)]["energy"], through[(pin, 0)]["energy"]) for pin in ("Q", "QN")]
 
     # WE to Q and QN, opening
-    opened = arcs.grid(runner, "WE to Q", LATCH_START, latch_write_plan)
+    opened = arcs.grid(runner, "WE to Q", LATCH_START, write_plan)
     found["timing"] += [timing(pin, "WE", "rising_edge", "non_unate", None, opened[(pin, 1)], opened[(pin, 0)])
                         for pin in ("Q", "QN")]
     found["power"] += [power(pin, "WE", None, opened[(pin, 1)]["energy"], opened[(pin, 0)]["energy"]) for pin in ("Q", "QN")]
 
     # setup and hold of D against WE falling, least WE pulse
-    for kind, first in (("setup", FIRST_SETUP), ("hold", FIRST_HOLD)):
-        tables = {}
-        for level, name in ((1, "rise_constraint"), (0, "fall_constraint")):
-            tables[name], found["counts"][f"{kind} {name}"] = constraint_table(runner, kind, level, first)
-        found["constraints"].append({"pin": "D", "related": "WE", "type": f"{kind}_falling", "tables": tables})
-    pulses = {}
-    for level in (1, 0):
-        table, found["counts"][f"pulse writing {level}"] = constraint_table(runner, "pulse", level, FIRST_PULSE)
-        pulses[level] = [line[0] for line in table]
-    widest = [greatest({"writing 1": one, "writing 0": zero})[1] for one, zero in zip(pulses[1], pulses[0])]
+    setup_and_hold(runner, found, "WE", "falling")
     found["constraints"].append({"pin": "WE", "related": "WE", "type": "min_pulse_width",
-                                 "tables": {"rise_constraint": widest}})
+                                 "tables": {"rise_constraint": pulse_widths(runner, found, "pulse")}})
 
     # input power, outputs quiet
     found["power"] += [input_power(runner, "D", LATCH_START, [quick({"WE": 0}, "close")]),
@@ -261,14 +320,153 @@ def latch(bench, corner):
     return found
 
 
-def leakage_state(bench, corner, levels, outputs, when, nodeset=True):
-    """Power from every source in one state; the outputs must sit at their levels."""
-    power, volts = bench.operating_point(levels, outputs if nodeset else None)
+def leakage_state(bench, corner, levels, outputs, when, nodeset=True, inside=None):
+    """Power from every source in one state; the outputs must sit at their levels.
+
+    inside, {internal net: level}, is set by nodeset beside the outputs, for
+    a stored bit that the outputs do not feed back to.
+    """
+    power, volts = bench.operating_point(levels, outputs | (inside or {}) if nodeset else None)
     for pin, level in outputs.items():
         if abs(volts[pin] - level * bench.vdd) > 0.1 * bench.vdd:
             raise CrosspointError(f"{arcs.where(bench.cell, 'leakage', corner.name)}: {pin} is {volts[pin]:.3g} V "
                                   f"at {when}, not {level}")
     return {"when": when, "value": power}
+
+
+# ----------------------------------------------------------------------------
+# CFGDFF_X1
+# ----------------------------------------------------------------------------
+
+# The operating point leaves the loop of whichever stage is closed unset, so
+# every flip-flop transient starts with CLK low and stores a bit on its first
+# rising edge before anything is measured.
+FLOP_START = {"D": 0, "CLK": 0}
+
+# A hold entry must keep a stored bit quiet and must also let a new bit be
+# written. A D move close to a CLK rise that writes 1 - level over level
+# spoils the write before it disturbs a stored 1 - level: at typ, with slews
+# of 18.6 ps on CLK and 96.6 ps on D, D falling 44 ps before the edge
+# spoiled a write of 1 where the quiet trial alone had passed 51 ps.
+FLOP_VARIANTS = {"hold": ("hold capture", "hold")}
+
+
+def store(level, load=LOADS[0] * PF):
+    """A CLK rise that stores level, D already at level and CLK low."""
+    return quick({"CLK": 1}, f"CLK+ stores {level}", load)
+
+
+def flop_write_plan(slew, load):
+    """From FLOP_START: store 0, then CLK rises on D = 1 over 0 and on D = 0 over 1."""
+    return [store(0, load)] + write_plan(slew, load, "CLK")
+
+
+def flop_capacitance_plans(pin):
+    """Transients that move pin in every state of the other input and the stored bit, each edge named by it.
+
+    D: CLK high and CLK low over each stored level. CLK: both edges over a
+    stored level equal to D (the outputs quiet), and rising to write 1 over
+    0 and 0 over 1. The CLK rise that first stores a bit names no state.
+    """
+    fast, light = QUICK * NS, LOADS[0] * PF
+    if pin == "D":
+        plans = []
+        for level in (0, 1):
+            bit = literal("Q", level)
+            plans.append(({"D": level, "CLK": 0},
+                          [store(level)] + toggles("D", level, fast, light, "D", f"CLK&{bit}")
+                          + [quick({"CLK": 0}, "CLK-")] + toggles("D", level, fast, light, "D", f"!CLK&{bit}")))
+        return plans
+    # stores 0, close, D high, CLK+ writes 1, CLK- holds 1, D low, CLK+ writes 0, CLK- holds 0
+    states = ["", "!D&!Q", "", "D&!Q", "D&Q", "", "!D&Q", "!D&!Q"]
+    writes = [replace(step, state=state) for step, state in zip(flop_write_plan(fast, light), states, strict=True)]
+    return [(FLOP_START, [store(0)] + toggles("CLK", 1, fast, light, "CLK", "!D&!Q")),
+            ({"D": 1, "CLK": 0}, [store(1)] + toggles("CLK", 1, fast, light, "CLK", "D&Q")),
+            (FLOP_START, writes)]
+
+
+def flop_trial(runner, kind, level, constrained, related, value, load):
+    """One setup, hold or pulse trial of the flip-flop; (outcome, the levels the outputs must end at).
+
+    Each first stores 1 - level, but a hold capture stores level and then
+    writes 1 - level over it. Setup, pulse and hold-capture trials time the
+    CLK rise that moves the outputs.
+    """
+    stored = level if kind == "hold capture" else 1 - level
+    start = {"D": stored, "CLK": 0}
+    plan = [store(stored, load)]
+    if kind == "setup":
+        # D moves to level, CLK rises value later
+        changes = [Change("D", level, constrained, 0.0), Change("CLK", 1, related, value)]
+        plan += [quick({"CLK": 0}, "CLK-", load),
+                 Step(changes, abs(value) + window(constrained + related, load), "setup", timed=1)]
+        held = level
+    elif kind == "hold":
+        # CLK rises over a stored 1 - level, D moves to level value later
+        changes = [Change("CLK", 1, related, 0.0), Change("D", level, constrained, value)]
+        plan += [quick({"CLK": 0}, "CLK-", load),
+                 Step(changes, abs(value) + window(constrained + related, load), "hold", timed=None)]
+        held = 1 - level
+    elif kind == "hold capture":
+        # CLK rises on D = 1 - level over a stored level, D moves to level value later
+        changes = [Change("CLK", 1, related, 0.0), Change("D", level, constrained, value)]
+        plan += [quick({"CLK": 0}, "CLK-", load), quick({"D": 1 - level}, "D", load),
+                 Step(changes, abs(value) + window(constrained + related, load), "hold capture", timed=0)]
+        held = 1 - level
+    elif kind == "pulse high":
+        # a CLK pulse high of width value passes level from the master
+        changes = [Change("CLK", 1, constrained, 0.0), Change("CLK", 0, constrained, value)]
+        plan += [quick({"CLK": 0}, "CLK-", load), quick({"D": level}, "D", load),
+                 Step(changes, value + window(constrained, load), "pulse high", timed=0)]
+        held = level
+    elif kind == "pulse low":
+        # a CLK pulse low of width value lets the master take level
+        changes = [Change("CLK", 0, constrained, 0.0), Change("CLK", 1, constrained, value)]
+        plan += [quick({"D": level}, "D", load),
+                 Step(changes, value + window(constrained, load), "pulse low", timed=1)]
+        held = level
+    else:
+        raise CrosspointError(f"{arcs.where(runner.bench.cell, kind, runner.corner.name)}: "
+                              "not a constraint of the flip-flop")
+    outcomes, _ = runner.run(f"{kind} of D {'rising' if level else 'falling'}", start, plan, load,
+                             keep=kind == "hold", judged=len(plan) - 1)
+    return outcomes[-1], {"Q": held, "QN": 1 - held}
+
+
+def flop(bench, corner):
+    runner = Runner(bench, FlopLogic(), corner)
+    found = {"timing": [], "constraints": [], "power": [], "leakage": [], "pins": {}, "counts": {}}
+
+    # CLK to Q and QN, rising edge
+    clocked = arcs.grid(runner, "CLK to Q", FLOP_START, flop_write_plan)
+    found["timing"] += [timing(pin, "CLK", "rising_edge", "non_unate", None, clocked[(pin, 1)], clocked[(pin, 0)])
+                        for pin in ("Q", "QN")]
+    found["power"] += [power(pin, "CLK", None, clocked[(pin, 1)]["energy"], clocked[(pin, 0)]["energy"])
+                       for pin in ("Q", "QN")]
+
+    # setup and hold of D against CLK rising, least CLK pulse high and low
+    setup_and_hold(runner, found, "CLK", "rising", flop_trial, FLOP_VARIANTS)
+    widths = {"rise_constraint": pulse_widths(runner, found, "pulse high", flop_trial),
+              "fall_constraint": pulse_widths(runner, found, "pulse low", flop_trial)}
+    found["constraints"].append({"pin": "CLK", "related": "CLK", "type": "min_pulse_width", "tables": widths})
+
+    # input power, outputs quiet: CLK low over a stored 0
+    settled = [store(0), quick({"CLK": 0}, "CLK-")]
+    found["power"] += [input_power(runner, pin, FLOP_START, settled) for pin in ("D", "CLK")]
+
+    # pin capacitance in every state of the other input and the stored bit
+    found["pins"]["D"] = capacitances(runner, "D", flop_capacitance_plans("D"))
+    found["pins"]["CLK"] = capacitances(runner, "CLK", flop_capacitance_plans("CLK"))
+
+    # leakage in each state, by operating point from the stored level; while
+    # CLK is high the bit sits in the master's loop, which Q does not feed
+    for data, clock, stored in itertools.product((0, 1), repeat=3):
+        when = condition({"D": data, "CLK": clock, "Q": stored})
+        found["leakage"].append(leakage_state(bench, corner, {"D": data, "CLK": clock},
+                                              {"Q": stored, "QN": 1 - stored}, when,
+                                              inside={"ma": stored, "mb": 1 - stored}))
+    found["counts"]["transients"] = bench.transients
+    return found
 
 
 # ----------------------------------------------------------------------------
@@ -369,11 +567,15 @@ def mux4(bench, corner):
 LATCH_VIEW = {"inputs": ["D", "WE"], "outputs": ["Q", "QN"], "clock": ["WE"],
               "functions": {"Q": "IQ", "QN": "IQN"},
               "latch": {"names": ["IQ", "IQN"], "data_in": "D", "enable": "WE"}}
+FLOP_VIEW = {"inputs": ["D", "CLK"], "outputs": ["Q", "QN"], "clock": ["CLK"],
+             "functions": {"Q": "IQ", "QN": "IQN"}, "latch": None,
+             "ff": {"names": ["IQ", "IQN"], "clocked_on": "CLK", "next_state": "D"}}
 MUX_VIEW = {"inputs": ["A0", "A1", "A2", "A3", "S0", "S1"], "outputs": ["X"], "clock": [],
             "functions": {"X": "(A0*!S0*!S1)+(A1*S0*!S1)+(A2*!S0*S1)+(A3*S0*S1)"}, "latch": None}
 
 CELLS = {
     "CFGLATCH_X1": (latch, LATCH_VIEW),
+    "CFGDFF_X1":   (flop, FLOP_VIEW),
     "MUX4C_X1":    (mux4, MUX_VIEW),
 }
 

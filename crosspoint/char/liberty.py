@@ -119,7 +119,11 @@ def _timing(arc):
 def _constraint(arc):
     attributes = [Attribute("related_pin", EscapedString(arc["related"])), Attribute("timing_type", arc["type"])]
     if arc["type"] == "min_pulse_width":
-        groups = [table("rise_constraint", PULSE, arc["tables"]["rise_constraint"], NS, (CONSTRAINTS,))]
+        # a high pulse is the rise_constraint, a low one the fall_constraint
+        kinds = [kind for kind in ("rise_constraint", "fall_constraint") if kind in arc["tables"]]
+        if not kinds:
+            raise CrosspointError(f"min_pulse_width of {arc['pin']} has no rise_constraint or fall_constraint")
+        groups = [table(kind, PULSE, arc["tables"][kind], NS, (CONSTRAINTS,)) for kind in kinds]
     else:
         groups = [table(kind, CONSTRAINT, arc["tables"][kind], NS, (CONSTRAINTS, CONSTRAINTS))
                   for kind in ("rise_constraint", "fall_constraint")]
@@ -171,6 +175,10 @@ def cell(name, view, found, area):
         latch = view["latch"]
         groups.append(Group("latch", list(latch["names"]), [Attribute("data_in", EscapedString(latch["data_in"])),
                                                            Attribute("enable", EscapedString(latch["enable"]))]))
+    if view.get("ff"):
+        flop = view["ff"]
+        groups.append(Group("ff", list(flop["names"]), [Attribute("clocked_on", EscapedString(flop["clocked_on"])),
+                                                       Attribute("next_state", EscapedString(flop["next_state"]))]))
     return Group("cell", [name], attributes, groups)
 
 
