@@ -176,7 +176,7 @@ reports: esd pinaccess
 # ----------------------------------------------------------------------------
 
 test: venv
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q --durations=10 tests
 
 check: test
 	@begun=$$(date +%s); status=0; signoff run $(CONFIG) || status=$$?; \

@@ -20,8 +20,9 @@ Table 2 are rules for later steps, built as those steps land. Table 3 keeps the
 cases met while MUX4C_X1 was drawn, which change how the cell is built, and
 Table 4 those met while the first two cells were characterised. Table 5 keeps
 the cases met while the router's access to the pins was repaired, Table 6
-those met while the characterisation was repaired, and Table 7 those met
-while the energy and leakage benches of the first two cells were written.
+those met while the characterisation was repaired, Table 7 those met
+while the energy and leakage benches of the first two cells were written, and
+Table 8 those met while CFGDFF_X1 was drawn, characterised and measured.
 
 
 1. Findings of the plan review
@@ -169,7 +170,7 @@ Design review of the crosspoint-cells plan, section 2.
        20.12 and 5.66 fJ from C V^2 and the kit Liberty, 11.47 fJ for both
        edges less C V^2 against 11.38 fJ; MUX4C_X1's own share is 1.32 and
        8.90 fJ against 1.33 and 9.14 fJ in its Liberty (README, section
-       13).
+       14).
    * - 11
      - SITE taken from the wrong LEF
      - sg13g2_tech.lef holds no CoreSite, which sg13g2_stdcell.lef defines.
@@ -370,7 +371,7 @@ with the run that showed it.
 =====================================
 
 The cases in Table 5 were found while the pin-access check was written and
-the abutted pairs were routed (README, section 6), each with the run that
+the abutted pairs were routed (README, section 7), each with the run that
 showed it. They follow finding 18 of the design review of the plan, the 23
 Metal1 spacing violations between abutted MUX4C_X1 in a routed block.
 
@@ -440,7 +441,7 @@ Metal1 spacing violations between abutted MUX4C_X1 in a routed block.
 
 The case in Table 6 was found while the internal power at heavy loads and
 the capacitance of state-dependent inputs were repaired (findings 15 and 17
-of the design review of the plan; README, section 12), with the run that
+of the design review of the plan; README, section 13), with the run that
 showed it.
 
 .. list-table:: Table 6. Cases met in the characterisation repairs
@@ -474,7 +475,7 @@ showed it.
 ==================================
 
 The cases in Table 7 were found while the energy and leakage benches of
-CFGLATCH_X1 and MUX4C_X1 were written and checked (README, section 13), each
+CFGLATCH_X1 and MUX4C_X1 were written and checked (README, section 14), each
 with the run that showed it.
 
 .. list-table:: Table 7. Cases met in the energy benches
@@ -537,4 +538,77 @@ with the run that showed it.
        the end interval's line.
      - tests/test_energy.py: 0.99 and 1.01 tenths of the interval under
        the least index, and 1.01 over the greatest.
+
+
+8. Cases met in CFGDFF_X1
+=========================
+
+The cases in Table 8 were found while CFGDFF_X1 was drawn, characterised and
+measured against sg13g2_dfrbpq_1 (README, section 4), each with the run that
+showed it.
+
+.. list-table:: Table 8. Cases met in CFGDFF_X1
+   :header-rows: 1
+   :widths: 4 14 32 8 24 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A notch under the CLK bar
+     - In the first drawing, the CLK export pad hung 70 nm below the bar
+       that carries CLK across MA, 90 nm from the keeper's lower gate,
+       which the bar also feeds. The kit's deck flagged Gat.b there,
+       although both shapes are CLK.
+     - medium
+     - The gap between the gate and the pad is filled with GatPoly down to
+       the pad's lower edge.
+     - signoff's drc check on CFGDFF_X1.
+   * - 2
+     - A hold trial that keeps its bit
+     - The first hold search stored a bit, clocked the same bit in again and
+       moved D after the edge. signoff's arcs check clocks in a new bit and
+       failed four hold entries, two at each corner: at the typical entry
+       of -51.5 ps the cell still failed at -44.3 ps, from D = 1, CLK = 0
+       and Q = 0.
+     - high
+     - A second trial writes the other bit with D moving after the edge,
+       and passes only when the bit is stored within 10% of its delay with
+       D moving late. Both trials must pass.
+     - tests/test_char_flop.py (both trials required),
+       tests/test_char_setup.py (the hold entry again in a deck of its
+       own) and signoff's arcs check.
+   * - 3
+     - A nodeset on Q misses the master's bit
+     - With CLK high the stored bit sits in the master loop, which Q does
+       not feed back into. A nodeset on Q and QN alone gave the wrong state
+       in all four CLK-high leakage states.
+     - high
+     - The leakage states also set MA and MB, and a net name that is not
+       in the extracted netlist stops characterisation.
+     - tests/test_char_flop.py (nodeset on internal nets, a missing net
+       refused) and signoff's arcs check of the leakage states.
+   * - 4
+     - A write that did not take still gives a ratio
+     - The energy post read the energies and the stored levels of the
+       leakage copies, but not Q after each write, so a bench whose write
+       failed would still print a ratio.
+     - medium
+     - Q after each write of both sides must lie within 10% of the supply
+       of its rail, in the latch and the flip-flop benches.
+     - tests/test_energy.py, the cell's write of 1 at 1.07 V and the kit
+       cell's write of 0 at 0.13 V refused, of 1.2 V.
+   * - 5
+     - The flip-flop's hand check has two blind spots
+     - The cell's share of each write is compared with the sum of its
+       Liberty entries within 10% or 0.5 fJ. Q's and QN's rise and fall
+       entries differ by less than 0.5 fJ, so an exchange of them passes,
+       and the D rise entry is -0.82 fJ, so a factor of 2 in it passes.
+     - medium
+     - None yet. A swapped D or CLK edge, a factor of 2 in C V^2 and a
+       factor of 2 in any CLK arc entry fail.
+     - open; named in the hand-check rows of README, section 14.
 

@@ -6,7 +6,7 @@ crosspoint-cells is a cell library for embedded FPGA fabrics on IHP SG13G2 at 1.
 
 The layouts follow the ESD- and latchup-aware practice of the paper "Layout Design and Verification for Cell Library to Improve ESD/Latchup Reliability in Deep-Submicron CMOS Technology". A rail-tied source carries a limited, set number of contacts, and no VDD-tied N+ is placed near a VSS-tied N+. The library is meant for a sensor-interface chip whose boards must pass system-level ESD gun tests, so each cell's latchup and ESD figures are reported beside its timing and power.
 
-Every view is rebuilt from source. Python generators draw the layout, the schematics are hand-written CDL, and the Liberty comes from ngspice runs on the netlists that `signoff extract` writes (section 12). The library is judged on energy: the post-extraction energy per output transition of each cell must not exceed that of its nearest kit cell at equal load.
+Every view is rebuilt from source. Python generators draw the layout, the schematics are hand-written CDL, and the Liberty comes from ngspice runs on the netlists that `signoff extract` writes (section 13). The library is judged on energy: the post-extraction energy per output transition of each cell must not exceed that of its nearest kit cell at equal load.
 
 ## 2. Cells
 
@@ -15,7 +15,7 @@ The first release holds the cells below, the central four first.
 | Cell | Function | Pins | Nearest kit cell | Status |
 |---|---|---|---|---|
 | CFGLATCH_X1 | configuration bit, transparent while WE is high | D, WE, Q, QN | sg13g2_dlhq_1 | drawn, characterised, in sign-off |
-| CFGDFF_X1 | configuration-chain flip-flop, rising edge | D, CLK, Q, QN | sg13g2_dfrbpq_1 (RESET_B high) | planned |
+| CFGDFF_X1 | configuration-chain flip-flop, rising edge | D, CLK, Q, QN | sg13g2_dfrbpq_1 (RESET_B high) | drawn, characterised, in sign-off |
 | MUX4C_X1 | 4:1 routing mux, encoded selects | A0, A1, A2, A3, S0, S1, X | sg13g2_mux4_1 | drawn, characterised, in sign-off |
 | TBUFC_X2 | configuration-enabled tri-state track driver | A, EN, Z | sg13g2_ebufn_2 (TE_B inverted) | planned |
 | MUX2C_X1 | 2:1 routing mux | A0, A1, S, X | sg13g2_mux2_1 | planned |
@@ -73,9 +73,9 @@ The timing and leakage below are read from lib/crosspoint_typ_1p20V_25C.lib, wri
 | leakage, mean (pW) | 140.5 | 368.5 |
 | input capacitance of D and WE (GATE), greatest state (fF) | 1.736, 3.861 | 2.470, 2.814 |
 
-The setup figures are larger because of the 10% push-out rule of section 12. QN is driven from Q, so with equal loads on both outputs the D to QN delay adds the QN inverter to D to Q. The input capacitance is the greatest of every state (section 12), in the kit's file the greatest end of its rise_capacitance_range and fall_capacitance_range. D's greatest is while WE is high and the input stage drives the storage node; WE's is when it opens to write 0 over a stored 1.
+The setup figures are larger because of the 10% push-out rule of section 13. QN is driven from Q, so with equal loads on both outputs the D to QN delay adds the QN inverter to D to Q. The input capacitance is the greatest of every state (section 13), in the kit's file the greatest end of its rise_capacitance_range and fall_capacitance_range. D's greatest is while WE is high and the input stage drives the storage node; WE's is when it opens to write 0 over a stored 1.
 
-The write energy and the leakage per stored bit against sg13g2_dlhq_1 come from the bench energy_CFGLATCH_X1 (section 13), in the `signoff run` of this version on this machine (build/signoff/crosspoint/spec). Energy is over whole write cycles with 10 fF on Q, from the cell's supply and those of its D and WE drivers, averaged over a write of 1 and a write of 0, less C V^2 / 2 of the load. QN is unloaded, because the kit cell has no QN.
+The write energy and the leakage per stored bit against sg13g2_dlhq_1 come from the bench energy_CFGLATCH_X1 (section 14), in the `signoff run` of this version on this machine (build/signoff/crosspoint/spec). Energy is over whole write cycles with 10 fF on Q, from the cell's supply and those of its D and WE drivers, averaged over a write of 1 and a write of 0, less C V^2 / 2 of the load. QN is unloaded, because the kit cell has no QN.
 
 | Figure | CFGLATCH_X1 | sg13g2_dlhq_1 | Ratio |
 |---|---|---|---|
@@ -91,7 +91,85 @@ The write energy and the leakage per stored bit against sg13g2_dlhq_1 come from 
 
 The specification's figures are the energy ratio at typ, 0.625 against at most 1.0, and the greater leakage ratio, 0.460 at typ and 0.451 at slow (with 1 stored). The WE driver costs both cells alike, because WE's greatest input capacitance, 3.861 fF, is near the kit's 2.814 fF, while the storage and output stages of CFGLATCH_X1 draw 22.4 fJ a write against 45.5 fJ. The leakage counts the D source when D is held high, as the Liberty does, and equals the Liberty's states D&!WE&Q and !D&!WE&!Q at both corners to 0.01 pW. On the same extracted netlist the kit cell leaks 315.4 and 320.9 pW at typ, below the 350.0 and 353.8 pW of the kit's own Liberty in those states.
 
-## 4. MUX4C_X1
+## 4. CFGDFF_X1
+
+CFGDFF_X1 is the flip-flop of the configuration chain. It takes D on the rising edge of CLK and has no reset. A transmission gate that is open while CLK is low writes D into the master node MA, an inverter makes MB, and a clocked keeper fed back from MB holds MA while CLK is high. A second transmission gate, open while CLK is high, passes MB into the slave node SA, which a clocked keeper fed back from Q holds while CLK is low. Q is driven from SA and QN from Q, and one inverter makes CLKB, 20 transistors in all against the 32 of sg13g2_dfrbpq_1. Both stages are static, because the configuration is shifted in once and then held with the clock stopped. The keepers are switched off while their stage is written, so a write never fights them.
+
+The circuit was chosen by energy per write cycle at 10 fF. The candidates were compared at schematic level by benches/cfgdff_topology.sp, run with `ngspice -b` in a folder that holds the kit's .spiceinit. D and CLK of each candidate come through kit sg13g2_buf_1 drivers of their own, as in the energy bench of section 14, and the figure is the energy of the candidate and both drivers over a write of 1 and a write of 0, averaged, less leakage and less C V^2 / 2 of the 10 fF on Q. The same deck also shifts a 1 into a chain of two copies of each candidate on a CLK edge of 2.5 ns from 20 to 80%, the slowest slew of the tables, and reads whether the second copy keeps its 0. The table below gives the result at tt, 1.2 V and 25 C, and of the same deck with the models at ss and 125 C and at ff and -40 C, the supply left at 1.2 V.
+
+| Form | tt (fJ) | ss, 125 C (fJ) | ff, -40 C (fJ) | Chain |
+|---|---|---|---|---|
+| sg13g2_dfrbpq_1, the kit's schematic, RESET_B high | 66.54 | 65.65 | 68.10 | holds |
+| clocked-CMOS master and slave with clocked keepers, one clock inverter | 40.69 | 40.10 | 41.79 | holds |
+| the same, with a two-inverter clock buffer | 43.67 | 43.02 | 44.88 | holds |
+| transmission gates, clocked keepers, two-inverter clock buffer (the kit's form without reset) | 44.94 | 44.37 | 46.11 | holds |
+| transmission gates, clocked keepers, one clock inverter (CFGDFF_X1) | 38.42 | 37.98 | 39.30 | holds |
+
+A second clock inverter costs the clocked-CMOS form 3.0 fJ a cycle. The kit's form without reset also buffers D and drives Q through one more inverter, and takes 6.5 fJ more than CFGDFF_X1. With one clock inverter, the transmission gates take 2.3 fJ less than clocked-CMOS stages. An earlier version of the deck, which was not kept, had the master keeper's clock devices at the rails and gave 39.13 fJ for the drawn form at tt, so they sit next to MA. tests/test_topology.py runs the deck at tt and checks that the drawn form is the least, that no chain races and that 10 fF more on a D driver costs 14.52 fJ over the write of 1 against C V^2 = 14.40 fJ, and 0.12 fJ over the write of 0.
+
+The pins are listed below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| D | input | data, taken on the rising edge of CLK |
+| CLK | input | clock of the configuration chain |
+| Q | output | stored bit |
+| QN | output | inverted stored bit |
+| VDD, VSS | supply | Metal1 rails, shared with the row |
+
+The device sizes at drive 1 are given below, all with L = 0.13 um.
+
+| Stage | PMOS W (um) | NMOS W (um) |
+|---|---|---|
+| clock inverter, transmission gates, master inverter, keepers | 0.36 | 0.30 |
+| Q and QN output inverters | 0.84 | 0.55 |
+
+The cell is one strip of 16 transistors, D [CLK/CLKB] MA [CLKB/CLK] pk [MB] VDD [MA] MB [CLKB/CLK] SA [Q] pl [CLK/CLKB] VDD [CLK] CLKB, with gates given as PMOS/NMOS, followed by the output strip Q [SA] VDD [Q] QN. The master gate and its keeper's clock device face each other across MA, as the transmission-gate pairs of MUX4C_X1 do. CLK runs from the upper gate of the first to the lower gate of the second on a GatPoly bar, CLKB runs on Metal1 up the MA column, and MA crosses the rows on Metal2. MB and SA cross the rows on GatPoly risers between their contacts, and CLKB and Q on risers beyond the diffusion ends. CLK and CLKB then run the length of the cell on the second and fifth Metal1 tracks of the channel, over every riser. The slave keeper's upper clock gate is bridged to the CLK gate on GatPoly, as in CFGLATCH_X1. D and QN are full-height straps, 0.235 and 0.365 um in from the cell edges, like the outer straps of MUX4C_X1, and the only Metal2 is the MA join, 0.785 um from the left edge.
+
+Each rail-tied source carries `src_contacts` contacts where they fit (one by default). Only the output stage's 0.84 um PMOS source has room for a second. No N+ diffusion is tied to VDD. The generator is called as `cells.cfgdff(drive=1, src_contacts=1)`, and only drive 1 is drawn.
+
+The figures below come from `signoff run signoff/crosspoint.toml` (checks lvs and pex) and from the generator's count of contacts.
+
+| Figure | CFGDFF_X1 | sg13g2_dfrbpq_1 |
+|---|---|---|
+| size (um) | 8.16 by 3.78 (17 sites) | 12.96 by 3.78 (27 sites) |
+| area, CFGDFF_X1.area_um2 (um2) | 30.845 | 48.989 |
+| transistors | 20 | 32 |
+| contacts on each of the six rail-tied sources | 1 | not measured |
+| extracted wiring capacitance, CFGDFF_X1.wiring_fF (fF) | 9.677 | not measured |
+
+The timing and leakage below are read from lib/crosspoint_typ_1p20V_25C.lib, written by `make char`, and from the kit's sg13g2_stdcell_typ_1p20V_25C.lib, at an input slew of 0.0966 ns and 10 fF on every output. The kit's tables have no 10 fF index and its constraint tables no 0.0966 ns index, so its figures are interpolated linearly.
+
+| Figure (typ, 1.2 V, 25 C) | CFGDFF_X1 | sg13g2_dfrbpq_1 |
+|---|---|---|
+| CLK to Q, rise and fall (ps) | 215.4, 278.7 | 220.3, 213.9 |
+| CLK to QN, rise and fall (ps) | 376.0, 308.1 | no QN |
+| setup of D to CLK rising, D rise and fall (ps) | 137.4, 51.7 | 126.1, 120.7 |
+| hold of D to CLK rising, D rise and fall (ps) | -80.4, 16.0 | -71.6, -42.8 |
+| least CLK pulse, high and low (ps) | 190.8, 166.2 | 211.6, 244.1 |
+| leakage, least to greatest of 8 states (pW) | 146.8 to 197.0 | 474.0 to 593.7 |
+| leakage, mean (pW) | 176.0 | 543.3 |
+| input capacitance of D and CLK, greatest state (fF) | 4.441, 5.314 | 1.781, 3.169 |
+
+D drives the master node through the transmission gate, so its load is 4.44 fF while CLK is low and 0.97 fF while CLK is high (lib/pin_capacitance.txt). CLK's greatest load is on the edge that writes 1 over a stored 0. The hold of a falling D is positive because CLKB, which closes the master gate's NMOS, lags CLK by the clock inverter. In a chain of CFGDFF_X1 it lies far below the clock-to-Q delay of the stage before (215.4 and 278.7 ps at this point). The hold entries follow the 10% rule of section 13, which the kit's Liberty does not state. So they hold back until the written bit arrives within 10% of its early-data delay, and at slow D edges they grow long (1.476 ns at a D slew of 2.5074 ns and a CLK slew of 0.0186 ns).
+
+The write energy and the leakage per stored bit against sg13g2_dfrbpq_1, with RESET_B tied to the kit cell's own supply, come from the bench energy_CFGDFF_X1 (section 14), in the `signoff run` of this version on this machine. Energy is over whole write cycles with 10 fF on Q, from the cell's supply and those of its D and CLK drivers, averaged over a write of 1 and a write of 0, less C V^2 / 2 of the load. QN is unloaded, because the kit cell has no QN.
+
+| Figure | CFGDFF_X1 | sg13g2_dfrbpq_1 | Ratio |
+|---|---|---|---|
+| energy per output transition, typ (fJ) | 50.27 | 73.08 | 0.688 |
+| energy per output transition, slow (fJ) | 40.79 | 59.08 | 0.690 |
+| cell supply, write of 1 and write of 0, typ (fJ) | 34.12, 28.26 | 64.82, 50.20 | |
+| D driver, write of 1 and write of 0, typ (fJ) | 9.29, 7.39 | 6.58, 7.33 | |
+| CLK driver, write of 1 and write of 0, typ (fJ) | 18.82, 17.08 | 15.82, 15.82 | |
+| leakage with 1 stored, CLK low, typ (pW) | 171.0 | 489.4 | 0.349 |
+| leakage with 0 stored, CLK low, typ (pW) | 146.8 | 424.7 | 0.346 |
+| leakage with 1 stored, CLK low, slow (pW) | 849.0 | 2420.6 | 0.351 |
+| leakage with 0 stored, CLK low, slow (pW) | 711.5 | 2225.9 | 0.320 |
+
+The specification's figures are the energy ratio at typ, 0.688 against at most 1.0, and the greater leakage ratio, 0.349 at typ and 0.351 at slow (with 1 stored). Over the two writes, the D and CLK drivers of CFGDFF_X1 draw 7.0 fJ more than the kit's because of its larger input capacitances, while its own supply draws 62.4 fJ against 115.0 fJ.
+
+## 5. MUX4C_X1
 
 MUX4C_X1 is the 4:1 routing multiplexer, X = A[S1 S0]. A transmission gate on S0 passes the selected input of each pair to a shared node, a clocked inverter on S1 takes one of the two shared nodes to XB, and an output inverter drives X, 24 transistors against the 26 of sg13g2_mux4_1. The selects are configuration bits, so the circuit was chosen for the least energy per data transition with the selects static. A data edge then charges only diffusion at the input pin, one shared node, one clocked-inverter gate pair and the output stage. The signal is restored after a single series gate, so the output inverter never sees the slow edge of two gates in series. The select devices of the clocked inverters sit at the rails, so the node between a select device and its data device stays at the rail of the enabled inverter.
 
@@ -105,11 +183,11 @@ The candidates were compared at schematic level by benches/mux4c_topology.sp, ru
 | transmission gates on S0, clocked inverters on S1, output inverter (MUX4C_X1) | 12.75 |
 | clocked inverters on S0 and on S1, the second pair driving X | 15.32 |
 
-tests/test_topology.py runs the deck again and checks that the drawn form is the least. It also checks the deck against a hand calculation: 10 fF more on the driver costs 14.50 fJ on a rising edge against C V^2 = 14.40 fJ, and 0.09 fJ on a falling one. The post-extraction figure against sg13g2_mux4_1 is given further down, from the energy bench of section 13.
+tests/test_topology.py runs the deck again and checks that the drawn form is the least. It also checks the deck against a hand calculation: 10 fF more on the driver costs 14.50 fJ on a rising edge against C V^2 = 14.40 fJ, and 0.09 fJ on a falling one. The post-extraction figure against sg13g2_mux4_1 is given further down, from the energy bench of section 14.
 
 Each transmission-gate pair sits at one end of the cell with its data inputs on full-height Metal1 straps and its own S0 inverter, so only S0 runs the whole length. Inside a pair the two select phases cross, S0 on GatPoly and S0B on Metal1. The shared node of each pair and the nodes S0B, S1B and XB cross the rows on short Metal2 joins, and each shared node leaves its pair on a Metal2 jog over the inner data strap. X crosses the rows on a 0.30 um wide GatPoly riser beside the output diffusion, so no Metal2 lies over the output.
 
-The pins stand where the router can reach them beside any neighbour (section 6). The outer data straps A0 and A2 face the next cell, so they are 0.22 um wide and stand 0.235 um in from the cell edges, and a Via1 anywhere on them keeps its Metal1 pad half of M1.b inside the edge. That takes 210 nm of the 260 nm of slack in the 21-site width, and the area is unchanged. The right pair's N23 jog crosses the A3 strap at level 2, below its middle, and rises to level 3 on Metal1, so the centre of A3 takes a Via1. The S1 pad reaches 90 nm further right, clear of the S1B join on Metal2. The pin positions before and after this change are given below.
+The pins stand where the router can reach them beside any neighbour (section 7). The outer data straps A0 and A2 face the next cell, so they are 0.22 um wide and stand 0.235 um in from the cell edges, and a Via1 anywhere on them keeps its Metal1 pad half of M1.b inside the edge. That takes 210 nm of the 260 nm of slack in the 21-site width, and the area is unchanged. The right pair's N23 jog crosses the A3 strap at level 2, below its middle, and rises to level 3 on Metal1, so the centre of A3 takes a Via1. The S1 pad reaches 90 nm further right, clear of the S1B join on Metal2. The pin positions before and after this change are given below.
 
 | Pin | Before (LEF RECT, um) | After (LEF RECT, um) |
 |---|---|---|
@@ -160,7 +238,7 @@ Timing and leakage from the typical Liberty files, at 0.0966 ns and 10 fF as for
 
 MUX4C_X1's leakage counts the power of inputs held high as well as VDD, because through the transmission gates they feed leakage that their drivers draw from VDD. A data input drives the transmission gate straight, so the selected one loads its driver with the internal node and the clocked inverter's gates behind it: At typ, A0 reads 4.72 to 4.73 fF selected, 4.15 to 4.26 fF with S0 = 0 and S1 = 1 (its transmission gate on, the clocked inverter behind it off) and 0.97 fF with S0 = 1 (lib/pin_capacitance.txt), against at most 3.110 fF for the kit's A0.
 
-The energy per data transition against sg13g2_mux4_1 comes from the bench energy_MUX4C_X1 (section 13) at typ, in the `signoff run` of this version on this machine. Each select state has its own pair of muxes, the selected input toggling through a kit sg13g2_buf_1 and 10 fF on X, and the energy is that of the cell and its driver, averaged over the rising and falling output, less C V^2 / 2.
+The energy per data transition against sg13g2_mux4_1 comes from the bench energy_MUX4C_X1 (section 14) at typ, in the `signoff run` of this version on this machine. Each select state has its own pair of muxes, the selected input toggling through a kit sg13g2_buf_1 and 10 fF on X, and the energy is that of the cell and its driver, averaged over the rising and falling output, less C V^2 / 2.
 
 | Selects S1 S0 | Toggling input | MUX4C_X1 (fJ) | sg13g2_mux4_1 (fJ) | Ratio |
 |---|---|---|---|---|
@@ -173,7 +251,7 @@ The specification's figure is the greatest ratio, 0.716 with S1 = S0 = 1, agains
 
 The specification's area row for MUX4C_X1 reads the bounding box with the NWell and the rails, 46.36 um2 against its limit of 38.10 um2. It is a stretch row, and the miss stands on the pending list.
 
-## 5. ESD and latchup
+## 6. ESD and latchup
 
 `crosspoint esdcheck` is the library's DRC and ERC pass for the ESD- and latchup-sensitive structures of the paper "Layout Design and Verification for Cell Library to Improve ESD/Latchup Reliability in Deep-Submicron CMOS Technology" (sections ESD/Latchup Sensitive Layout and Layout Verification). It reads each top cell of the GDS files with klayout.db, on the layer numbers of the kit's KLayout layer properties, and builds connectivity from Activ, GatPoly, Cont, Metal1 to Metal5, the vias and NWell with its ties. The VDD and VSS nets are found from the labels on their metal, and the labels are compared with the ports of the cell's CDL (cells/*.cdl for the library, the kit's CDL for sg13g2_* cells). Activ under pSD is P+, all other Activ is N+, and a region of Activ beside a gate is a source or drain.
 
@@ -198,19 +276,19 @@ esd.yaml holds the three settings, each with its written reason.
 | Setting | Value | Source |
 |---|---|---|
 | npn_space_um | 20.0 um | SG13G2 latchup rule LU.b; the process gives no n-p-n snapback figure, so the rule keeps VDD-tied N+ out of the p-well of the row |
-| src_contacts | 1 | the fewest that ties a source; the most loaded source of either cell peaks at 44% of 0.3 mA a contact (section 13) |
+| src_contacts | 1 | the fewest that ties a source; the most loaded source of any cell peaks at 44% of 0.3 mA a contact (section 14) |
 | contact_ohm | 17 ohm | SG13G2 Process Specification, section 2.14, contact on nSD and pSD Activ |
 
-The paper's spacings, its 80 to 120 ohm and its 1 mA per contact belong to older processes and are not used. The current through each source's contacts, against the Process Specification's 0.3 mA per contact (section 2.15), is reported by `crosspoint contacts` (section 13).
+The paper's spacings, its 80 to 120 ohm and its 1 mA per contact belong to older processes and are not used. The current through each source's contacts, against the Process Specification's 0.3 mA per contact (section 2.15), is reported by `crosspoint contacts` (section 14).
 
-The table below gives the outcomes of `make` (build/esd.txt) for the library and of reports/esd_kit.txt for the kit. Both are written by the same esdcheck run on this machine.
+The table below gives the outcomes of `make` (build/esd.txt) for the library and of reports/esd_kit.txt for the kit. Both are written by the same esdcheck run on this machine, and CI prints build/esd.txt whole.
 
-| Figure | CFGLATCH_X1 | MUX4C_X1 | sg13g2 kit, 84 cells |
-|---|---|---|---|
-| ESD.NPN | no pair | no pair | no pair in every cell |
-| LU.SRC, most contacts on a rail-tied source | 1 (6 sources) | 1 (8 sources) | above 1 in 76 cells, up to 4 |
-| LU.PNPN (um) | 1.430 | 1.430 | least 0.620 (sg13g2_a221oi_1), median 0.730 over 79 cells, no pair in 5 |
-| LU.RSRC (ohm) | 17.0 on each source | 17.0 on each source | 4.2 to 17.0 |
+| Figure | CFGLATCH_X1 | CFGDFF_X1 | MUX4C_X1 | sg13g2 kit, 84 cells |
+|---|---|---|---|---|
+| ESD.NPN | no pair | no pair | no pair | no pair in every cell |
+| LU.SRC, most contacts on a rail-tied source | 1 (6 sources) | 1 (6 sources) | 1 (8 sources) | above 1 in 76 cells, up to 4 |
+| LU.PNPN (um) | 1.430 | 1.430 | 1.430 | least 0.620 (sg13g2_a221oi_1), median 0.730 over 79 cells, no pair in 5 |
+| LU.RSRC (ohm) | 17.0 on each source | 17.0 on each source | 17.0 on each source | 4.2 to 17.0 |
 
 No kit cell draws a VDD-tied N+ outside NWell either. The library's least P+ to N+ distance is that of its output inverters, whose 0.84 um PMOS and 0.55 um NMOS leave 1.430 um between the rows. tests/test_esd.py computes the same figure from the row template and the generator's widths, and checks each LU.RSRC value against 17 ohm over the contact count.
 
@@ -223,12 +301,12 @@ tests/cases/esd.py describes the layouts that the tests draw: the Schmitt-trigge
 | drain_to_vdd | the WEB strap runs on to the VDD rail, so the WE inverter's NMOS drain is tied to VDD beside a VSS source | ESD.NPN |
 | extra_source_contact | one contact more than src_contacts on each rail-tied source with room for it | LU.SRC |
 
-## 6. Pin access
+## 7. Pin access
 
 The ihp-sg13g2 platform lays its vertical Metal2 tracks at 0.42 um, which does not follow the 0.48 um site, so the router reaches a pin wherever a track happens to cross it or at the centre of a pin shape, and it lets the Metal1 pad of its Via1 reach past the pin. Where two cells abut, two such pads facing each other across the shared edge break M1.b (0.18 um) although both cells are clean. `crosspoint pinaccess` checks every signal pin of the library against that, on the LEF that the router reads and on the layout that DRC reads.
 
 ```
-crosspoint pinaccess build/lef/*.lef --gds build/gds/CFGLATCH_X1.gds --gds build/gds/MUX4C_X1.gds --report build/reports/pinaccess.txt
+crosspoint pinaccess build/lef/*.lef --gds build/gds/CFGDFF_X1.gds --gds build/gds/CFGLATCH_X1.gds --gds build/gds/MUX4C_X1.gds --report build/reports/pinaccess.txt
 crosspoint pinaccess $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef --report build/reports/pinaccess_kit.txt
 ```
 
@@ -241,10 +319,14 @@ The landings are the least single-cut Via1 definitions of the kit's tech LEF, Vi
 
 The landing rule follows the kit's cells, all but one of which keep it (below). The reach rule is the library's own, because a routed block showed that the landing rule alone is not enough: with A0 and A2 of MUX4C_X1 at 0.11 um from the edges, where every centre landing kept 0.09 um, the router still dropped a Via1 on the Metal2 track that crossed A2 off its centre and broke M1.b against the next cell's A0 (table below). The kit is reported on both rules and gated on neither, and 26 of its 283 signal pins do not keep the reach, for example sg13g2_and2_1's A, whose pad at the shape's end lies 0.040 um outside the cell.
 
-The pin-access figures of the library, from build/reports/pinaccess.txt of `make` on this machine (committed as reports/pinaccess.txt), are given below. Inset and space belong to the best centre landing of the pin, and reach to the Via1 at a shape's end that comes nearest the edge. Figures above 1 um are not measured exactly and print as >1.000. Each pin was tried against 344 neighbour placements: 86 cells, two orientations, two sides.
+The pin-access figures of the library, from build/reports/pinaccess.txt of `make` on this machine (committed as reports/pinaccess.txt), are given below. Inset and space belong to the best centre landing of the pin, and reach to the Via1 at a shape's end that comes nearest the edge. Figures above 1 um are not measured exactly and print as >1.000. Each pin was tried against 348 neighbour placements: 87 cells, two orientations, two sides.
 
 | Cell | Pin | Shapes | Landings | Inset (um) | Space to neighbour (um) | Reach (um) | Space at reach (um) |
 |---|---|---|---|---|---|---|---|
+| CFGDFF_X1 | D | 1 | 1 | 0.200 | 0.325 | 0.090 | 0.215 |
+| CFGDFF_X1 | CLK | 3 | 3 | >1.000 | >1.000 | >1.000 | >1.000 |
+| CFGDFF_X1 | Q | 2 | 2 | >1.000 | >1.000 | >1.000 | >1.000 |
+| CFGDFF_X1 | QN | 1 | 1 | 0.330 | 0.455 | 0.220 | 0.345 |
 | CFGLATCH_X1 | D | 1 | 1 | >1.000 | >1.000 | >1.000 | >1.000 |
 | CFGLATCH_X1 | WE | 2 | 1 | 0.590 | 0.715 | 0.405 | 0.530 |
 | CFGLATCH_X1 | Q | 4 | 2 | >1.000 | >1.000 | 0.775 | 0.900 |
@@ -268,11 +350,12 @@ The abutted pairs were routed in a small OpenROAD block (tile/pairs), which stan
 | one site position a pair, MUX4C_X1 of 125424e (A0 and A2 0.09 um from the edges) | 25, 16, 14, 3, then 3 or 4 to the end | 3, Metal1 spacing between A2 and the next cell's A0 in the R0 R0, MX MX and R0 MY pairs |
 | one site position a pair, A0 and A2 0.11 um from the edges (centre landings kept, reach not) | 22, 12, 6, 3 | 3, at the same three places |
 | seven site positions a pair, MUX4C_X1 of 125424e | 289, 102, 80, 46, then 27 to 33 up to iteration 52 | none: the run was ended after iteration 52, about 50 minutes into detail route, without converging |
-| seven site positions a pair, MUX4C_X1 as drawn now | 204, 75, 58, 0 | 0, in 349 s on 2 cores (tile/pairs/route_report.txt); an earlier run of the same block gave the same counts in 329 s |
+| seven site positions a pair, MUX4C_X1 as drawn now, before CFGDFF_X1 joined | 204, 75, 58, 0 | 0, in 349 s on 2 cores; an earlier run of the same block gave the same counts in 329 s |
+| the same with CFGDFF_X1 added, 102 groups and 222 instances | 370, 90, 46, 0 | 0, in 385 s on 2 cores (tile/pairs/route_report.txt); `make pairs` on the same block gave the same counts in 368 s |
 
-The first two rows come from an earlier version of the block with one site position for each pair, which was not kept. The router's count is its own check: it skips the LEF58_ENCLOSURE via rules of the kit's tech LEF (warning DRT-0349), and no KLayout DRC or LVS is run on the block, which stops at detail route. The kit-neighbour groups are placed at two of the seven positions each, and only with the kit cell in R0. `make pairs` runs the block in CI and fails on any violation, on a DRC report that disagrees with the route log, on a route log that ends before detail route completes, and on a broken abutment. tests/test_pairs.py checks that gate on small cuts of real route logs and DRC reports, and that tile/pairs/pairs.v is the netlist that tile/pairs/netlist.py writes from the group table.
+The first two rows come from an earlier version of the block with one site position for each pair, which was not kept. CFGDFF_X1 made the core 41 rows high instead of 30, because its 17-site pairs fit in no free stretch of the earlier rows, and the die grew from 166.08 by 156.24 um to 166.08 by 197.82 um. The router's count is its own check: it skips the LEF58_ENCLOSURE via rules of the kit's tech LEF (warning DRT-0349), and no KLayout DRC or LVS is run on the block, which stops at detail route. The kit-neighbour groups are placed at two of the seven positions each, and only with the kit cell in R0. `make pairs` runs the block in CI and fails on any violation, on a DRC report that disagrees with the route log, on a route log that ends before detail route completes, and on a broken abutment. tests/test_pairs.py checks that gate on small cuts of real route logs and DRC reports, and that tile/pairs/pairs.v is the netlist that tile/pairs/netlist.py writes from the group table.
 
-## 7. Set-up
+## 8. Set-up
 
 On a fresh machine the library is built and checked with two commands, run from the repository root:
 
@@ -287,9 +370,9 @@ The make targets are listed below.
 
 | Target | Action |
 |---|---|
-| venv | build/venv with the packages of section 8, made once, and build/layers.txt |
+| venv | build/venv with the packages of section 9, made once, and build/layers.txt |
 | template-check | `crosspoint template --check` against the kit |
-| cells | `crosspoint build` for the cells in CELLS (default CFGLATCH_X1,MUX4C_X1, comma-separated) |
+| cells | `crosspoint build` for the cells in CELLS (default CFGLATCH_X1,CFGDFF_X1,MUX4C_X1, comma-separated) |
 | merge | build/cells.gds from build/gds/*.gds |
 | esd | esdcheck on build/cells.gds (build/esd.txt, fails on an error) and on the kit (build/reports/esd_kit.txt) |
 | pinaccess | `crosspoint pinaccess` on the library's LEF and GDS (build/reports/pinaccess.txt, fails on a pin without access) and on the kit's LEF (build/reports/pinaccess_kit.txt) |
@@ -307,7 +390,7 @@ The make targets are listed below.
 
 Every cache is kept under build/, so the build does not depend on HOME. CI runs `bash .ci/run`, which installs the Debian packages it uses and then runs `make venv`, `make library`, `make char`, `make contacts`, `make pairs` and `make check` with an empty HOME, printing the time of each stage, the core count, the transients of each corner, the contact-current report and the pending list.
 
-## 8. Required tools
+## 9. Required tools
 
 The build needs the tools below on the machine.
 
@@ -324,13 +407,13 @@ The build needs the tools below on the machine.
 
 `signoff` is the sign-off tool, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything which failed stands on the pending list. signoff/pending holds that list, one row for each figure not met yet and for each planned cell, check or fault not built yet, with its reason.
 
-## 9. Layout source
+## 10. Layout source
 
 The generators draw through gdsfactory 9.51 with the layer map of ihp-gdsfactory 2.0.1. When ihp-gdsfactory fails to load, the project's own SG13G2 layer map over klayout.db takes its place. `make venv` records which of the two is in use in build/layers.txt, as either "ihp-gdsfactory 2.0.1" or "crosspoint layer map (ihp-gdsfactory failed to load)". The environment variable PDK is cleared for every command of the build, because gdsfactory takes it as the name of the active PDK.
 
 In the `make venv` runs made for CFGLATCH_X1 and MUX4C_X1 on this machine, ihp-gdsfactory 2.0.1 loaded, so its layer map drew the cells.
 
-## 10. Repository layout
+## 11. Repository layout
 
 The repository holds the folders below.
 
@@ -350,23 +433,23 @@ The repository holds the folders below.
 
 template.yaml, at the root, is the row template written by `crosspoint template` from the kit, and esd.yaml holds the ESD and latchup settings.
 
-## 11. Views
+## 12. Views
 
 Each cell has the views below. All but the CDL are generated, and a committed generated view is compared with the one rebuilt in CI.
 
 | View | Made by | Committed | Present now |
 |---|---|---|---|
-| generator source | Python in crosspoint/cells | yes | CFGLATCH_X1, MUX4C_X1 |
-| CDL schematic (cells/CELL.cdl) | hand-written, never derived from the layout | yes | CFGLATCH_X1, MUX4C_X1 |
-| GDS (build/gds/CELL.gds, build/cells.gds) | `crosspoint build`, `make merge` | no | CFGLATCH_X1, MUX4C_X1 |
-| LEF (lef/CELL.lef) | `crosspoint build`, from the layout | yes, equal to the rebuilt one | CFGLATCH_X1, MUX4C_X1 |
-| Verilog (verilog/CELL.v) | `crosspoint verilog`, with specify, from the committed typical Liberty | yes, exactly equal to the rebuilt one | CFGLATCH_X1, MUX4C_X1 |
-| Liberty (lib/crosspoint_typ_1p20V_25C.lib, lib/crosspoint_slow_1p08V_125C.lib) | `crosspoint char` | yes, equal to the rebuilt one within 1% | CFGLATCH_X1, MUX4C_X1 |
-| input capacitance in every state (lib/pin_capacitance.txt) | `crosspoint char`, beside the Liberty | yes, equal to the rebuilt one | CFGLATCH_X1, MUX4C_X1 |
+| generator source | Python in crosspoint/cells | yes | CFGLATCH_X1, CFGDFF_X1, MUX4C_X1 |
+| CDL schematic (cells/CELL.cdl) | hand-written, never derived from the layout | yes | CFGLATCH_X1, CFGDFF_X1, MUX4C_X1 |
+| GDS (build/gds/CELL.gds, build/cells.gds) | `crosspoint build`, `make merge` | no | CFGLATCH_X1, CFGDFF_X1, MUX4C_X1 |
+| LEF (lef/CELL.lef) | `crosspoint build`, from the layout | yes, equal to the rebuilt one | CFGLATCH_X1, CFGDFF_X1, MUX4C_X1 |
+| Verilog (verilog/CELL.v) | `crosspoint verilog`, with specify, from the committed typical Liberty | yes, exactly equal to the rebuilt one | CFGLATCH_X1, CFGDFF_X1, MUX4C_X1 |
+| Liberty (lib/crosspoint_typ_1p20V_25C.lib, lib/crosspoint_slow_1p08V_125C.lib) | `crosspoint char` | yes, equal to the rebuilt one within 1% | CFGLATCH_X1, CFGDFF_X1, MUX4C_X1 |
+| input capacitance in every state (lib/pin_capacitance.txt) | `crosspoint char`, beside the Liberty | yes, equal to the rebuilt one | CFGLATCH_X1, CFGDFF_X1, MUX4C_X1 |
 | Liberty at fast (build/lib) | not made yet | no | none |
 | datasheet (doc/datasheet.rst) | written before `signoff run` from the Liberty, the esdcheck report and the energy report | yes, exactly equal to the rebuilt one | later |
 
-## 12. Characterisation
+## 13. Characterisation
 
 `crosspoint char` writes the Liberty files of the library from the netlists that `signoff extract signoff/crosspoint.toml CELL` writes to build/extracted, so the tables come from the same C-only extraction that signoff simulates again. Each corner runs as a process of its own with one ngspice session (libngspice, one thread) and its run folder build/char/CORNER, and the corners run side by side. Every arc of every cell is simulated inside that session. The Liberty files are built and written through liberty-parser, and they are written only when every corner has finished without an error.
 
@@ -383,25 +466,27 @@ With `--cells`, only the named cells are simulated, and their groups replace tho
 | typ | tt | 1.20 V | 25 C | lib/crosspoint_typ_1p20V_25C.lib |
 | slow | ss | 1.08 V | 125 C | lib/crosspoint_slow_1p08V_125C.lib |
 
-Inputs are driven by straight ramps from ideal sources, and the tables use the kit's thresholds (50% delay, 20 to 80% slew, no derating). Every output carries the table's load, and both outputs of CFGLATCH_X1 are loaded alike. The table indices are listed below.
+Inputs are driven by straight ramps from ideal sources, and the tables use the kit's thresholds (50% delay, 20 to 80% slew, no derating). Every output carries the table's load, and both outputs of CFGLATCH_X1 and of CFGDFF_X1 are loaded alike. The table indices are listed below.
 
 | Table | Index 1 | Index 2 |
 |---|---|---|
 | delay, slew and output internal power | input slew 0.0186, 0.0966, 0.3294, 1.263, 2.5074 ns | load 0.001, 0.01, 0.039, 0.108, 0.3 pF |
 | input internal power | input slew, as above | none |
-| setup and hold | D slew 0.0186, 0.0966, 0.6408, 2.5074 ns | WE slew, the same four |
-| WE pulse width | WE slew, the same four | none |
+| setup and hold | D slew 0.0186, 0.0966, 0.6408, 2.5074 ns | WE or CLK slew, the same four |
+| WE pulse width, CLK pulse width high and low | WE or CLK slew, the same four | none |
 
 The measured quantities are defined as follows.
 
 - Internal energy of an output edge is the energy drawn from VDD over the step, less the standing current at its end and less C V^2 for each load that the step charges. When Q and QN switch together, each is given half. At 300 fF, C V^2 is 432 fJ against an internal energy near 1.5 fJ, and the supply's charge summed on the transient's own time points is off by about 0.5%. So each load hangs on its output through a 0 V source, the energy that the supply put into a rising load is summed through that source on the same time points and taken off as summed, and the same error cancels. What the load still lacks of C V^2 at the step's end, C VDD (VDD less its swing), is taken off as a figure.
 - Input internal energy is measured with the outputs quiet, at the lightest load.
 - Pin capacitance is the charge from the pin's source over the swing at 50 ps into 1 fF loads, in every state of the other inputs and of the stored bit: all 32 states of the other five inputs for each MUX4C_X1 input, four a transient; for D, WE high and WE low over each stored level; for WE, closing and opening over a stored level equal to D, and opening to write 1 over 0 and 0 over 1. rise_capacitance and fall_capacitance are each the greatest over the states, so the load in the state where the input switches the output is never under-read. rise_capacitance_range and fall_capacitance_range run from the least state to the greatest, and capacitance is the greater of rise and fall. lib/pin_capacitance.txt, written with the Liberty files, gives each state's figures and marks the state that each pick came from.
-- Leakage is found by operating point in each state, with the stored level of CFGLATCH_X1 set by nodeset. It is the power of every source, so inputs held high count too.
+- Leakage is found by operating point in each state, with the stored level set by nodeset, on Q and QN and in CFGDFF_X1 also on MA and MB, because while CLK is high its bit sits in the master loop, which Q does not feed. It is the power of every source, so inputs held high count too.
 
 The data arcs of MUX4C_X1 carry `when` conditions on the selects and the select arcs conditions on the select and the two data inputs that it chooses between. For each arc one transient at 0.0966 ns and 10 fF steps through every state of the other data inputs, and the slowest state of each output edge is then run over the whole grid. In the CI run of this step (build/char/typ/results.json, which keeps the delay of every side state), the side states moved the S0 arcs by up to 38.8 ps (14.8%, X falling with S1 = 0, A0 = 1 and A1 = 0), the data arcs by up to 4.4 ps (1.8%) and the S1 arcs by up to 1.2 ps.
 
 Setup and hold of D against the falling WE and the least WE pulse are searched by bisection. The search of each table entry starts from its neighbours (the entry to the left, or the one above, or the plane through three neighbours), finds a bracket by steps of 20 ps plus 0.2 times the larger slew, and then halves it six times. The table holds the passing end of the final interval. A setup or pulse trial passes only when the value is stored and the delay of every switching output, from D or from WE rising, is within 10% of its delay with early, stable data, so a path timed at the tabulated setup never sees a longer delay than the delay table gives. In a hold trial the output must not move, so it passes only when the value is kept and the output strays from its rail by at most 10% of the swing. A pulse shorter than its own ramps is not tried. The pulse entry is the larger of the widths that write 1 and 0.
+
+CFGDFF_X1 is timed the same way against the rising CLK. Its arcs are CLK to Q and QN (rising_edge), setup_rising and hold_rising of D, and the least CLK pulse high and low, each pulse entry the larger of the widths that write 1 and write 0. The hold of a flip-flop takes two trials, and both must pass. In the first, CLK stores the bit that is already held and D moves after the edge, and Q and QN may stray at most 10% of the swing. In the second, CLK writes the other bit and D moves after the edge, and the bit must be stored with the clock-to-output delay within 10% of its value when D moves late. With the first trial alone, signoff's arcs check failed four hold entries, two at each corner, because it clocks in a new bit: at the entry of -51.5 ps the cell still failed at -44.3 ps, starting from D = 1, CLK = 0 and Q = 0. D's input power is taken with CLK low, where D drives the master node, and its capacitance while CLK is low and high over each stored level. CLK's capacitance is taken on edges that keep the stored bit and on edges that write 1 over 0 and 0 over 1.
 
 In the CI run of this version on a clean clone with 2 cores (commit 3e0ebc4), the char stage took 230 s, of which `crosspoint char` took 225 s, with 1262 transients at typ and 1288 at slow run side by side. A clean clone of the version before the characterisation repairs (commit ee8b161), run at the same time on two other cores, took 236 s for the stage: 188 s of `crosspoint char` (1249 and 1225 transients) and the rest for drawing the library a second time, which `make char` no longer does. The sweep of pin capacitance through every state costs MUX4C_X1 about 34 s a corner (192 states, in a one-core probe). The committed Liberty files and pin_capacitance.txt and those rebuilt in that run were identical byte for byte.
 
@@ -422,6 +507,11 @@ tests/test_char_setup.py applies one entry of each constraint table again in a d
 | setup, D rising | 168.5 ps | D to Q 169.4 ps | 158.3 ps (the D to Q table at 0.0966 ns and 1 fF gives 158.1 ps) | not stored |
 | hold, D rising | -126.8 ps | Q strays 9.0% of VDD | | Q flips |
 | pulse, writing 1 | 161.6 ps | WE to Q 160.5 ps | 150.4 ps | |
+| CFGDFF_X1 setup, D rising | 137.4 ps | CLK to Q 190.9 ps | 173.1 ps | not stored |
+| CFGDFF_X1 hold, D rising | -80.4 ps | over a stored 0, Q and QN stray 0.3% of VDD; writing 0 over 1, CLK to Q 259.8 ps | 237.1 ps with D moving 1.5 ns late | 0 not stored |
+| CFGDFF_X1 pulse high and low | 190.8 and 166.2 ps | CLK to Q 175.3 and 176.0 ps | 173.1 ps | |
+
+At the CFGDFF_X1 setup entry the second simulation puts CLK to Q 10.3% over its early-data delay, where the characteriser's own run at trtol 1 found it within 10%. The test holds each bound to within 1% of it, for both cells.
 
 tests/test_char_energy.py simulates the heavy-load corner of the output internal-power tables again through crosspoint.char.second: a deck of its own, run by the ngspice program at a 2 ps largest step and reltol 1e-4, with windows longer than the characteriser's, the supply's current summed on that grid and C V^2 taken off as a figure. It compares the 300 fF entries of CFGLATCH_X1's D to Q rise_power and fall_power at 2.5074 ns, and of MUX4C_X1's A0 to X at 2.5074 ns and 0.0966 ns at typ and at 2.5074 ns at slow, in the side states that the characteriser picked (build/char/CORNER/results.json). An entry agrees when it lies within 5% of the second figure plus 0.1 fJ and is not negative where the second figure is not, and a copy of the typical Liberty with the A0 to X entry at 0.0966 ns turned negative must fail. In a run of the same simulations at a 1 ps step on this machine, the typical entries came out equal to four digits.
 
@@ -439,16 +529,17 @@ The table below gives the entries of the Liberty files before this measurement w
 | slow, MUX4C_X1 A0 to X, rise_power | 300 | 2.5074 | -0.511 | 1.802 | 1.800 |
 | slow, MUX4C_X1 A0 to X, fall_power | 300 | 2.5074 | 8.065 | 8.064 | 8.037 |
 
-## 13. Energy and leakage
+## 14. Energy and leakage
 
 Each cell is compared with its nearest kit cell in one ngspice deck under benches/, run by signoff on the netlists that `signoff extract` writes for both cells. The deck places the two cells side by side, feeds each switching input through a kit sg13g2_buf_1 of its own from an ideal 0.1 ns ramp, hangs 10 fF on the output and gives every cell and every driver a supply of its own. Energy is summed from the supply currents over each window at a 2 ps largest step (gear, reltol 1e-4), less the standing current at the window's end. A side's figure is its cell's and its drivers' energy averaged over a rising and a falling output, less C V^2 / 2 of the load.
 
 | Bench | Against | Stimulus | Figures |
 |---|---|---|---|
 | energy_CFGLATCH_X1 | sg13g2_dlhq_1 | a write of 0 to start, then a write of 1 and a write of 0, 8 ns each: D moves, WE rises 0.5 ns later, stays high 1 ns, and the output settles | ratio, leakage_ratio (the greater of the two stored bits) |
+| energy_CFGDFF_X1 | sg13g2_dfrbpq_1, RESET_B tied to its own supply | the same write cycles, CLK in place of WE: D moves, CLK rises 0.5 ns later, stays high 1 ns, and the output settles | ratio, leakage_ratio (the greater of the two stored bits) |
 | energy_MUX4C_X1 | sg13g2_mux4_1 | one pair of muxes for each select state, the selected input toggling, the selects and the other inputs static | ratio (the greatest of the four states), ratio_s1 and ratio_s0 (its state), ratio_00 to ratio_11 |
 
-Leakage per stored bit is measured on four more copies of the latches, each holding one bit with WE low and D at that bit, set by an initial condition on the node of the storage loop (Q in CFGLATCH_X1, qint in sg13g2_dlhq_1). It is the power of the cell's supply and of its D source, at the end of the run. The deck prints each energy, each leakage and the stored levels, and `python -m crosspoint.energy latch` or `mux`, run by signoff after the deck, prints the ratios from them. It fails, and the row then has no figure, when a name is missing or printed twice, a value is not a number, the kit's energy is not positive or a stored level lies more than 10% of the supply off its rail. `signoff sim signoff/crosspoint.toml energy_CFGLATCH_X1 --corner typ` runs one bench alone in about 40 s.
+Leakage per stored bit is measured on four more copies of the latches, each holding one bit with WE low and D at that bit, set by an initial condition on the node of the storage loop (Q in CFGLATCH_X1, qint in sg13g2_dlhq_1). The flip-flops hold theirs with CLK low, set on both nodes of the slave loop (Q and SA in CFGDFF_X1, net5 and net2 in sg13g2_dfrbpq_1). It is the power of the cell's supply and of its D source, at the end of the run. The deck prints each energy, each leakage, the written and the stored levels, and `python -m crosspoint.energy latch` or `mux`, run by signoff after the deck, prints the ratios from them. The latch post serves the flip-flop bench too. It fails, and the row then has no figure, when a name is missing or printed twice, a value is not a number, the kit's energy is not positive, or Q after a write or a stored level lies more than 10% of the supply off its rail. `signoff sim signoff/crosspoint.toml energy_CFGLATCH_X1 --corner typ` runs one bench alone in about 40 s.
 
 tests/test_energy.py checks the benches against a hand calculation and against the Liberty files, running the committed decks with the header that signoff supplies (crosspoint.energy.run_deck, which refuses a deck that names the kit's sg13g2_stdcell.spice, because its cells could stand in for the extracted ones). The figures of its run on this machine are given below. For the driver alone, both muxes are taken out and the 10 fF hangs on the driver, which sees a 0.06 ns input slew (20 to 80% of the ramp).
 
@@ -457,25 +548,31 @@ tests/test_energy.py checks the benches against a hand calculation and against t
 | driver alone, rising output | 18.27 | C V^2 14.40 + kit Liberty 5.72 = 20.12 | 15% |
 | driver alone, falling output | 7.59 | kit Liberty 5.66 | 50% |
 | driver alone, both edges less C V^2 | 11.47 | kit Liberty 11.38 | 5% |
-| MUX4C_X1 share, A0 rising, S1 = S0 = 0 (22.0 ps input slew) | 1.32 | Liberty A0 to X rise_power 1.33 | 10% + 0.1 fJ |
-| MUX4C_X1 share, A0 falling (18.6 ps) | 8.90 | Liberty fall_power 9.14 | 10% + 0.1 fJ |
-| CFGLATCH_X1 share, write of 1, less C V^2 | 14.52 | Liberty D, WE to Q and QN, and WE entries 13.41 | 10% + 0.5 fJ |
-| CFGLATCH_X1 share, write of 0 | 15.94 | 16.26 | 10% + 0.5 fJ |
+| MUX4C_X1 share, A0 rising, S1 = S0 = 0 (22.0 ps input slew) | 1.32 | Liberty A0 to X rise_power 1.33 | 10% or 0.1 fJ, the larger |
+| MUX4C_X1 share, A0 falling (18.6 ps) | 8.90 | Liberty fall_power 9.14 | 10% or 0.1 fJ, the larger |
+| CFGLATCH_X1 share, write of 1, less C V^2 | 14.52 | Liberty D, WE to Q and QN, and WE entries 13.41 | 10% or 0.5 fJ, the larger |
+| CFGLATCH_X1 share, write of 0 | 15.94 | 16.26 | 10% or 0.5 fJ, the larger |
 | CFGLATCH_X1 leakage, 1 stored (pW) | 145.177 | Liberty D&!WE&Q 145.176 | 2% |
 | CFGLATCH_X1 leakage, 0 stored (pW) | 123.985 | Liberty !D&!WE&!Q 123.985 | 2% |
+| CFGDFF_X1 share, write of 1, less C V^2 (D 20.9 ps, CLK 26.5 and 23.6 ps) | 19.72 | Liberty D rise, CLK to Q rise, CLK to QN fall and CLK entries 20.67 | 10% or 0.5 fJ, the larger |
+| CFGDFF_X1 share, write of 0 (D 18.3 ps) | 28.26 | 27.82 | 10% or 0.5 fJ, the larger |
+| CFGDFF_X1 leakage, 1 stored (pW) | 170.981 | Liberty D&!CLK&Q 170.981 | 2% |
+| CFGDFF_X1 leakage, 0 stored (pW) | 146.817 | Liberty !D&!CLK&!Q 146.816 | 2% |
 
-The kit's Liberty gives sg13g2_buf_1 about the same internal energy on either edge, while its extracted netlist draws 3.9 fJ with the output rising and 7.6 fJ with it falling, when its first stage charges. So the edges are held loosely and their sum tightly. A factor of 2 in C V^2 or in the internal energy, or a swapped edge, fails at least one row. The Liberty entries are read at the slews that the bench measures at the cell's inputs, with lookups allowed a tenth of the end interval past the index (the falling A0 edge lies 0.01 ps under the 0.0186 ns index). QN of CFGLATCH_X1 is unloaded in the bench and read at the least load of the tables, 1 fF.
+The kit's Liberty gives sg13g2_buf_1 about the same internal energy on either edge, while its extracted netlist draws 3.9 fJ with the output rising and 7.6 fJ with it falling, when its first stage charges. So the edges are held loosely and their sum tightly. A factor of 2 in C V^2 or in the internal energy, or a swapped edge, fails at least one row. The Liberty entries are read at the slews that the bench measures at the cell's inputs, with lookups allowed a tenth of the end interval past the index (the falling A0 edge lies 0.01 ps under the 0.0186 ns index). QN of CFGLATCH_X1 and of CFGDFF_X1 is unloaded in the bench and read at the least load of the tables, 1 fF. The CFGDFF_X1 rows catch a swapped D or CLK edge (27.3 against 19.7 fJ for the write of 1), a factor of 2 in C V^2 and a factor of 2 in any arc entry of either write, but not Q's and QN's rise and fall entries exchanged, which differ by less than 0.5 fJ, nor a doubled D rise entry, which is -0.82 fJ.
 
-`crosspoint contacts` reports the current through the contacts of every rail-tied source, for the ESD and latchup figures of section 5. It extracts MOS devices from each layout with klayout.db, maps them onto the extracted netlist by a netlist comparison, and splits every source region that esdcheck finds off its rail with a 0 V source in a copy of the extracted netlist, so that a source shared by two devices carries both currents. The stimulus is that of the benches at typ, with the output rising and falling once every 10 ns (100 MHz): CFGLATCH_X1 writes 1 and then 0 each period, and MUX4C_X1 toggles the selected input in each select state, the greatest state being taken. Peak is the greatest current in the period and average its mean magnitude, each divided by the source's contacts. The figures below are those of build/reports/contact_current.txt from `make contacts` on this machine, beside the Process Specification's 0.3 mA per contact (section 2.15) and 17 ohm per contact (section 2.14).
+`crosspoint contacts` reports the current through the contacts of every rail-tied source, for the ESD and latchup figures of section 6. It extracts MOS devices from each layout with klayout.db, maps them onto the extracted netlist by a netlist comparison, and splits every source region that esdcheck finds off its rail with a 0 V source in a copy of the extracted netlist, so that a source shared by two devices carries both currents. The stimulus is that of the benches at typ, with the output rising and falling once every 10 ns (100 MHz): CFGLATCH_X1 and CFGDFF_X1 write 1 and then 0 each period, D leading a 1 ns WE or CLK pulse by 0.5 ns, and MUX4C_X1 toggles the selected input in each select state, the greatest state being taken. Peak is the greatest current in the period and average its mean magnitude, each divided by the source's contacts. The figures below are those of build/reports/contact_current.txt from `make contacts` on this machine, beside the Process Specification's 0.3 mA per contact (section 2.15) and 17 ohm per contact (section 2.14).
 
 | Cell | Most loaded source | Devices | Contacts | Peak (uA a contact) | Average (uA a contact) | Share of 0.3 mA, peak |
 |---|---|---|---|---|---|---|
 | CFGLATCH_X1 | VDD P+ at (2.927, 2.880) | Q output and input-stage PMOS | 1 | 131.7 | 3.03 | 43.9% |
 | CFGLATCH_X1 | VSS N+ at (2.927, 0.755) | Q output and input-stage NMOS | 1 | 121.1 | 3.07 | 40.4% |
+| CFGDFF_X1 | VDD P+ at (7.095, 2.880) | Q and QN output PMOS | 1 | 118.6 | 2.72 | 39.5% |
+| CFGDFF_X1 | VSS N+ at (7.095, 0.755) | Q and QN output NMOS | 1 | 112.9 | 2.69 | 37.6% |
 | MUX4C_X1 | VDD P+ at (5.770, 2.880) | X output and clocked-inverter PMOS | 1 | 132.9 | 2.13 | 44.3% |
 | MUX4C_X1 | VSS N+ at (5.770, 0.755) | X output and clocked-inverter NMOS | 1 | 124.5 | 2.16 | 41.5% |
 
-Every one of the 14 sources stays within the limit, so one contact a source holds for both cells. The 17 ohm of a contact at the greatest peak drops 2.3 mV. tests/test_contacts.py compares the pull-down of MUX4C_X1's output with a hand calculation: its drain current at VGS = VDS = 1.2 V is 211.6 uA, one contact is counted in the GDS, and the peak of 124.5 uA is 0.59 of it, because the clocked inverter that drives its gate rises slower than X falls (bound 0.45 to 0.85). Its average of 2.16 uA is 1.66 times C VDD f of the 10 fF and the 0.82 fF of wiring on X (1.30 uA), the rest being junction and crowbar charge and the clocked inverter's own discharge through the shared source (bound 1.0 to 2.0). The report is not a gate, but a file, netlist or tool that is missing, an ngspice error and a device that does not map onto a source stop `make contacts`, and CI with it.
+Every one of the 20 sources stays within the limit, so one contact a source holds for all three cells. Of CFGDFF_X1's other sources, the slave keeper's and clock inverter's VSS source peaks at 110.9 uA (37.0%), and the four others at 77.7 uA or less. The 17 ohm of a contact at the greatest peak drops 2.3 mV. tests/test_contacts.py compares the pull-down of MUX4C_X1's output with a hand calculation: its drain current at VGS = VDS = 1.2 V is 211.6 uA, one contact is counted in the GDS, and the peak of 124.5 uA is 0.59 of it, because the clocked inverter that drives its gate rises slower than X falls (bound 0.45 to 0.85). Its average of 2.16 uA is 1.66 times C VDD f of the 10 fF and the 0.82 fF of wiring on X (1.30 uA), the rest being junction and crowbar charge and the clocked inverter's own discharge through the shared source (bound 1.0 to 2.0). The report is not a gate, but a file, netlist or tool that is missing, an ngspice error and a device that does not map onto a source stop `make contacts`, and CI with it.
 
 In the CI run of this version on a clean clone with 2 cores (commit 77be071), the contacts stage took 20 s, pytest 210 s (472 tests, against 124 to 182 s before the benches), and `signoff run` 277 s, of which its spec check, which runs energy_CFGLATCH_X1 at typ and slow and energy_MUX4C_X1 at typ, took 103 s. The whole .ci/run took 1123 s. The bench figures and the contact-current report of that run equal those given above.
 
