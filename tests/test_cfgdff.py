@@ -2,34 +2,22 @@
 # test_cfgdff.py : CFGDFF generator, geometry and parameters
 # ============================================================================
 
-import klayout.db as kdb
 import pytest
 
 from crosspoint import cells
 from crosspoint.errors import CrosspointError
-from drawn import at, labels, source_cuts
+from drawn import landings_clear_of_metal2, own_label_shapes, row_box, source_cuts
 
 PORTS = ["D", "CLK", "Q", "QN", "VDD", "VSS"]
 
 
 def test_top_cell_and_row_size(flop):
-    box = kdb.Region(flop.cell.shapes(flop.index("prBoundary"))).bbox()
+    row_box(flop)
     assert flop.cell.name == "CFGDFF_X1"
-    assert (box.left, box.bottom, box.height()) == (0, 0, 3780)
-    assert box.width() % 480 == 0
-    assert flop.figures["area_um2"] == pytest.approx(box.width() * 3780 / 1e6)
 
 
 def test_every_port_labelled_on_its_own_metal1_shape(flop):
-    found = labels(flop)
-    assert sorted(found) == sorted(PORTS)
-    metal = flop.region("Metal1")
-    owners = []
-    for name, point in found.items():
-        hit = metal.interacting(at(point))
-        assert hit.count() == 1, name
-        owners.append(hit[0])
-    assert len({str(polygon) for polygon in owners}) == len(PORTS)
+    own_label_shapes(flop, PORTS)
 
 
 def test_gate_count_is_the_reported_transistor_count(flop):
@@ -38,15 +26,7 @@ def test_gate_count_is_the_reported_transistor_count(flop):
 
 
 def test_every_signal_pin_keeps_a_via1_landing_clear_of_metal2(flop):
-    # a Via1 landing of 210 by 290 nm whose Metal2 keeps the Metal2 space
-    blocked = flop.region("Metal2").sized(210)
-    assert flop.region("Metal2").count() > 0
-    for name, point in labels(flop).items():
-        if name in ("VDD", "VSS"):
-            continue
-        pin = flop.region("Metal1.pin").interacting(at(point))
-        free = pin - blocked
-        assert not (free.sized(-105, -145, 2) + free.sized(-145, -105, 2)).is_empty(), name
+    landings_clear_of_metal2(flop)
 
 
 def test_one_contact_on_each_rail_tied_source(flop):

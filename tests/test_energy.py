@@ -277,26 +277,37 @@ def test_latch_write_share_and_leakage_agree_with_its_liberty(netlists, tmp_path
                                                      "dut_d_slew_fall", "dut_we_slew_rise", "dut_we_slew_fall",
                                                      "leakage_dut_1", "leakage_dut_0"])
 
-    def table(pin, related, edge, slew, load=None):
-        return 1e3 * energy.table_energy(TYPICAL, "CFGLATCH_X1", pin, related, edge,
-                                         found[f"dut_{slew}"] * 1e-3, load)
+    check_share_against_liberty(found, "CFGLATCH_X1", "WE")
 
-    # a write: D moves with WE low, WE rises and Q and QN switch, WE falls;
-    # QN is unloaded in the bench, so its entry is read at the least load
+
+def check_share_against_liberty(found, cell, clock):
+    """The cell's share of each write and its leakage per stored bit against its Liberty.
+
+    A write: D moves with the clock low, the clock rises and Q and QN switch,
+    the clock falls. QN is unloaded in the bench, so its entry is read at the
+    least load. Q's and QN's rise and fall entries are nearly equal, so a
+    swap of their edges stays within the bound; a swapped D or clock edge,
+    or a factor of 2 in C V^2 or in an arc's entry, does not.
+    """
+    rise, fall = f"{clock.lower()}_slew_rise", f"{clock.lower()}_slew_fall"
+
+    def table(pin, related, edge, slew, load=None):
+        return 1e3 * energy.table_energy(TYPICAL, cell, pin, related, edge, found[f"dut_{slew}"] * 1e-3, load)
+
     written = {
-        "1": table("D", None, "rise", "d_slew_rise") + table("Q", "WE", "rise", "we_slew_rise", 0.01)
-        + table("QN", "WE", "fall", "we_slew_rise", 0.001) + table("WE", None, "fall", "we_slew_fall"),
-        "0": table("D", None, "fall", "d_slew_fall") + table("Q", "WE", "fall", "we_slew_rise", 0.01)
-        + table("QN", "WE", "rise", "we_slew_rise", 0.001) + table("WE", None, "fall", "we_slew_fall"),
+        "1": table("D", None, "rise", "d_slew_rise") + table("Q", clock, "rise", rise, 0.01)
+        + table("QN", clock, "fall", rise, 0.001) + table(clock, None, "fall", fall),
+        "0": table("D", None, "fall", "d_slew_fall") + table("Q", clock, "fall", rise, 0.01)
+        + table("QN", clock, "rise", rise, 0.001) + table(clock, None, "fall", fall),
     }
     assert found["dut_cell_write_1"] - C_V2 == pytest.approx(written["1"], rel=0.1, abs=0.5)
     assert found["dut_cell_write_0"] == pytest.approx(written["0"], rel=0.1, abs=0.5)
 
-    # leakage with WE low, D at the stored bit; the Liberty's leakage comes
-    # from an operating point of the characteriser, the bench's from the end
-    # of a transient
-    assert found["leakage_dut_1"] == pytest.approx(leakage_state("D&!WE&Q"), rel=0.02)
-    assert found["leakage_dut_0"] == pytest.approx(leakage_state("!D&!WE&!Q"), rel=0.02)
+    # leakage with the clock low, D at the stored bit; the Liberty's leakage
+    # comes from an operating point of the characteriser, the bench's from
+    # the end of a transient
+    assert found["leakage_dut_1"] == pytest.approx(leakage_state(f"D&!{clock}&Q", cell), rel=0.02)
+    assert found["leakage_dut_0"] == pytest.approx(leakage_state(f"!D&!{clock}&!Q", cell), rel=0.02)
 
 
 def leakage_state(when, name="CFGLATCH_X1"):
@@ -387,25 +398,4 @@ def test_dff_write_share_and_leakage_agree_with_its_liberty(dff_output):
                                         "dut_d_slew_fall", "dut_clk_slew_rise", "dut_clk_slew_fall",
                                         "leakage_dut_1", "leakage_dut_0"])
 
-    def table(pin, related, edge, slew, load=None):
-        return 1e3 * energy.table_energy(TYPICAL, DFF, pin, related, edge, found[f"dut_{slew}"] * 1e-3, load)
-
-    # a write: D moves with CLK low and the master follows it, CLK rises and
-    # Q and QN switch, CLK falls; QN is unloaded in the bench, so its entry
-    # is read at the least load
-    written = {
-        "1": table("D", None, "rise", "d_slew_rise") + table("Q", "CLK", "rise", "clk_slew_rise", 0.01)
-        + table("QN", "CLK", "fall", "clk_slew_rise", 0.001) + table("CLK", None, "fall", "clk_slew_fall"),
-        "0": table("D", None, "fall", "d_slew_fall") + table("Q", "CLK", "fall", "clk_slew_rise", 0.01)
-        + table("QN", "CLK", "rise", "clk_slew_rise", 0.001) + table("CLK", None, "fall", "clk_slew_fall"),
-    }
-
-    # Q's and QN's rise and fall entries are nearly equal, so a swap of their
-    # edges stays within the bound; a swapped D or CLK edge, or a factor of 2
-    # in C V^2 or in an arc's entry, does not
-    assert found["dut_cell_write_1"] - C_V2 == pytest.approx(written["1"], rel=0.1, abs=0.5)
-    assert found["dut_cell_write_0"] == pytest.approx(written["0"], rel=0.1, abs=0.5)
-
-    # leakage with CLK low, D at the stored bit
-    assert found["leakage_dut_1"] == pytest.approx(leakage_state("D&!CLK&Q", DFF), rel=0.02)
-    assert found["leakage_dut_0"] == pytest.approx(leakage_state("!D&!CLK&!Q", DFF), rel=0.02)
+    check_share_against_liberty(found, DFF, "CLK")

@@ -2,34 +2,22 @@
 # test_mux4c.py : MUX4C generator, geometry and parameters
 # ============================================================================
 
-import klayout.db as kdb
 import pytest
 
 from crosspoint import cells
 from crosspoint.errors import CrosspointError
-from drawn import at, labels, source_cuts
+from drawn import landings_clear_of_metal2, own_label_shapes, row_box, source_cuts
 
 PORTS = ["A0", "A1", "A2", "A3", "S0", "S1", "X", "VDD", "VSS"]
 
 
 def test_top_cell_and_row_size(mux):
-    box = kdb.Region(mux.cell.shapes(mux.index("prBoundary"))).bbox()
+    row_box(mux)
     assert mux.cell.name == "MUX4C_X1"
-    assert (box.left, box.bottom, box.height()) == (0, 0, 3780)
-    assert box.width() % 480 == 0
-    assert mux.figures["area_um2"] == pytest.approx(box.width() * 3780 / 1e6)
 
 
 def test_every_port_labelled_on_its_own_metal1_shape(mux):
-    found = labels(mux)
-    assert sorted(found) == sorted(PORTS)
-    metal = mux.region("Metal1")
-    owners = []
-    for name, point in found.items():
-        hit = metal.interacting(at(point))
-        assert hit.count() == 1, name
-        owners.append(hit[0])
-    assert len({str(polygon) for polygon in owners}) == len(PORTS)
+    own_label_shapes(mux, PORTS)
 
 
 def test_gate_count_is_the_reported_transistor_count(mux):
@@ -38,15 +26,7 @@ def test_gate_count_is_the_reported_transistor_count(mux):
 
 
 def test_every_signal_pin_keeps_a_via1_landing_clear_of_metal2(mux):
-    # a Via1 landing of 210 by 290 nm whose Metal2 keeps the Metal2 space
-    blocked = mux.region("Metal2").sized(210)
-    assert mux.region("Metal2").count() > 0
-    for name, point in labels(mux).items():
-        if name in ("VDD", "VSS"):
-            continue
-        pin = mux.region("Metal1.pin").interacting(at(point))
-        free = pin - blocked
-        assert not (free.sized(-105, -145, 2) + free.sized(-145, -105, 2)).is_empty(), name
+    landings_clear_of_metal2(mux)
 
 
 def test_one_contact_on_each_rail_tied_source(mux):

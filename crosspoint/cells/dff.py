@@ -80,13 +80,8 @@ def cfgdff(template, drive=1, src_contacts=1, name=None):
     p_cut = p_top - rules.Cnt_c - cut
     p_upper = p_cut - cut - rules.Cnt_b
 
-    # contact bottoms of the six Metal1 tracks between the stack rows
-    first = n_top + rules.Cnt_e
-    last = p_bottom - rules.Cnt_e - cut
-    step = cut + space
-    level = [None] + [first + k * step for k in range(5)] + [last]
-    if level[5] + step > last:
-        raise CrosspointError("CFGDFF channel levels do not fit between the rows")
+    level = draw.channel_levels("CFGDFF", rules, n_top, p_bottom)
+    first, last = level[1], level[6]
     if level[3] - n_top_out < rules.Cnt_e or p_bottom_out - (level[4] + cut) < rules.Cnt_e:
         raise CrosspointError("CFGDFF output stage leaves no room for its gate pads")
 

@@ -104,13 +104,8 @@ def mux4c(template, drive=1, src_contacts=1, name=None):
     n_cut = n_bottom + rules.Cnt_c
     p_cut = p_top - rules.Cnt_c - cut
 
-    # contact bottoms of the six Metal1 tracks between the rows
-    first = n_top + rules.Cnt_e
-    last = p_bottom - rules.Cnt_e - cut
-    step = cut + space
-    level = [None] + [first + k * step for k in range(5)] + [last]
-    if level[5] + step > last:
-        raise CrosspointError("MUX4C channel levels do not fit between the rows")
+    level = draw.channel_levels("MUX4C", rules, n_top, p_bottom)
+    first, last = level[1], level[6]
 
     site = nm(template["site"]["width"])
     edge = rows.edge

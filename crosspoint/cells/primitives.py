@@ -60,6 +60,17 @@ class Rows:
         self.edge = max(-(-rules.Act_b // (2 * rules.grid)) * rules.grid, rules.pSD_c - side_psd)
 
 
+def channel_levels(family, rules, n_top, p_bottom):
+    """Contact bottoms of the six Metal1 tracks between the stack rows, as level[1] to level[6]."""
+    first = n_top + rules.Cnt_e
+    last = p_bottom - rules.Cnt_e - rules.Cnt_a
+    step = rules.Cnt_a + rules.M1_b
+    level = [None] + [first + k * step for k in range(5)] + [last]
+    if level[5] + step > last:
+        raise CrosspointError(f"{family} channel levels do not fit between the rows")
+    return level
+
+
 # ----------------------------------------------------------------------------
 # Canvas
 # ----------------------------------------------------------------------------
