@@ -94,6 +94,15 @@ def _last_crossing(times, volts, rising, after):
     return found
 
 
+def check_setup(early_run, tabulated_run, short_run, table):
+    """Stored with early data and at the entry, within the push-out bound, and lost or pushed out 30% short."""
+    (final_early, early), (final, delay), (final_short, short) = early_run, tabulated_run, short_run
+    assert final_early > 0.9 * VDD and final > 0.9 * VDD
+    assert early == pytest.approx(table, rel=0.05)
+    assert early <= delay <= early * (1 + PUSHOUT) * 1.01
+    assert final_short < 0.9 * VDD or short > early * 1.01
+
+
 def _setup_delay(tmp_path, name, setup):
     d_time = 0.5e-9
     times, volts, _ = _simulate(tmp_path, name, [(d_time, SLEW)], 0, [(d_time + setup, SLEW)], d_time + setup + 3e-9)
@@ -112,10 +121,7 @@ def test_setup_entry_holds_the_delay_within_the_pushout_bound(tmp_path, latch):
           f"table {table * 1e12:.1f} ps; 30% short: "
           + (f"{short * 1e12:.1f} ps" if short is not None and final_short > VDD / 2 else "not captured"))
 
-    assert final_early > 0.9 * VDD and final > 0.9 * VDD
-    assert early == pytest.approx(table, rel=0.05)
-    assert early <= delay <= early * (1 + PUSHOUT) * 1.01
-    assert final_short < 0.9 * VDD or short > early * 1.01
+    check_setup((final_early, early), (final, delay), (final_short, short), table)
 
 
 def _hold_departure(tmp_path, name, hold):
@@ -199,10 +205,7 @@ def test_flop_setup_entry_holds_the_delay_within_the_pushout_bound(tmp_path, flo
           f"table {table * 1e12:.1f} ps; 30% short: "
           + (f"{short * 1e12:.1f} ps" if short is not None and final_short > VDD / 2 else "not stored"))
 
-    assert final_early > 0.9 * VDD and final > 0.9 * VDD
-    assert early == pytest.approx(table, rel=0.05)
-    assert early <= delay <= early * (1 + PUSHOUT) * 1.01
-    assert final_short < 0.9 * VDD or short > early * 1.01
+    check_setup((final_early, early), (final, delay), (final_short, short), table)
 
 
 def test_flop_hold_entry_keeps_a_stored_bit_and_lets_a_write_through(tmp_path, flop):
