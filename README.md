@@ -138,6 +138,8 @@ The figures below come from `signoff run signoff/crosspoint.toml` (checks lvs an
 | contacts on each of the six rail-tied sources | 1 | not measured |
 | extracted wiring capacitance, CFGDFF_X1.wiring_fF (fF) | 9.677 | not measured |
 
+The specification's stretch row area_CFGDFF_X1 reads the bounding box with the NWell and the rails, 37.93 um2 against at most 48.99 um2, and is met.
+
 The timing and leakage below are read from lib/crosspoint_typ_1p20V_25C.lib, written by `make char`, and from the kit's sg13g2_stdcell_typ_1p20V_25C.lib, at an input slew of 0.0966 ns and 10 fF on every output. The kit's tables have no 10 fF index and its constraint tables no 0.0966 ns index, so its figures are interpolated linearly.
 
 | Figure (typ, 1.2 V, 25 C) | CFGDFF_X1 | sg13g2_dfrbpq_1 |
@@ -388,7 +390,24 @@ The make targets are listed below.
 | check | test, then `signoff run signoff/crosspoint.toml` |
 | clean | removes build/ |
 
-Every cache is kept under build/, so the build does not depend on HOME. CI runs `bash .ci/run`, which installs the Debian packages it uses and then runs `make venv`, `make library`, `make char`, `make contacts`, `make pairs` and `make check` with an empty HOME, printing the time of each stage, the core count, the transients of each corner, the contact-current report and the pending list.
+Every cache is kept under build/, so the build does not depend on HOME. CI runs `bash .ci/run`, which installs the Debian packages it uses and then runs `make venv`, `make library`, `make char`, `make contacts`, `make pairs` and `make check` with an empty HOME, printing the time of each stage, the core count, the transients of each corner, the esdcheck report of the library, the contact-current report, the pending list and the ten slowest tests.
+
+The stage times of the CI run of commit 56c61eb, on a clean clone with 2 cores, CI=true and an empty HOME, are given below beside the budget of crosspoint-cells architecture, section 13, and the CI run of commit 77be071, the last before CFGDFF_X1. The routed pairs stand where the budget has the routing tile.
+
+| Stage | Budget on 2 cores | 56c61eb (s) | 77be071 (s) |
+|---|---|---|---|
+| environment (`make venv`) | 3 min | 117 | 88 |
+| build, LEF, merge, esdcheck, pin access | 2 min | 46 | 36 |
+| characterisation, typ and slow | 14 min | 441 | 191 |
+| contact currents | none | 26 | 20 |
+| routed pairs | 7 min (routing tile) | 314 | 292 |
+| pytest | 3 min | 322 | 210 |
+| `signoff run` | 21 min | 288 | 277 |
+| whole .ci/run | 60 min | 1573 | 1123 |
+
+In the characterisation stage the two corners run side by side. A corner took 84 s for CFGLATCH_X1 (672 and 698 transients at typ and slow), 221 s for CFGDFF_X1 (851 and 888) and 127 s for MUX4C_X1 (590), so the flip-flop's constraint searches cost two and a half times the latch's. pytest is over its budget by 142 s. Its slowest parts are the topology deck of CFGDFF_X1 (83 s), the heavy-load second simulation of the typical Liberty (76 s) and the CFGDFF_X1 energy bench (29 s). In `signoff run` the checks run side by side: arcs took 157 s, spec 152 s, faults 130 s and logic 81 s.
+
+Scaled from this run, the ten cells of the first release come to about 55 minutes. Characterisation would take about 20 minutes, against its 14: CFGDFF_X2 as CFGDFF_X1, MUX2C_X1 and MUX2C_X2 half of MUX4C_X1 each, TBUFC_X2 and TBUFC_X4 as CFGLATCH_X1 each, MUX8C_X1 twice MUX4C_X1 with only the side states that reach a path, and none for GUARDSTRIP. `signoff run` would take about 13 minutes, with arcs and logic growing by the cell and spec by its 16 bench runs, pytest about 10, the routing tile 7 and the other stages about 5. That leaves about 5 minutes of the 60, so the characterisation of the flip-flops is the first that must reuse its work, as crosspoint-cells architecture, section 13, asks.
 
 ## 9. Required tools
 
