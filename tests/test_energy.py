@@ -197,20 +197,25 @@ def test_a_wrong_corner_is_refused(tmp_path):
 # Hand check on the extracted netlists
 # ----------------------------------------------------------------------------
 
-@pytest.fixture(scope="module")
-def netlists():
+def extracted(own, kit_cells):
+    """The kit's folder, once the own cells' netlists exist and the kit cells' are extracted."""
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         pytest.fail("PDK_ROOT is not set")
-    missing = [cell for cell in OWN_CELLS if not (NETLISTS / f"{cell}.spice").is_file()]
+    missing = [cell for cell in own if not (NETLISTS / f"{cell}.spice").is_file()]
     if missing:
         pytest.fail(f"no extracted netlist of {', '.join(missing)}; make char writes them")
-    kit = [cell for cell in KIT_CELLS if not (NETLISTS / f"{cell}.spice").is_file()]
+    kit = [cell for cell in kit_cells if not (NETLISTS / f"{cell}.spice").is_file()]
     if kit:
         done = subprocess.run(["signoff", "extract", "signoff/crosspoint.toml", *kit], cwd=REPO,
                               capture_output=True, text=True)
         assert done.returncode == 0, done.stderr[-2000:]
     return pdk_root
+
+
+@pytest.fixture(scope="module")
+def netlists():
+    return extracted(OWN_CELLS, KIT_CELLS)
 
 
 def state_00_only(text):
@@ -331,16 +336,7 @@ DFF_KIT_CELLS = ("sg13g2_buf_1", "sg13g2_dfrbpq_1")
 @pytest.fixture(scope="module")
 def dff_output(tmp_path_factory):
     """ngspice's output of the whole CFGDFF_X1 deck at typ, both sides."""
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        pytest.fail("PDK_ROOT is not set")
-    if not (NETLISTS / f"{DFF}.spice").is_file():
-        pytest.fail(f"no extracted netlist of {DFF}; make char writes it")
-    kit = [cell for cell in DFF_KIT_CELLS if not (NETLISTS / f"{cell}.spice").is_file()]
-    if kit:
-        done = subprocess.run(["signoff", "extract", "signoff/crosspoint.toml", *kit], cwd=REPO,
-                              capture_output=True, text=True)
-        assert done.returncode == 0, done.stderr[-2000:]
+    pdk_root = extracted([DFF], DFF_KIT_CELLS)
     deck = (BENCHES / f"energy_{DFF}.sp").read_text()
     return energy.run_deck(deck, "typ", NETLISTS, tmp_path_factory.mktemp("dff"), pdk_root)
 
