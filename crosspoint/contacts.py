@@ -21,8 +21,7 @@ from crosspoint.char.corners import corner as find_corner
 from crosspoint.char.ngspice import batch
 from crosspoint.errors import CrosspointError
 
-# SG13G2 Process Specification, section 2.15 (Maximum Current Densities)
-LIMIT = 0.3e-3
+LIMIT = esd.CONTACT_LIMIT_UA * 1e-6
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 TERMINALS = ("D", "G", "S", "B")
@@ -350,8 +349,8 @@ def layout_terminals(cell, gds, netlist, layers, settings):
         raise CrosspointError(f"{gds} holds no cell {cell}")
     reference = read_reference(netlist, cell)
     checked = esd.check_cell(layout, top, layers, subcircuit_ports(netlist, cell), settings, str(gds))
-    if checked.problems:
-        raise CrosspointError(f"{cell}: {'; '.join(checked.problems)}")
+    if checked.problems or checked.rails:
+        raise CrosspointError(f"{cell}: {'; '.join(checked.problems + checked.rails)}")
     if not checked.sources:
         raise CrosspointError(f"{cell}: esdcheck finds no rail-tied source")
     for source in checked.sources:

@@ -6,7 +6,8 @@
 # Improve ESD/Latchup Reliability in Deep-Submicron CMOS Technology" (sections
 # ESD/Latchup Sensitive Layout and Layout Verification), with SG13G2 values
 # from esd.yaml. Connectivity is built flat for each top cell, and the rail
-# nets are found by probing the VDD and VSS labels on their metal.
+# nets are found by probing the VDD and VSS labels on their metal. A labelled
+# net is taken as a rail only when it reaches a tie of the rail's type.
 
 import math
 import os
@@ -46,10 +47,80 @@ SETTING_TYPES = {
     "src_contacts": int,
     "contact_ohm":  float,
 }
+CELL_SETTINGS = "cell_src_contacts"
+CELL_KEYS = ("value", "peak_ua", "average_ua", "set_by", "reason")
+SET_BY = ("peak", "average")
+
+# SG13G2 Process Specification, section 2.15 (Maximum Current Densities)
+CONTACT_LIMIT_UA = 300.0
 
 
-def load_settings(path=SETTINGS):
+@dataclass
+class CellSetting:
+    value: int
+    peak_ua: float          # a contact, at value contacts
+    average_ua: float
+    set_by: str
+    reason: str
+
+    def governing_ua(self):
+        return self.peak_ua if self.set_by == "peak" else self.average_ua
+
+
+def library_cells():
+    from crosspoint.cells import GENERATORS
+
+    return sorted(GENERATORS)
+
+
+def _number(key, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise CrosspointError(f"ESD setting {key} is not a number: {value!r}")
+    return value
+
+
+def _cell_setting(path, name, entry, library_value):
+    where = f"ESD settings {path}, {CELL_SETTINGS} of {name}"
+    if not isinstance(entry, dict):
+        raise CrosspointError(f"{where} is not a table")
+    missing = [key for key in CELL_KEYS if key not in entry]
+    if missing:
+        raise CrosspointError(f"{where} has no {', '.join(missing)}")
+    unknown = sorted(set(entry) - set(CELL_KEYS))
+    if unknown:
+        raise CrosspointError(f"{where} holds unknown keys: {', '.join(unknown)}")
+    reason = entry["reason"]
+    if not isinstance(reason, str) or not reason.strip():
+        raise CrosspointError(f"{where} gives no reason")
+    if entry["set_by"] not in SET_BY:
+        raise CrosspointError(f"{where}: set_by must be peak or average, not {entry['set_by']!r}")
+
+    value = _number(f"{name} value", entry["value"])
+    if value != int(value) or value < 1:
+        raise CrosspointError(f"{where}: value must be a whole number of at least 1, not {value}")
+    value = int(value)
+    if value == library_value:
+        raise CrosspointError(f"{where}: value {value} is the library's own; remove the entry")
+    currents = {}
+    for key in ("peak_ua", "average_ua"):
+        currents[key] = float(_number(f"{name} {key}", entry[key]))
+        if currents[key] <= 0:
+            raise CrosspointError(f"{where}: {key} must be above zero, not {entry[key]}")
+    setting = CellSetting(value, currents["peak_ua"], currents["average_ua"], entry["set_by"], reason)
+
+    # the count is the least that keeps the governing current within the limit
+    total = setting.governing_ua() * value
+    least = max(1, math.ceil(total / CONTACT_LIMIT_UA - 1e-9))
+    if least != value:
+        raise CrosspointError(
+            f"{where}: {setting.set_by} {setting.governing_ua():.1f} uA a contact at {value} contact(s) "
+            f"is {total:.1f} uA, which needs {least} contact(s) of {CONTACT_LIMIT_UA:g} uA, not {value}")
+    return setting
+
+
+def load_settings(path=None):
     """Values of esd.yaml; every entry needs a value and a written reason."""
+    path = path or SETTINGS
     try:
         with open(path) as handle:
             data = yaml.safe_load(handle)
@@ -68,18 +139,39 @@ def load_settings(path=SETTINGS):
         reason = entry.get("reason")
         if not isinstance(reason, str) or not reason.strip():
             raise CrosspointError(f"ESD settings {path} give no reason for {key}")
-        value = entry["value"]
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise CrosspointError(f"ESD setting {key} is not a number: {value!r}")
+        value = _number(key, entry["value"])
         if kind is int and value != int(value):
             raise CrosspointError(f"ESD setting {key} must be a whole number, not {value}")
         if value <= 0:
             raise CrosspointError(f"ESD setting {key} must be above zero, not {value}")
         values[key] = kind(value)
-    unknown = sorted(set(data) - set(SETTING_TYPES))
+    unknown = sorted(set(data) - set(SETTING_TYPES) - {CELL_SETTINGS})
     if unknown:
         raise CrosspointError(f"ESD settings {path} hold unknown keys: {', '.join(unknown)}")
+
+    # cells whose output stage sets its own source contacts
+    entries = data.get(CELL_SETTINGS) or {}
+    if not isinstance(entries, dict):
+        raise CrosspointError(f"ESD settings {path}: {CELL_SETTINGS} is not a table of cells")
+    known = library_cells()
+    strangers = sorted(str(name) for name in entries if name not in known)
+    if strangers:
+        raise CrosspointError(f"ESD settings {path} set {CELL_SETTINGS} for {', '.join(strangers)}, "
+                              f"which the library does not have (cells: {', '.join(known)})")
+    values["cells"] = {name: _cell_setting(path, name, entry, values["src_contacts"])
+                       for name, entry in entries.items()}
     return values
+
+
+def src_contacts_of(settings, name):
+    """The contact count a cell's rail-tied sources are drawn with and gated against."""
+    own = settings["cells"].get(name)
+    return own.value if own is not None else settings["src_contacts"]
+
+
+def default_src_contacts(name):
+    """The generator's default for a cell: its own esd.yaml setting or the library's."""
+    return src_contacts_of(load_settings(), name)
 
 
 # ----------------------------------------------------------------------------
@@ -200,13 +292,16 @@ class CellResult:
     file: str
     gated: bool
     problems: list = field(default_factory=list)
+    rails: list = field(default_factory=list)      # rail identity errors
     outcomes: dict = field(default_factory=dict)
     sources: list = field(default_factory=list)
+    src_contacts: int = None
 
     def errors(self):
-        """Gated rule errors and label problems."""
+        """Label problems, and rail and gated rule errors of a library cell."""
         found = [f"{self.name}: {problem}" for problem in self.problems]
         if self.gated:
+            found += [f"{self.name}: {error}" for error in self.rails]
             for rule in GATED:
                 outcome = self.outcomes.get(rule)
                 if outcome is not None and outcome.state == "error":
@@ -218,27 +313,29 @@ class CellResult:
 # One cell
 # ----------------------------------------------------------------------------
 
-def check_cell(layout, cell, layers, ports, settings, file=""):
-    result = CellResult(cell.name, file, gated=not cell.name.startswith(KIT_PREFIX))
-    dbu = layout.dbu
+@dataclass
+class Connectivity:
+    """Flat drawn layers of a cell, its diffusion types and its nets."""
+    drawn: dict
+    nwell: object
+    gate: object
+    nplus: object
+    pplus: object
+    netlister: object
 
+
+def connect(layout, cell, layers):
     def flat(name):
         return kdb.Region(layout.begin_shapes(cell, layout.layer(*layers[name])))
 
     drawn = {name: flat(f"{name}.drawing") for name in DRAWN}
-    if drawn["Activ"].is_empty() and drawn["Metal1"].is_empty():
-        result.problems.append("no Activ or Metal1 on the kit's layer numbers (unknown layer map)")
-        return result
-
-    # devices and diffusion types
     nwell = drawn["NWell"]
     gate = drawn["Activ"] & drawn["GatPoly"]
     diffusion = drawn["Activ"] - drawn["GatPoly"]
     pplus = (diffusion & drawn["pSD"]) - drawn["nSD"]
     nplus = diffusion - pplus
 
-    # connectivity
-    netlister = kdb.LayoutToNetlist(cell.name, dbu)
+    netlister = kdb.LayoutToNetlist(cell.name, layout.dbu)
     conductors = {"nplus": nplus, "pplus": pplus, "poly": drawn["GatPoly"], "cont": drawn["Cont"],
                   "nwell": nwell}
     conductors.update({name: drawn[name] for name in METALS + VIAS})
@@ -253,13 +350,16 @@ def check_cell(layout, cell, layers, ports, settings, file=""):
         netlister.connect(drawn[via], drawn[METALS[index + 1]])
     netlister.connect(nwell, nplus)
     netlister.extract_netlist()
+    return Connectivity(drawn, nwell, gate, nplus, pplus, netlister)
 
-    # labels on their metal
+
+def label_nets(layout, cell, layers, wired):
+    """({cluster: label texts}, {text: {cluster: net}}, every text) of the labels on their metal."""
     names_of_net = {}
     nets_of_name = {}
     labelled = set()
     for label_layer in LABELS:
-        metal = drawn[label_layer.split(".")[0]]
+        metal = wired.drawn[label_layer.split(".")[0]]
         shapes = layout.begin_shapes(cell, layout.layer(*layers[label_layer]))
         while not shapes.at_end():
             shape = shapes.shape()
@@ -267,11 +367,49 @@ def check_cell(layout, cell, layers, ports, settings, file=""):
                 text = shape.text_string
                 labelled.add(text)
                 position = shapes.trans() * kdb.Point(shape.text_trans.disp)
-                net = netlister.probe_net(metal, position)
+                net = wired.netlister.probe_net(metal, position)
                 if net is not None:
                     names_of_net.setdefault(net.cluster_id, set()).add(text)
                     nets_of_name.setdefault(text, {})[net.cluster_id] = net
             shapes.next()
+    return names_of_net, nets_of_name, labelled
+
+
+def rail_errors(tied, reach, nwell, gate, dbu):
+    """Errors of rail identity: a rail with no tie of its type, or a source of the wrong type."""
+    errors = []
+    for rail, diffusions in reach.items():
+        for diffusion in diffusions:
+            if rail == "VSS" and (diffusion["P+"] - nwell).is_empty():
+                errors.append("the VSS label lies on a net that reaches no substrate tie (P+ Activ outside NWell)")
+                break
+            if rail == "VDD" and (diffusion["N+"] & nwell).is_empty():
+                errors.append("the VDD label lies on a net that reaches no well tie (N+ Activ in NWell)")
+                break
+
+    # only a PMOS source belongs on P+ in NWell, only an NMOS source on N+ outside it
+    wrong = [("VSS", "P+", tied["VSS", "P+"].interacting(gate) & nwell, "in"),
+             ("VDD", "P+", tied["VDD", "P+"].interacting(gate) - nwell, "outside"),
+             ("VSS", "N+", tied["VSS", "N+"].interacting(gate) & nwell, "in")]
+    for rail, kind, region, side in wrong:
+        for polygon in region.each():
+            centre = polygon.bbox().center()
+            errors.append(f"{rail}-tied {kind} source at ({centre.x * dbu:.3f}, {centre.y * dbu:.3f}) "
+                          f"lies {side} NWell")
+    return errors
+
+
+def check_cell(layout, cell, layers, ports, settings, file=""):
+    result = CellResult(cell.name, file, gated=not cell.name.startswith(KIT_PREFIX))
+    result.src_contacts = src_contacts_of(settings, cell.name)
+    dbu = layout.dbu
+
+    wired = connect(layout, cell, layers)
+    drawn, nwell, gate, nplus, pplus = wired.drawn, wired.nwell, wired.gate, wired.nplus, wired.pplus
+    if drawn["Activ"].is_empty() and drawn["Metal1"].is_empty():
+        result.problems.append("no Activ or Metal1 on the kit's layer numbers (unknown layer map)")
+        return result
+    names_of_net, nets_of_name, labelled = label_nets(layout, cell, layers, wired)
 
     # labels against the cell's own ports
     if ports is None:
@@ -289,16 +427,25 @@ def check_cell(layout, cell, layers, ports, settings, file=""):
         if len(shared) > 1:
             result.problems.append(f"ports {' and '.join(shared)} lie on one net")
 
-    # diffusion of each rail
+    # diffusion of each rail, and of each net that carries its label
     tied = {}
+    reach = {}
     for rail in RAILS:
-        nets = nets_of_name.get(rail, {}).values() if rail in ports else []
-        for kind, region in (("N+", nplus), ("P+", pplus)):
+        nets = list(nets_of_name.get(rail, {}).values()) if rail in ports else []
+        if nets:
+            reach[rail] = [{kind: wired.netlister.shapes_of_net(net, region, True).merged()
+                            for kind, region in (("N+", nplus), ("P+", pplus))} for net in nets]
+        for kind in ("N+", "P+"):
             joined = kdb.Region()
-            for net in nets:
-                joined += netlister.shapes_of_net(net, region, True)
+            for diffusion in reach.get(rail, []):
+                joined += diffusion[kind]
             tied[rail, kind] = joined.merged()
     rails_present = [rail for rail in RAILS if rail in ports and rail in nets_of_name]
+
+    # a label alone does not make a rail, and a wrong rail would move every figure
+    result.rails = rail_errors(tied, reach, nwell, gate, dbu)
+    if result.rails:
+        return result
 
     # rail-tied sources
     for (rail, kind), region in sorted(tied.items()):
@@ -334,15 +481,17 @@ def check_cell(layout, cell, layers, ports, settings, file=""):
     if not result.sources:
         result.outcomes["LU.SRC"] = Outcome("LU.SRC", "no pair")
     else:
+        limit = result.src_contacts
         most = max(source.contacts for source in result.sources)
-        over = sum(source.contacts > settings["src_contacts"] for source in result.sources)
+        over = sum(source.contacts > limit for source in result.sources)
         state = "error" if over else "pass"
         places = ", ".join(f"{source.rail} {source.kind} at ({source.x_um:.3f}, {source.y_um:.3f}) "
                            f"with {source.contacts}"
-                           for source in result.sources if source.contacts > settings["src_contacts"])
+                           for source in result.sources if source.contacts > limit)
+        whose = "the cell's own setting" if cell.name in settings["cells"] else "the library's setting"
         result.outcomes["LU.SRC"] = Outcome(
             "LU.SRC", state, f"most {most}, {over}/{len(result.sources)} over",
-            f"more than {settings['src_contacts']} contact(s) on {places}", most)
+            f"more than {limit} contact(s), {whose}, on {places}", most)
 
     # LU.PNPN
     vdd_p = tied["VDD", "P+"] & nwell
@@ -402,7 +551,10 @@ def report(results, settings, sources=False):
         f"generated by crosspoint esdcheck from {', '.join(files)}; do not edit",
         f"settings: npn_space_um {settings['npn_space_um']:.3f}, "
         f"src_contacts {settings['src_contacts']}, contact_ohm {settings['contact_ohm']:.1f}",
-        "ESD.NPN and LU.SRC are gated on library cells; kit cells (sg13g2_*) are reported only",
+        *[f"own setting: {name} src_contacts {own.value}, set by the {own.set_by} current of "
+          f"{own.governing_ua():.1f} uA a contact (peak {own.peak_ua:.1f}, average {own.average_ua:.1f})"
+          for name, own in sorted(settings["cells"].items())],
+        "ESD.NPN, LU.SRC and rail identity are gated on library cells; kit cells (sg13g2_*) are reported only",
         "",
     ]
     width = max([len(result.name) for result in results] + [4]) + 2
@@ -411,7 +563,7 @@ def report(results, settings, sources=False):
     for result in results:
         gate = "gated" if result.gated else "reported"
         row = f"{result.name:<{width}}{gate:<10}"
-        if result.problems:
+        if result.problems or result.rails:
             row += "error, see details"
         else:
             row += "".join(f"{result.outcomes[rule].text():<{COLUMN}}" for rule in RULES)
@@ -420,7 +572,7 @@ def report(results, settings, sources=False):
 
     details = []
     for result in results:
-        for problem in result.problems:
+        for problem in result.problems + result.rails:
             details.append(f"  {result.name}: error: {problem}")
         for rule in RULES:
             outcome = result.outcomes.get(rule)
@@ -451,19 +603,26 @@ def summary(results, settings):
                          ("kit", [r for r in results if not r.gated])):
         if not group:
             continue
+        rails = [r.name for r in group if r.rails]
         npn = [r.name for r in group if _state(r, "ESD.NPN") == "error"]
         src = [r.name for r in group if _state(r, "LU.SRC") == "error"]
         pnpn = [(r.outcomes["LU.PNPN"].value, r.name) for r in group if _state(r, "LU.PNPN") == "pass"]
+        nopair = sum(_state(r, "LU.PNPN") == "no pair" for r in group)
+        stopped = sum(_state(r, "LU.PNPN") is None for r in group)
+        unmeasured = f", not measured in {stopped} for their errors" if stopped else ""
+        own = [f"{r.name} {r.src_contacts}" for r in group if r.name in settings["cells"]]
+        limit = f"{settings['src_contacts']} contact(s)" + (f" ({', '.join(own)} of their own)" if own else "")
         lines.append(f"  {label}: {len(group)} cells")
+        lines.append(f"    rail identity errors in {len(rails)} cells{' (' + ', '.join(rails) + ')' if rails else ''}")
         lines.append(f"    ESD.NPN errors in {len(npn)} cells{' (' + ', '.join(npn) + ')' if npn else ''}")
-        lines.append(f"    LU.SRC above {settings['src_contacts']} contact(s) in {len(src)} cells")
+        lines.append(f"    LU.SRC above {limit} in {len(src)} cells")
         if pnpn:
             least = min(pnpn)
             lines.append(f"    LU.PNPN least {least[0]:.3f} um ({least[1]}), "
                          f"median {statistics.median(value for value, _ in pnpn):.3f} um over {len(pnpn)} cells, "
-                         f"no pair in {len(group) - len(pnpn)}")
+                         f"no pair in {nopair}{unmeasured}")
         else:
-            lines.append("    LU.PNPN no pair in any cell")
+            lines.append(f"    LU.PNPN no pair in {nopair} cells{unmeasured}")
     return lines
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from cases.esd import CASES, draw_case
+from cases.esd import CASES, draw_case, relabelled_copies
 from crosspoint import cells, cli, esd
 from crosspoint.cells import latch
 from crosspoint.cells.primitives import Rows, Rules
@@ -41,8 +41,13 @@ def test_case_outcome(name, settings, tmp_path):
     if case.problem:
         assert case.problem in result.problems
         assert any(case.problem in error for error in result.errors())
+    if case.rail:
+        assert any(error.startswith(case.rail) for error in result.rails), result.rails
+        assert any(case.rail in error for error in result.errors())
+        assert result.outcomes == {} and result.sources == []
+    if case.problem or case.rail:
         return
-    assert result.problems == []
+    assert result.problems == [] and result.rails == []
     for rule, (state, figure) in case.expect.items():
         outcome = result.outcomes[rule]
         if callable(figure):
@@ -64,19 +69,36 @@ def test_no_pair_is_printed_never_zero(settings, tmp_path):
     assert "0.000" not in row
 
 
-def test_kit_cell_errors_are_reported_not_gated(settings, tmp_path):
-    path, _ = draw_case("schmitt", settings, tmp_path)
+def as_kit_cell(case, name, settings, folder):
+    """The case renamed to a kit cell, with its schematic; returns the GDS and CDL paths."""
+    path, _ = draw_case(case, settings, folder)
     layout = kdb.Layout()
     layout.read(str(path))
-    layout.top_cell().name = "sg13g2_schmitt"
-    renamed = tmp_path / "kit.gds"
+    layout.top_cell().name = name
+    renamed = folder / "kit.gds"
     layout.write(str(renamed))
-    schematic = tmp_path / "kit.cdl"
-    schematic.write_text(".SUBCKT sg13g2_schmitt VDD VSS\n.ENDS\n")
+    schematic = folder / "kit.cdl"
+    schematic.write_text(f".SUBCKT {name} VDD VSS\n.ENDS\n")
+    return renamed, schematic
+
+
+def test_kit_cell_errors_are_reported_not_gated(settings, tmp_path):
+    renamed, schematic = as_kit_cell("schmitt", "sg13g2_schmitt", settings, tmp_path)
     results, _, text = esd.run([renamed], schematics=[schematic])
     assert results[0].outcomes["ESD.NPN"].state == "error"
     assert results[0].errors() == []
     assert "sg13g2_schmitt: ESD.NPN error: VDD-tied N+" in text
+
+
+def test_kit_cell_rail_errors_are_reported_not_gated(settings, tmp_path):
+    renamed, schematic = as_kit_cell("vss_label_moved", "sg13g2_moved", settings, tmp_path)
+    results, _, text = esd.run([renamed], schematics=[schematic])
+    assert results[0].rails and results[0].errors() == []
+    assert "sg13g2_moved: error: the VSS label lies on a net that reaches no substrate tie" in text
+    assert "rail identity errors in 1 cells (sg13g2_moved)" in text
+    assert "LU.PNPN no pair in 0 cells, not measured in 1 for their errors" in text
+    report = tmp_path / "kit.txt"
+    assert cli.main(["esdcheck", str(renamed), "--schematic", str(schematic), "--report", str(report)]) == 0
 
 
 # ----------------------------------------------------------------------------
@@ -266,5 +288,135 @@ def test_kit_run_exits_zero_with_every_cell(tmp_path):
     rows = [line for line in report.read_text().splitlines() if line.startswith("sg13g2_")]
     assert len(rows) == 84
     assert all("reported" in row for row in rows)
+    assert "    rail identity errors in 0 cells" in report.read_text().splitlines()
     fill = next(row for row in rows if row.startswith("sg13g2_fill_1 "))
     assert fill.split()[2:] == ["no", "pair"] * 4
+
+
+# ----------------------------------------------------------------------------
+# Rail identity on the drawn cells
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("rail", ["VSS", "VDD"])
+def test_rail_label_moved_onto_every_internal_net(rail, latch, mux, flop, tmp_path):
+    layers = esd.layer_map("ihp-sg13g2", os.environ["PDK_ROOT"])
+    ports = esd.read_ports(esd.default_schematics("ihp-sg13g2", os.environ["PDK_ROOT"]))
+    for canvas in (latch, mux, flop):
+        source = tmp_path / f"{canvas.name}.gds"
+        canvas.write(source)
+        target = tmp_path / f"{canvas.name}_{rail}.gds"
+        names = relabelled_copies(source, canvas.name, rail, layers, target)
+        assert names, canvas.name
+        schematic = tmp_path / f"{canvas.name}_{rail}.cdl"
+        schematic.write_text("".join(f".SUBCKT {name} {' '.join(ports[canvas.name])}\n.ENDS\n" for name in names))
+        results, _, _ = esd.run([target], schematics=[schematic])
+        assert sorted(result.name for result in results) == sorted(names)
+        for result in results:
+            assert result.rails, result.name
+            assert any(error.startswith(f"the {rail} label lies on a net that reaches no") for error in result.rails)
+            assert result.outcomes == {}
+            assert result.errors(), result.name
+
+
+# ----------------------------------------------------------------------------
+# Source contacts of a cell's own
+# ----------------------------------------------------------------------------
+
+LIBRARY_SETTINGS = """\
+npn_space_um: {{value: 20.0, reason: r}}
+src_contacts: {{value: {library}, reason: r}}
+contact_ohm: {{value: 17.0, reason: r}}
+"""
+
+
+def own_settings(folder, library=1, cells=""):
+    path = folder / "esd.yaml"
+    path.write_text(LIBRARY_SETTINGS.format(library=library) + (f"cell_src_contacts:\n{cells}" if cells else ""))
+    return path
+
+
+def entry(name="CFGLATCH_X1", value=2, peak=180.0, average=20.0, set_by="peak", reason="output stage"):
+    return (f"  {name}:\n    value: {value}\n    peak_ua: {peak}\n    average_ua: {average}\n"
+            f"    set_by: {set_by}\n    reason: {reason}\n")
+
+
+@pytest.fixture(scope="module")
+def two_contacts(tmp_path_factory):
+    """CFGLATCH_X1 drawn with two contacts on the rail-tied sources that have room."""
+    folder = tmp_path_factory.mktemp("two")
+    canvas = cells.cfglatch(src_contacts=2)
+    assert max(count for _, _, count in canvas.figures["source_contacts"]) == 2
+    path = folder / "CFGLATCH_X1.gds"
+    canvas.write(path)
+    return path
+
+
+@pytest.mark.parametrize("library, cells_text, state", [
+    (1, "", "error"),
+    (1, entry(value=2), "pass"),
+    (2, entry(value=1, peak=250.0), "error"),
+    (2, "", "pass"),
+])
+def test_two_contacts_against_each_setting(library, cells_text, state, two_contacts, tmp_path):
+    settings = own_settings(tmp_path, library, cells_text)
+    report = tmp_path / "esd.txt"
+    results, loaded, text = esd.run([two_contacts], report_path=report, settings_path=settings)
+    outcome = results[0].outcomes["LU.SRC"]
+    assert outcome.state == state, outcome
+    assert outcome.value == 2
+    assert bool(results[0].errors()) == (state == "error")
+    if cells_text:
+        assert f"own setting: CFGLATCH_X1 src_contacts {loaded['cells']['CFGLATCH_X1'].value}" in text
+        assert "the cell's own setting" in outcome.detail or state == "pass"
+
+
+def test_generator_draws_the_own_setting(tmp_path, monkeypatch):
+    monkeypatch.setattr(esd, "SETTINGS", own_settings(tmp_path, 1, entry(value=2)))
+    drawn = cells.cfglatch().figures["source_contacts"]
+    assert max(count for _, _, count in drawn) == 2
+    assert max(count for _, _, count in cells.mux4c().figures["source_contacts"]) == 1
+
+
+@pytest.mark.parametrize("cells_text, message", [
+    (entry(name="NOCELL_X1"), "NOCELL_X1, which the library does not have"),
+    (entry(value=1), "value 1 is the library's own"),
+    (entry(value=2, peak=150.0), "needs 1 contact"),
+    (entry(value=2, peak=300.0), None),
+    (entry(value=2, peak=300.1), "needs 3 contact"),
+    (entry(value=3, peak=180.0), "needs 2 contact"),
+    (entry(value=2, average=180.0, peak=400.0, set_by="average"), None),
+    (entry(value=2, average=100.0, peak=400.0, set_by="average"), "needs 1 contact"),
+    (entry(set_by="both"), "set_by must be peak or average"),
+    (entry(reason="''"), "gives no reason"),
+    (entry(peak=-1.0), "peak_ua must be above zero"),
+    (entry(value=2.5), "whole number"),
+    (entry() + "    note: x\n", "unknown keys: note"),
+    ("  CFGLATCH_X1: 2\n", "is not a table"),
+    ("  - CFGLATCH_X1\n", "is not a table of cells"),
+])
+def test_own_settings_refused(cells_text, message, tmp_path):
+    path = own_settings(tmp_path, 1, cells_text)
+    if message is None:
+        assert esd.load_settings(path)["cells"]["CFGLATCH_X1"].value == 2
+        return
+    with pytest.raises(CrosspointError, match=message):
+        esd.load_settings(path)
+
+
+def test_own_setting_just_past_the_limit(tmp_path):
+    # 150.1 uA a contact at two contacts is 300.2 uA, just past one contact's 300 uA
+    settings = esd.load_settings(own_settings(tmp_path, 1, entry(value=2, peak=150.1)))
+    assert esd.src_contacts_of(settings, "CFGLATCH_X1") == 2
+    assert esd.src_contacts_of(settings, "MUX4C_X1") == 1
+
+
+def test_garbled_settings_write_no_report(two_contacts, tmp_path):
+    path = tmp_path / "esd.yaml"
+    path.write_text(LIBRARY_SETTINGS.format(library=1) + "cell_src_contacts: {CFGLATCH_X1: [value: 2\n")
+    report = tmp_path / "esd.txt"
+    report.write_text("stale\n")
+    with pytest.raises(CrosspointError, match="not YAML"):
+        esd.run([two_contacts], report_path=report, settings_path=path)
+    assert not report.exists()
+    assert cli.main(["esdcheck", str(two_contacts), "--settings", str(path), "--report", str(report)]) == 1
+    assert not report.exists()

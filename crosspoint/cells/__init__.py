@@ -6,6 +6,7 @@ from pathlib import Path
 
 import yaml
 
+from crosspoint import esd
 from crosspoint.cells import dff, latch, mux
 from crosspoint.errors import CrosspointError
 
@@ -26,18 +27,24 @@ def load_template(path=TEMPLATE):
         raise CrosspointError(f"cannot read the row template {path}: {error.strerror}") from None
 
 
-def cfglatch(drive=1, src_contacts=1, template=None):
-    """CFGLATCH_X<drive> as a drawn canvas with its figures."""
+def cfglatch(drive=1, src_contacts=None, template=None):
+    """CFGLATCH_X<drive> as a drawn canvas; src_contacts defaults to the cell's esd.yaml setting."""
+    if src_contacts is None:
+        src_contacts = esd.default_src_contacts(f"CFGLATCH_X{drive}")
     return latch.cfglatch(template or load_template(), drive=drive, src_contacts=src_contacts)
 
 
-def cfgdff(drive=1, src_contacts=1, template=None):
-    """CFGDFF_X<drive> as a drawn canvas with its figures."""
+def cfgdff(drive=1, src_contacts=None, template=None):
+    """CFGDFF_X<drive> as a drawn canvas; src_contacts defaults to the cell's esd.yaml setting."""
+    if src_contacts is None:
+        src_contacts = esd.default_src_contacts(f"CFGDFF_X{drive}")
     return dff.cfgdff(template or load_template(), drive=drive, src_contacts=src_contacts)
 
 
-def mux4c(drive=1, src_contacts=1, template=None):
-    """MUX4C_X<drive> as a drawn canvas with its figures."""
+def mux4c(drive=1, src_contacts=None, template=None):
+    """MUX4C_X<drive> as a drawn canvas; src_contacts defaults to the cell's esd.yaml setting."""
+    if src_contacts is None:
+        src_contacts = esd.default_src_contacts(f"MUX4C_X{drive}")
     return mux.mux4c(template or load_template(), drive=drive, src_contacts=src_contacts)
 
 

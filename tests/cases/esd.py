@@ -42,20 +42,23 @@ class Sketch:
         self.layout.write(str(path))
 
 
-def rails(sketch, width, which=("VSS", "VDD")):
+def rails(sketch, width, which=("VSS", "VDD"), labels=("VSS", "VDD")):
     for name, (low, high) in (("VSS", VSS_RAIL), ("VDD", VDD_RAIL)):
         if name in which:
             sketch.box("Metal1", 0, low, width, high)
-            sketch.label(name, width // 2, (low + high) // 2)
+            if name in labels:
+                sketch.label(name, width // 2, (low + high) // 2)
 
 
-def ties(sketch, width):
+def ties(sketch, width, which=("ptap", "ntap")):
     """Substrate tie under VSS and well tie under VDD, with one contact each."""
-    sketch.box("Activ", 0, -150, width, 150)
-    sketch.box("pSD", -100, -250, width + 100, 250)
-    sketch.box("Cont", 200, -80, 200 + CUT, 80)
-    sketch.box("Activ", 0, 3630, width, 3930)
-    sketch.box("Cont", 200, 3700, 200 + CUT, 3700 + CUT)
+    if "ptap" in which:
+        sketch.box("Activ", 0, -150, width, 150)
+        sketch.box("pSD", -100, -250, width + 100, 250)
+        sketch.box("Cont", 200, -80, 200 + CUT, 80)
+    if "ntap" in which:
+        sketch.box("Activ", 0, 3630, width, 3930)
+        sketch.box("Cont", 200, 3700, 200 + CUT, 3700 + CUT)
     sketch.box("NWell", -100, NWELL[0], width + 100, NWELL[1])
 
 
@@ -70,6 +73,7 @@ def strip(sketch, x, y, width, kind, nets, contacts=None):
         gate = x + index * PITCH + REGION
         sketch.box("GatPoly", gate, y - 180, gate + GATE, y + width + 180)
 
+    # a net named "_" is contacted and strapped but carries no label
     for index, (net, count) in enumerate(zip(nets, contacts)):
         if net is None:
             continue
@@ -85,7 +89,8 @@ def strip(sketch, x, y, width, kind, nets, contacts=None):
             sketch.box("Metal1", left - 50, bottom, left + CUT + 50, VDD_RAIL[1])
         else:
             sketch.box("Metal1", left - 50, bottom, left + CUT + 50, top)
-            sketch.label(net, left + CUT // 2, bottom + CUT // 2)
+            if net != "_":
+                sketch.label(net, left + CUT // 2, bottom + CUT // 2)
     return right
 
 
@@ -99,6 +104,7 @@ class Case:
     ports: list
     expect: dict = field(default_factory=dict)     # rule: (state, figure or None)
     problem: str = None                            # text of an expected label error
+    rail: str = None                               # start of an expected rail identity error
 
 
 def schmitt(sketch, settings):
@@ -162,6 +168,29 @@ def inverter(sketch, settings):
     strip(sketch, 400, 2500, 800, "P+", ["VDD", "Y2"])
 
 
+def inverter_with(rail_labels=("VSS", "VDD"), moved=None, tap=("ptap", "ntap")):
+    # the output drains joined by a Metal1 strap that carries no label, or the moved rail label
+    def draw(sketch, settings):
+        rails(sketch, 2000, labels=rail_labels)
+        ties(sketch, 2000, which=tap)
+        strip(sketch, 400, 600, 600, "N+", ["VSS", "_"])
+        strip(sketch, 400, 2500, 800, "P+", ["VDD", "_"])
+        drain = 400 + PITCH + (REGION - CUT) // 2
+        sketch.box("Metal1", drain - 50, 600 + ENCLOSURE, drain + CUT + 50, 2500 + ENCLOSURE + CUT)
+        if moved:
+            sketch.label(moved, drain + CUT // 2, 1600)
+    return draw
+
+
+def wrong_source(rail, kind, y):
+    # a source strip of one type tied to a rail on the wrong side of the well edge
+    def draw(sketch, settings):
+        rails(sketch, 3000)
+        ties(sketch, 3000)
+        strip(sketch, 500, y, 600, kind, [rail, None])
+    return draw
+
+
 def unlabelled(sketch, settings):
     inverter(sketch, settings)
 
@@ -204,6 +233,25 @@ CASES = {
     "unlabelled":       Case(unlabelled, ["A", "Y", "VDD", "VSS"], problem="port A has no label"),
     "label_not_port":   Case(inverter, ["Y", "VDD", "VSS"], problem="label Y2 is not a port of the cell"),
     "ports_on_one_net": Case(ports_on_one_net, ["Y", "Y2", "Z", "VDD", "VSS"], problem="ports Y and Z lie on one net"),
+    "rails_as_drawn":   Case(inverter_with(), ["VDD", "VSS"],
+                             {"ESD.NPN": ("no pair", None), "LU.SRC": ("pass", "most 1, 0/2 over"),
+                              "LU.PNPN": ("pass", "1.300 um"), "LU.RSRC": ("pass", "17.0-17.0 ohm")}),
+    "vss_label_moved":  Case(inverter_with(("VDD",), moved="VSS"), ["VDD", "VSS"],
+                             rail="the VSS label lies on a net that reaches no substrate tie"),
+    "vdd_label_moved":  Case(inverter_with(("VSS",), moved="VDD"), ["VDD", "VSS"],
+                             rail="the VDD label lies on a net that reaches no well tie"),
+    "no_substrate_tie": Case(inverter_with(tap=("ntap",)), ["VDD", "VSS"],
+                             rail="the VSS label lies on a net that reaches no substrate tie"),
+    "no_well_tie":      Case(inverter_with(tap=("ptap",)), ["VDD", "VSS"],
+                             rail="the VDD label lies on a net that reaches no well tie"),
+    "vss_tied_p_in_nwell":  Case(wrong_source("VSS", "P+", 2500), ["VDD", "VSS"],
+                                 rail="VSS-tied P+ source at (0.720, 2.800) lies in NWell"),
+    "vdd_tied_p_outside":   Case(wrong_source("VDD", "P+", 600), ["VDD", "VSS"],
+                                 rail="VDD-tied P+ source at (0.720, 0.900) lies outside NWell"),
+    # the N+ joins the well, so VSS meets VDD through it as well
+    "vss_tied_n_in_nwell":  Case(wrong_source("VSS", "N+", 2500), ["VDD", "VSS"],
+                                 problem="ports VDD and VSS lie on one net",
+                                 rail="VSS-tied N+ source at (0.720, 2.800) lies in NWell"),
 }
 
 
@@ -224,3 +272,53 @@ def draw_case(name, settings, folder):
     path = folder / f"{name}.gds"
     sketch.write(path)
     return path, case
+
+
+# ----------------------------------------------------------------------------
+# A rail label moved onto each internal net of a drawn cell
+# ----------------------------------------------------------------------------
+
+def inside_point(region):
+    """A point inside the first piece of a Manhattan region."""
+    piece = region.decompose_trapezoids_to_region().each().__next__()
+    centre = piece.bbox().center()
+    if not piece.inside(centre):
+        raise ValueError(f"no inside point found for {piece}")
+    return centre
+
+
+def relabelled_copies(source, name, rail, layers, target):
+    """A copy of the cell for each unlabelled Metal1 net, with the rail's text moved onto that net."""
+    from crosspoint import esd
+
+    layout = kdb.Layout()
+    layout.read(str(source))
+    cell = layout.cell(name)
+    wired = esd.connect(layout, cell, layers)
+    names_of_net, _, _ = esd.label_nets(layout, cell, layers, wired)
+    internal = {}
+    for polygon in wired.drawn["Metal1"].merged().each():
+        net = wired.netlister.probe_net(wired.drawn["Metal1"], inside_point(kdb.Region(polygon)))
+        if net is not None and net.cluster_id not in names_of_net and net.cluster_id not in internal:
+            internal[net.cluster_id] = kdb.Region(polygon)
+
+    text_layer = layout.layer(*layers["Metal1.text"])
+    copies = []
+    for index, (_, metal) in enumerate(sorted(internal.items(), key=lambda item: item[1].bbox().center().x)):
+        copy = layout.create_cell(f"{name}_{rail}_ON_{index}")
+        copy.copy_shapes(cell)
+        shapes = copy.shapes(text_layer)
+        moved = [shape for shape in shapes.each() if shape.is_text() and shape.text_string == rail]
+        if len(moved) != 1:
+            raise ValueError(f"{name} has {len(moved)} {rail} texts on Metal1.text")
+        shapes.erase(moved[0])
+        point = inside_point(metal)
+        shapes.insert(kdb.Text(rail, kdb.Trans(point.x, point.y)))
+        copies.append(copy)
+
+    options = kdb.SaveLayoutOptions()
+    for copy in copies:
+        options.add_cell(copy.cell_index())
+    options.write_context_info = False
+    layout.write(str(target), options)
+    return [copy.name for copy in copies]
