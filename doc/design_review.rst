@@ -21,8 +21,10 @@ cases met while MUX4C_X1 was drawn, which change how the cell is built, and
 Table 4 those met while the first two cells were characterised. Table 5 keeps
 the cases met while the router's access to the pins was repaired, Table 6
 those met while the characterisation was repaired, Table 7 those met
-while the energy and leakage benches of the first two cells were written, and
-Table 8 those met while CFGDFF_X1 was drawn, characterised and measured.
+while the energy and leakage benches of the first two cells were written,
+Table 8 those met while CFGDFF_X1 was drawn, characterised and measured, and
+Table 9 those met while esdcheck was given rail identity and per-cell source
+contacts.
 
 
 1. Findings of the plan review
@@ -612,3 +614,56 @@ showed it.
        factor of 2 in any CLK arc entry fail.
      - open; named in the hand-check rows of README, section 14.
 
+
+9. Cases met in the esdcheck repair
+===================================
+
+The cases in Table 9 were found while esdcheck was taught the identity of each
+rail and a source-contact setting for each cell (README, section 6), each with
+the run that showed it. The repair itself answers findings 16 and 22 of Design
+review of the crosspoint-cells plan.
+
+.. list-table:: Table 9. Cases met in the esdcheck repair
+   :header-rows: 1
+   :widths: 4 14 32 8 24 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The VDD moves were caught by chance
+     - The esdcheck of the previous release, run on each library cell with
+       the VDD label moved onto each of its 12 unlabelled Metal1 nets,
+       failed all 12, but only by ESD.NPN, because every such net reaches
+       an NMOS drain that then reads as VDD-tied N+ beside a VSS source.
+       A net with no N+ would have passed. The same run passed all 12
+       copies with the VSS label moved.
+     - high
+     - The VDD net must reach a well tie and the VSS net a substrate tie,
+       and a rail-tied source of the wrong type is an error. A cell that
+       fails gets no figures.
+     - tests/test_esd.py (every internal net of every cell, both rails),
+       the cases of tests/cases/esd.py and the planted fault
+       vss_label_moved.
+   * - 2
+     - Stopped cells counted as "no pair"
+     - The LU.PNPN summary line counted every cell without a figure as no
+       pair, so a library cell stopped by a rail error read as "LU.PNPN no
+       pair in any cell".
+     - medium
+     - The line counts no pair and stopped cells apart ("not measured in 1
+       for their errors").
+     - tests/test_esd.py (a kit cell with a rail error).
+   * - 3
+     - An entry's currents are typed
+     - An entry of cell_src_contacts must hold a count that follows from
+       its own peak_ua or average_ua against 0.3 mA a contact, but the
+       two currents are copied from the report of ``crosspoint contacts``
+       by hand and nothing compares them with it. A stale figure after a
+       redrawn output stage would keep the old count.
+     - medium
+     - None yet. No cell has an entry, so there is nothing to compare.
+     - open; to be taken up with the first entry (TBUFC_X2).

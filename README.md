@@ -48,7 +48,7 @@ The device sizes at drive 1 are given below, all with L = 0.13 um.
 | WE inverter, input stage, keeper | 0.36 | 0.30 |
 | Q and QN output inverters | 0.84 | 0.55 |
 
-Each rail-tied source carries `src_contacts` contacts where they fit (one by default), as the paper's contact-reduced source prescribes, and no N+ diffusion is tied to VDD. The generator is called as `cells.cfglatch(drive=1, src_contacts=1)`, and only drive 1 is drawn.
+Each rail-tied source carries `src_contacts` contacts where they fit (by default the cell's count in esd.yaml, one for every cell today, section 6), as the paper's contact-reduced source prescribes, and no N+ diffusion is tied to VDD. The generator is called as `cells.cfglatch(drive=1, src_contacts=1)`, and only drive 1 is drawn.
 
 The figures below come from `signoff run signoff/crosspoint.toml` (checks lvs and pex) and from the generator's count of contacts.
 
@@ -126,7 +126,7 @@ The device sizes at drive 1 are given below, all with L = 0.13 um.
 
 The cell is one strip of 16 transistors, D [CLK/CLKB] MA [CLKB/CLK] pk [MB] VDD [MA] MB [CLKB/CLK] SA [Q] pl [CLK/CLKB] VDD [CLK] CLKB, with gates given as PMOS/NMOS, followed by the output strip Q [SA] VDD [Q] QN. The master gate and its keeper's clock device face each other across MA, as the transmission-gate pairs of MUX4C_X1 do. CLK runs from the upper gate of the first to the lower gate of the second on a GatPoly bar, CLKB runs on Metal1 up the MA column, and MA crosses the rows on Metal2. MB and SA cross the rows on GatPoly risers between their contacts, and CLKB and Q on risers beyond the diffusion ends. CLK and CLKB then run the length of the cell on the second and fifth Metal1 tracks of the channel, over every riser. The slave keeper's upper clock gate is bridged to the CLK gate on GatPoly, as in CFGLATCH_X1. D and QN are full-height straps, 0.235 and 0.365 um in from the cell edges, like the outer straps of MUX4C_X1, and the only Metal2 is the MA join, 0.785 um from the left edge.
 
-Each rail-tied source carries `src_contacts` contacts where they fit (one by default). Only the output stage's 0.84 um PMOS source has room for a second. No N+ diffusion is tied to VDD. The generator is called as `cells.cfgdff(drive=1, src_contacts=1)`, and only drive 1 is drawn.
+Each rail-tied source carries `src_contacts` contacts where they fit (by default the cell's count in esd.yaml, one today). Only the output stage's 0.84 um PMOS source has room for a second. No N+ diffusion is tied to VDD. The generator is called as `cells.cfgdff(drive=1, src_contacts=1)`, and only drive 1 is drawn.
 
 The figures below come from `signoff run signoff/crosspoint.toml` (checks lvs and pex) and from the generator's count of contacts.
 
@@ -262,18 +262,20 @@ crosspoint esdcheck build/cells.gds --sources --report build/esd.txt
 crosspoint esdcheck $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds --report build/reports/esd_kit.txt
 ```
 
-The rules are listed below. ESD.NPN and LU.SRC fail the run for a library cell. Kit cells are reported and never gated.
+A label alone does not make a rail. The net that carries the VSS label must reach a substrate tie (P+ Activ outside NWell) and the net that carries the VDD label a well tie (N+ Activ in NWell). A rail-tied source of the wrong type (a VSS-tied P+ or N+ in NWell, a VDD-tied P+ outside it) is an error too. A cell that fails this rail identity check gets no figures, because a label moved onto an internal net would otherwise pass and move every figure in the table.
+
+The rules are listed below. ESD.NPN, LU.SRC and the rail identity check fail the run for a library cell. Kit cells are reported and never gated.
 
 | Rule | Measures | Outcome |
 |---|---|---|
 | ESD.NPN | least distance from VDD-tied N+ outside NWell to VSS-tied N+, the lateral n-p-n of the paper's Schmitt-trigger case | error below npn_space_um |
-| LU.SRC | contacts on each source or drain region tied to VDD or VSS | error above src_contacts |
+| LU.SRC | contacts on each source or drain region tied to VDD or VSS | error above the cell's src_contacts |
 | LU.PNPN | least distance from VDD-tied P+ in NWell to VSS-tied N+ outside NWell | reported |
 | LU.RSRC | series resistance of each rail-tied source, contact_ohm over its contact count | reported |
 
 A rule that finds nothing to measure in a cell (a fill cell, a one-rail cell) prints "no pair" in place of a figure. A file that cannot be read, a port without a label, a label that is not a port and a kit without a KLayout layer file all end the run with an error, and no report is left behind.
 
-esd.yaml holds the three settings, each with its written reason.
+esd.yaml holds the three library settings, each with its written reason, and a table cell_src_contacts for cells whose output stage needs another contact count.
 
 | Setting | Value | Source |
 |---|---|---|
@@ -283,10 +285,13 @@ esd.yaml holds the three settings, each with its written reason.
 
 The paper's spacings, its 80 to 120 ohm and its 1 mA per contact belong to older processes and are not used. The current through each source's contacts, against the Process Specification's 0.3 mA per contact (section 2.15), is reported by `crosspoint contacts` (section 14).
 
+An entry of cell_src_contacts gives the cell's count (value), the peak and average current a contact at that count as `crosspoint contacts` measures them (peak_ua, average_ua), which of the two sets the count (set_by) and a reason. The count must be the least that keeps the set_by current within 0.3 mA a contact, and it must differ from src_contacts. esdcheck gates the cell's LU.SRC against it, and the cell's generator draws it when called without src_contacts. An entry for a cell that the library does not have is an error, as is a garbled esd.yaml, and neither leaves a report behind. No cell needs an entry yet, so the table is empty.
+
 The table below gives the outcomes of `make` (build/esd.txt) for the library and of reports/esd_kit.txt for the kit. Both are written by the same esdcheck run on this machine, and CI prints build/esd.txt whole.
 
 | Figure | CFGLATCH_X1 | CFGDFF_X1 | MUX4C_X1 | sg13g2 kit, 84 cells |
 |---|---|---|---|---|
+| rail identity | pass | pass | pass | pass in every cell |
 | ESD.NPN | no pair | no pair | no pair | no pair in every cell |
 | LU.SRC, most contacts on a rail-tied source | 1 (6 sources) | 1 (6 sources) | 1 (8 sources) | above 1 in 76 cells, up to 4 |
 | LU.PNPN (um) | 1.430 | 1.430 | 1.430 | least 0.620 (sg13g2_a221oi_1), median 0.730 over 79 cells, no pair in 5 |
@@ -296,12 +301,17 @@ No kit cell draws a VDD-tied N+ outside NWell either. The library's least P+ to 
 
 The rules are applied to one cell at a time, so a VDD-tied N+ near the edge of a neighbouring cell is not seen. `make reports` rewrites the committed kit report, which signoff compares with the one rebuilt in CI.
 
-tests/cases/esd.py describes the layouts that the tests draw: the Schmitt-trigger case (error at 0.700 um), the lateral n-p-n 5 nm past and 5 nm inside npn_space_um, sources at and one contact over src_contacts in both orders, two P+ to N+ pairs at 1.0 and 1.5 um in both orders (1.000 um reported either way), a fill cell and a one-rail cell (no pair throughout), and cells with an unlabelled port, a label that is not a port or two ports on one net. Two faults of the specification are planted by signoff in a copy of the project, and each must fail esdcheck on CFGLATCH_X1.
+tests/cases/esd.py describes the layouts that the tests draw: the Schmitt-trigger case (error at 0.700 um), the lateral n-p-n 5 nm past and 5 nm inside npn_space_um, sources at and one contact over src_contacts in both orders, two P+ to N+ pairs at 1.0 and 1.5 um in both orders (1.000 um reported either way), a fill cell and a one-rail cell (no pair throughout), and cells with an unlabelled port, a label that is not a port or two ports on one net. For the rail identity check they hold an inverter with its rails labelled as drawn (pass), the same inverter with the VSS label and with the VDD label moved onto its unlabelled output strap, the same inverter without its substrate tie and without its well tie, and a VSS-tied P+ source in NWell, a VDD-tied P+ source outside it and a VSS-tied N+ source in it (each an error). tests/test_esd.py also moves each rail label onto every unlabelled Metal1 net of each library cell (2 nets in CFGLATCH_X1, 4 in CFGDFF_X1 and 6 in MUX4C_X1), and every copy must fail. The esdcheck of the previous release passed all 12 copies with the VSS label moved and caught the VDD moves only by ESD.NPN.
+
+The per-cell setting is tested on CFGLATCH_X1 drawn with two contacts on each rail-tied source that has room. It fails against the library's src_contacts of 1 and against an entry of 1 under a library setting of 2, and passes against an entry of 2 and against a library setting of 2. An entry whose set_by current needs another count is refused, for example 150.0 uA a contact at two contacts (300.0 uA, one contact suffices) against 150.1 uA (two are needed).
+
+Three faults are planted by signoff in a copy of the project, and each must fail esdcheck on CFGLATCH_X1. The first two are faults of the specification, the third guards the rail identity check.
 
 | Fault | Patch | Fails |
 |---|---|---|
 | drain_to_vdd | the WEB strap runs on to the VDD rail, so the WE inverter's NMOS drain is tied to VDD beside a VSS source | ESD.NPN |
 | extra_source_contact | one contact more than src_contacts on each rail-tied source with room for it | LU.SRC |
+| vss_label_moved | the VSS label moves from its rail onto the M strap | rail identity |
 
 ## 7. Pin access
 
