@@ -661,9 +661,9 @@ review of the crosspoint-cells plan.
      - An entry's currents are typed
      - An entry of cell_src_contacts must hold a count that follows from
        its own peak_ua or average_ua against 0.3 mA a contact, but the
-       two currents are copied from the report of ``crosspoint contacts``
-       by hand and nothing compares them with it. A stale figure after a
-       redrawn output stage would keep the old count.
+       two currents are written into esd.yaml from the report of
+       ``crosspoint contacts``, and nothing compares them with it. A stale
+       figure after a redrawn output stage would keep the old count.
      - medium
      - None yet. No cell has an entry, so there is nothing to compare.
      - open; to be taken up with the first entry (TBUFC_X2).
