@@ -12,6 +12,7 @@ import klayout.db as kdb
 import numpy as np
 import pytest
 
+from cases.esd import relabelled_copies
 from crosspoint import contacts, esd
 from crosspoint.char.corners import Corner
 from crosspoint.char.ngspice import MODELS, batch
@@ -171,6 +172,20 @@ def test_region_left_unmatched_fails(kit):
     with pytest.raises(CrosspointError, match=re.escape(f"no extracted device has its rail terminal in the "
                                                         f"source {alone.where()}")):
         contacts.assign("CFGLATCH_X1", places, kept)
+
+
+def test_rail_label_on_an_internal_net_fails(kit, tmp_path):
+    layers = esd.layer_map("ihp-sg13g2", kit)
+    copies = tmp_path / "copies.gds"
+    first = relabelled_copies(GDS / "CFGLATCH_X1.gds", "CFGLATCH_X1", "VSS", layers, copies)[0]
+    layout = kdb.Layout()
+    layout.read(str(copies))
+    layout.cell(first).name = "CFGLATCH_X1"
+    moved = tmp_path / "CFGLATCH_X1.gds"
+    layout.write(str(moved))
+
+    with pytest.raises(CrosspointError, match="CFGLATCH_X1: the VSS label lies on a net that reaches no substrate tie"):
+        contacts.layout_terminals("CFGLATCH_X1", moved, NETLISTS / "CFGLATCH_X1.spice", layers, esd.load_settings())
 
 
 def test_netlist_that_differs_from_the_layout_fails(kit, tmp_path):
