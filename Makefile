@@ -57,11 +57,11 @@ endif
 export PDK_ROOT                      ?= /opt/pdk
 unexport PDK
 
-.PHONY: all library venv template-check cells merge esd pinaccess pairs char views char-cells contacts reports test check clean
+.PHONY: all library venv template-check cells merge esd pinaccess antenna pairs char views char-cells contacts reports test check clean
 
 all: char
 
-library: venv template-check cells merge esd pinaccess
+library: venv template-check cells merge esd pinaccess antenna
 	@touch $(LIBRARY_DONE)
 
 # char and pairs draw the library again only when it has not been drawn or
@@ -119,6 +119,12 @@ pinaccess: cells
 	  --report $(BUILD)/reports/pinaccess.txt
 	$(CROSSPOINT) pinaccess $(KIT_LEF) --report $(BUILD)/reports/pinaccess_kit.txt
 
+# the antenna measurement that writes the library's LEF, run on the kit's
+# GDS and compared with the kit's LEF on every signal pin; fails on any pin
+# that differs by more than the LEF's rounding
+antenna: venv
+	$(CROSSPOINT) antenna --report $(BUILD)/reports/antenna_kit.txt
+
 # ----------------------------------------------------------------------------
 # routed pairs
 # ----------------------------------------------------------------------------
@@ -166,9 +172,9 @@ contacts: $(LIBRARY_DONE)
 # ----------------------------------------------------------------------------
 
 # rebuilt in CI and compared by signoff
-reports: esd pinaccess
+reports: esd pinaccess antenna
 	mkdir -p reports
-	cp $(BUILD)/reports/esd_kit.txt reports/esd_kit.txt
+	cp $(BUILD)/reports/esd_kit.txt $(BUILD)/reports/antenna_kit.txt reports/
 	cp $(BUILD)/reports/pinaccess.txt $(BUILD)/reports/pinaccess_kit.txt reports/
 
 # ----------------------------------------------------------------------------

@@ -8,6 +8,7 @@ from pathlib import Path
 from crosspoint.errors import CrosspointError
 
 RAILS = [("VDD", "INOUT", "POWER"), ("VSS", "INOUT", "GROUND")]
+KIT = "ihp-sg13g2"
 
 
 def parse_cells(text, known):
@@ -35,6 +36,20 @@ def writable_folder(out):
     return path
 
 
+def lef_text(canvas, ports, site, pdk_root=None):
+    """LEF of a drawn cell, with the antenna areas of its signal pins measured in its layout."""
+    from crosspoint import antenna, esd
+    from crosspoint.views import lef
+
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise CrosspointError("PDK_ROOT is not set")
+    cell = canvas.cell
+    areas = antenna.measure(cell.layout(), cell, esd.layer_map(KIT, pdk_root),
+                            [port[0] for port in ports])
+    return lef.abstract(cell, canvas.layers, site, ports, RAILS, areas)
+
+
 def run(cells_text, out):
     from crosspoint import cells
 
@@ -51,7 +66,7 @@ def run(cells_text, out):
         gds = folder / "gds" / f"{name}.gds"
         gds.parent.mkdir(parents=True, exist_ok=True)
         canvas.write(gds)
-        text = lef.abstract(canvas.cell, canvas.layers, template["site"], cells.PORTS[name], RAILS)
+        text = lef_text(canvas, cells.PORTS[name], template["site"])
         lef.write(folder / "lef" / f"{name}.lef", text)
         print(f"crosspoint build: {name} {canvas.figures['width_um']:.2f} um wide, "
               f"{canvas.figures['area_um2']} um2, {gds}")

@@ -65,6 +65,21 @@ def _pinaccess(args):
     print(f"crosspoint pinaccess: {len(results)} cell(s), every gated pin has a landing and keeps its reach")
 
 
+def _antenna(args):
+    from crosspoint import antenna
+
+    rows, text = antenna.run(gds=args.gds, lef=args.lef, report_path=args.report, kit=args.kit,
+                             pdk_root=args.pdk_root)
+    if not args.report:
+        print(text, end="")
+    else:
+        print("\n".join(antenna.summary(rows)))
+        print(f"crosspoint antenna: wrote {args.report}")
+    differing = [row for row in rows if row.differences()]
+    if differing:
+        raise CrosspointError(f"{len(differing)} of {len(rows)} pin(s) differ from the LEF or were not measured")
+
+
 def _char(args):
     from crosspoint import char
 
@@ -137,6 +152,14 @@ def parser():
     cmd.add_argument("--kit", default="ihp-sg13g2")
     cmd.add_argument("--pdk-root", default=None, help="default: $PDK_ROOT")
     cmd.set_defaults(run=_pinaccess)
+
+    cmd = sub.add_parser("antenna", help="antenna areas measured in the layout against a LEF (default: the kit's)")
+    cmd.add_argument("--gds", default=None, help="layout of the cells (default: the kit's GDS)")
+    cmd.add_argument("--lef", default=None, help="LEF whose signal pins are compared (default: the kit's cell LEF)")
+    cmd.add_argument("--report", default=None, help="text report")
+    cmd.add_argument("--kit", default="ihp-sg13g2")
+    cmd.add_argument("--pdk-root", default=None, help="default: $PDK_ROOT")
+    cmd.set_defaults(run=_antenna)
 
     cmd = sub.add_parser("char", help="characterise the cells at corners, write Liberty")
     cmd.add_argument("--corner", action="append", required=True, help="typ, slow or fast; repeat for more")

@@ -24,7 +24,7 @@ those met while the characterisation was repaired, Table 7 those met
 while the energy and leakage benches of the first two cells were written,
 Table 8 those met while CFGDFF_X1 was drawn, characterised and measured, and
 Table 9 those met while esdcheck was given rail identity and per-cell source
-contacts.
+contacts, and Table 10 those met while the LEF was given its antenna data.
 
 
 1. Findings of the plan review
@@ -667,3 +667,45 @@ review of the crosspoint-cells plan.
      - medium
      - None yet. No cell has an entry, so there is nothing to compare.
      - open; to be taken up with the first entry (TBUFC_X2).
+
+
+10. Cases met in the antenna data
+=================================
+
+The cases in Table 10 were found while the LEF writer was given the kit's
+antenna statements (README, section 12), each with the run that showed it.
+The work itself answers findings 24 to 28 of Design review of the
+crosspoint-cells plan, section 6: the read-back through OpenROAD (24), the
+kit comparison with its bar (25), the fixed block (26), gate area on inputs
+only with CFGLATCH_X1 Q as a case (27), and the kit pin labelled on Metal2
+followed through Via1 with the pin list taken from the kit's LEF (28).
+
+.. list-table:: Table 10. Cases met in the antenna data
+   :header-rows: 1
+   :widths: 4 14 32 8 24 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The read-back lost relative paths
+     - OpenROAD runs in its own folder, so the first read-back given
+       lef/CFGLATCH_X1.lef as a relative path, in the run that made the
+       library table of README, section 12, ended with exit 1 and no
+       figures. The tests had passed, because they give absolute paths.
+     - medium
+     - Every LEF path is made absolute before OpenROAD starts.
+     - tests/test_antenna.py (a read-back given a relative path).
+   * - 2
+     - The kit report named this machine's kit folder
+     - The first antenna_kit.txt named the kit's GDS and LEF by their
+       full paths under /opt/pdk, so the committed report would differ
+       from one rebuilt on a machine whose PDK_ROOT lies elsewhere.
+     - medium
+     - The report names the kit's files under $PDK_ROOT.
+     - tests/test_antenna.py (the report from a kit folder reached by
+       another path is the same text).
+

@@ -7,6 +7,7 @@ import re
 import klayout.db as db
 import pytest
 
+from crosspoint import antenna
 from crosspoint.errors import CrosspointError
 from crosspoint.views import lef
 
@@ -61,8 +62,13 @@ def draw(width=0.96, height=3.78, labels=None, loose=LOOSE):
     return layout
 
 
-def build(layout, pins=PINS, rails=RAILS, site=SITE, layers=LAYERS):
-    return lef.abstract(layout.top_cell(), layers, site, pins, rails)
+# antenna areas as the measurement would give them for the test cell
+ANTENNAS = {"A": antenna.PinArea("xp_test", "A", 0.2418, 0.0, "Metal1"),
+            "Y": antenna.PinArea("xp_test", "Y", 0.0, 0.6324, "Metal1")}
+
+
+def build(layout, pins=PINS, rails=RAILS, site=SITE, layers=LAYERS, antennas=ANTENNAS):
+    return lef.abstract(layout.top_cell(), layers, site, pins, rails, antennas)
 
 
 # ----------------------------------------------------------------------------
@@ -122,7 +128,20 @@ def test_header_and_size():
     assert "  SITE CoreSite ;" in lines
     assert "SITE  CoreSite" not in text
     assert lines[-3:] == ["END xp_test", "", "END LIBRARY"]
-    assert "ANTENNA" not in text
+
+
+def test_antenna_statements_follow_use():
+    text = build(draw())
+    assert block(text, "  PIN A", "  END A")[3:6] == [
+        "    ANTENNAMODEL OXIDE1 ;", "      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;", "    PORT"]
+    assert block(text, "  PIN Y", "  END Y")[3:5] == [
+        "    ANTENNADIFFAREA 0.6324 LAYER Metal1 ;", "    PORT"]
+    assert "ANTENNA" not in "".join(block(text, "  PIN VDD", "  END VSS"))
+
+
+def test_pin_without_antenna_areas_fails():
+    with pytest.raises(CrosspointError, match="pin Y has no measured antenna areas"):
+        build(draw(), antennas={"A": ANTENNAS["A"]})
 
 
 def test_signal_pins_hold_their_polygons():

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from cases import pinaccess as cases
-from crosspoint import cli, pinaccess
+from crosspoint import build, cli, pinaccess
 from crosspoint.cells import mux
 from crosspoint.errors import CrosspointError
 from crosspoint.views import lef
@@ -239,8 +239,7 @@ def library(latch, mux, tmp_path_factory):
     for canvas in (latch, mux):
         gds = folder / f"{canvas.name}.gds"
         canvas.write(gds)
-        text = lef.abstract(canvas.cell, canvas.layers, cells.load_template()["site"],
-                            cells.PORTS[canvas.name], RAILS)
+        text = build.lef_text(canvas, cells.PORTS[canvas.name], cells.load_template()["site"])
         lef.write(folder / f"{canvas.name}.lef", text)
         paths.append((folder / f"{canvas.name}.lef", gds))
     return paths

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from crosspoint import antenna
 from crosspoint.errors import CrosspointError
 
 DBU = 0.001
@@ -203,8 +204,11 @@ def _labels(cell, layers, ports):
 # Abstract
 # ----------------------------------------------------------------------------
 
-def abstract(cell, layers, site, pins, rails):
-    """LEF text of one cell: header, MACRO and END LIBRARY."""
+def abstract(cell, layers, site, pins, rails, antennas):
+    """LEF text of one cell: header, MACRO and END LIBRARY.
+
+    antennas holds the measured antenna.PinArea of every signal pin.
+    """
     name = cell.name
     dbu = cell.layout().dbu
     if abs(dbu - DBU) > 1e-12:
@@ -217,6 +221,9 @@ def abstract(cell, layers, site, pins, rails):
     width, height = _size(cell, layers, site_width, site_height)
     ports = _ports(cell, pins, rails)
     labels = _labels(cell, layers, ports)
+    for port_name, _, _, is_rail in ports:
+        if not is_rail and port_name not in antennas:
+            raise CrosspointError(f"cell {name}: pin {port_name} has no measured antenna areas")
 
     # Pin polygons
     metal = _sorted_polygons(_region(cell, _layer_index(cell, layers, "Metal1")))
@@ -269,6 +276,8 @@ def abstract(cell, layers, site, pins, rails):
         lines.append(f"    USE {use} ;")
         if is_rail:
             lines.append("    SHAPE ABUTMENT ;")
+        else:
+            lines.extend(antenna.statements(direction, antennas[port_name]))
         lines.append("    PORT")
         lines.append("      LAYER Metal1 ;")
         lines.extend(_rect_lines(shapes[port_name], "        "))

@@ -376,7 +376,7 @@ make
 make check
 ```
 
-`make` builds the library. It creates the Python 3.12 virtual environment in build/venv, compares template.yaml with the kit, draws the cells with their LEF views into build/gds and build/lef, merges them into build/cells.gds, runs esdcheck and the pin-access check on the library and on the kit, and characterises the cells at typ and slow into build/lib, with Verilog views into build/verilog. `make check` runs the pytest suite and then `signoff run signoff/crosspoint.toml`; some tests read build/, so `make` comes first.
+`make` builds the library. It creates the Python 3.12 virtual environment in build/venv, compares template.yaml with the kit, draws the cells with their LEF views into build/gds and build/lef, merges them into build/cells.gds, runs esdcheck and the pin-access check on the library and on the kit, compares the antenna measurement with the kit's LEF, and characterises the cells at typ and slow into build/lib, with Verilog views into build/verilog. `make check` runs the pytest suite and then `signoff run signoff/crosspoint.toml`; some tests read build/, so `make` comes first.
 
 The make targets are listed below.
 
@@ -388,8 +388,9 @@ The make targets are listed below.
 | merge | build/cells.gds from build/gds/*.gds |
 | esd | esdcheck on build/cells.gds (build/esd.txt, fails on an error) and on the kit (build/reports/esd_kit.txt) |
 | pinaccess | `crosspoint pinaccess` on the library's LEF and GDS (build/reports/pinaccess.txt, fails on a pin without access) and on the kit's LEF (build/reports/pinaccess_kit.txt) |
-| reports | esd and pinaccess, then copies esd_kit.txt, pinaccess.txt and pinaccess_kit.txt to reports/ |
-| library | venv, template-check, cells, merge, esd and pinaccess; marks the drawing done in build/library.done |
+| antenna | `crosspoint antenna`: the antenna measurement that writes the library's LEF, run on the kit's GDS and compared with the kit's LEF on every signal pin (build/reports/antenna_kit.txt); fails on any pin that differs by more than the LEF's rounding |
+| reports | esd, pinaccess and antenna, then copies esd_kit.txt, antenna_kit.txt, pinaccess.txt and pinaccess_kit.txt to reports/ |
+| library | venv, template-check, cells, merge, esd, pinaccess and antenna; marks the drawing done in build/library.done |
 | pairs | library where build/library.done is missing or older than the sources, then `tile/pairs/run.sh`, the routed block of abutted pairs (build/pairs, report build/pairs/route_report.txt), which fails on any detail-route violation or broken abutment |
 | char | library where build/library.done is missing or older than the sources, then `crosspoint char` at typ and slow into build/lib (the Liberty files and pin_capacitance.txt) and `crosspoint verilog` from the committed typical Liberty into build/verilog |
 | views | copies the Liberty files and pin_capacitance.txt from build/lib to lib/ and writes verilog/ from the typical Liberty, after a full char run |
@@ -456,7 +457,7 @@ The repository holds the folders below.
 | signoff/ | crosspoint.toml, the locked limits file, pending |
 | tests/ | pytest, cases/, fixtures/, faults/ |
 | doc/ | datasheet, design review table |
-| reports/ | short generated reports, compared with their rebuilt copies (esd_kit.txt, pinaccess.txt, pinaccess_kit.txt) |
+| reports/ | short generated reports, compared with their rebuilt copies (esd_kit.txt, antenna_kit.txt, pinaccess.txt, pinaccess_kit.txt) |
 | .ci/ | the CI script, run |
 | build/ | virtual environment, caches and every built file, never committed |
 
@@ -471,12 +472,70 @@ Each cell has the views below. All but the CDL are generated, and a committed ge
 | generator source | Python in crosspoint/cells | yes | CFGLATCH_X1, CFGDFF_X1, MUX4C_X1 |
 | CDL schematic (cells/CELL.cdl) | hand-written, never derived from the layout | yes | CFGLATCH_X1, CFGDFF_X1, MUX4C_X1 |
 | GDS (build/gds/CELL.gds, build/cells.gds) | `crosspoint build`, `make merge` | no | CFGLATCH_X1, CFGDFF_X1, MUX4C_X1 |
-| LEF (lef/CELL.lef) | `crosspoint build`, from the layout | yes, equal to the rebuilt one | CFGLATCH_X1, CFGDFF_X1, MUX4C_X1 |
+| LEF (lef/CELL.lef) | `crosspoint build`, from the layout, with antenna data measured in it | yes, equal to the rebuilt one | CFGLATCH_X1, CFGDFF_X1, MUX4C_X1 |
 | Verilog (verilog/CELL.v) | `crosspoint verilog`, with specify, from the committed typical Liberty | yes, exactly equal to the rebuilt one | CFGLATCH_X1, CFGDFF_X1, MUX4C_X1 |
 | Liberty (lib/crosspoint_typ_1p20V_25C.lib, lib/crosspoint_slow_1p08V_125C.lib) | `crosspoint char` | yes, equal to the rebuilt one within 1% | CFGLATCH_X1, CFGDFF_X1, MUX4C_X1 |
 | input capacitance in every state (lib/pin_capacitance.txt) | `crosspoint char`, beside the Liberty | yes, equal to the rebuilt one | CFGLATCH_X1, CFGDFF_X1, MUX4C_X1 |
 | Liberty at fast (build/lib) | not made yet | no | none |
 | datasheet (doc/datasheet.rst) | written before `signoff run` from the Liberty, the esdcheck report and the energy report | yes, exactly equal to the rebuilt one | later |
+
+### Antenna data in the LEF
+
+A block's antenna check and repair (OpenROAD's check_antennas and repair_antennas) read the gate and diffusion area of each pin from the cell LEF. `crosspoint build` measures both in the drawn layout and writes them as the kit's sg13g2_stdcell.lef does, between USE and PORT:
+
+```
+    ANTENNADIFFAREA 0.4726 LAYER Metal1 ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1716 LAYER Metal1 ;
+```
+
+- **Gate area:** the GatPoly over Activ of every poly shape on the pin's net. It goes on every pin that is not an output, as in the kit, where none of the 83 outputs carries one. CFGLATCH_X1 Q reaches 0.2665 um2 of gate (its keeper and the QN inverter) and is written with its diffusion area only.
+- **Diffusion area:** the Activ less GatPoly of every source or drain region that the net contacts, each region counted once however many devices share it. It goes on every pin that contacts diffusion: every output, and each transmission-gate data input (CFGDFF_X1 D, MUX4C_X1 A0 to A3), which has no gate area, as the kit's sg13g2_antennanp A.
+- **Format:** um2 to four decimals with trailing zeros dropped (0.204, not 0.2040), as in the kit.
+- **Errors:** a pin with no label, a label on no metal, labels of one pin on two nets, a net that reaches neither a gate nor diffusion, and an output that contacts no diffusion stop the build. None is written as a zero.
+
+The nets are built flat from Activ less GatPoly, GatPoly, Cont, Metal1 to Metal5 and Via1 to Via4 (crosspoint/antenna.py), and a pin is found by its label on any metal, so a kit pin labelled on Metal2 (sg13g2_sdfbbp_1 D) is followed through Via1 to its gates.
+
+**Kit comparison.** `make antenna` runs the same code on the kit's GDS for every signal pin of the kit's LEF and compares it with that LEF's figures:
+
+```
+crosspoint antenna --report build/reports/antenna_kit.txt
+```
+
+It fails on any pin that differs by more than the LEF's rounding (0.00005 um2), and names any pin it cannot find. On this machine (build/reports/antenna_kit.txt of `make antenna`, committed as reports/antenna_kit.txt), 283 signal pins of 84 cells were compared, holding 199 gate and 85 diffusion figures, and all 283 are equal. One pin, sg13g2_sdfbbp_1 D, is labelled on Metal2. A sum over devices that counted a shared drain once for each device would have given sg13g2_inv_2 Y 1.4136 um2 against the kit's 0.7068.
+
+**Library figures.** Every signal pin of the library is listed below. The layout columns come from `crosspoint build` of the cells as drawn at this change, and the written figure is the one in lef/. "Read back" is the figure that OpenROAD 26Q2 holds after reading the platform's tech LEF and lef/*.lef, through `crosspoint.antenna.read_back`, the function that the read-back test of tests/test_antenna.py calls, run on this machine for this table. The two last columns come from Magic's extraction (build/extracted/CELL.spice of `signoff extract`): the W x L sum of the devices whose gate is on the pin's net, and the sum of AD and AS over the terminals on it. A dash means no statement.
+
+| Cell | Pin | Direction | Gate in layout (um2) | Diffusion in layout (um2) | ANTENNAGATEAREA written / read back | ANTENNADIFFAREA written / read back | Extracted W x L (um2) | Extracted AD + AS (um2) |
+|---|---|---|---|---|---|---|---|---|
+| CFGLATCH_X1 | D | INPUT | 0.0858 | 0.0000 | 0.0858 / 0.0858 | - / - | 0.0858 | 0.0000 |
+| CFGLATCH_X1 | WE | INPUT | 0.1716 | 0.0000 | 0.1716 / 0.1716 | - / - | 0.1716 | 0.0000 |
+| CFGLATCH_X1 | Q | OUTPUT | 0.2665 | 0.6603 | - / - | 0.6603 / 0.6603 | 0.2665 | 0.6603 |
+| CFGLATCH_X1 | QN | OUTPUT | 0.0000 | 0.4726 | - / - | 0.4726 / 0.4726 | 0.0000 | 0.4726 |
+| CFGDFF_X1 | D | INPUT | 0.0000 | 0.2244 | - / - | 0.2244 / 0.2244 | 0.0000 | 0.2244 |
+| CFGDFF_X1 | CLK | INPUT | 0.2574 | 0.0000 | 0.2574 / 0.2574 | - / - | 0.2574 | 0.0000 |
+| CFGDFF_X1 | Q | OUTPUT | 0.2665 | 0.4726 | - / - | 0.4726 / 0.4726 | 0.2665 | 0.4726 |
+| CFGDFF_X1 | QN | OUTPUT | 0.0000 | 0.5421 | - / - | 0.5421 / 0.5421 | 0.0000 | 0.5421 |
+| MUX4C_X1 | A0 | INPUT | 0.0000 | 0.2244 | - / - | 0.2244 / 0.2244 | 0.0000 | 0.2244 |
+| MUX4C_X1 | A1 | INPUT | 0.0000 | 0.2244 | - / - | 0.2244 / 0.2244 | 0.0000 | 0.2244 |
+| MUX4C_X1 | A2 | INPUT | 0.0000 | 0.2244 | - / - | 0.2244 / 0.2244 | 0.0000 | 0.2244 |
+| MUX4C_X1 | A3 | INPUT | 0.0000 | 0.2244 | - / - | 0.2244 / 0.2244 | 0.0000 | 0.2244 |
+| MUX4C_X1 | S0 | INPUT | 0.3432 | 0.0000 | 0.3432 / 0.3432 | - / - | 0.3432 | 0.0000 |
+| MUX4C_X1 | S1 | INPUT | 0.1716 | 0.0000 | 0.1716 / 0.1716 | - / - | 0.1716 | 0.0000 |
+| MUX4C_X1 | X | OUTPUT | 0.0000 | 0.4726 | - / - | 0.4726 / 0.4726 | 0.0000 | 0.4726 |
+
+Two figures were worked out from the schematic and the layout. CFGLATCH_X1 WE drives the write-enable inverter (PMOS 0.36 um, NMOS 0.30 um), the input stage's NMOS clock device (0.30 um) and the keeper's PMOS clock device (0.36 um), all 0.13 um long: (0.36 + 0.30 + 0.30 + 0.36) x 0.13 = 0.1716 um2. MUX4C_X1 A0 contacts one end region of its NMOS (0.30 um wide) and one of its PMOS (0.36 um wide), each 0.34 um from the gate to the end of the Activ: (0.30 + 0.36) x 0.34 = 0.2244 um2. tests/test_antenna.py holds both, and the kit's sg13g2_inv_1 A, (0.74 + 1.12) x 0.13 = 0.2418 um2.
+
+**Fixed block.** tests/fixtures/antenna holds a block of one CFGLATCH_X1 whose WE is reached from a port by 400.955 um of Metal2, 0.2 um wide, and one Via1_XX (block.def), and the OpenROAD script that checks it (check.tcl). The platform's tech LEF allows a cumulative metal-to-gate area ratio of 200 on Metal2 for a pin without diffusion, and WE's 0.1716 um2 of gate allows about 34 um2 of wire, where the block has about 80 um2. check_antennas, run by tests/test_antenna.py on this machine with OpenROAD 26Q2:
+
+| LEF | check_antennas |
+|---|---|
+| lef/CFGLATCH_X1.lef | u0/WE on Metal2: cumulative area ratio 467.60 against 200.00, VIOLATED; 1 net and 1 pin violation |
+| the same with every ANTENNA statement removed | 0 net and 0 pin violations |
+
+The ratio follows from the wire: 400.955 um x 0.2 um is 80.191 um2, and with the tech LEF's Metal2 WIREEXTENSION of 0.1 um at each end and the 0.045 um by which the Via1_XX Metal2 pad reaches past that extension, 80.240 um2, which over 0.1716 um2 gives OpenROAD's 467.60. A test also checks that the block's Via1 lands on WE's Metal1 in the committed LEF, so that a moved pin fails there and not as a silent pass.
+
+**Tests.** tests/test_antenna.py draws the cases of tests/cases/antenna.py: a transmission-gate input that reaches only diffusion, an output whose strap also reaches a gate, a gate reached through a Metal1 strap of three shapes, a drain shared by two devices, an output on two regions of unequal length in both orders, an input labelled on Metal2, and four cases that must fail (a pin that reaches neither gate nor diffusion, no label, a label off metal, and labels on two nets). It checks the rounding bar at 0.00005 and just past it, in both orders, the statements against the kit's own text for sg13g2_inv_2, sg13g2_antennanp and sg13g2_sighold, garbled, missing and wrong-kit inputs, and the read-back with two planted writer faults: D's and WE's gate figures exchanged in CFGLATCH_X1, and MUX4C_X1 A0's diffusion figure written as gate area. Both must fail the read-back, and both do. It also compares every library pin's gate area with the W x L sum, and its diffusion area with the AD and AS sum, of the extracted netlist (Magic splits a shared region between the devices that share it, as the halves of sg13g2_inv_2's shared drain show), reads back LEF paths given relative to the caller, and rebuilds the kit report from a kit folder reached by another path.
 
 ## 13. Characterisation
 
