@@ -179,7 +179,7 @@ def test_kit_pin_on_metal2_is_followed(kit_rows):
     assert row.area.gate_um2 == pytest.approx(0.1378, abs=antenna.ROUNDING)
 
 
-def test_kit_inverter_by_hand(kit_rows):
+def test_kit_inverter_against_a_hand_calculation(kit_rows):
     rows = {(row.cell, row.pin): row.area for row in kit_rows}
     # sg13g2_inv_1: a 0.74 um NMOS and a 1.12 um PMOS, both 0.13 um long
     assert rows["sg13g2_inv_1", "A"].gate_um2 == pytest.approx((0.74 + 1.12) * 0.13)
@@ -299,7 +299,7 @@ def test_library_special_pins(library):
     assert antenna.written("OUTPUT", areas["CFGLATCH_X1", "Q"])[0] is None
 
 
-def test_we_gate_area_by_hand(library):
+def test_we_gate_area_against_a_hand_calculation(library):
     # CFGLATCH_X1 WE drives the write-enable inverter (PMOS 0.36 um, NMOS 0.30 um),
     # the input stage's NMOS clock device (0.30 um) and the keeper's PMOS clock
     # device (0.36 um), all 0.13 um long, as in its schematic
@@ -370,7 +370,7 @@ def test_diffusion_area_equals_the_extracted_ad_as(cell, library):
         assert areas[cell, pin].diffusion_um2 == pytest.approx(sums.get(pin, 0.0), abs=1e-6), pin
 
 
-def test_a0_diffusion_by_hand(library):
+def test_a0_diffusion_against_a_hand_calculation(library):
     # MUX4C_X1 A0 contacts one end region of its NMOS (0.30 um wide) and one of
     # its PMOS (0.36 um wide), each 0.34 um long from the gate to the Activ end
     areas, _ = library
