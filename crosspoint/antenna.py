@@ -249,12 +249,6 @@ def read_lef(path):
     return macros
 
 
-def signal_pins(lef_macros):
-    """[(cell, pin, direction)] of every pin that is neither power nor ground."""
-    return [(cell, pin.pin, pin.direction) for cell, pins in sorted(lef_macros.items())
-            for pin in pins.values() if pin.use not in RAIL_USES]
-
-
 # ----------------------------------------------------------------------------
 # Comparison with a LEF
 # ----------------------------------------------------------------------------
@@ -269,22 +263,19 @@ class Row:
     error: str = None
 
     def expected(self):
-        """(gate, diffusion) that the LEF should carry, from the measurement."""
+        """(gate, diffusion) that the LEF should carry, from the measurement, or the error."""
         if self.area is None:
-            return None
+            return self.error or "not measured"
         try:
             return written(self.direction, self.area)
         except CrosspointError as error:
-            self.error = str(error)
-            return None
+            return str(error)
 
     def differences(self):
         """What differs from the LEF, by more than its rounding; [] where equal."""
-        if self.error is not None or self.area is None:
-            return [self.error or "not measured"]
         expected = self.expected()
-        if expected is None:
-            return [self.error]
+        if isinstance(expected, str):
+            return [expected]
         found = []
         for name, mine, theirs in (("gate", expected[0], self.lef.gate),
                                    ("diffusion", expected[1], self.lef.diffusion)):
@@ -335,8 +326,8 @@ def report(rows, gds, lef):
         f"{'cell':<22}{'pin':<10}{'label':<8}{'gate':>9}{'LEF':>9}{'diffusion':>11}{'LEF':>9}  outcome",
     ]
     for row in rows:
-        expected = row.expected() if row.area is not None else None
-        gate, diffusion = expected if expected is not None else (None, None)
+        expected = row.expected()
+        gate, diffusion = (None, None) if isinstance(expected, str) else expected
         differences = row.differences()
         outcome = "equal" if not differences else "differs: " + "; ".join(differences)
         label = row.area.label if row.area is not None else "-"
@@ -367,6 +358,11 @@ def summary(rows):
 # Command
 # ----------------------------------------------------------------------------
 
+def _shown(path, pdk_root):
+    """A kit file by $PDK_ROOT, so that the report reads the same on any machine."""
+    return str(path).replace(str(Path(pdk_root)), "$PDK_ROOT", 1)
+
+
 def run(gds=None, lef=None, report_path=None, kit=KIT, pdk_root=None, cells=None):
     """Compare every signal pin of the LEF with the layout; the kit's by default."""
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
@@ -380,11 +376,7 @@ def run(gds=None, lef=None, report_path=None, kit=KIT, pdk_root=None, cells=None
     rows = compare(layout, macros, layers, cells=cells)
     if not rows:
         raise CrosspointError(f"no signal pin of {lef} to compare")
-    def shown(path):
-        # the kit's files by $PDK_ROOT, so that the report reads the same on any machine
-        return str(path).replace(str(Path(pdk_root)), "$PDK_ROOT", 1)
-
-    text = report(rows, shown(gds), shown(lef))
+    text = report(rows, _shown(gds, pdk_root), _shown(lef, pdk_root))
     if report_path is not None:
         Path(report_path).parent.mkdir(parents=True, exist_ok=True)
         Path(report_path).write_text(text)

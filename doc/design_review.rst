@@ -702,7 +702,7 @@ followed through Via1 with the pin list taken from the kit's LEF (28).
    * - 2
      - The kit report named this machine's kit folder
      - The first antenna_kit.txt named the kit's GDS and LEF by their
-       full paths under /opt/pdk, so the committed report would differ
+       full paths on this machine, so the committed report would differ
        from one rebuilt on a machine whose PDK_ROOT lies elsewhere.
      - medium
      - The report names the kit's files under $PDK_ROOT.
