@@ -17,6 +17,8 @@ MERGED     := $(BUILD)/cells.gds
 KIT_GDS     = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 KIT_LEF     = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 LIBRARY_DONE := $(BUILD)/library.done
+EXTRACTED  := $(BUILD)/extract.done
+KIT_CELLS  := sg13g2_buf_1 sg13g2_dlhq_1 sg13g2_dfrbpq_1 sg13g2_mux4_1
 comma      := ,
 space      := $(subst ,, )
 SOURCES    := $(shell find crosspoint -name '*.py') $(wildcard cells/*.cdl) template.yaml esd.yaml pyproject.toml
@@ -52,12 +54,13 @@ ifneq ($(wildcard /etc/ssl/certs/ca-certificates.crt),)
 export SSL_CERT_FILE                 ?= /etc/ssl/certs/ca-certificates.crt
 endif
 
-# kit
+# kit and flow
 # gdsfactory takes its active PDK from PDK, which names another kit here.
 export PDK_ROOT                      ?= /opt/pdk
+export FLOW_HOME                     ?= /opt/orfs/flow
 unexport PDK
 
-.PHONY: all library venv template-check cells merge esd pinaccess antenna pairs char views char-cells contacts reports test check clean
+.PHONY: all library venv template-check cells merge esd pinaccess antenna extract pairs char views char-cells contacts reports test check clean
 
 all: char
 
@@ -126,6 +129,20 @@ antenna: venv
 	$(CROSSPOINT) antenna --report $(BUILD)/reports/antenna_kit.txt
 
 # ----------------------------------------------------------------------------
+# extraction
+# ----------------------------------------------------------------------------
+
+# every netlist that char, contacts and the tests read, the kit cells of the
+# energy benches and the contact drivers too, in one signoff extract, which
+# works in a folder named after its first cell and so must not run twice at
+# once
+extract: $(EXTRACTED)
+
+$(EXTRACTED): $(LIBRARY_DONE)
+	signoff extract $(CONFIG) $(subst $(comma),$(space),$(CELLS)) $(KIT_CELLS)
+	@touch $@
+
+# ----------------------------------------------------------------------------
 # routed pairs
 # ----------------------------------------------------------------------------
 
@@ -141,7 +158,7 @@ pairs: $(LIBRARY_DONE)
 # Liberty of every cell at typ and slow, with the per-state pin capacitance
 # report, into build/lib, Verilog from the committed typical Liberty into
 # build/verilog; all are compared with the committed views by signoff
-char: $(LIBRARY_DONE)
+char: $(EXTRACTED)
 	$(CROSSPOINT) char $(CORNERS) --lib $(BUILD)/lib
 	$(CROSSPOINT) verilog --lib $(TYPICAL) --out $(BUILD)/verilog
 
@@ -152,7 +169,7 @@ views:
 	$(CROSSPOINT) verilog --lib $(TYPICAL) --out verilog
 
 # some cells only, merged into the committed Liberty: make char-cells CHAR=MUX4C_X1
-char-cells: $(LIBRARY_DONE)
+char-cells: $(EXTRACTED)
 	$(CROSSPOINT) char $(CORNERS) --cells $(CHAR) --lib lib
 	$(CROSSPOINT) verilog --lib $(TYPICAL) --out verilog
 
@@ -162,8 +179,7 @@ char-cells: $(LIBRARY_DONE)
 
 # a report, not a gate: each cell's extracted netlist with every rail-tied
 # source split off its rail, driven as in the energy benches
-contacts: $(LIBRARY_DONE)
-	signoff extract $(CONFIG) $(subst $(comma),$(space),$(CELLS)) sg13g2_buf_1
+contacts: $(EXTRACTED)
 	$(CROSSPOINT) contacts --cells $(CELLS) --gds-dir $(BUILD)/gds --netlists $(BUILD)/extracted \
 	  --report $(BUILD)/reports/contact_current.txt
 
@@ -181,7 +197,7 @@ reports: esd pinaccess antenna
 # tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: venv
+test: venv $(EXTRACTED)
 	$(PY) -m pytest -q --durations=10 tests
 
 check: test

@@ -390,14 +390,16 @@ def run(gds=None, lef=None, report_path=None, kit=KIT, pdk_root=None, cells=None
 READER = Path(__file__).resolve().parent / "openroad" / "lef_antenna.py"
 TECH_LEF = "platforms/ihp-sg13g2/lef/sg13g2_tech.lef"
 
+# the flow's folder when FLOW_HOME is not set, as in the Makefile
+FLOW_HOME = "/opt/orfs/flow"
+
 
 def platform_tech_lef(flow_home=None):
-    flow_home = flow_home or os.environ.get("FLOW_HOME")
-    if not flow_home:
-        raise CrosspointError("FLOW_HOME is not set, so the platform's tech LEF is not known")
+    flow_home = flow_home or os.environ.get("FLOW_HOME") or FLOW_HOME
     path = Path(flow_home) / TECH_LEF
     if not path.is_file():
-        raise CrosspointError(f"no platform tech LEF at {path}")
+        raise CrosspointError(f"the flow folder {flow_home} (FLOW_HOME) holds no SG13G2 platform: "
+                              f"no tech LEF at {path}")
     return path
 
 

@@ -166,8 +166,8 @@ def parser():
     cmd.add_argument("--cells", default=None,
                      help="comma-separated cells, merged into the Liberty files in --lib (default: all, written afresh)")
     cmd.add_argument("--lib", default="build/lib", help="folder of the Liberty files")
-    cmd.add_argument("--netlists", default=None,
-                     help="folder of CELL.spice to use as they are (default: signoff extract into build/extracted)")
+    cmd.add_argument("--netlists", default="build/extracted",
+                     help="folder of the extraction step's CELL.spice (make extract writes them)")
     cmd.add_argument("--folder", default="build/char", help="run folders, one a corner")
     cmd.add_argument("--lef", default="lef", help="folder of the LEF files that give the areas")
     cmd.add_argument("--pdk-root", default=None, help="default: $PDK_ROOT")

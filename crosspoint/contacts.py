@@ -15,7 +15,7 @@ from pathlib import Path
 import klayout.db as kdb
 import numpy as np
 
-from crosspoint import esd
+from crosspoint import esd, extracted
 from crosspoint.char.bench import subcircuit_ports
 from crosspoint.char.corners import corner as find_corner
 from crosspoint.char.ngspice import batch
@@ -127,8 +127,7 @@ class Reader(kdb.NetlistSpiceReaderDelegate):
 
 def read_reference(path, cell):
     if not Path(path).is_file():
-        raise CrosspointError(f"{cell}: no extracted netlist {path} "
-                              f"(signoff extract signoff/crosspoint.toml {cell} writes it)")
+        raise CrosspointError(f"{cell}: no extracted netlist {path}; the extraction step, {extracted.STEP}, writes it")
     reference = kdb.Netlist()
     try:
         reference.read(str(path), kdb.NetlistSpiceReader(Reader()))
@@ -630,8 +629,7 @@ def measure(cell, gds, netlist, driver, corner, folder, pdk_root, layers, settin
         raise CrosspointError(f"no stimulus for {cell} (known: {', '.join(STIMULI)})")
     stimulus = STIMULI[cell]
     if not Path(driver).is_file():
-        raise CrosspointError(f"no extracted driver netlist {driver} "
-                              f"(signoff extract signoff/crosspoint.toml {DRIVER} writes it)")
+        raise CrosspointError(f"no extracted driver netlist {driver}; the extraction step, {extracted.STEP}, writes it")
     places = map_cell(cell, gds, netlist, layers, settings)
     path, columns = deck(cell, netlist, driver, corner, places, stimulus, folder)
     time, traces = simulate(path, pdk_root, columns)

@@ -15,6 +15,7 @@ import re
 import sys
 from pathlib import Path
 
+from crosspoint import extracted
 from crosspoint.char import liberty
 from crosspoint.char.corners import corner as find_corner
 from crosspoint.char.ngspice import batch
@@ -249,7 +250,7 @@ def standalone(text, corner_name, netlists, pdk_root):
     paths = [Path(netlists) / f"{cell}.spice" for cell in cells]
     missing = [str(path) for path in paths if not path.is_file()]
     if missing:
-        raise CrosspointError(f"no extracted netlist {', '.join(missing)}")
+        raise CrosspointError(f"no extracted netlist {', '.join(missing)}; the extraction step, {extracted.STEP}, writes them")
     header = [f".param vdd={corner.vdd:g}", *corner.models] + [f'.include "{path.resolve()}"' for path in paths]
     return "\n".join([title, *header, body])
 

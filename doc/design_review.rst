@@ -709,3 +709,49 @@ followed through Via1 with the pin list taken from the kit's LEF (28).
      - tests/test_antenna.py (the report from a kit folder reached by
        another path is the same text).
 
+
+11. Cases met in the characterisation budget
+============================================
+
+The cases in Table 11 were found while characterisation was made to reuse
+its work within each corner (README, section 13), each with the run that
+showed it. The work itself answers findings 29, 30 and 32 of Design review
+of the crosspoint-cells plan, section 6: targets in stage seconds with every
+search ending on today's interval (29), the side-state sweep kept whole (30)
+and one extraction step before every stage that reads a netlist (32).
+
+.. list-table:: Table 11. Cases met in the characterisation budget
+   :header-rows: 1
+   :widths: 4 14 32 8 24 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - An operating point is not the state that a lead-up leaves
+     - The first form of the reuse started each constraint trial from an
+       operating point, with the stored bit set by nodeset, in place of
+       its lead-up steps. In a probe run of both corners, CFGDFF_X1's
+       hold of D falling at typ moved from 0.259 to 0.143 ns at slews of
+       2.5074 ns, and 23 entries of that table moved by more than one
+       search interval. At 0.2 ns the hold capture's CLK to Q came out
+       603.7 ps from the operating point against 610.0 ps after the
+       lead-up, because an inner node of a keeper stack keeps -0.19 V of
+       charge from the lead-up.
+     - high
+     - Each lead-up is run once a corner and its node volts start the
+       trials through .ic lines; CLK to Q then comes out 610.05 ps.
+     - tests/test_char_reuse.py (the shared lead-up against the whole run,
+       and the operating point told apart from it).
+   * - 2
+     - A name of the contacts module hid the extraction step
+     - contacts.py has its own STEP, the 2 ps time step of its deck, so
+       the first message for a missing netlist read "the extraction step,
+       2e-12, writes it".
+     - low
+     - The step is named as extracted.STEP through the module.
+     - tests/test_contacts.py (a missing netlist and a missing driver
+       netlist name make extract).

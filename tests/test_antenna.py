@@ -14,6 +14,7 @@ import pytest
 from cases.antenna import GATE_AREA, MEASURED, REFUSED, REGION_AREA
 from crosspoint import antenna, build, cells, cli, esd
 from crosspoint.errors import CrosspointError
+from crosspoint.extracted import netlist
 
 REPO = Path(__file__).resolve().parents[1]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/nonexistent"))
@@ -319,8 +320,6 @@ def _si(text):
 
 def _devices(path):
     """(drain, gate, source, parameters) of every MOS device of an extracted netlist."""
-    if not path.is_file():
-        pytest.fail(f"no extracted netlist {path}; make char writes it")
     devices = []
     for line in path.read_text().splitlines():
         words = line.split()
@@ -353,7 +352,7 @@ def drain_source_areas(path):
 
 @pytest.mark.parametrize("cell", ["CFGLATCH_X1", "CFGDFF_X1", "MUX4C_X1"])
 def test_gate_area_equals_the_extracted_w_l(cell, library):
-    sums = gate_w_l(NETLISTS / f"{cell}.spice")
+    sums = gate_w_l(netlist(cell, NETLISTS))
     areas, _ = library
     for pin, direction, _ in cells.PORTS[cell]:
         assert areas[cell, pin].gate_um2 == pytest.approx(sums.get(pin, 0.0), abs=1e-6), pin
@@ -364,7 +363,7 @@ def test_diffusion_area_equals_the_extracted_ad_as(cell, library):
     # Magic splits a region shared by two devices between them (each of
     # sg13g2_inv_2's fingers gets half of the shared drain), so the sum of AD
     # and AS over a net's terminals counts each region once
-    sums = drain_source_areas(NETLISTS / f"{cell}.spice")
+    sums = drain_source_areas(netlist(cell, NETLISTS))
     areas, _ = library
     for pin, direction, _ in cells.PORTS[cell]:
         assert areas[cell, pin].diffusion_um2 == pytest.approx(sums.get(pin, 0.0), abs=1e-6), pin
@@ -464,6 +463,22 @@ def test_read_back_without_openroad_or_lef_fails(tmp_path):
         antenna.read_back(LEFS, tmp_path, openroad="xp-no-openroad")
     with pytest.raises(CrosspointError, match="no LEF at"):
         antenna.read_back([tmp_path / "none.lef"], tmp_path)
+
+
+def test_read_back_without_flow_home_takes_the_makefile_default(tmp_path, monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    makefile = (REPO / "Makefile").read_text()
+    assert re.search(rf"(?m)^export FLOW_HOME\s+\?= {re.escape(antenna.FLOW_HOME)}$", makefile)
+
+    read = antenna.read_back([REPO / "lef" / "CFGLATCH_X1.lef"], tmp_path)
+
+    assert [(round(area, 4), layer) for area, layer in read["CFGLATCH_X1", "WE"]["gate"]] == [(0.1716, "Metal1")]
+
+
+def test_read_back_with_a_flow_home_without_the_platform_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "flow"))
+    with pytest.raises(CrosspointError, match=r"flow folder .*flow \(FLOW_HOME\) holds no SG13G2 platform"):
+        antenna.read_back(LEFS, tmp_path)
 
 
 def test_read_back_of_a_garbled_lef_fails(tmp_path):

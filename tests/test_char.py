@@ -2,12 +2,14 @@
 # test_char.py : crosspoint char refusals and its run folders
 # ============================================================================
 
+import os
 import shutil
 from pathlib import Path
 
 import pytest
 
 from crosspoint import char
+from crosspoint.char import corner
 from crosspoint.errors import CrosspointError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -67,16 +69,22 @@ def test_merge_needs_the_committed_pin_capacitance_report(tmp_path):
 # Refused by a corner process; no Liberty written, committed files unchanged
 # ----------------------------------------------------------------------------
 
-def test_missing_netlist_names_cell_and_corner(tmp_path):
+def test_missing_netlist_names_the_extraction_step(tmp_path):
     before = _committed_copy(tmp_path)
     (tmp_path / "empty").mkdir()
 
-    with pytest.raises(CrosspointError) as raised:
+    with pytest.raises(CrosspointError, match="CFGLATCH_X1: no extracted netlist .*; the extraction step, "
+                                              "make extract, writes it"):
         _run(tmp_path, ["typ"], ["CFGLATCH_X1"], tmp_path / "empty", merge=True)
 
-    assert "CFGLATCH_X1 netlist at typ" in str(raised.value)
-    assert "no Liberty written" in str(raised.value)
+    assert not (tmp_path / "run").exists()
     assert {name: (tmp_path / "lib" / name).read_bytes() for name in before} == before
+
+
+def test_corner_process_without_its_netlist_names_the_step_and_corner(tmp_path):
+    with pytest.raises(CrosspointError, match=r"MUX4C_X1: no extracted netlist .*make extract, writes it "
+                                              r"\(corner slow\)"):
+        corner.characterise("slow", ["MUX4C_X1"], tmp_path, tmp_path / "run", os.environ["PDK_ROOT"])
 
 
 def test_failed_measure_names_cell_arc_and_corner(tmp_path):

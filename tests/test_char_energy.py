@@ -22,6 +22,7 @@ import pytest
 
 from crosspoint.char import liberty, second
 from crosspoint.char.corners import LOADS, PF, SLEWS, corner
+from crosspoint.extracted import netlist as extracted_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBS = {"typ": ROOT / "lib" / "crosspoint_typ_1p20V_25C.lib", "slow": ROOT / "lib" / "crosspoint_slow_1p08V_125C.lib"}
@@ -66,8 +67,7 @@ def simulate(name, cell, row, folder):
     """{"rise_power": energy, "fall_power": energy} of the entry's output by a second simulation."""
     root = os.environ.get("PDK_ROOT")
     assert root, "PDK_ROOT is not set"
-    netlist = EXTRACTED / f"{cell}.spice"
-    assert netlist.is_file(), f"run make first: {netlist} is missing"
+    netlist = extracted_netlist(cell, EXTRACTED)
     chosen, slew, load = corner(name, root), SLEWS[row] * NS, LOADS[HEAVY] * PF
     if cell == "CFGLATCH_X1":
         found = second.run(cell, netlist, chosen, {"D": 0, "WE": 1}, [({"D": 1}, slew), ({"D": 0}, slew)],

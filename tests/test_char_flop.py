@@ -2,6 +2,7 @@
 # test_char_flop.py : flip-flop logic, trials and pulse-width pick
 # ============================================================================
 
+from contextlib import nullcontext
 from types import SimpleNamespace
 
 import pytest
@@ -72,22 +73,24 @@ def test_flop_logic_refuses_a_start_without_the_clock():
 # ----------------------------------------------------------------------------
 
 class Recorder:
-    """A runner that keeps each trial's plan and answers from a rule on the trial's offset.
+    """A runner that keeps each trial's plan, lead-up first, and answers from a rule on the trial's offset.
 
     rule(value) gives (final Q, {output: delay}, {output: departure}); with
-    kind set, rule(value, kind) is called instead.
+    kind set, rule(value, kind) is called instead. A plan's lead-up counts
+    as judged, as Runner.lead judges it.
     """
 
     def __init__(self, rule=None, kind=False):
-        self.bench = SimpleNamespace(cell="CFGDFF_X1")
+        self.bench = SimpleNamespace(cell="CFGDFF_X1", measuring=lambda kind: nullcontext())
         self.corner = SimpleNamespace(name="typ")
         self.logic = FlopLogic()
         self.rule = rule or (lambda value: (None, {}, {}))
         self.kind = kind
         self.plans = []
+        self.references = {}
 
-    def run(self, arc, start, plan, load, keep=False, judged=None, largest_step=None):
-        self.plans.append((start, plan, judged))
+    def run(self, arc, start, plan, load, keep=False, judged=None, largest_step=None, after=()):
+        self.plans.append((start, list(after) + list(plan), len(after) + (judged or 0)))
         value = plan[-1].changes[1].offset
         final, delays, departures = self.rule(value, plan[-1].name) if self.kind else self.rule(value)
         after = {"Q": final, "QN": None if final is None else 1 - final}
@@ -190,7 +193,7 @@ def test_pushout_just_inside_and_just_past_ten_percent(kind, factor_q, factor_qn
     trials = ConstraintTrials(Recorder(pushed(factor_q, factor_qn)), kind, level, LOAD, flop_trial)
 
     assert trials.passes(SLEW, SLEW, 0.2 * NS) is passes
-    assert trials.early[(kind, SLEW, SLEW)] == EARLY
+    assert trials.early[(kind, level, SLEW, SLEW, LOAD)] == EARLY
 
 
 @pytest.mark.parametrize("kind", ["setup", "hold capture", "pulse high", "pulse low"])
@@ -314,7 +317,7 @@ class Charges:
     """A runner whose every step draws the given charge from each input that it moves."""
 
     def __init__(self, charge):
-        self.bench = SimpleNamespace(cell="CFGDFF_X1", vdd=1.2)
+        self.bench = SimpleNamespace(cell="CFGDFF_X1", vdd=1.2, measuring=lambda kind: nullcontext())
         self.corner = SimpleNamespace(name="typ")
         self.charge = charge
 
@@ -395,6 +398,9 @@ class Biased:
     def operating_point(self, levels, nodeset=None):
         self.nodesets.append(nodeset)
         return 180e-12, {"Q": self.q, "QN": 1.2 - self.q}
+
+    def measuring(self, kind):
+        return nullcontext()
 
 
 def test_leakage_sets_the_outputs_and_the_inside_nets():

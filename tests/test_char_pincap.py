@@ -16,6 +16,7 @@ import pytest
 
 from crosspoint.char import liberty, pins, second
 from crosspoint.char.corners import corner
+from crosspoint.extracted import netlist as extracted_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBS = {"typ": ROOT / "lib" / "crosspoint_typ_1p20V_25C.lib", "slow": ROOT / "lib" / "crosspoint_slow_1p08V_125C.lib"}
@@ -80,8 +81,7 @@ CASES = [
 def test_state_agrees_with_a_second_simulation(tmp_path, cell, pin, state, start, before):
     root = os.environ.get("PDK_ROOT")
     assert root, "PDK_ROOT is not set"
-    netlist = EXTRACTED / f"{cell}.spice"
-    assert netlist.is_file(), f"run make first: {netlist} is missing"
+    netlist = extracted_netlist(cell, EXTRACTED)
     steps = before + [({pin: 1 - start[pin]}, FAST), ({pin: start[pin]}, FAST)]
 
     found = second.pin_charges(cell, netlist, corner("typ", root), start, steps, LIGHT, OUTPUTS[cell], pin,

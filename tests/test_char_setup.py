@@ -16,6 +16,7 @@ from pathlib import Path
 import pytest
 
 from crosspoint.char import liberty
+from crosspoint.extracted import netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 LIB = ROOT / "lib" / "crosspoint_typ_1p20V_25C.lib"
@@ -45,7 +46,7 @@ def _entry(table, row, column=None):
 
 @pytest.fixture(scope="module")
 def latch():
-    assert NETLIST.is_file(), "run make first: build/extracted/CFGLATCH_X1.spice is missing"
+    netlist("CFGLATCH_X1", EXTRACTED)
     return liberty.read(LIB).get_groups("cell", "CFGLATCH_X1")[0]
 
 
@@ -172,7 +173,7 @@ EDGE = 2.5e-9
 
 @pytest.fixture(scope="module")
 def flop():
-    assert (EXTRACTED / "CFGDFF_X1.spice").is_file(), "run make first: build/extracted/CFGDFF_X1.spice is missing"
+    netlist("CFGDFF_X1", EXTRACTED)
     found = liberty.read(LIB).get_groups("cell", "CFGDFF_X1")
     assert found, f"{LIB} holds no CFGDFF_X1"
     return found[0]

@@ -5,7 +5,6 @@
 import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import klayout.db as kdb
@@ -17,6 +16,7 @@ from crosspoint import contacts, esd
 from crosspoint.char.corners import Corner
 from crosspoint.char.ngspice import MODELS, batch
 from crosspoint.errors import CrosspointError
+from crosspoint.extracted import netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build/gds"
@@ -44,11 +44,10 @@ def kit():
     pdk_root = os.environ.get("PDK_ROOT")
     assert pdk_root, "PDK_ROOT is not set"
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-    for path in (GDS / "MUX4C_X1.gds", GDS / "CFGLATCH_X1.gds", NETLISTS / "MUX4C_X1.spice",
-                 NETLISTS / "CFGLATCH_X1.spice"):
-        assert path.is_file(), f"{path} is missing; make library and the characterisation write it"
-    if not DRIVER.is_file():
-        subprocess.run(["signoff", "extract", "signoff/crosspoint.toml", "sg13g2_buf_1"], cwd=ROOT, check=True)
+    for path in (GDS / "MUX4C_X1.gds", GDS / "CFGLATCH_X1.gds"):
+        assert path.is_file(), f"{path} is missing; make library writes it"
+    for cell in ("MUX4C_X1", "CFGLATCH_X1", "sg13g2_buf_1"):
+        netlist(cell, NETLISTS)
     return pdk_root
 
 
@@ -256,8 +255,15 @@ def test_missing_gds(kit, tmp_path):
 
 
 def test_missing_netlist(kit, tmp_path):
-    with pytest.raises(CrosspointError, match="no extracted netlist .*CFGLATCH_X1.spice"):
+    with pytest.raises(CrosspointError, match="no extracted netlist .*CFGLATCH_X1.spice; the extraction step, "
+                                              "make extract, writes it"):
         contacts.run(["CFGLATCH_X1"], gds_dir=GDS, netlists=tmp_path, driver=DRIVER, folder=tmp_path, pdk_root=kit)
+
+
+def test_missing_driver_netlist(kit, tmp_path):
+    with pytest.raises(CrosspointError, match="no extracted driver netlist .*; the extraction step, make extract"):
+        contacts.run(["CFGLATCH_X1"], gds_dir=GDS, netlists=NETLISTS, driver=tmp_path / "sg13g2_buf_1.spice",
+                     folder=tmp_path, pdk_root=kit)
 
 
 def fake_ngspice(folder, monkeypatch, script):

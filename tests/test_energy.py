@@ -4,13 +4,13 @@
 
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from crosspoint import energy
 from crosspoint.errors import CrosspointError
+from crosspoint.extracted import netlist
 
 REPO = Path(__file__).resolve().parent.parent
 BENCHES = REPO / "benches"
@@ -184,7 +184,7 @@ def test_a_deck_naming_the_kits_schematic_cells_is_refused(tmp_path):
 
 
 def test_a_deck_whose_cell_has_no_netlist_is_refused(tmp_path):
-    with pytest.raises(CrosspointError, match="no extracted netlist"):
+    with pytest.raises(CrosspointError, match="no extracted netlist .*; the extraction step, make extract"):
         energy.standalone("title\nx1 a b VDD VSS sg13g2_buf_1\n", "typ", tmp_path, os.environ.get("PDK_ROOT", ""))
 
 
@@ -198,18 +198,12 @@ def test_a_wrong_corner_is_refused(tmp_path):
 # ----------------------------------------------------------------------------
 
 def extracted(own, kit_cells):
-    """The kit's folder, once the own cells' netlists exist and the kit cells' are extracted."""
+    """The kit's folder, once the extraction step has written the netlists of own and kit_cells."""
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         pytest.fail("PDK_ROOT is not set")
-    missing = [cell for cell in own if not (NETLISTS / f"{cell}.spice").is_file()]
-    if missing:
-        pytest.fail(f"no extracted netlist of {', '.join(missing)}; make char writes them")
-    kit = [cell for cell in kit_cells if not (NETLISTS / f"{cell}.spice").is_file()]
-    if kit:
-        done = subprocess.run(["signoff", "extract", "signoff/crosspoint.toml", *kit], cwd=REPO,
-                              capture_output=True, text=True)
-        assert done.returncode == 0, done.stderr[-2000:]
+    for cell in (*own, *kit_cells):
+        netlist(cell, NETLISTS)
     return pdk_root
 
 

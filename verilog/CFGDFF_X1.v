@@ -25,7 +25,7 @@ module CFGDFF_X1 (D, CLK, Q, QN);
         $setup(posedge D, posedge CLK, 0.137);
         $setup(negedge D, posedge CLK, 0.052);
         $hold(posedge CLK, posedge D, -0.080);
-        $hold(posedge CLK, negedge D, 0.016);
+        $hold(posedge CLK, negedge D, 0.017);
         $width(posedge CLK, 0.191);
         $width(negedge CLK, 0.166);
     endspecify

@@ -9,6 +9,7 @@ import sys
 import time
 from pathlib import Path
 
+from crosspoint import extracted
 from crosspoint.char import cells as library
 from crosspoint.char import liberty, pins
 from crosspoint.char.corners import CORNERS, RESULTS
@@ -16,18 +17,6 @@ from crosspoint.char.corners import corner as find_corner
 from crosspoint.errors import CrosspointError
 
 ROOT = Path(__file__).resolve().parents[2]
-CONFIG = "signoff/crosspoint.toml"
-
-
-def extract(names, config=CONFIG):
-    """signoff extract writes build/extracted/CELL.spice for each cell."""
-    command = ["signoff", "extract", config, *names]
-    try:
-        done = subprocess.run(command, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise CrosspointError("signoff is not on PATH, so the cells cannot be extracted") from None
-    if done.returncode:
-        raise CrosspointError(f"{' '.join(command)} failed: {(done.stderr or done.stdout).strip()[-400:]}")
 
 
 def start_corner(name, names, netlists, folder, pdk_root):
@@ -58,9 +47,13 @@ def finish_corner(name, process, log, folder, names):
     return found
 
 
-def run(corners, names=None, lib_dir="build/lib", netlists=None, folder="build/char", lef_dir="lef",
+def run(corners, names=None, lib_dir="build/lib", netlists=extracted.FOLDER, folder="build/char", lef_dir="lef",
         pdk_root=None, merge=False):
-    """Characterise the cells at every corner; write Liberty only when all corners succeeded."""
+    """Characterise the cells at every corner; write Liberty only when all corners succeeded.
+
+    The netlists are those of the extraction step, read and never written
+    here.
+    """
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise CrosspointError("PDK_ROOT is not set")
@@ -74,9 +67,8 @@ def run(corners, names=None, lib_dir="build/lib", netlists=None, folder="build/c
         for corner in chosen:
             bases[corner.name] = liberty.read(Path(lib_dir) / f"{corner.library}.lib")
         kept = pins.read(Path(lib_dir) / pins.NAME)
-    if netlists is None:
-        extract(names)
-        netlists = "build/extracted"
+    for name in names:
+        extracted.netlist(name, netlists)
 
     begun = time.monotonic()
     running = {corner.name: start_corner(corner.name, names, netlists, Path(folder) / corner.name, pdk_root)

@@ -41,21 +41,66 @@ class Runner:
 
     def __init__(self, bench, logic, corner):
         self.bench, self.logic, self.corner = bench, logic, corner
+        self.references = {}
+        self.leads = {}
 
-    def run(self, arc, start, steps, load, keep=False, judged=None, largest_step=None):
-        """Outcomes of the steps; the first judged steps (default: all) must settle as the logic says."""
+    def run(self, arc, start, steps, load, keep=False, judged=None, largest_step=None, after=()):
+        """Outcomes of the steps; the first judged steps (default: all) must settle as the logic says.
+
+        after, lead-up steps from start, is run once for every run that names
+        it, and the steps start where it leaves the cell (see lead). The
+        largest time step is then that of a run of the lead-up and the steps
+        together, unless largest_step is given.
+        """
         loads = {pin: load for pin in self.bench.outputs}
         try:
-            outcomes = stepping.run(self.bench, start, steps, loads, arc, keep=keep, largest_step=largest_step)
-            levels, state = dict(start), self.logic.initial(start)
+            levels, state, conditions, expected = dict(start), self.logic.initial(start), (), {}
+            if after:
+                levels, state, conditions, expected = self.lead(arc, start, after, load)
+                largest_step = largest_step or stepping.length(list(after) + list(steps)) / POINTS
+            outcomes = stepping.run(self.bench, levels, steps, loads, arc, keep=keep, largest_step=largest_step,
+                                    conditions=conditions)
+            for pin, level in expected.items():
+                if level is not None and outcomes[0].before[pin] != level:
+                    raise MeasureError(f"{pin} starts at {outcomes[0].before[pin]}, not at {level} where the "
+                                       "lead-up left it")
             for outcome in outcomes[:judged]:
-                for change in outcome.step.changes:
-                    levels[change.pin] = change.level
-                outputs, state = self.logic.evaluate(levels, state)
-                stepping.expect(outcome, outputs, arc)
+                state = self._judge(outcome, levels, state, arc)
         except CrosspointError as error:
             raise CrosspointError(f"{where(self.bench.cell, arc, self.corner.name)}: {error}") from None
         return outcomes, loads
+
+    def _judge(self, outcome, levels, state, arc):
+        for change in outcome.step.changes:
+            levels[change.pin] = change.level
+        outputs, state = self.logic.evaluate(levels, state)
+        stepping.expect(outcome, outputs, arc)
+        return state
+
+    def lead(self, arc, start, steps, load):
+        """(input levels, logic state, deck lines, output levels) where the steps from start leave the cell.
+
+        The steps run once, judged by the logic, and the volts of every node
+        of the cell a LEAD before their end become .ic lines. A transient
+        from those lines reaches its first edge as long after the lead-up's
+        last edge as one that ran the lead-up, and floating nodes, such as
+        those inside an off stack, keep the charge that the lead-up left.
+        """
+        key = (tuple(sorted(start.items())), load,
+               tuple((step.window, tuple((change.pin, change.level, change.slew, change.offset)
+                                         for change in step.changes)) for step in steps))
+        if key not in self.leads:
+            loads = {pin: load for pin in self.bench.outputs}
+            outcomes = stepping.run(self.bench, start, steps, loads, f"{arc} lead-up", keep=True, snapshot=True)
+            levels, state, outputs = dict(start), self.logic.initial(start), {}
+            for outcome in outcomes:
+                state = self._judge(outcome, levels, state, f"{arc} lead-up")
+                outputs = {pin: outcome.after[pin] for pin in self.bench.outputs}
+            nodes = outcomes[-1].waves.nodes
+            conditions = tuple(f".ic v({node})={volts:.9g}" for node, volts in sorted(nodes.items()))
+            self.leads[key] = (levels, state, conditions, outputs)
+        levels, state, conditions, outputs = self.leads[key]
+        return dict(levels), state, conditions, dict(outputs)
 
 
 def internal(outcome, loads, vdd):
@@ -64,16 +109,23 @@ def internal(outcome, loads, vdd):
     return {pin: energy / sharing for pin in outcome.switched}
 
 
-def grid(runner, arc, start, plan):
+def grid(runner, arc, start, plan, bound=None, lead=0):
     """Delay, slew and internal-energy tables of every output that the measured steps move.
 
     Each grid point is one transient of plan(slew, load), both in seconds and
-    farads, whose measured steps carry the edge at the grid's slew.
+    farads, whose measured steps carry the edge at the grid's slew. Its
+    first lead steps, which must not depend on the slew, are a lead-up run
+    once for each load (see Runner.lead). bound(slew, load), if given, is
+    the largest time step.
     """
     tables = {}
     for row, slew in enumerate(SLEWS):
         for column, load in enumerate(LOADS):
-            outcomes, loads = runner.run(arc, start, plan(slew * NS, load * PF), load * PF)
+            largest = bound(slew * NS, load * PF) if bound else None
+            steps = plan(slew * NS, load * PF)
+            with runner.bench.measuring("delay and slew"):
+                outcomes, loads = runner.run(arc, start, steps[lead:], load * PF, largest_step=largest,
+                                             after=steps[:lead])
             for outcome in outcomes:
                 if not outcome.step.measure:
                     continue
@@ -93,6 +145,31 @@ def grid(runner, arc, start, plan):
     return tables
 
 
+def edge_grid(runner, arc, start, related, edge):
+    """Tables of one output edge of a combinational arc, from one step of the related pin.
+
+    The step is the one of a toggle of the related pin that moves the output
+    that way, run from the operating point before it, which a combinational
+    cell reaches whichever edge came first. The largest time step stays
+    that of the two-step toggle.
+    """
+    pin, rising = edge
+    for level in (start[related], 1 - start[related]):
+        before = runner.logic.evaluate(start | {related: level}, None)[0][pin]
+        after = runner.logic.evaluate(start | {related: 1 - level}, None)[0][pin]
+        if (before, after) == (1 - rising, rising):
+            break
+    else:
+        raise CrosspointError(f"{where(runner.bench.cell, arc, runner.corner.name)}: no edge of {related} "
+                              f"makes {pin} {'rise' if rising else 'fall'}")
+
+    def toggle(slew, load):
+        return toggles(related, level, slew, load, related)
+
+    return grid(runner, arc, start | {related: level}, lambda slew, load: toggle(slew, load)[:1],
+                bound=lambda slew, load: stepping.length(toggle(slew, load)) / POINTS)
+
+
 def side_delays(runner, arc, base, sides, related, states):
     """{state: {(output, rising): delay}} at the typical slew and load, all states in one transient."""
     level = base[related]
@@ -105,7 +182,8 @@ def side_delays(runner, arc, base, sides, related, states):
             current.update(wanted)
         marks.append(len(plan))
         plan += toggles(related, level, TYPICAL_SLEW * NS, TYPICAL_LOAD * PF, f"{arc} {state}")
-    outcomes, _ = runner.run(f"{arc} side states", base, plan, TYPICAL_LOAD * PF)
+    with runner.bench.measuring("side states"):
+        outcomes, _ = runner.run(f"{arc} side states", base, plan, TYPICAL_LOAD * PF)
     found = {}
     for state, mark in zip(states, marks):
         delays = {}
@@ -129,7 +207,11 @@ def slowest_states(found, keys):
 
 
 def input_power(runner, pin, start, prefix):
-    """Supply energy of pin's rise and fall, outputs quiet, at each slew and the lightest load."""
+    """Supply energy of pin's rise and fall, outputs quiet, at each slew and the lightest load.
+
+    prefix, the steps that lead from start to the quiet state, is a lead-up
+    run once (see Runner.lead).
+    """
     rises, falls = [], []
     for slew in SLEWS:
         levels = dict(start)
@@ -137,9 +219,10 @@ def input_power(runner, pin, start, prefix):
             for change in step.changes:
                 levels[change.pin] = change.level
         level = levels[pin]
-        outcomes, _ = runner.run(f"{pin} power", start, prefix + toggles(pin, level, slew * NS, LOADS[0] * PF, "power"),
-                                 LOADS[0] * PF)
-        for outcome in outcomes[len(prefix):]:
+        with runner.bench.measuring("input energy"):
+            outcomes, _ = runner.run(f"{pin} power", start, toggles(pin, level, slew * NS, LOADS[0] * PF, "power"),
+                                     LOADS[0] * PF, after=prefix)
+        for outcome in outcomes:
             if outcome.switched:
                 raise CrosspointError(f"{where(runner.bench.cell, pin + ' power', runner.corner.name)}: "
                                       f"{', '.join(outcome.switched)} switched in a quiet state")
@@ -162,7 +245,8 @@ def capacitance(runner, pin, plans):
     found = {}
     for start, plan in plans:
         largest = 2 * min(step.window for step in plan) / POINTS
-        outcomes, _ = runner.run(f"{pin} capacitance", start, plan, LOADS[0] * PF, largest_step=largest)
+        with runner.bench.measuring("pin capacitance"):
+            outcomes, _ = runner.run(f"{pin} capacitance", start, plan, LOADS[0] * PF, largest_step=largest)
         for outcome in outcomes:
             for change in outcome.step.changes:
                 if change.pin == pin and outcome.step.state:

@@ -3,8 +3,13 @@
 # ============================================================================
 
 import re
+from contextlib import contextmanager
 from pathlib import Path
+from time import monotonic
 
+import numpy as np
+
+from crosspoint import extracted
 from crosspoint.char.ngspice import OPTIONS, POINTS
 from crosspoint.char.waves import MeasureError, Waves, pwl
 from crosspoint.errors import CrosspointError
@@ -17,8 +22,8 @@ def subcircuit_ports(path, cell):
     try:
         text = Path(path).read_text()
     except OSError:
-        raise CrosspointError(f"{cell}: no extracted netlist {path} "
-                              f"(signoff extract signoff/crosspoint.toml {cell} writes it)") from None
+        raise CrosspointError(f"{cell}: no extracted netlist {path}; the extraction step, {extracted.STEP}, "
+                              "writes it") from None
     text = re.sub(r"\n\+", " ", text)
     found = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text)
     if not found:
@@ -51,32 +56,76 @@ class Bench:
         self.session, self.cell, self.corner = session, cell, corner
         self.inputs, self.outputs, self.vdd = list(inputs), list(outputs), corner.vdd
         self.transients = 0
+        self.kind = "other"
+        self.profile = {}
         self.netlist, self.folder = Path(netlist), Path(folder)
         self.ports = subcircuit_ports(netlist, cell)
         wanted = set(self.inputs + self.outputs + ["VDD", "VSS"])
         if set(self.ports) != wanted:
             raise CrosspointError(f"{cell}: extracted ports {' '.join(self.ports)} are not "
                                   f"{' '.join(sorted(wanted))}")
-        self.deck = self._write(f"{cell}.cir", dict.fromkeys(self.inputs, 0))
-        session.load(self.deck)
+        self.titles = {}
+        self.current = None
+        self._select()
         self.saved = ([pin.lower() for pin in self.inputs + self.outputs]
                       + [f"{name}#branch" for name in [SUPPLY] + [source(pin) for pin in self.inputs]]
                       + [f"{load(pin)}#branch" for pin in self.outputs])
 
-    def _write(self, name, levels, nodeset=None):
-        lines = [f"* {self.cell} characterisation bench, corner {self.corner.name}",
-                 *self.corner.models, f'.include "{self.netlist.resolve()}"',
+    @contextmanager
+    def measuring(self, kind):
+        """Transients and ngspice seconds inside go to kind in the profile."""
+        before, self.kind = self.kind, kind
+        try:
+            yield
+        finally:
+            self.kind = before
+
+    def _count(self, runs, seconds):
+        entry = self.profile.setdefault(self.kind, {"runs": 0, "seconds": 0.0})
+        entry["runs"] += runs
+        entry["seconds"] += seconds
+
+    def _select(self, conditions=()):
+        """Make the circuit whose deck carries these .nodeset or .ic lines the current one.
+
+        Each circuit's deck is loaded once and found again by its title,
+        since ngspice numbers its circuits newest first.
+        """
+        key = tuple(conditions)
+        if key == self.current:
+            return
+        begun = monotonic()
+        if key not in self.titles:
+            title = f"* {self.cell} characterisation bench, corner {self.corner.name}"
+            title += f", state {len(self.titles)}" if key else ""
+            name = f"{self.cell}.cir" if not key else f"{self.cell}.state{len(self.titles)}.cir"
+            self.session.load(self._write(name, title, key))
+            self.titles[key] = title
+        else:
+            wanted = self.titles[key].lower()
+            numbers = [line.split("\t")[-2] for line in self.session.command("setcirc")
+                       if "\t" in line and line.split("\t")[-1].strip().lower() == wanted]
+            if len(numbers) != 1 or not numbers[0].isdigit():
+                raise CrosspointError(f"{self.cell}: ngspice holds {len(numbers)} circuits titled {wanted!r}")
+            self.session.command(f"setcirc {numbers[0]}")
+        self.current = key
+        self._count(0, monotonic() - begun)
+
+    def _write(self, name, title, conditions=()):
+        lines = [title, *self.corner.models, f'.include "{self.netlist.resolve()}"',
                  f"xdut {' '.join(port.lower() for port in self.ports)} {self.cell}",
                  f"{SUPPLY} vdd 0 {self.vdd:g}", "vvss vss 0 0"]
-        lines += [f"{source(pin)} {pin.lower()} 0 pwl(0 {levels[pin] * self.vdd:g} 1 {levels[pin] * self.vdd:g})"
-                  for pin in self.inputs]
+        lines += [f"{source(pin)} {pin.lower()} 0 pwl(0 0 1 0)" for pin in self.inputs]
         for pin in self.outputs:
             lines += [f"{load(pin)} {pin.lower()} {pin.lower()}_load 0", f"c_{pin.lower()} {pin.lower()}_load 0 1f"]
-        lines += [f".nodeset v({self._node(name)})={level * self.vdd:g}" for name, level in (nodeset or {}).items()]
-        lines += [f".option {OPTIONS}", ".end"]
+        lines += [*conditions, f".option {OPTIONS}", ".end"]
         path = self.folder / name
         path.write_text("\n".join(lines) + "\n")
         return path
+
+    def nodeset(self, levels):
+        """.nodeset lines that start the operating point at {output or internal net: level}."""
+        return tuple(f".nodeset v({self._node(name)})={level * self.vdd:g}" for name, level in levels.items())
 
     def _node(self, name):
         """A pin's node, or an internal net of the cell by its name in the netlist."""
@@ -97,16 +146,28 @@ class Bench:
         for pin in self.outputs:
             self.session.command(f"alter c_{pin.lower()} = {trial.loads[pin]:.9g}")
 
-    def run(self, trial):
-        """Waves of one transient; the trial's name goes into any error."""
+    def run(self, trial, snapshot=None):
+        """Waves of one transient; the trial's name goes into any error.
+
+        It runs in the circuit whose deck carries the trial's conditions.
+        snapshot, a time, puts the volts of every node that no source drives
+        at that time into the waves' nodes, {node: volts}.
+        """
         unknown = set(trial.start) ^ set(self.inputs)
         if unknown:
             raise CrosspointError(f"trial {trial.name}: start levels do not match the inputs")
+        self._select(trial.conditions)
         self._apply(trial)
         step = trial.largest_step or max(1e-12, trial.end / POINTS)
-        self.session.command(f"save time {' '.join(self.saved)}")
-        self.session.command(f"tran {step:.6g} {trial.end:.9g} 0 {step:.6g}")
-        self.transients += 1
+        # save adds to what earlier runs saved, so the list is cleared first
+        self.session.command("delete all")
+        self.session.command("save all" if snapshot is not None else f"save time {' '.join(self.saved)}")
+        begun = monotonic()
+        try:
+            self.session.command(f"tran {step:.6g} {trial.end:.9g} 0 {step:.6g}")
+        finally:
+            self.transients += 1
+            self._count(1, monotonic() - begun)
         try:
             time = self.session.vector("time")
             volts = {pin: self.session.vector(pin.lower()) for pin in self.inputs + self.outputs}
@@ -114,11 +175,16 @@ class Bench:
                        for name in [SUPPLY] + [source(pin) for pin in self.inputs]}
             # a load source's current flows from the output into its capacitor
             amperes |= {load(pin): self.session.vector(f"{load(pin)}#branch") for pin in self.outputs}
+            driven = {"time", "vdd", "vss", *(pin.lower() for pin in self.inputs)}
+            nodes = {name: self.session.vector(name) for name in self.session.vectors()
+                     if "#" not in name and name not in driven} if snapshot is not None else {}
         finally:
             self.session.command("destroy all")
         if time[-1] < trial.end * 0.9999:
             raise MeasureError(f"the transient stopped at {time[-1] * 1e9:.4g} ns of {trial.end * 1e9:.4g}")
-        return Waves(time, volts, amperes, self.vdd)
+        waves = Waves(time, volts, amperes, self.vdd)
+        waves.nodes = {name: float(np.interp(snapshot, time, trace)) for name, trace in nodes.items()}
+        return waves
 
     def operating_point(self, levels, nodeset=None):
         """(Power from every source, output volts) with the inputs held at levels.
@@ -127,19 +193,17 @@ class Bench:
         their drivers draw from VDD.
 
         A stored state is found through nodeset, {output or internal net:
-        level}, on a deck of its own; the bench's deck is loaded again
-        afterwards.
+        level}, in a circuit of its own.
         """
-        if nodeset:
-            self.session.load(self._write(f"{self.cell}.state.cir", levels, nodeset))
+        self._select(self.nodeset(nodeset or {}))
         for pin in self.inputs:
             volts = levels[pin] * self.vdd
             self.session.command(f"alter @{source(pin)}[pwl] = [ 0 {volts:g} 1 {volts:g} ]")
+        begun = monotonic()
         try:
             self.session.command("op")
         finally:
-            if nodeset:
-                self.session.load(self.deck)
+            self._count(1, monotonic() - begun)
         try:
             power = -self.vdd * float(self.session.vector(f"{SUPPLY}#branch")[0])
             power -= sum(levels[pin] * self.vdd * float(self.session.vector(f"{source(pin)}#branch")[0])

@@ -149,28 +149,31 @@ def latch_capacitance_plans(pin):
 
 
 def constraint_trial(runner, kind, level, constrained, related, value, load):
-    """One setup, hold or pulse trial; (outcome, the levels the outputs must end at)."""
+    """One setup, hold or pulse trial; (outcome, the levels the outputs must end at).
+
+    The lead-up of a pulse trial, which closes the latch over 1 - level and
+    moves D to level, is run once and shared (see Runner.lead).
+    """
+    start = {"D": 1 - level, "WE": 1}
+    lead = []
     if kind == "setup":
         # D moves to level, WE closes value later
-        start = {"D": 1 - level, "WE": 1}
         changes = [Change("D", level, constrained, 0.0), Change("WE", 0, related, value)]
-        plan = [Step(changes, abs(value) + window(constrained + related, load), "setup", timed=0)]
+        step = Step(changes, abs(value) + window(constrained + related, load), "setup", timed=0)
         held = level
     elif kind == "hold":
         # WE closes over 1 - level, D moves to level value later
-        start = {"D": 1 - level, "WE": 1}
         changes = [Change("WE", 0, related, 0.0), Change("D", level, constrained, value)]
-        plan = [Step(changes, abs(value) + window(constrained + related, load), "hold", timed=None)]
+        step = Step(changes, abs(value) + window(constrained + related, load), "hold", timed=None)
         held = 1 - level
     else:
         # a WE pulse of width value writes level over 1 - level
-        start = {"D": 1 - level, "WE": 1}
-        plan = [quick({"WE": 0}, "close", load), quick({"D": level}, "D", load),
-                Step([Change("WE", 1, constrained, 0.0), Change("WE", 0, constrained, value)],
-                     value + window(constrained, load), "pulse", timed=0)]
+        lead = [quick({"WE": 0}, "close", load), quick({"D": level}, "D", load)]
+        step = Step([Change("WE", 1, constrained, 0.0), Change("WE", 0, constrained, value)],
+                    value + window(constrained, load), "pulse", timed=0)
         held = level
-    outcomes, _ = runner.run(f"{kind} of D {'rising' if level else 'falling'}", start, plan, load,
-                             keep=kind == "hold", judged=len(plan) - 1)
+    outcomes, _ = runner.run(f"{kind} of D {'rising' if level else 'falling'}", start, [step], load,
+                             keep=kind == "hold", judged=0, after=lead)
     return outcomes[-1], {"Q": held, "QN": 1 - held}
 
 
@@ -185,20 +188,30 @@ class ConstraintTrials:
     trial is the cell's trial, constraint_trial for the latch and flop_trial
     for the flip-flop. variants are the trial kinds that must all pass for a
     value of this kind, in the order tried (default: the kind alone).
+
+    The references live on the runner, so every table of the cell shares
+    them. written, {trial kind: level written for a D edge to level}, names
+    the kinds whose reference is a clock edge writing that level with D
+    settled; at the same slews they share it whatever their kind.
     """
 
-    def __init__(self, runner, kind, level, load, trial=None, variants=None):
+    def __init__(self, runner, kind, level, load, trial=None, variants=None, written=None):
         self.runner, self.kind, self.level, self.load = runner, kind, level, load
         self.trial = trial or constraint_trial
         self.variants = tuple(variants or (kind,))
-        self.early = {}
+        self.written = written or {}
+        self.early = runner.references
         self.count = 0
 
     def reference(self, variant, constrained, related):
-        key = (variant, constrained, related)
+        if variant in self.written:
+            key = ("writes", self.written[variant](self.level), constrained, related, self.load)
+        else:
+            key = (variant, self.level, constrained, related, self.load)
         if key not in self.early:
             far = 2 * ramp(constrained + related) + window(QUICK * NS, self.load)
-            outcome, held = self.trial(self.runner, variant, self.level, constrained, related, far, self.load)
+            with self.runner.bench.measuring("early-data references"):
+                outcome, held = self.trial(self.runner, variant, self.level, constrained, related, far, self.load)
             self.count += 1
             if outcome.after != held:
                 raise CrosspointError(f"{arcs.where(self.runner.bench.cell, variant, self.runner.corner.name)}: "
@@ -221,13 +234,13 @@ class ConstraintTrials:
         return pushout_passes(captured, outcome.delay, self.reference(variant, constrained, related))
 
 
-def constraint_table(runner, kind, level, first, trial=None, variants=None):
+def constraint_table(runner, kind, level, first, trial=None, variants=None, profiled="setup and hold", written=None):
     """4 by 4 table (rows: D or clock slew, columns: clock slew), each entry searched from its neighbours.
 
     The search starts at the entry to the left, or the one above in the first
     column, or, with both, at the plane through the three neighbours.
     """
-    trials = ConstraintTrials(runner, kind, level, LOADS[0] * PF, trial, variants)
+    trials = ConstraintTrials(runner, kind, level, LOADS[0] * PF, trial, variants, written)
     columns = CONSTRAINTS if not kind.startswith("pulse") else (None,)
     table = [[None] * len(columns) for _ in CONSTRAINTS]
     for row, constrained in enumerate(CONSTRAINTS):
@@ -244,7 +257,8 @@ def constraint_table(runner, kind, level, first, trial=None, variants=None):
                 start = first
             width = WIDTH + WIDTH_PER_SLEW * max(constrained_s, related_s)
             try:
-                value, _ = search(lambda trial: trials.passes(constrained_s, related_s, trial), start, width)
+                with runner.bench.measuring(profiled):
+                    value, _ = search(lambda trial: trials.passes(constrained_s, related_s, trial), start, width)
             except CrosspointError as error:
                 raise CrosspointError(f"{arcs.where(runner.bench.cell, kind, runner.corner.name)} at slews "
                                       f"{constrained} and {related or constrained} ns: {error}") from None
@@ -252,17 +266,18 @@ def constraint_table(runner, kind, level, first, trial=None, variants=None):
     return table, trials.count
 
 
-def setup_and_hold(runner, found, clock, edge, trial=None, variants=None):
+def setup_and_hold(runner, found, clock, edge, trial=None, variants=None, written=None):
     """Setup and hold tables of D against the clock edge that closes the cell.
 
     variants, {kind: trial kinds}, names the trials that must all pass for
-    each kind of table, as ConstraintTrials takes them.
+    each kind of table, and written the trial kinds that share references,
+    as ConstraintTrials takes them.
     """
     for kind, first in (("setup", FIRST_SETUP), ("hold", FIRST_HOLD)):
         tables = {}
         for level, name in ((1, "rise_constraint"), (0, "fall_constraint")):
             tables[name], found["counts"][f"{kind} {name}"] = constraint_table(
-                runner, kind, level, first, trial, (variants or {}).get(kind))
+                runner, kind, level, first, trial, (variants or {}).get(kind), written=written)
         found["constraints"].append({"pin": "D", "related": clock, "type": f"{kind}_{edge}", "tables": tables})
 
 
@@ -277,7 +292,8 @@ def pulse_widths(runner, found, kind, trial=None):
     """Least pulse of the kind at each clock slew, writing either level."""
     widths = {}
     for level in (1, 0):
-        table, found["counts"][f"{kind} writing {level}"] = constraint_table(runner, kind, level, FIRST_PULSE, trial)
+        table, found["counts"][f"{kind} writing {level}"] = constraint_table(runner, kind, level, FIRST_PULSE, trial,
+                                                                             profiled="pulse width")
         widths[level] = [line[0] for line in table]
     return widest(widths[1], widths[0])
 
@@ -326,7 +342,8 @@ def leakage_state(bench, corner, levels, outputs, when, nodeset=True, inside=Non
     inside, {internal net: level}, is set by nodeset beside the outputs, for
     a stored bit that the outputs do not feed back to.
     """
-    power, volts = bench.operating_point(levels, outputs | (inside or {}) if nodeset else None)
+    with bench.measuring("leakage"):
+        power, volts = bench.operating_point(levels, outputs | (inside or {}) if nodeset else None)
     for pin, level in outputs.items():
         if abs(volts[pin] - level * bench.vdd) > 0.1 * bench.vdd:
             raise CrosspointError(f"{arcs.where(bench.cell, 'leakage', corner.name)}: {pin} is {volts[pin]:.3g} V "
@@ -349,6 +366,10 @@ FLOP_START = {"D": 0, "CLK": 0}
 # of 18.6 ps on CLK and 96.6 ps on D, D falling 44 ps before the edge
 # spoiled a write of 1 where the quiet trial alone had passed 51 ps.
 FLOP_VARIANTS = {"hold": ("hold capture", "hold")}
+
+# A setup trial of D rising and a hold capture of D falling both time a CLK
+# rise that writes 1 over 0 with D settled, so their references are one run.
+FLOP_WRITTEN = {"setup": lambda level: level, "hold capture": lambda level: 1 - level}
 
 
 def store(level, load=LOADS[0] * PF):
@@ -389,47 +410,48 @@ def flop_trial(runner, kind, level, constrained, related, value, load):
     """One setup, hold or pulse trial of the flip-flop; (outcome, the levels the outputs must end at).
 
     Each first stores 1 - level, but a hold capture stores level and then
-    writes 1 - level over it. Setup, pulse and hold-capture trials time the
-    CLK rise that moves the outputs.
+    writes 1 - level over it. The steps before the measured one are a
+    lead-up, run once and shared (see Runner.lead). Setup, pulse and
+    hold-capture trials time the CLK rise that moves the outputs.
     """
     stored = level if kind == "hold capture" else 1 - level
     start = {"D": stored, "CLK": 0}
-    plan = [store(stored, load)]
+    lead = [store(stored, load)]
     if kind == "setup":
         # D moves to level, CLK rises value later
         changes = [Change("D", level, constrained, 0.0), Change("CLK", 1, related, value)]
-        plan += [quick({"CLK": 0}, "CLK-", load),
-                 Step(changes, abs(value) + window(constrained + related, load), "setup", timed=1)]
+        lead += [quick({"CLK": 0}, "CLK-", load)]
+        step = Step(changes, abs(value) + window(constrained + related, load), "setup", timed=1)
         held = level
     elif kind == "hold":
         # CLK rises over a stored 1 - level, D moves to level value later
         changes = [Change("CLK", 1, related, 0.0), Change("D", level, constrained, value)]
-        plan += [quick({"CLK": 0}, "CLK-", load),
-                 Step(changes, abs(value) + window(constrained + related, load), "hold", timed=None)]
+        lead += [quick({"CLK": 0}, "CLK-", load)]
+        step = Step(changes, abs(value) + window(constrained + related, load), "hold", timed=None)
         held = 1 - level
     elif kind == "hold capture":
         # CLK rises on D = 1 - level over a stored level, D moves to level value later
         changes = [Change("CLK", 1, related, 0.0), Change("D", level, constrained, value)]
-        plan += [quick({"CLK": 0}, "CLK-", load), quick({"D": 1 - level}, "D", load),
-                 Step(changes, abs(value) + window(constrained + related, load), "hold capture", timed=0)]
+        lead += [quick({"CLK": 0}, "CLK-", load), quick({"D": 1 - level}, "D", load)]
+        step = Step(changes, abs(value) + window(constrained + related, load), "hold capture", timed=0)
         held = 1 - level
     elif kind == "pulse high":
         # a CLK pulse high of width value passes level from the master
         changes = [Change("CLK", 1, constrained, 0.0), Change("CLK", 0, constrained, value)]
-        plan += [quick({"CLK": 0}, "CLK-", load), quick({"D": level}, "D", load),
-                 Step(changes, value + window(constrained, load), "pulse high", timed=0)]
+        lead += [quick({"CLK": 0}, "CLK-", load), quick({"D": level}, "D", load)]
+        step = Step(changes, value + window(constrained, load), "pulse high", timed=0)
         held = level
     elif kind == "pulse low":
         # a CLK pulse low of width value lets the master take level
         changes = [Change("CLK", 0, constrained, 0.0), Change("CLK", 1, constrained, value)]
-        plan += [quick({"D": level}, "D", load),
-                 Step(changes, value + window(constrained, load), "pulse low", timed=1)]
+        lead += [quick({"D": level}, "D", load)]
+        step = Step(changes, value + window(constrained, load), "pulse low", timed=1)
         held = level
     else:
         raise CrosspointError(f"{arcs.where(runner.bench.cell, kind, runner.corner.name)}: "
                               "not a constraint of the flip-flop")
-    outcomes, _ = runner.run(f"{kind} of D {'rising' if level else 'falling'}", start, plan, load,
-                             keep=kind == "hold", judged=len(plan) - 1)
+    outcomes, _ = runner.run(f"{kind} of D {'rising' if level else 'falling'}", start, [step], load,
+                             keep=kind == "hold", judged=0, after=lead)
     return outcomes[-1], {"Q": held, "QN": 1 - held}
 
 
@@ -438,14 +460,14 @@ def flop(bench, corner):
     found = {"timing": [], "constraints": [], "power": [], "leakage": [], "pins": {}, "counts": {}}
 
     # CLK to Q and QN, rising edge
-    clocked = arcs.grid(runner, "CLK to Q", FLOP_START, flop_write_plan)
+    clocked = arcs.grid(runner, "CLK to Q", FLOP_START, flop_write_plan, lead=3)
     found["timing"] += [timing(pin, "CLK", "rising_edge", "non_unate", None, clocked[(pin, 1)], clocked[(pin, 0)])
                         for pin in ("Q", "QN")]
     found["power"] += [power(pin, "CLK", None, clocked[(pin, 1)]["energy"], clocked[(pin, 0)]["energy"])
                        for pin in ("Q", "QN")]
 
     # setup and hold of D against CLK rising, least CLK pulse high and low
-    setup_and_hold(runner, found, "CLK", "rising", flop_trial, FLOP_VARIANTS)
+    setup_and_hold(runner, found, "CLK", "rising", flop_trial, FLOP_VARIANTS, FLOP_WRITTEN)
     widths = {"rise_constraint": pulse_widths(runner, found, "pulse high", flop_trial),
               "fall_constraint": pulse_widths(runner, found, "pulse low", flop_trial)}
     found["constraints"].append({"pin": "CLK", "related": "CLK", "type": "min_pulse_width", "tables": widths})
@@ -477,7 +499,10 @@ DATA = ("A0", "A1", "A2", "A3")
 
 
 def mux_arc(runner, found, related, base, sides, when, sense):
-    """Slowest side state at the typical point, then the grid for it, for each output edge."""
+    """Slowest side state at the typical point, then the grid for it, for each output edge.
+
+    A state that is slowest for one edge only is run for that edge alone.
+    """
     states = list(itertools.product((0, 1), repeat=len(sides)))
     arc = f"{related} to X when {when}"
     delays = arcs.side_delays(runner, arc, base, sides, related, states)
@@ -488,7 +513,12 @@ def mux_arc(runner, found, related, base, sides, when, sense):
     grids = {}
     for state in dict.fromkeys(picked.values()):
         start = dict(base) | dict(zip(sides, state))
-        grids[state] = arcs.grid(runner, arc, start, lambda slew, load: toggles(related, base[related], slew, load, related))
+        edges = [key for key, chosen in picked.items() if chosen == state]
+        if len(edges) == 1:
+            grids[state] = arcs.edge_grid(runner, arc, start, related, edges[0])
+        else:
+            grids[state] = arcs.grid(runner, arc, start,
+                                     lambda slew, load: toggles(related, base[related], slew, load, related))
     rise, fall = grids[picked[("X", 1)]][("X", 1)], grids[picked[("X", 0)]][("X", 0)]
     side = {"pins": list(sides), "rise": list(picked[("X", 1)]), "fall": list(picked[("X", 0)]),
             "delays": [[list(state), values[("X", 1)], values[("X", 0)]] for state, values in delays.items()]}

@@ -9,6 +9,7 @@ import sys
 import time
 from pathlib import Path
 
+from crosspoint import extracted
 from crosspoint.char import cells as library
 from crosspoint.char.bench import Bench
 from crosspoint.char.corners import RESULTS
@@ -16,11 +17,29 @@ from crosspoint.char.corners import corner as find_corner
 from crosspoint.char.ngspice import Session
 from crosspoint.errors import CrosspointError
 
+# profile rows in this order; leakage counts operating points, the rest transients
+KINDS = ("delay and slew", "side states", "setup and hold", "pulse width", "early-data references",
+         "pin capacitance", "input energy", "leakage", "other")
+
+
+def profile_lines(corner_name, cell, profile):
+    """char.log rows of one cell's profile: runs and ngspice seconds of each kind of measurement."""
+    unknown = set(profile) - set(KINDS)
+    if unknown:
+        raise CrosspointError(f"{cell} profile at {corner_name}: unknown kind {', '.join(sorted(unknown))}")
+    return [f"{corner_name}: {cell}: profile {kind:<22} {profile[kind]['runs']:>5} "
+            f"{'operating points' if kind == 'leakage' else 'transients':<16} {profile[kind]['seconds']:7.1f} s"
+            for kind in KINDS if kind in profile]
+
 
 def characterise(corner_name, names, netlists, folder, pdk_root):
     """{cell: measured tables} of every named cell, in one ngspice session."""
     corner = find_corner(corner_name, pdk_root)
     names = library.known(names)
+    try:
+        paths = {name: extracted.netlist(name, netlists) for name in names}
+    except CrosspointError as error:
+        raise CrosspointError(f"{error} (corner {corner_name})") from None
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     session = Session(pdk_root, folder / "ngspice.log")
@@ -28,13 +47,9 @@ def characterise(corner_name, names, netlists, folder, pdk_root):
     try:
         for name in names:
             procedure, view = library.CELLS[name]
-            netlist = Path(netlists) / f"{name}.spice"
-            if not netlist.is_file():
-                raise CrosspointError(f"{name} netlist at {corner_name}: no extracted netlist {netlist} "
-                                      f"(signoff extract signoff/crosspoint.toml {name} writes it)")
             begun = time.monotonic()
             try:
-                bench = Bench(session, name, netlist, view["inputs"], view["outputs"], corner, folder)
+                bench = Bench(session, name, paths[name], view["inputs"], view["outputs"], corner, folder)
                 found[name] = procedure(bench, corner)
             except CrosspointError as error:
                 if str(error).startswith(name):
@@ -42,6 +57,7 @@ def characterise(corner_name, names, netlists, folder, pdk_root):
                 raise CrosspointError(f"{name} bench at {corner_name}: {error}") from None
             print(f"{corner_name}: {name}: {bench.transients} transients, "
                   f"{time.monotonic() - begun:.0f} s", flush=True)
+            print("\n".join(profile_lines(corner_name, name, bench.profile)), flush=True)
     finally:
         session.close()
     return found

@@ -117,6 +117,18 @@ class Session:
             raise CrosspointError(f"ngspice: vector {name} holds a value that is not a number")
         return values
 
+    def vectors(self):
+        """Names of the vectors of the current plot."""
+        self.spice.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.spice.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+        names = self.spice.ngSpice_AllVecs(self.spice.ngSpice_CurPlot())
+        found = []
+        while names and names[len(found)]:
+            found.append(names[len(found)].decode())
+        if not found:
+            raise CrosspointError("ngspice: the current plot holds no vector")
+        return found
+
     def close(self):
         self.log.close()
 

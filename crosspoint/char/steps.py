@@ -59,7 +59,7 @@ def level_at(waves, pin, time):
     return 0 if volts <= SETTLED else 1 if volts >= 1 - SETTLED else None
 
 
-def sequence(start, steps, loads, name, largest_step=None):
+def sequence(start, steps, loads, name, largest_step=None, conditions=()):
     """The trial and each step's (edges, begin, end); largest_step, if given, bounds the time step."""
     levels, edges, spans = dict(start), [], []
     time = LEAD
@@ -75,13 +75,24 @@ def sequence(start, steps, loads, name, largest_step=None):
         edges += made
         spans.append((made, begin, time + step.window))
         time += step.window
-    return Trial(dict(start), edges, dict(loads), time, name=name, largest_step=largest_step), spans
+    return Trial(dict(start), edges, dict(loads), time, name=name, largest_step=largest_step,
+                 conditions=tuple(conditions)), spans
 
 
-def run(bench, start, steps, loads, name, keep=False, largest_step=None):
-    """Outcomes of every step of one transient; largest_step, if given, bounds the time step."""
-    trial, spans = sequence(start, steps, loads, name, largest_step)
-    waves = bench.run(trial)
+def length(steps):
+    """The length of a transient of these steps."""
+    return LEAD + sum(step.window for step in steps)
+
+
+def run(bench, start, steps, loads, name, keep=False, largest_step=None, conditions=(), snapshot=False):
+    """Outcomes of every step of one transient; largest_step, if given, bounds the time step.
+
+    conditions are deck lines of the circuit that the transient starts in
+    (see Bench.run). With snapshot, the waves also hold the volts of every
+    node a LEAD before the end.
+    """
+    trial, spans = sequence(start, steps, loads, name, largest_step, conditions)
+    waves = bench.run(trial, snapshot=trial.end - LEAD if snapshot else None)
     outcomes = []
     for step, (edges, begin, end) in zip(steps, spans):
         before = {pin: level_at(waves, pin, begin) for pin in bench.outputs}

@@ -39,7 +39,11 @@ class Edge:
 
 @dataclass
 class Trial:
-    """A transient run from the operating point of the start levels."""
+    """A transient run from the operating point of the start levels.
+
+    conditions are .nodeset or .ic lines of the deck that the operating
+    point is found in, for a state that the start levels leave open.
+    """
 
     start: dict
     edges: list
@@ -47,6 +51,7 @@ class Trial:
     end: float
     name: str = ""
     largest_step: float = None
+    conditions: tuple = ()
 
 
 def pwl(level, edges, vdd):
@@ -68,6 +73,7 @@ class Waves:
 
     def __init__(self, time, volts, amperes, vdd):
         self.time, self.volts, self.amperes, self.vdd = time, volts, amperes, vdd
+        self.nodes = {}
         if len(time) < 2 or not np.all(np.diff(time) >= 0):
             raise MeasureError("the transient holds no usable time axis")
 

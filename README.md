@@ -146,14 +146,14 @@ The timing and leakage below are read from lib/crosspoint_typ_1p20V_25C.lib, wri
 |---|---|---|
 | CLK to Q, rise and fall (ps) | 215.4, 278.7 | 220.3, 213.9 |
 | CLK to QN, rise and fall (ps) | 376.0, 308.1 | no QN |
-| setup of D to CLK rising, D rise and fall (ps) | 137.4, 51.7 | 126.1, 120.7 |
-| hold of D to CLK rising, D rise and fall (ps) | -80.4, 16.0 | -71.6, -42.8 |
+| setup of D to CLK rising, D rise and fall (ps) | 137.4, 52.3 | 126.1, 120.7 |
+| hold of D to CLK rising, D rise and fall (ps) | -80.4, 16.7 | -71.6, -42.8 |
 | least CLK pulse, high and low (ps) | 190.8, 166.2 | 211.6, 244.1 |
 | leakage, least to greatest of 8 states (pW) | 146.8 to 197.0 | 474.0 to 593.7 |
 | leakage, mean (pW) | 176.0 | 543.3 |
 | input capacitance of D and CLK, greatest state (fF) | 4.441, 5.314 | 1.781, 3.169 |
 
-D drives the master node through the transmission gate, so its load is 4.44 fF while CLK is low and 0.97 fF while CLK is high (lib/pin_capacitance.txt). CLK's greatest load is on the edge that writes 1 over a stored 0. The hold of a falling D is positive because CLKB, which closes the master gate's NMOS, lags CLK by the clock inverter. In a chain of CFGDFF_X1 it lies far below the clock-to-Q delay of the stage before (215.4 and 278.7 ps at this point). The hold entries follow the 10% rule of section 13, which the kit's Liberty does not state. So they hold back until the written bit arrives within 10% of its early-data delay, and at slow D edges they grow long (1.476 ns at a D slew of 2.5074 ns and a CLK slew of 0.0186 ns).
+D drives the master node through the transmission gate, so its load is 4.44 fF while CLK is low and 0.97 fF while CLK is high (lib/pin_capacitance.txt). CLK's greatest load is on the edge that writes 1 over a stored 0. The hold of a falling D is positive because CLKB, which closes the master gate's NMOS, lags CLK by the clock inverter. In a chain of CFGDFF_X1 it lies far below the clock-to-Q delay of the stage before (215.4 and 278.7 ps at this point). The hold entries follow the 10% rule of section 13, which the kit's Liberty does not state. So they hold back until the written bit arrives within 10% of its early-data delay, and at slow D edges they grow long (1.503 ns at a D slew of 2.5074 ns and a CLK slew of 0.0186 ns).
 
 The write energy and the leakage per stored bit against sg13g2_dfrbpq_1, with RESET_B tied to the kit cell's own supply, come from the bench energy_CFGDFF_X1 (section 14), in the `signoff run` of this version on this machine. Energy is over whole write cycles with 10 fF on Q, from the cell's supply and those of its D and CLK drivers, averaged over a write of 1 and a write of 0, less C V^2 / 2 of the load. QN is unloaded, because the kit cell has no QN.
 
@@ -231,8 +231,8 @@ Timing and leakage from the typical Liberty files, at 0.0966 ns and 10 fF as for
 
 | Figure (typ, 1.2 V, 25 C) | MUX4C_X1 | sg13g2_mux4_1 |
 |---|---|---|
-| A0 to X with S0 = S1 = 0, rise and fall (ps) | 203.2, 242.2 | 202.5, 223.9 |
-| X slew, rise and fall (ps) | 73.8, 74.0 | 61.5, 58.7 |
+| A0 to X with S0 = S1 = 0, rise and fall (ps) | 203.2, 242.3 | 202.5, 223.9 |
+| X slew, rise and fall (ps) | 73.7, 74.3 | 61.5, 58.7 |
 | leakage, least to greatest of 64 states (pW) | 117.2 to 230.4 | 346.8 to 578.4 |
 | leakage, mean (pW) | 174.9 | 465.0 |
 | input capacitance of A0, A1, A2, A3, greatest state (fF) | 4.734, 5.097, 5.179, 5.560 | 3.110, 3.105, 3.106, 3.174 |
@@ -376,7 +376,9 @@ make
 make check
 ```
 
-`make` builds the library. It creates the Python 3.12 virtual environment in build/venv, compares template.yaml with the kit, draws the cells with their LEF views into build/gds and build/lef, merges them into build/cells.gds, runs esdcheck and the pin-access check on the library and on the kit, compares the antenna measurement with the kit's LEF, and characterises the cells at typ and slow into build/lib, with Verilog views into build/verilog. `make check` runs the pytest suite and then `signoff run signoff/crosspoint.toml`; some tests read build/, so `make` comes first.
+`make` builds the library. It creates the Python 3.12 virtual environment in build/venv, compares template.yaml with the kit, draws the cells with their LEF views into build/gds and build/lef, merges them into build/cells.gds, runs esdcheck and the pin-access check on the library and on the kit, compares the antenna measurement with the kit's LEF, extracts the cells and the kit cells that the benches use into build/extracted, and characterises the cells at typ and slow into build/lib, with Verilog views into build/verilog. `make check` runs the pytest suite and then `signoff run signoff/crosspoint.toml`; some tests read build/, so `make` comes first.
+
+The kit is found through PDK_ROOT and the OpenROAD flow scripts through FLOW_HOME. The Makefile gives them the folders of this machine, /opt/pdk and /opt/orfs/flow, where they are not set, and exports them to every command, so a shell that sets neither builds the same. The read-back of the antenna data and tile/pairs/run.sh take the same flow folder when FLOW_HOME is not set.
 
 The make targets are listed below.
 
@@ -391,17 +393,18 @@ The make targets are listed below.
 | antenna | `crosspoint antenna`: the antenna measurement that writes the library's LEF, run on the kit's GDS and compared with the kit's LEF on every signal pin (build/reports/antenna_kit.txt); fails on any pin that differs by more than the LEF's rounding |
 | reports | esd, pinaccess and antenna, then copies esd_kit.txt, antenna_kit.txt, pinaccess.txt and pinaccess_kit.txt to reports/ |
 | library | venv, template-check, cells, merge, esd, pinaccess and antenna; marks the drawing done in build/library.done |
+| extract | library where needed, then one `signoff extract` of the cells in CELLS and of sg13g2_buf_1, sg13g2_dlhq_1, sg13g2_dfrbpq_1 and sg13g2_mux4_1 into build/extracted, marked done in build/extract.done; these are the only netlists that char, contacts and the tests read, and no later stage extracts |
 | pairs | library where build/library.done is missing or older than the sources, then `tile/pairs/run.sh`, the routed block of abutted pairs (build/pairs, report build/pairs/route_report.txt), which fails on any detail-route violation or broken abutment |
-| char | library where build/library.done is missing or older than the sources, then `crosspoint char` at typ and slow into build/lib (the Liberty files and pin_capacitance.txt) and `crosspoint verilog` from the committed typical Liberty into build/verilog |
+| char | extract where build/extract.done is missing or older than the drawing, then `crosspoint char` at typ and slow into build/lib (the Liberty files and pin_capacitance.txt) and `crosspoint verilog` from the committed typical Liberty into build/verilog |
 | views | copies the Liberty files and pin_capacitance.txt from build/lib to lib/ and writes verilog/ from the typical Liberty, after a full char run |
 | char-cells | `crosspoint char --cells $(CHAR)` merged into lib/, then verilog/ (for example `make char-cells CHAR=MUX4C_X1`) |
-| contacts | library where needed, `signoff extract` of the cells and sg13g2_buf_1, then `crosspoint contacts` (build/reports/contact_current.txt), the current through each rail-tied source contact |
+| contacts | extract where needed, then `crosspoint contacts` (build/reports/contact_current.txt), the current through each rail-tied source contact |
 | all | char, with the library drawn first where it needs to be (the default) |
-| test | pytest on tests/ |
+| test | extract where needed, then pytest on tests/ |
 | check | test, then `signoff run signoff/crosspoint.toml` |
 | clean | removes build/ |
 
-Every cache is kept under build/, so the build does not depend on HOME. CI runs `bash .ci/run`, which installs the Debian packages it uses and then runs `make venv`, `make library`, `make char`, `make contacts`, `make pairs` and `make check` with an empty HOME, printing the time of each stage, the core count, the transients of each corner, the esdcheck report of the library, the contact-current report, the pending list and the ten slowest tests.
+Every cache is kept under build/, so the build does not depend on HOME. CI runs `bash .ci/run`, which installs the Debian packages it uses and then runs `make venv`, `make library`, `make extract`, `make char`, `make contacts`, `make pairs` and `make check` with an empty HOME, printing the time of each stage, the core count, the transients of each corner, the esdcheck report of the library, the contact-current report, the pending list and the ten slowest tests.
 
 The stage times of the CI run of commit 56c61eb, on a clean clone with 2 cores, CI=true and an empty HOME, are given below beside the budget of crosspoint-cells architecture, section 13, and the CI run of commit 77be071, the last before CFGDFF_X1. The routed pairs stand where the budget has the routing tile.
 
@@ -539,7 +542,7 @@ The ratio follows from the wire: 400.955 um x 0.2 um is 80.191 um2, and with the
 
 ## 13. Characterisation
 
-`crosspoint char` writes the Liberty files of the library from the netlists that `signoff extract signoff/crosspoint.toml CELL` writes to build/extracted, so the tables come from the same C-only extraction that signoff simulates again. Each corner runs as a process of its own with one ngspice session (libngspice, one thread) and its run folder build/char/CORNER, and the corners run side by side. Every arc of every cell is simulated inside that session. The Liberty files are built and written through liberty-parser, and they are written only when every corner has finished without an error.
+`crosspoint char` writes the Liberty files of the library from the netlists in build/extracted, so the tables come from the same C-only extraction that signoff simulates again. Those netlists are written by the extraction step, `make extract`, one `signoff extract signoff/crosspoint.toml` of every cell and of the kit cells that the benches and tests use. `signoff extract` works in a folder named after the first cell it is given, so two extractions side by side would share it, and char, contacts and the tests only read its netlists. A missing netlist stops each of them with a message that names the step. Each corner runs as a process of its own with one ngspice session (libngspice, one thread) and its run folder build/char/CORNER, and the corners run side by side. Every arc of every cell is simulated inside that session. The Liberty files are built and written through liberty-parser, and they are written only when every corner has finished without an error.
 
 ```
 crosspoint char --corner typ --corner slow --lib build/lib
@@ -576,15 +579,27 @@ Setup and hold of D against the falling WE and the least WE pulse are searched b
 
 CFGDFF_X1 is timed the same way against the rising CLK. Its arcs are CLK to Q and QN (rising_edge), setup_rising and hold_rising of D, and the least CLK pulse high and low, each pulse entry the larger of the widths that write 1 and write 0. The hold of a flip-flop takes two trials, and both must pass. In the first, CLK stores the bit that is already held and D moves after the edge, and Q and QN may stray at most 10% of the swing. In the second, CLK writes the other bit and D moves after the edge, and the bit must be stored with the clock-to-output delay within 10% of its value when D moves late. With the first trial alone, signoff's arcs check failed four hold entries, two at each corner, because it clocks in a new bit: at the entry of -51.5 ps the cell still failed at -44.3 ps, starting from D = 1, CLK = 0 and Q = 0. D's input power is taken with CLK low, where D drives the master node, and its capacitance while CLK is low and high over each stored level. CLK's capacitance is taken on edges that keep the stored bit and on edges that write 1 over 0 and 0 over 1.
 
+### Reuse of work within a corner
+
+Characterisation is bound to one ngspice session a corner, so its time is cut by simulating less, never by a coarser search interval, time step or side-state sweep. Three kinds of work are shared inside a corner.
+
+- **Lead-ups.** The steps that lead up to a constraint trial (storing a bit, closing the latch, moving D) are the same for every trial of a search and for many searches. Each distinct lead-up is run once a corner, judged by the cell's logic, and the volts of every node of the cell 0.2 ns before its end become `.ic` lines of a circuit of its own. A trial then starts in that circuit, 0.2 ns before its first edge, so it meets its edges as long after the lead-up as a whole run would, and it keeps the largest time step of the whole run. CFGDFF_X1's CLK to Q grid shares its lead-up in the same way, one for each load, and so does the input power of both latch and flip-flop.
+- **Early-data references.** A reference is kept for every table of the cell. The setup trial of D rising and the hold capture of D falling both time a CLK rise that writes 1 over 0 with D settled, so at the same slews they share one run, and CFGDFF_X1 runs 48 references a corner instead of 80.
+- **One-edge grids.** A MUX4C_X1 side state that is slowest for one output edge only is run over the grid for that edge alone, as one step of the related pin from the operating point before it, with the largest time step of the two-step toggle.
+
+The lead-up cannot be replaced by an operating point with the stored bit set by nodeset. Inner nodes of off stacks keep the charge that the lead-up left (one of CFGDFF_X1's keeper stacks sits at -0.19 V), which an operating point does not give. tests/test_char_reuse.py runs CFGDFF_X1's hold capture of D falling 0.2 ns after CLK, both slews 2.5074 ns, at typ. After the shared lead-up, CLK to Q is 610.05 ps against 610.04 ps for the whole run, and from an operating point it is 603.7 ps. Because that hold entry is set by a 10% push-out on a delay that moves slowly with the offset, the operating point moved it from 0.259 to 0.143 ns in a probe run, so it is not used. The same test puts the one-edge fall of MUX4C_X1's A0 at 0.0966 ns and 39 fF 1.4 ps (0.4%) above the second step of the toggle, which follows a rise 1.3 ns earlier.
+
+`crosspoint char` prints in each corner's char.log, for each cell, the transients and ngspice seconds of each kind of measurement, so that the run shows where its time goes. Leakage is counted in operating points, and the seconds include loading the circuits of lead-ups and nodesets.
+
 In the CI run of this version on a clean clone with 2 cores (commit 3e0ebc4), the char stage took 230 s, of which `crosspoint char` took 225 s, with 1262 transients at typ and 1288 at slow run side by side. A clean clone of the version before the characterisation repairs (commit ee8b161), run at the same time on two other cores, took 236 s for the stage: 188 s of `crosspoint char` (1249 and 1225 transients) and the rest for drawing the library a second time, which `make char` no longer does. The sweep of pin capacitance through every state costs MUX4C_X1 about 34 s a corner (192 states, in a one-core probe). The committed Liberty files and pin_capacitance.txt and those rebuilt in that run were identical byte for byte.
 
-The runs use the integration settings of signoff's re-simulation except trtol, which is 1 instead of 0.15, with the largest step a fiftieth of each run. A capacitance run, which steps through up to four states, takes the largest step of a two-step run of its shortest step instead. At the point that tests/test_char_setup.py simulates again at trtol 0.15, D to Q with early data is 158.3 ps against 158.1 ps in the table. A probe of three grid points of MUX4C_X1 in both settings, whose deck was not kept, moved delays by under 0.4% and energies by under 1%, and the runs took half as long.
+The runs use the integration settings of signoff's re-simulation except trtol, which is 1 instead of 0.15, with the largest step a fiftieth of each run. A capacitance run, which steps through up to four states, takes the largest step of a two-step run of its shortest step instead. A run that starts after a shared lead-up, and a one-edge grid run, keep the largest step of the whole run that they stand for (see below). At the point that tests/test_char_setup.py simulates again at trtol 0.15, D to Q with early data is 158.3 ps against 158.1 ps in the table. A probe of three grid points of MUX4C_X1 in both settings, whose deck was not kept, moved delays by under 0.4% and energies by under 1%, and the runs took half as long.
 
 In a run of `signoff run signoff/crosspoint.toml --only arcs,liberty,rebuilt` on this machine with the Liberty files of this repair, the arcs check passed the capacitance of every input of both cells at both corners. It measures charge over swing in states of its own choosing. Its highest state lies within 0.3% of the Liberty's greatest for every MUX4C_X1 input and for D (typ A0: 4.734 fF in the Liberty, 4.746 fF its highest). For CFGLATCH_X1's WE it tries no state that writes 0 over 1, so its 3.177 to 3.483 fF at typ lie below the Liberty's 3.861 fF, and at slow MUX4C_X1's S0 reads 9.208 fF against its 8.062 to 8.802 fF. tests/test_char_pincap.py simulates two states each of A0 and D again at a 2 ps step and reads the Liberty against lib/pin_capacitance.txt; the report's figures lay within 0.6% of the second simulation, mostly below it (A0 selected, rising: 4.732 fF against 4.753 fF).
 
 ngspice reads a control command into a buffer of about 1,024 characters, and a longer `alter` of a PWL source was seen to set garbled points without an error (a 1,078-character command put 9.5 V on a 1.2 V source). The session refuses any command of over 1,000 characters, so an input with too many edges in one transient stops characterisation instead.
 
-A missing netlist, a measurement that the waveform does not allow (an output that does not settle, a threshold never crossed), a netlist that ngspice cannot load, an unreadable result of a corner, an unknown corner and a cell outside the library each end the command with an error that names the cell, the arc or bench, and the corner. No Liberty is written then, and the files in `--lib` are left unchanged.
+A missing netlist (named with the extraction step), a measurement that the waveform does not allow (an output that does not settle, a threshold never crossed), a netlist that ngspice cannot load, an unreadable result of a corner, an unknown corner and a cell outside the library each end the command with an error that names the cell, the arc or bench, and the corner. No Liberty is written then, and the files in `--lib` are left unchanged.
 
 The Verilog views are written by `crosspoint verilog` from the committed typical Liberty, so they are rebuilt exactly. Each path delay is the cell_rise and cell_fall entry at 0.0966 ns (the kit's second slew index) and 10 fF. Each setup, hold and pulse-width limit is the entry at 0.0966 ns on both pins.
 
@@ -594,7 +609,7 @@ tests/test_char_setup.py applies one entry of each constraint table again in a d
 |---|---|---|---|---|
 | setup, D rising | 168.5 ps | D to Q 169.4 ps | 158.3 ps (the D to Q table at 0.0966 ns and 1 fF gives 158.1 ps) | not stored |
 | hold, D rising | -126.8 ps | Q strays 9.0% of VDD | | Q flips |
-| pulse, writing 1 | 161.6 ps | WE to Q 160.5 ps | 150.4 ps | |
+| pulse, writing 1 | 161.8 ps | WE to Q 160.4 ps | 150.4 ps | |
 | CFGDFF_X1 setup, D rising | 137.4 ps | CLK to Q 190.9 ps | 173.1 ps | not stored |
 | CFGDFF_X1 hold, D rising | -80.4 ps | over a stored 0, Q and QN stray 0.3% of VDD; writing 0 over 1, CLK to Q 259.8 ps | 237.1 ps with D moving 1.5 ns late | 0 not stored |
 | CFGDFF_X1 pulse high and low | 190.8 and 166.2 ps | CLK to Q 175.3 and 176.0 ps | 173.1 ps | |
