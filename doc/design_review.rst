@@ -736,8 +736,9 @@ and one extraction step before every stage that reads a netlist (32).
        operating point, with the stored bit set by nodeset, in place of
        its lead-up steps. In a probe run of both corners, CFGDFF_X1's
        hold of D falling at typ moved from 0.259 to 0.143 ns at slews of
-       2.5074 ns, and 23 entries of that table moved by more than one
-       search interval. At 0.2 ns the hold capture's CLK to Q came out
+       2.5074 ns, and 27 entries of its typical setup and hold tables
+       moved by more than one search interval. At 0.2 ns the hold
+       capture's CLK to Q came out
        603.7 ps from the operating point against 610.0 ps after the
        lead-up, because an inner node of a keeper stack keeps -0.19 V of
        charge from the lead-up.

@@ -406,22 +406,21 @@ The make targets are listed below.
 
 Every cache is kept under build/, so the build does not depend on HOME. CI runs `bash .ci/run`, which installs the Debian packages it uses and then runs `make venv`, `make library`, `make extract`, `make char`, `make contacts`, `make pairs` and `make check` with an empty HOME, printing the time of each stage, the core count, the transients of each corner, the esdcheck report of the library, the contact-current report, the pending list and the ten slowest tests.
 
-The stage times of the CI run of commit 56c61eb, on a clean clone with 2 cores, CI=true and an empty HOME, are given below beside the budget of crosspoint-cells architecture, section 13, and the CI run of commit 77be071, the last before CFGDFF_X1. The routed pairs stand where the budget has the routing tile.
+The stage times below come from two CI runs made side by side on this machine, each on a clean clone with 2 cores of its own, CI=true and an empty HOME: commit 65a7b89, the last before the extraction step and the reuse of characterisation work, and 68aaa28, the commit that brought them. The budget is that of crosspoint-cells architecture, section 13, for ten cells, the tile and the guard strip. The routed pairs stand where the budget has the routing tile.
 
-| Stage | Budget on 2 cores | 56c61eb (s) | 77be071 (s) |
+| Stage | Budget on 2 cores | 65a7b89 (s) | 68aaa28 (s) |
 |---|---|---|---|
-| environment (`make venv`) | 3 min | 117 | 88 |
-| build, LEF, merge, esdcheck, pin access | 2 min | 46 | 36 |
-| characterisation, typ and slow | 14 min | 441 | 191 |
-| contact currents | none | 26 | 20 |
-| routed pairs | 7 min (routing tile) | 314 | 292 |
-| pytest | 3 min | 322 | 210 |
-| `signoff run` | 21 min | 288 | 277 |
-| whole .ci/run | 60 min | 1573 | 1123 |
+| environment (`make venv`) | 2 min | 48 | 51 |
+| build, LEF, merge, esdcheck, pin access, antenna | 2 min | 26 | 24 |
+| extraction (`make extract`) | 1 min | none | 3 |
+| characterisation, typ and slow | 15 min | 217 | 144 |
+| contact currents | 1 min | 17 | 13 |
+| routed pairs | 8 min (routing tile) | 197 | 190 |
+| pytest | 4 min | 273 | 274 |
+| `signoff run` | 17 min | 241 | 246 |
+| whole .ci/run | 60 min | 1028 | 950 |
 
-In the characterisation stage the two corners run side by side. A corner took 84 s for CFGLATCH_X1 (672 and 698 transients at typ and slow), 221 s for CFGDFF_X1 (851 and 888) and 127 s for MUX4C_X1 (590), so the flip-flop's constraint searches cost two and a half times the latch's. pytest is over its budget by 142 s. Its slowest parts are the topology deck of CFGDFF_X1 (83 s), the heavy-load second simulation of the typical Liberty (76 s) and the CFGDFF_X1 energy bench (29 s). In `signoff run` the checks run side by side: arcs took 157 s, spec 152 s, faults 130 s and logic 81 s.
-
-Scaled from this run, the ten cells of the first release come to about 55 minutes. Characterisation would take about 20 minutes, against its 14: CFGDFF_X2 as CFGDFF_X1, MUX2C_X1 and MUX2C_X2 half of MUX4C_X1 each, TBUFC_X2 and TBUFC_X4 as CFGLATCH_X1 each, MUX8C_X1 twice MUX4C_X1 with only the side states that reach a path, and none for GUARDSTRIP. `signoff run` would take about 13 minutes, with arcs and logic growing by the cell and spec by its 16 bench runs, pytest about 10, the routing tile 7 and the other stages about 5. That leaves about 5 minutes of the 60, so the characterisation of the flip-flops is the first that must reuse its work, as crosspoint-cells architecture, section 13, asks.
+In 68aaa28 a corner took 32 and 30 s for CFGLATCH_X1 at typ and slow (675 and 701 transients), 49 and 48 s for CFGDFF_X1 (831 and 861) and 61 and 58 s for MUX4C_X1 (590 each). The CI machine was faster in these runs than in the earlier ones: the char stage of 65a7b89 took 468 s in the run that crosspoint-cells architecture, section 13, quotes, against 217 s here. Against its own run beside it, the char stage of 68aaa28 takes 66% of the time. The projection to ten cells, the tile and the guard strip is the second part of the budget work, so plan:ci:budget stays in signoff/pending until it is made.
 
 ## 9. Required tools
 
@@ -452,7 +451,7 @@ The repository holds the folders below.
 
 | Folder | Holds |
 |---|---|
-| crosspoint/ | the Python package: cli, template, layers, cells/, esd, guard, char/, views/ |
+| crosspoint/ | the Python package: cli, template, layers, cells/, esd, guard, char/, views/, extracted (the netlists of the extraction step) |
 | cells/ | CDL schematics |
 | lef/, lib/, verilog/ | committed views; lib/ also holds pin_capacitance.txt, the per-state input capacitances |
 | benches/ | SPICE benches for energy, leakage and the guard strip, and the MUX4C topology comparison |
@@ -583,7 +582,7 @@ CFGDFF_X1 is timed the same way against the rising CLK. Its arcs are CLK to Q an
 
 Characterisation is bound to one ngspice session a corner, so its time is cut by simulating less, never by a coarser search interval, time step or side-state sweep. Three kinds of work are shared inside a corner.
 
-- **Lead-ups.** The steps that lead up to a constraint trial (storing a bit, closing the latch, moving D) are the same for every trial of a search and for many searches. Each distinct lead-up is run once a corner, judged by the cell's logic, and the volts of every node of the cell 0.2 ns before its end become `.ic` lines of a circuit of its own. A trial then starts in that circuit, 0.2 ns before its first edge, so it meets its edges as long after the lead-up as a whole run would, and it keeps the largest time step of the whole run. CFGDFF_X1's CLK to Q grid shares its lead-up in the same way, one for each load, and so does the input power of both latch and flip-flop.
+- **Lead-ups.** The steps that lead up to a constraint trial (storing a bit, closing the latch, moving D) are the same for every trial of a search and for many searches. Each distinct lead-up is run once a corner, judged by the cell's logic, and the volts of every node of the cell 0.2 ns before its end become `.ic` lines of a circuit of its own. A trial then starts in that circuit, 0.2 ns before its first edge, so it meets its edges as long after the lead-up as a whole run would, and it keeps the largest time step of the whole run. CFGDFF_X1's CLK to Q grid shares its lead-up in the same way, one for each load, and so does the input power of a pin whose quiet state is reached by steps.
 - **Early-data references.** A reference is kept for every table of the cell. The setup trial of D rising and the hold capture of D falling both time a CLK rise that writes 1 over 0 with D settled, so at the same slews they share one run, and CFGDFF_X1 runs 48 references a corner instead of 80.
 - **One-edge grids.** A MUX4C_X1 side state that is slowest for one output edge only is run over the grid for that edge alone, as one step of the related pin from the operating point before it, with the largest time step of the two-step toggle.
 
@@ -591,9 +590,23 @@ The lead-up cannot be replaced by an operating point with the stored bit set by 
 
 `crosspoint char` prints in each corner's char.log, for each cell, the transients and ngspice seconds of each kind of measurement, so that the run shows where its time goes. Leakage is counted in operating points, and the seconds include loading the circuits of lead-ups and nodesets.
 
-In the CI run of this version on a clean clone with 2 cores (commit 3e0ebc4), the char stage took 230 s, of which `crosspoint char` took 225 s, with 1262 transients at typ and 1288 at slow run side by side. A clean clone of the version before the characterisation repairs (commit ee8b161), run at the same time on two other cores, took 236 s for the stage: 188 s of `crosspoint char` (1249 and 1225 transients) and the rest for drawing the library a second time, which `make char` no longer does. The sweep of pin capacitance through every state costs MUX4C_X1 about 34 s a corner (192 states, in a one-core probe). The committed Liberty files and pin_capacitance.txt and those rebuilt in that run were identical byte for byte.
+The profile below comes from two runs of `crosspoint char` at typ and slow made side by side on this machine, each on 2 cores of its own with the netlists of one extraction: commit 65a7b89 with only the profile added (216 s), and 68aaa28 (143 s). Each entry gives the runs and the ngspice seconds at typ; the slow corner moves alike. The runs of 68aaa28 include its lead-ups, and its seconds include loading their circuits.
 
-The runs use the integration settings of signoff's re-simulation except trtol, which is 1 instead of 0.15, with the largest step a fiftieth of each run. A capacitance run, which steps through up to four states, takes the largest step of a two-step run of its shortest step instead. A run that starts after a shared lead-up, and a one-edge grid run, keep the largest step of the whole run that they stand for (see below). At the point that tests/test_char_setup.py simulates again at trtol 0.15, D to Q with early data is 158.3 ps against 158.1 ps in the table. A probe of three grid points of MUX4C_X1 in both settings, whose deck was not kept, moved delays by under 0.4% and energies by under 1%, and the runs took half as long.
+| Kind | CFGLATCH_X1 before | after | CFGDFF_X1 before | after | MUX4C_X1 before | after |
+|---|---|---|---|---|---|---|
+| delay and slew | 50, 4.9 s | 50, 4.8 s | 25, 8.0 s | 30, 6.2 s | 500, 51.6 s | 500, 33.4 s |
+| side states | | | | | 12, 5.6 s | 12, 5.4 s |
+| setup and hold | 528, 19.3 s | 528, 23.5 s | 645, 72.5 s | 650, 33.1 s | | |
+| pulse width | 38, 2.7 s | 40, 1.9 s | 86, 9.8 s | 88, 5.4 s | | |
+| early-data references | 40, 2.2 s | 40, 2.1 s | 80, 10.2 s | 48, 3.6 s | | |
+| pin capacitance | 6, 0.4 s | 6, 0.4 s | 5, 0.6 s | 5, 0.7 s | 48, 15.6 s | 48, 15.4 s |
+| input energy | 10, 0.4 s | 11, 0.5 s | 10, 0.9 s | 10, 0.5 s | 30, 1.3 s | 30, 1.3 s |
+| leakage (operating points) | 6, 2.4 s | 6, 0.3 s | 8, 2.8 s | 8, 0.4 s | 64, 0.6 s | 64, 0.6 s |
+| cell, wall clock | 33 s | 34 s | 106 s | 51 s | 76 s | 57 s |
+
+The latch's searches have no lead-up and gain nothing, so their 19.3 s before and 23.5 s after are the spread between two runs of the same work on a shared machine. The leakage of the earlier version loaded a deck of its own for every stored state and the bench's deck again after it. The committed Liberty files were rebuilt with this version. Against those of 65a7b89, the delays and slews of CFGLATCH_X1 did not move, those of CFGDFF_X1 moved by at most 0.05% and 0.61%, and those of MUX4C_X1 by at most 1.33% (its one-edge grids). Internal powers moved by at most 1.11%, apart from four of CFGDFF_X1's input-power entries under 1 fJ, which moved by at most 0.01 fJ. The setup, hold and pulse entries moved by at most 26.8 ps, CFGDFF_X1's hold of D falling at a D slew of 2.5074 ns and a CLK slew of 0.0186 ns (1.476 to 1.503 ns, where a search interval is 8.1 ps). pin_capacitance.txt did not change.
+
+The runs use the integration settings of signoff's re-simulation except trtol, which is 1 instead of 0.15, with the largest step a fiftieth of each run. A capacitance run, which steps through up to four states, takes the largest step of a two-step run of its shortest step instead. A run that starts after a shared lead-up, and a one-edge grid run, keep the largest step of the whole run that they stand for (see the reuse of work above). At the point that tests/test_char_setup.py simulates again at trtol 0.15, D to Q with early data is 158.3 ps against 158.1 ps in the table. A probe of three grid points of MUX4C_X1 in both settings, whose deck was not kept, moved delays by under 0.4% and energies by under 1%, and the runs took half as long.
 
 In a run of `signoff run signoff/crosspoint.toml --only arcs,liberty,rebuilt` on this machine with the Liberty files of this repair, the arcs check passed the capacitance of every input of both cells at both corners. It measures charge over swing in states of its own choosing. Its highest state lies within 0.3% of the Liberty's greatest for every MUX4C_X1 input and for D (typ A0: 4.734 fF in the Liberty, 4.746 fF its highest). For CFGLATCH_X1's WE it tries no state that writes 0 over 1, so its 3.177 to 3.483 fF at typ lie below the Liberty's 3.861 fF, and at slow MUX4C_X1's S0 reads 9.208 fF against its 8.062 to 8.802 fF. tests/test_char_pincap.py simulates two states each of A0 and D again at a 2 ps step and reads the Liberty against lib/pin_capacitance.txt; the report's figures lay within 0.6% of the second simulation, mostly below it (A0 selected, rising: 4.732 fF against 4.753 fF).
 
