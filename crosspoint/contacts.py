@@ -127,7 +127,7 @@ class Reader(kdb.NetlistSpiceReaderDelegate):
 
 def read_reference(path, cell):
     if not Path(path).is_file():
-        raise CrosspointError(f"{cell}: no extracted netlist {path}; the extraction step, {extracted.STEP}, writes it")
+        raise extracted.missing(f"{cell}: no extracted netlist {path}")
     reference = kdb.Netlist()
     try:
         reference.read(str(path), kdb.NetlistSpiceReader(Reader()))
@@ -629,7 +629,7 @@ def measure(cell, gds, netlist, driver, corner, folder, pdk_root, layers, settin
         raise CrosspointError(f"no stimulus for {cell} (known: {', '.join(STIMULI)})")
     stimulus = STIMULI[cell]
     if not Path(driver).is_file():
-        raise CrosspointError(f"no extracted driver netlist {driver}; the extraction step, {extracted.STEP}, writes it")
+        raise extracted.missing(f"no extracted driver netlist {driver}")
     places = map_cell(cell, gds, netlist, layers, settings)
     path, columns = deck(cell, netlist, driver, corner, places, stimulus, folder)
     time, traces = simulate(path, pdk_root, columns)

@@ -13,6 +13,7 @@ from types import SimpleNamespace
 import pytest
 
 from crosspoint.char import arcs, cells
+from crosspoint.char.bench import Bench
 from crosspoint.char.corner import KINDS, profile_lines
 from crosspoint.char.steps import Outcome
 from crosspoint.errors import CrosspointError
@@ -206,3 +207,71 @@ def test_profile_rows_follow_the_kinds_and_name_operating_points():
 def test_profile_of_an_unknown_kind_is_an_error():
     with pytest.raises(CrosspointError, match="CFGDFF_X1 profile at typ: unknown kind hold"):
         profile_lines("typ", "CFGDFF_X1", {"hold": {"runs": 1, "seconds": 0.1}})
+
+
+# ----------------------------------------------------------------------------
+# Refusals
+# ----------------------------------------------------------------------------
+
+class Listing:
+    """An ngspice session whose setcirc lists the given titles, newest first."""
+
+    def __init__(self, titles):
+        self.titles, self.said = titles, []
+
+    def command(self, text):
+        self.said.append(text)
+        if text == "setcirc":
+            return ["List of circuits loaded:"] + [f"{number}\t{title}" for number, title in enumerate(self.titles, 1)]
+        return []
+
+
+def bench_with(titles):
+    """A bench that has loaded its own circuit and one state circuit, and has the state circuit current."""
+    made = Bench.__new__(Bench)
+    made.cell, made.session, made.kind, made.profile = "CFGDFF_X1", Listing(titles), "other", {}
+    made.titles = {(): "* CFGDFF_X1 characterisation bench, corner typ",
+                   (".ic v(q)=0",): "* CFGDFF_X1 characterisation bench, corner typ, state 1"}
+    made.current = (".ic v(q)=0",)
+    return made
+
+
+def test_a_circuit_is_found_again_by_its_title():
+    made = bench_with(["* cfgdff_x1 characterisation bench, corner typ, state 1",
+                       "* cfgdff_x1 characterisation bench, corner typ"])
+
+    made._select()
+
+    assert made.session.said[-1] == "setcirc 2" and made.current == ()
+
+
+@pytest.mark.parametrize("titles, count", [
+    (["* cfgdff_x1 characterisation bench, corner typ, state 1"], 0),
+    (["* cfgdff_x1 characterisation bench, corner typ"] * 2, 2),
+])
+def test_a_circuit_missing_or_listed_twice_is_an_error(titles, count):
+    made = bench_with(titles)
+
+    with pytest.raises(CrosspointError, match=f"CFGDFF_X1: ngspice holds {count} circuits titled"):
+        made._select()
+    assert made.current == (".ic v(q)=0",)
+
+
+@pytest.mark.parametrize("before, fails", [({"Q": 1, "QN": 0}, False), ({"Q": 0, "QN": 1}, True),
+                                           ({"Q": None, "QN": 0}, True)])
+def test_outputs_must_start_where_the_lead_up_left_them(monkeypatch, before, fails):
+    bench = SimpleNamespace(cell="CFGDFF_X1", outputs=["Q", "QN"])
+    runner = arcs.Runner(bench, cells.FlopLogic(), SimpleNamespace(name="typ"))
+    monkeypatch.setattr(runner, "lead", lambda arc, start, steps, load: (
+        {"D": 1, "CLK": 0}, (1, 0), (".ic v(q)=1.2",), {"Q": 1, "QN": 0}))
+    step = arcs.quick({"D": 0}, "D-")
+    outcome = Outcome(step, [], 0.0, 1e-9, dict(before), {"Q": 1, "QN": 0})
+    monkeypatch.setattr(arcs.stepping, "run", lambda *args, **kwargs: [outcome])
+
+    if fails:
+        with pytest.raises(CrosspointError, match="CFGDFF_X1 trial at typ: Q starts at .*, not at 1 where the "
+                                                  "lead-up left it"):
+            runner.run("trial", {"D": 0, "CLK": 0}, [step], LOAD, judged=0, after=[cells.store(1)])
+    else:
+        outcomes, _ = runner.run("trial", {"D": 0, "CLK": 0}, [step], LOAD, judged=0, after=[cells.store(1)])
+        assert outcomes == [outcome]

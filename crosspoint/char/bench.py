@@ -22,8 +22,7 @@ def subcircuit_ports(path, cell):
     try:
         text = Path(path).read_text()
     except OSError:
-        raise CrosspointError(f"{cell}: no extracted netlist {path}; the extraction step, {extracted.STEP}, "
-                              "writes it") from None
+        raise extracted.missing(f"{cell}: no extracted netlist {path}") from None
     text = re.sub(r"\n\+", " ", text)
     found = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text)
     if not found:
