@@ -12,13 +12,15 @@ CELLS      ?= CFGLATCH_X1,CFGDFF_X1,MUX4C_X1
 CONFIG     := signoff/crosspoint.toml
 CORNERS    := --corner typ --corner slow
 TYPICAL    := lib/crosspoint_typ_1p20V_25C.lib
-LAYERS     := $(BUILD)/layers.txt
+LAYERS     := $(BUILD)/layers.json
+IHP_LAYERS  = $(wildcard $(VENV)/lib/python3.12/site-packages/ihp/tech.py)
 MERGED     := $(BUILD)/cells.gds
 KIT_GDS     = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 KIT_LEF     = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 LIBRARY_DONE := $(BUILD)/library.done
 EXTRACTED  := $(BUILD)/extract.done
 KIT_CELLS  := sg13g2_buf_1 sg13g2_dlhq_1 sg13g2_dfrbpq_1 sg13g2_mux4_1
+WORKERS    := $(shell nproc)
 comma      := ,
 space      := $(subst ,, )
 SOURCES    := $(shell find crosspoint -name '*.py') $(wildcard cells/*.cdl) template.yaml esd.yaml pyproject.toml
@@ -60,7 +62,7 @@ export PDK_ROOT                      ?= /opt/pdk
 export FLOW_HOME                     ?= /opt/orfs/flow
 unexport PDK
 
-.PHONY: all library venv template-check cells merge esd pinaccess antenna extract pairs char views char-cells contacts reports test check clean
+.PHONY: all library venv template-check cells merge esd pinaccess antenna extract pairs pairs-routed char views char-cells contacts reports study test check budget clean
 
 all: char
 
@@ -84,18 +86,16 @@ $(STAMP):
 	mkdir -p "$$HOME" $(XDG_CACHE_HOME)
 	$(PYTHON312) -m venv $(VENV)
 	$(PY) -m pip install --quiet uv
-	$(UV) pip install --quiet --python $(PY) 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0' pdk-schema scikit-rf pytest pyyaml 'liberty-parser==0.0.29'
+	$(UV) pip install --quiet --python $(PY) 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0' pdk-schema scikit-rf pytest 'pytest-xdist~=3.9.0' pyyaml 'liberty-parser==0.0.29'
 	$(UV) pip install --quiet --python $(PY) --no-deps ihp-gdsfactory==2.0.1
 	$(UV) pip install --quiet --python $(PY) -e .
 	touch $@
 
-$(LAYERS): $(STAMP)
-	if $(PY) -c "from ihp import LAYER, PDK; PDK.activate()" >$(BUILD)/layers.log 2>&1; then \
-	  echo "ihp-gdsfactory 2.0.1"; \
-	else \
-	  echo "crosspoint layer map (ihp-gdsfactory failed to load)"; \
-	fi > $@
-	@echo "layer map: $$(cat $@)"
+# the layer map of ihp-gdsfactory, resolved once because importing the package
+# takes seconds in every process that draws; a reinstalled package resolves it
+# again, and a build fails on a map that no longer matches the package
+$(LAYERS): $(STAMP) crosspoint/layers.py $(IHP_LAYERS)
+	$(PY) -m crosspoint.layers --out $@
 
 # ----------------------------------------------------------------------------
 # library
@@ -151,6 +151,13 @@ $(EXTRACTED): $(LIBRARY_DONE)
 pairs: $(LIBRARY_DONE)
 	tile/pairs/run.sh --report $(BUILD)/pairs/route_report.txt
 
+# the pairs block on to 6_final and signoff's routed check on it, to time
+# that check before the routing tile exists; not part of the sign-off
+pairs-routed: $(LIBRARY_DONE)
+	tile/pairs/run.sh --finish --report $(BUILD)/pairs/finish_report.txt
+	@begun=$$(date +%s); status=0; signoff run tile/pairs/routed.toml --only routed || status=$$?; \
+	echo "routed check on the pairs block: $$(( $$(date +%s) - begun )) s"; exit $$status
+
 # ----------------------------------------------------------------------------
 # characterisation
 # ----------------------------------------------------------------------------
@@ -194,15 +201,31 @@ reports: esd pinaccess antenna
 	cp $(BUILD)/reports/pinaccess.txt $(BUILD)/reports/pinaccess_kit.txt reports/
 
 # ----------------------------------------------------------------------------
+# topology studies
+# ----------------------------------------------------------------------------
+
+# every candidate of the flip-flop and mux studies, on demand; the tests run
+# the short decks and fail while the report's digests of the decks and the
+# kit's models differ from the files
+study: venv
+	$(PY) -m crosspoint.study run --out reports/topology_study.txt
+
+# ----------------------------------------------------------------------------
 # tests and sign-off
 # ----------------------------------------------------------------------------
 
 test: venv $(EXTRACTED)
-	$(PY) -m pytest -q --durations=10 tests
+	$(PY) -m pytest -q -p no:cacheprovider -n $(WORKERS) --dist loadfile --durations=10 tests
 
 check: test
 	@begun=$$(date +%s); status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "signoff run: $$(( $$(date +%s) - begun )) s"; exit $$status
+
+# the CI time projected to the ten cells of the release, from the output of a
+# .ci/run on 2 cores (make budget LOG=ci.log) with its build/ and the routed
+# check of make pairs-routed
+budget:
+	$(PY) -m crosspoint.budget --log $(LOG) --routed $(BUILD)/signoff/pairs_routed/report.json
 
 clean:
 	rm -rf $(BUILD)

@@ -1,145 +1,19 @@
-* mux4c_topology.sp : 4:1 mux topologies, energy per data transition
+mux4c_topology : 4:1 mux topologies, energy per data transition
+* ============================================================================
+* mux4c_topology.sp : every mux candidate, the whole study
+* ============================================================================
 *
-* Schematic level, tt, 1.2 V, 25 C, 10 fF. Every candidate is fed by its own
-* kit sg13g2_buf_1 from one ramp on A0, with S0 = S1 = 0. The figure is the
-* energy from the candidate's and its driver's supplies, averaged over the
-* rising and the falling output edge, less leakage and less C V^2 / 2.
-* The driver alone at 10 fF and 20 fF checks the load's share of the energy.
-* Run in a folder that holds the kit's .spiceinit, with PDK=ihp-sg13g2.
+* Run in a folder that holds the kit's .spiceinit and both included files,
+* with PDK=ihp-sg13g2.
 
-.lib cornerMOSlv.lib mos_tt
-.include sg13g2_stdcell.spice
-.param vdd=1.2 wp=0.36u wn=0.30u wpo=0.84u wno=0.55u
-.temp 25
-.option reltol=1e-4
+.control
+set candidates = ( kit tri_tg tg_tg tg_tri tri_tri )
+.endc
+.include mux4c_topology_bench.sp
 
 * ----------------------------------------------------------------------------
-* Candidates
+* Other candidates
 * ----------------------------------------------------------------------------
-
-* tristate inverters on S0, transmission gates on S1, output inverter
-.subckt tri_tg X A0 A1 A2 A3 S0 S1 VDD VSS
-xs0p s0b S0 VDD VDD sg13_lv_pmos w=wp l=0.13u
-xs0n s0b S0 VSS VSS sg13_lv_nmos w=wn l=0.13u
-xs1p s1b S1 VDD VDD sg13_lv_pmos w=wp l=0.13u
-xs1n s1b S1 VSS VSS sg13_lv_nmos w=wn l=0.13u
-xa0p p0 A0 VDD VDD sg13_lv_pmos w=wp l=0.13u
-xe0p low S0 p0 VDD sg13_lv_pmos w=wp l=0.13u
-xe0n low s0b n0 VSS sg13_lv_nmos w=wn l=0.13u
-xa0n n0 A0 VSS VSS sg13_lv_nmos w=wn l=0.13u
-xa1p p1 A1 VDD VDD sg13_lv_pmos w=wp l=0.13u
-xe1p low s0b p1 VDD sg13_lv_pmos w=wp l=0.13u
-xe1n low S0 n1 VSS sg13_lv_nmos w=wn l=0.13u
-xa1n n1 A1 VSS VSS sg13_lv_nmos w=wn l=0.13u
-xa2p p2 A2 VDD VDD sg13_lv_pmos w=wp l=0.13u
-xe2p high S0 p2 VDD sg13_lv_pmos w=wp l=0.13u
-xe2n high s0b n2 VSS sg13_lv_nmos w=wn l=0.13u
-xa2n n2 A2 VSS VSS sg13_lv_nmos w=wn l=0.13u
-xa3p p3 A3 VDD VDD sg13_lv_pmos w=wp l=0.13u
-xe3p high s0b p3 VDD sg13_lv_pmos w=wp l=0.13u
-xe3n high S0 n3 VSS sg13_lv_nmos w=wn l=0.13u
-xa3n n3 A3 VSS VSS sg13_lv_nmos w=wn l=0.13u
-xt0p low S1 xb VDD sg13_lv_pmos w=wp l=0.13u
-xt0n low s1b xb VSS sg13_lv_nmos w=wn l=0.13u
-xt1p high s1b xb VDD sg13_lv_pmos w=wp l=0.13u
-xt1n high S1 xb VSS sg13_lv_nmos w=wn l=0.13u
-xop X xb VDD VDD sg13_lv_pmos w=wpo l=0.13u
-xon X xb VSS VSS sg13_lv_nmos w=wno l=0.13u
-.ends
-
-* transmission-gate tree, two output inverters
-.subckt tg_tg X A0 A1 A2 A3 S0 S1 VDD VSS
-xs0p s0b S0 VDD VDD sg13_lv_pmos w=wp l=0.13u
-xs0n s0b S0 VSS VSS sg13_lv_nmos w=wn l=0.13u
-xs1p s1b S1 VDD VDD sg13_lv_pmos w=wp l=0.13u
-xs1n s1b S1 VSS VSS sg13_lv_nmos w=wn l=0.13u
-xg0n A0 s0b n01 VSS sg13_lv_nmos w=wn l=0.13u
-xg0p A0 S0 n01 VDD sg13_lv_pmos w=wp l=0.13u
-xg1n A1 S0 n01 VSS sg13_lv_nmos w=wn l=0.13u
-xg1p A1 s0b n01 VDD sg13_lv_pmos w=wp l=0.13u
-xg2n A2 s0b n23 VSS sg13_lv_nmos w=wn l=0.13u
-xg2p A2 S0 n23 VDD sg13_lv_pmos w=wp l=0.13u
-xg3n A3 S0 n23 VSS sg13_lv_nmos w=wn l=0.13u
-xg3p A3 s0b n23 VDD sg13_lv_pmos w=wp l=0.13u
-xh0n n01 s1b m VSS sg13_lv_nmos w=wn l=0.13u
-xh0p n01 S1 m VDD sg13_lv_pmos w=wp l=0.13u
-xh1n n23 S1 m VSS sg13_lv_nmos w=wn l=0.13u
-xh1p n23 s1b m VDD sg13_lv_pmos w=wp l=0.13u
-xip xb m VDD VDD sg13_lv_pmos w=wp l=0.13u
-xin xb m VSS VSS sg13_lv_nmos w=wn l=0.13u
-xop X xb VDD VDD sg13_lv_pmos w=wpo l=0.13u
-xon X xb VSS VSS sg13_lv_nmos w=wno l=0.13u
-.ends
-
-* transmission gates on S0, clocked inverters on S1, output inverter: the
-* circuit of cells/MUX4C_X1.cdl
-.subckt tg_tri X A0 A1 A2 A3 S0 S1 VDD VSS
-xs0ap s0b01 S0 VDD VDD sg13_lv_pmos w=wp l=0.13u
-xs0an s0b01 S0 VSS VSS sg13_lv_nmos w=wn l=0.13u
-xs0bp s0b23 S0 VDD VDD sg13_lv_pmos w=wp l=0.13u
-xs0bn s0b23 S0 VSS VSS sg13_lv_nmos w=wn l=0.13u
-xs1p s1b S1 VDD VDD sg13_lv_pmos w=wp l=0.13u
-xs1n s1b S1 VSS VSS sg13_lv_nmos w=wn l=0.13u
-xg0n A0 s0b01 n01 VSS sg13_lv_nmos w=wn l=0.13u
-xg0p A0 S0 n01 VDD sg13_lv_pmos w=wp l=0.13u
-xg1n A1 S0 n01 VSS sg13_lv_nmos w=wn l=0.13u
-xg1p A1 s0b01 n01 VDD sg13_lv_pmos w=wp l=0.13u
-xg2n A2 s0b23 n23 VSS sg13_lv_nmos w=wn l=0.13u
-xg2p A2 S0 n23 VDD sg13_lv_pmos w=wp l=0.13u
-xg3n A3 S0 n23 VSS sg13_lv_nmos w=wn l=0.13u
-xg3p A3 s0b23 n23 VDD sg13_lv_pmos w=wp l=0.13u
-xe0p pe0 S1 VDD VDD sg13_lv_pmos w=wp l=0.13u
-xd0p xb n01 pe0 VDD sg13_lv_pmos w=wp l=0.13u
-xd0n xb n01 ne0 VSS sg13_lv_nmos w=wn l=0.13u
-xe0n ne0 s1b VSS VSS sg13_lv_nmos w=wn l=0.13u
-xe1p pe1 s1b VDD VDD sg13_lv_pmos w=wp l=0.13u
-xd1p xb n23 pe1 VDD sg13_lv_pmos w=wp l=0.13u
-xd1n xb n23 ne1 VSS sg13_lv_nmos w=wn l=0.13u
-xe1n ne1 S1 VSS VSS sg13_lv_nmos w=wn l=0.13u
-xop X xb VDD VDD sg13_lv_pmos w=wpo l=0.13u
-xon X xb VSS VSS sg13_lv_nmos w=wno l=0.13u
-.ends
-
-* tristate inverters on both selects, the second pair driving X
-.subckt tri_tri X A0 A1 A2 A3 S0 S1 VDD VSS
-xs0p s0b S0 VDD VDD sg13_lv_pmos w=wp l=0.13u
-xs0n s0b S0 VSS VSS sg13_lv_nmos w=wn l=0.13u
-xs1p s1b S1 VDD VDD sg13_lv_pmos w=wp l=0.13u
-xs1n s1b S1 VSS VSS sg13_lv_nmos w=wn l=0.13u
-xe0p p0 S0 VDD VDD sg13_lv_pmos w=wp l=0.13u
-xa0p low A0 p0 VDD sg13_lv_pmos w=wp l=0.13u
-xa0n low A0 n0 VSS sg13_lv_nmos w=wn l=0.13u
-xe0n n0 s0b VSS VSS sg13_lv_nmos w=wn l=0.13u
-xe1p p1 s0b VDD VDD sg13_lv_pmos w=wp l=0.13u
-xa1p low A1 p1 VDD sg13_lv_pmos w=wp l=0.13u
-xa1n low A1 n1 VSS sg13_lv_nmos w=wn l=0.13u
-xe1n n1 S0 VSS VSS sg13_lv_nmos w=wn l=0.13u
-xe2p p2 S0 VDD VDD sg13_lv_pmos w=wp l=0.13u
-xa2p high A2 p2 VDD sg13_lv_pmos w=wp l=0.13u
-xa2n high A2 n2 VSS sg13_lv_nmos w=wn l=0.13u
-xe2n n2 s0b VSS VSS sg13_lv_nmos w=wn l=0.13u
-xe3p p3 s0b VDD VDD sg13_lv_pmos w=wp l=0.13u
-xa3p high A3 p3 VDD sg13_lv_pmos w=wp l=0.13u
-xa3n high A3 n3 VSS sg13_lv_nmos w=wn l=0.13u
-xe3n n3 S0 VSS VSS sg13_lv_nmos w=wn l=0.13u
-* stacked output devices at 1.5 times the inverter widths
-xf0p pa S1 VDD VDD sg13_lv_pmos w=1.26u l=0.13u
-xb0p X low pa VDD sg13_lv_pmos w=1.26u l=0.13u
-xb0n X low na VSS sg13_lv_nmos w=0.82u l=0.13u
-xf0n na s1b VSS VSS sg13_lv_nmos w=0.82u l=0.13u
-xf1p pc s1b VDD VDD sg13_lv_pmos w=1.26u l=0.13u
-xb1p X high pc VDD sg13_lv_pmos w=1.26u l=0.13u
-xb1n X high nc VSS sg13_lv_nmos w=0.82u l=0.13u
-xf1n nc S1 VSS VSS sg13_lv_nmos w=0.82u l=0.13u
-.ends
-
-* ----------------------------------------------------------------------------
-* Testbench
-* ----------------------------------------------------------------------------
-
-vin in 0 pwl(0 0 2n 0 2.05n 1.2 6n 1.2 6.05n 0)
-vs0 s0 0 0
-vs1 s1 0 0
 
 vkit vkit 0 'vdd'
 vkitd vkitd 0 'vdd'
@@ -159,56 +33,12 @@ xdtg_tg atg_tg in vtg_tgd 0 sg13g2_buf_1
 xtg_tg xtg_tg atg_tg 0 0 0 s0 s1 vtg_tg 0 tg_tg
 ctg_tg xtg_tg 0 10f
 
-vtg_tri vtg_tri 0 'vdd'
-vtg_trid vtg_trid 0 'vdd'
-xdtg_tri atg_tri in vtg_trid 0 sg13g2_buf_1
-xtg_tri xtg_tri atg_tri 0 0 0 s0 s1 vtg_tri 0 tg_tri
-ctg_tri xtg_tri 0 10f
-
 vtri_tri vtri_tri 0 'vdd'
 vtri_trid vtri_trid 0 'vdd'
 xdtri_tri atri_tri in vtri_trid 0 sg13g2_buf_1
 xtri_tri xtri_tri atri_tri 0 0 0 s0 s1 vtri_tri 0 tri_tri
 ctri_tri xtri_tri 0 10f
 
-* driver alone, 10 fF and 20 fF
-vload10 vload10 0 'vdd'
-xload10 load10 in vload10 0 sg13g2_buf_1
-cload10 load10 0 10f
-vload20 vload20 0 'vdd'
-xload20 load20 in vload20 0 sg13g2_buf_1
-cload20 load20 0 20f
-
-.control
-set num_threads=1
-let supply = 1.2
-tran 2p 10n
-
-* energy in fJ from the supplies over a rise (2 to 6 ns) and a fall (6 to
-* 10 ns), leakage taken from the quiet 1 ns before the first edge
-foreach name kit tri_tg tg_tg tg_tri tri_tri
-  meas tran q1 integ i(v$name) from=1n to=2n
-  meas tran q2 integ i(v{$name}d) from=1n to=2n
-  meas tran r1 integ i(v$name) from=2n to=6n
-  meas tran r2 integ i(v{$name}d) from=2n to=6n
-  meas tran f1 integ i(v$name) from=6n to=10n
-  meas tran f2 integ i(v{$name}d) from=6n to=10n
-  let leak = -supply * (q1 + q2) * 4
-  let rise = -supply * (r1 + r2) - leak
-  let fall = -supply * (f1 + f2) - leak
-  let e = ((rise + fall) / 2 - 10f * supply * supply / 2) * 1e15
-  echo "energy_$name = $&e"
-end
-
-foreach load 10 20
-  meas tran r1 integ i(vload$load) from=2n to=6n
-  meas tran f1 integ i(vload$load) from=6n to=10n
-  let rise = -supply * r1 * 1e15
-  let fall = -supply * f1 * 1e15
-  echo "driver_rise_$load = $&rise"
-  echo "driver_fall_$load = $&fall"
-end
-quit
-.endc
+.include mux4c_topology_drawn.sp
 
 .end

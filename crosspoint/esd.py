@@ -20,6 +20,7 @@ from pathlib import Path
 import klayout.db as kdb
 import yaml
 
+from crosspoint import names
 from crosspoint.errors import CrosspointError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -68,9 +69,7 @@ class CellSetting:
 
 
 def library_cells():
-    from crosspoint.cells import GENERATORS
-
-    return sorted(GENERATORS)
+    return sorted(names.CELLS)
 
 
 def _number(key, value):

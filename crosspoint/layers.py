@@ -2,7 +2,16 @@
 # layers.py : SG13G2 drawing layers for the generators
 # ============================================================================
 
+import argparse
+import hashlib
+import importlib.metadata
+import importlib.util
+import json
 import os
+import sys
+from pathlib import Path
+
+from crosspoint.errors import CrosspointError
 
 # ihp-gdsfactory attribute names of the layers the cells use
 IHP_NAMES = {
@@ -36,30 +45,140 @@ OWN = {
     "prBoundary":  (189, 4),
 }
 
-_loaded = None
+PACKAGE     = "ihp-gdsfactory"
+MODULE      = "ihp"
+SOURCE_FILE = "tech.py"
+MAP         = Path(__file__).resolve().parents[1] / "build" / "layers.json"
+GENERATOR   = "python -m crosspoint.layers --out build/layers.json (make venv)"
+
+_loaded = {}
 
 
-def load():
-    """Return (layer map, source, gdsfactory module or None), loading once."""
-    global _loaded
-    if _loaded is None:
-        _loaded = _load()
-    return _loaded
+# ----------------------------------------------------------------------------
+# Package stamp
+# ----------------------------------------------------------------------------
+
+def package_stamp():
+    """Version of ihp-gdsfactory and sha256 of the file that holds its LAYER, read without importing it."""
+    try:
+        spec = importlib.util.find_spec(MODULE)
+        version = importlib.metadata.version(PACKAGE)
+    except (ImportError, ValueError, importlib.metadata.PackageNotFoundError):
+        return None
+    if spec is None or not spec.submodule_search_locations:
+        return None
+    source = Path(list(spec.submodule_search_locations)[0]) / SOURCE_FILE
+    try:
+        digest = hashlib.sha256(source.read_bytes()).hexdigest()
+    except OSError:
+        return None
+    return {"version": version, "file": SOURCE_FILE, "sha256": digest}
 
 
-def _load():
+def describe(stamp):
+    if stamp is None:
+        return f"{PACKAGE} not installed"
+    return f"{PACKAGE} {stamp['version']} ({stamp['file']} sha256 {stamp['sha256'][:12]})"
+
+
+# ----------------------------------------------------------------------------
+# Resolving the map, once at make venv
+# ----------------------------------------------------------------------------
+
+def package_map():
+    """The map of the names in IHP_NAMES from ihp-gdsfactory's LAYER; slow, it imports gdsfactory."""
     # gdsfactory takes the active PDK from $PDK, which names another kit here
     os.environ.pop("PDK", None)
-    try:
-        import gdsfactory
-        from ihp import LAYER, PDK
+    from ihp import LAYER, PDK
 
-        PDK.activate()
-        layers = {}
-        for name, attribute in IHP_NAMES.items():
-            entry = getattr(LAYER, attribute)
-            layers[name] = (int(entry.layer), int(entry.datatype))
-        return layers, "ihp-gdsfactory 2.0.1", gdsfactory
+    PDK.activate()
+    layers = {}
+    for name, attribute in IHP_NAMES.items():
+        entry = getattr(LAYER, attribute)
+        layers[name] = (int(entry.layer), int(entry.datatype))
+    return layers
+
+
+def resolve(path=MAP):
+    """Write the map to path: the package's, or the own map when the package fails to load."""
+    stamp = package_stamp()
+    try:
+        layers = package_map()
+        source = f"{PACKAGE} {stamp['version'] if stamp else 'of unknown version'}"
     except Exception as error:
         # any failure to load selects the own map
-        return dict(OWN), f"crosspoint layer map (ihp-gdsfactory failed to load: {type(error).__name__})", None
+        layers = dict(OWN)
+        source = f"crosspoint layer map ({PACKAGE} failed to load: {type(error).__name__})"
+    record = {
+        "generated": f"written by {GENERATOR}; do not edit",
+        "source": source,
+        "package": stamp,
+        "layers": {name: list(pair) for name, pair in layers.items()},
+    }
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record, indent=2) + "\n")
+    return layers, source
+
+
+# ----------------------------------------------------------------------------
+# Loading the resolved map
+# ----------------------------------------------------------------------------
+
+def load(path=MAP):
+    """Return (layer map, source) from the resolved map, read once a path."""
+    key = str(Path(path).resolve())
+    if key not in _loaded:
+        _loaded[key] = read(path)
+    return _loaded[key]
+
+
+def read(path, stamp=package_stamp):
+    """(layer map, source) of a resolved map; fails if it is missing, garbled or stale.
+
+    stamp: a function that gives the installed package's stamp.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise CrosspointError(f"no layer map at {path}; make venv resolves it")
+    try:
+        record = json.loads(path.read_text())
+        source = record["source"]
+        written = record["package"]
+        entries = record["layers"]
+    except (OSError, ValueError, KeyError, TypeError):
+        raise CrosspointError(f"{path} is not a layer map written by crosspoint.layers") from None
+
+    layers = {}
+    for name in IHP_NAMES:
+        pair = entries.get(name) if isinstance(entries, dict) else None
+        if not (isinstance(pair, list) and len(pair) == 2
+                and all(isinstance(number, int) and not isinstance(number, bool) and number >= 0
+                        for number in pair)):
+            raise CrosspointError(f"{path} gives no layer and datatype for {name}")
+        layers[name] = tuple(pair)
+
+    installed = stamp()
+    if written != installed:
+        raise CrosspointError(
+            f"{path} was resolved from {describe(written)}, but {describe(installed)} is installed; "
+            f"remove it and run make venv")
+    return layers, source
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m crosspoint.layers",
+                                     description="resolve the layer map of the generators once")
+    parser.add_argument("--out", default=str(MAP))
+    args = parser.parse_args(argv)
+    _, source = resolve(args.out)
+    print(f"layer map: {source}, {describe(package_stamp())}, in {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

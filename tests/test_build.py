@@ -2,6 +2,8 @@
 # test_build.py : crosspoint build, outputs and refused inputs
 # ============================================================================
 
+import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as kdb
@@ -66,3 +68,18 @@ def test_build_writes_gds_and_lef_equal_to_committed(tmp_path):
     assert merge.main([str(merged), str(gds), str(out / "gds" / "MUX4C_X1.gds")]) == 0
     assert merge.main([str(tmp_path / "twice.gds"), str(gds), str(gds)]) == 1
     assert merge.main([str(tmp_path / "none.gds"), str(tmp_path / "missing.gds")]) == 1
+
+
+def test_esdcheck_knows_the_cells_without_the_generators():
+    program = ("import sys; from crosspoint import esd; "
+               "print(' '.join(esd.library_cells()), 'crosspoint.cells' in sys.modules)")
+    done = subprocess.run([sys.executable, "-c", program], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr[-2000:]
+    assert done.stdout.split() == ["CFGDFF_X1", "CFGLATCH_X1", "MUX4C_X1", "False"]
+
+
+def test_generators_draw_the_named_cells():
+    from crosspoint import cells, names
+
+    assert tuple(cells.GENERATORS) == tuple(cells.PORTS) == names.CELLS
+

@@ -5,7 +5,7 @@
 import klayout.db as kdb
 import pytest
 
-from crosspoint import cells, layers
+from crosspoint import cells
 from crosspoint.errors import CrosspointError
 from drawn import at, labels, source_cuts
 
@@ -54,13 +54,6 @@ def test_bad_src_contacts_refused(value):
 def test_undrawn_drive_refused():
     with pytest.raises(CrosspointError, match="drive 2"):
         cells.cfglatch(drive=2)
-
-
-def test_own_layer_map_equals_ihp_gdsfactory(latch):
-    if latch.component is None:
-        pytest.fail(f"ihp-gdsfactory did not load: {latch.source}")
-    for name, pair in layers.OWN.items():
-        assert latch.layers[name] == pair, name
 
 
 def test_missing_template_fails(tmp_path):

@@ -11,6 +11,8 @@
 # +1.472 fJ, and at the slowest slew in the slow Liberty too, which once
 # read -0.511 fJ there. A mux arc is simulated in the side states that the
 # characteriser picked, read from build/char/CORNER/results.json of make char.
+# Only the steps that carry a compared edge, or that settle slowly, get the
+# long window; the others get the short one, in which no output may move.
 
 import json
 import os
@@ -74,17 +76,24 @@ def simulate(name, cell, row, folder):
                            load, ["Q", "QN"], folder, root)
         return {"rise_power": found[0]["Q"], "fall_power": found[1]["Q"]}
     if cell == "CFGDFF_X1":
-        # store 0, then CLK rises on D = 1 over 0 and on D = 0 over 1
+        # Q held at 0 by .nodeset and the 0 stored again by a CLK pulse, then
+        # CLK rises on D = 1 over 0 and on D = 0 over 1, D falling while CLK
+        # is high. Without the pulse the first rise read 40 aJ lower. The CLK
+        # fall before the second rise flips the master and kicks Q, and both
+        # settle slowly (the master's supply current tail put 6.3 aJ into the
+        # rise after a 5 ns window), so that step is measured too.
         steps = [({"CLK": 1}, QUICK), ({"CLK": 0}, QUICK), ({"D": 1}, QUICK), ({"CLK": 1}, slew),
-                 ({"CLK": 0}, QUICK), ({"D": 0}, QUICK), ({"CLK": 1}, slew)]
-        found = second.run(cell, netlist, chosen, {"D": 0, "CLK": 0}, steps, load, ["Q", "QN"], folder, root)
+                 ({"D": 0}, QUICK), ({"CLK": 0}, QUICK), ({"CLK": 1}, slew)]
+        found = second.run(cell, netlist, chosen, {"D": 0, "CLK": 0}, steps, load, ["Q", "QN"], folder, root,
+                           measured={3, 5, 6}, stored={"Q": 0, "QN": 1})
         assert set(found[3]) == set(found[6]) == {"Q", "QN"}, f"Q and QN did not switch as planned: {found}"
         return {"rise_power": found[3]["Q"], "fall_power": found[6]["Q"]}
     rising, falling = mux_side_states(name)
     start = {"A0": 0, "S0": 0, "S1": 0} | rising
     moved = {pin: level for pin, level in falling.items() if rising[pin] != level}
     steps = [({"A0": 1}, slew)] + ([(moved, QUICK)] if moved else []) + [({"A0": 0}, slew)]
-    found = second.run(cell, netlist, chosen, start, steps, load, ["X"], folder, root)
+    found = second.run(cell, netlist, chosen, start, steps, load, ["X"], folder, root,
+                       measured={0, len(steps) - 1})
     assert list(found[-1]) == ["X"] and list(found[0]) == ["X"], f"X did not switch as planned: {found}"
     return {"rise_power": found[0]["X"], "fall_power": found[-1]["X"]}
 

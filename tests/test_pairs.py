@@ -42,7 +42,7 @@ netlist      = load_module("netlist")
 SELF_KINDS = ["same", "flipped", "facing", "away"]
 
 
-def run_report(folder, **changes):
+def run_report(folder, *flags, **changes):
     """Exit status, report text and stderr of route_report.py on the fixtures."""
     inputs = {**INPUTS, **changes}
     output = folder / "route_report.txt"
@@ -56,6 +56,7 @@ def run_report(folder, **changes):
         "--seed",       "1",
         "--command",    "test_pairs.py",
         "--output",     str(output),
+        *flags,
     ]
     result = subprocess.run(command, cwd=REPOSITORY, capture_output=True, text=True, timeout=60)
     report = output.read_text() if output.is_file() else None
@@ -70,6 +71,14 @@ def run_netlist(*options):
 # ----------------------------------------------------------------------------
 # route report gate
 # ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("flags, end", [((), "synthesis copy to fill"), (("--finish",), "synthesis copy to finish")])
+def test_flow_end_is_named(tmp_path, flags, end):
+    status, report, errors = run_report(tmp_path, *flags)
+    assert status == 0, errors
+    assert end in report
+    assert ("then finish (6_final.odb, 6_final.gds)" in report) == bool(flags)
+
 
 def test_clean_route_passes(tmp_path):
     status, report, errors = run_report(tmp_path)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import yaml
 
-from crosspoint import esd
+from crosspoint import esd, names
 from crosspoint.cells import dff, latch, mux
 from crosspoint.errors import CrosspointError
 
@@ -53,3 +53,8 @@ GENERATORS = {
     "CFGDFF_X1": lambda template: cfgdff(drive=1, template=template),
     "MUX4C_X1": lambda template: mux4c(drive=1, template=template),
 }
+
+# the names that esdcheck knows without drawing
+if tuple(GENERATORS) != names.CELLS or tuple(PORTS) != names.CELLS:
+    raise CrosspointError(f"crosspoint.names lists {', '.join(names.CELLS)}, "
+                          f"the generators draw {', '.join(GENERATORS)}")

@@ -2,8 +2,6 @@
 # primitives.py : drawing primitives shared by the cell generators
 # ============================================================================
 
-import itertools
-
 import klayout.db as kdb
 
 from crosspoint import layers as layer_map
@@ -78,23 +76,11 @@ def channel_levels(family, rules, n_top, p_bottom):
 class Canvas:
     """One flat cell, drawn in nanometres on named layers."""
 
-    serial = itertools.count(1)
-
     def __init__(self, name):
-        self.layers, self.source, gdsfactory = layer_map.load()
-        if gdsfactory is not None:
-            import kfactory
-
-            # a layout of its own, so a redrawn cell never replaces an earlier one
-            library = kfactory.KCLayout(f"crosspoint_{name}_{next(self.serial)}")
-            self.component = gdsfactory.Component(name, kcl=library)
-            self.layout = self.component.kcl.layout
-            self.cell = self.component.kdb_cell
-        else:
-            self.component = None
-            self.layout = kdb.Layout()
-            self.layout.dbu = 0.001
-            self.cell = self.layout.create_cell(name)
+        self.layers, self.source = layer_map.load()
+        self.layout = kdb.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
         self.name = name
 
     def index(self, layer):

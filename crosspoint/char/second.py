@@ -12,6 +12,11 @@
 # on that fine grid with C VDD^2 taken off as a figure. The charge over
 # swing of an input in a chosen state, which lib/pin_capacitance.txt
 # reports, is simulated again the same way.
+#
+# Only the measured steps of a run get the long window. Any other step
+# must leave every output where it was: it gets a short window, and the
+# run fails where an output moves in it or is not back at its rail where a
+# measured step begins.
 
 from pathlib import Path
 
@@ -19,7 +24,7 @@ import numpy as np
 
 from crosspoint.char.bench import subcircuit_ports
 from crosspoint.char.ngspice import batch
-from crosspoint.char.steps import level_at
+from crosspoint.char.steps import SETTLED, level_at
 from crosspoint.char.waves import Waves, ramp
 from crosspoint.errors import CrosspointError
 
@@ -35,21 +40,51 @@ SETTLE_PER_FARAD = 6.0e4
 RELATIVE = 0.05
 ABSOLUTE = 0.1e-15
 
+# An unmeasured step only kicks an output by coupling: at 300 fF, MUX4C_X1's
+# X by 0.3 mV on a side pin and CFGDFF_X1's Q by 2.8 mV on a CLK edge. After
+# ramp + 2 ns X was still 9 uV from VDD (21 uV at slow), up to 6.7 aJ in the
+# next step's energy. After ramp + 2 ns + 1e4 s/F x load, 5 ns at 300 fF, X
+# was within UNSETTLED and Q still 0.83 aJ off, so a CLK edge needs one more
+# unmeasured step before a measured one.
+QUIET_PER_FARAD = 1.0e4
 
-def window(slew, load):
-    return ramp(slew) + SETTLE + SETTLE_PER_FARAD * load
+# An output dV from its rail at either end of a measured step moves the
+# step's energy by up to load x VDD x dV; this may be 0.5% of ABSOLUTE.
+UNSETTLED = 0.005 * ABSOLUTE
 
 
-def plan(start, steps, load):
+def window(slew, load, measured=True):
+    return ramp(slew) + SETTLE + (SETTLE_PER_FARAD if measured else QUIET_PER_FARAD) * load
+
+
+def measured_steps(measured, count):
+    """The set of measured step indices of count steps; None measures every one."""
+    if measured is None:
+        return set(range(count))
+    try:
+        measured = set(measured)
+    except TypeError:
+        raise CrosspointError(f"measured steps {measured!r} are not a collection of step indices") from None
+    if not measured:
+        raise CrosspointError("the second simulation measures no step")
+    for index in measured:
+        if not isinstance(index, int) or isinstance(index, bool) or not 0 <= index < count:
+            raise CrosspointError(f"measured step {index!r} is not one of the second simulation's {count} steps")
+    return measured
+
+
+def plan(start, steps, load, measured=None):
     """{pin: [(time, level)]} corners of each input, and each step's (begin, end).
 
     steps: [({pin: level}, slew)]; every change of a step starts its ramp at
-    the step's beginning.
+    the step's beginning. measured: indices of the steps whose energy is
+    wanted, every step if None; the others get the short window.
     """
+    measured = measured_steps(measured, len(steps))
     levels = dict(start)
     corners = {pin: [(0.0, level)] for pin, level in start.items()}
     spans, time = [], LEAD
-    for changes, slew in steps:
+    for index, (changes, slew) in enumerate(steps):
         if not changes:
             raise CrosspointError("a step of the second simulation changes no input")
         for pin, level in changes.items():
@@ -59,23 +94,29 @@ def plan(start, steps, load):
                 raise CrosspointError(f"a step leaves {pin} at {level}")
             corners[pin] += [(time, levels[pin]), (time + ramp(slew), level)]
             levels[pin] = level
-        span = window(slew, load)
+        span = window(slew, load, index in measured)
         spans.append((time, time + span))
         time += span
     return corners, spans
 
 
-def deck(cell, netlist, corner, start, steps, load, outputs, folder, current="vvdd"):
+def deck(cell, netlist, corner, start, steps, load, outputs, folder, current="vvdd", measured=None, stored=None):
     """Write the deck; returns (its path, each step's (begin, end), the run's end).
 
     It writes the current of the source named by current, then each output's
-    voltage, to second.txt.
+    voltage, to second.txt. measured: as for plan. stored, {output: level},
+    is set by .nodeset for the operating point, for a bit that the start
+    levels leave open.
     """
     ports = subcircuit_ports(netlist, cell)
     inputs = [port for port in ports if port not in outputs and port not in ("VDD", "VSS")]
     if set(inputs) != set(start):
         raise CrosspointError(f"{cell}: start levels {sorted(start)} are not the inputs {sorted(inputs)}")
-    corners, spans = plan(start, steps, load)
+    stored = stored or {}
+    for pin, level in stored.items():
+        if pin not in outputs or level not in (0, 1):
+            raise CrosspointError(f"{cell}: a stored {pin} = {level!r} is not an output at 0 or 1")
+    corners, spans = plan(start, steps, load, measured)
     end = spans[-1][1]
     lines = [f"* {cell} output internal energy, second simulation at corner {corner.name}",
              *corner.models, f'.include "{Path(netlist).resolve()}"',
@@ -86,6 +127,7 @@ def deck(cell, netlist, corner, start, steps, load, outputs, folder, current="vv
         text = " ".join(f"{time:.12g} {level * corner.vdd:g}" for time, level in points)
         lines.append(f"v_{pin.lower()} {pin.lower()} 0 pwl({text})")
     lines += [f"c_{pin.lower()} {pin.lower()} 0 {load:.9g}" for pin in outputs]
+    lines += [f".nodeset v({pin.lower()})={level * corner.vdd:g}" for pin, level in stored.items()]
     saved = " ".join(f"v({pin.lower()})" for pin in outputs)
     lines += [f".option klu method=gear reltol={RELTOL:g} chgtol=1e-16",
               ".control", f"tran {FINE_STEP:g} {end:.9g} 0 {FINE_STEP:g}",
@@ -122,17 +164,51 @@ def read(path, columns):
     return rows[:, 0], [rows[:, 2 * number + 1] for number in range(columns)]
 
 
-def energies(time, supply, volts, spans, load, vdd):
+def check_quiet(waves, index, begin, end):
+    """Fail unless every output starts unmeasured step index at a rail and stays near it."""
+    for pin in waves.volts:
+        level = level_at(waves, pin, begin)
+        if level is None:
+            raise CrosspointError(f"{pin} is at {waves.at(pin, begin):.4g} V, not at a rail, where unmeasured "
+                                  f"step {index} begins")
+        away = waves.departure(pin, level, begin, end)
+        if away > SETTLED:
+            raise CrosspointError(f"{pin} moves {away:.0%} of VDD away from {level} in unmeasured step {index}; "
+                                  "a step that moves an output must be measured")
+
+
+def check_settled(waves, pin, time, load, where):
+    """Fail unless pin is so close to a rail at time that the energy moves by at most UNSETTLED."""
+    volts = waves.at(pin, time)
+    away = min(abs(volts), abs(waves.vdd - volts))
+    if level_at(waves, pin, time) is None or load * waves.vdd * away > UNSETTLED:
+        raise CrosspointError(f"{pin} is {away:.3g} V from a rail where {where}: "
+                              f"{load * waves.vdd * away * 1e18:.3g} aJ at its load, more than "
+                              f"{UNSETTLED * 1e18:.3g} aJ; the window that ends there is too short")
+
+
+def energies(time, supply, volts, spans, load, vdd, measured=None):
     """Each step's {output: its share of the internal energy} for the outputs that switched.
 
     supply: the supply source's current (negative while it delivers);
     volts: {output: trace}. Internal energy is the supply's energy over the
     step less its standing current at the step's end and less C VDD^2 for
     each output that rose, shared equally by the outputs that switched.
+    measured: indices of the measured steps, every step if None. Every
+    output must be settled at a rail at both ends of a measured step, and
+    must stay at its rail through an unmeasured one, which gets {}.
     """
     waves = Waves(time, volts, {"vvdd": -np.asarray(supply)}, vdd)
+    measured = measured_steps(measured, len(spans))
     found = []
-    for begin, end in spans:
+    for index, (begin, end) in enumerate(spans):
+        if index not in measured:
+            check_quiet(waves, index, begin, end)
+            found.append({})
+            continue
+        for pin in volts:
+            check_settled(waves, pin, begin, load, f"measured step {index} begins")
+            check_settled(waves, pin, end, load, f"measured step {index} ends")
         levels = {pin: (level_at(waves, pin, begin), level_at(waves, pin, end)) for pin in volts}
         switched = {pin: after for pin, (before, after) in levels.items()
                     if None not in (before, after) and before != after}
@@ -141,11 +217,22 @@ def energies(time, supply, volts, spans, load, vdd):
     return found
 
 
-def run(cell, netlist, corner, start, steps, load, outputs, folder, pdk_root):
-    """Each step's {output: internal energy share} by a second simulation."""
-    path, spans, _ = deck(cell, netlist, corner, start, steps, load, outputs, folder)
+def run(cell, netlist, corner, start, steps, load, outputs, folder, pdk_root, measured=None, stored=None):
+    """Each step's {output: internal energy share} by a second simulation; {} for an unmeasured step.
+
+    measured: indices of the measured steps, every step if None. stored,
+    {output: level}, is set by .nodeset and must hold at the operating
+    point.
+    """
+    path, spans, _ = deck(cell, netlist, corner, start, steps, load, outputs, folder, measured=measured,
+                          stored=stored)
     time, traces = simulate(path, pdk_root, 1 + len(outputs))
-    return energies(time, traces[0], dict(zip(outputs, traces[1:])), spans, load, corner.vdd)
+    volts = dict(zip(outputs, traces[1:]))
+    for pin, level in (stored or {}).items():
+        if abs(volts[pin][0] / corner.vdd - level) > SETTLED:
+            raise CrosspointError(f"{cell}: the operating point leaves {pin} at {volts[pin][0]:.4g} V, "
+                                  f"not at its stored {level}")
+    return energies(time, traces[0], volts, spans, load, corner.vdd, measured)
 
 
 def charges(time, current, spans, vdd):

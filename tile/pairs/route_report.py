@@ -292,10 +292,11 @@ def build_report(arguments):
     failures   = gate_failures(final, done, violations, check, arguments.drc.name)
 
     out = [
-        "Flow        ORFS, platform ihp-sg13g2, up to detailed route and fill (5_route.odb)",
+        "Flow        ORFS, platform ihp-sg13g2, up to detailed route and fill (5_route.odb)"
+        + (", then finish (6_final.odb, 6_final.gds)" if arguments.finish else ""),
         f"Cores       {arguments.cores}",
         f"Seed        OR_SEED={arguments.seed}",
-        f"Run time    {arguments.seconds} s for the flow, synthesis copy to fill",
+        f"Run time    {arguments.seconds} s for the flow, synthesis copy to {'finish' if arguments.finish else 'fill'}",
         f"Route log   {arguments.log.name}",
         f"DRC report  {arguments.drc.name}",
         f"LEF         {arguments.lef_source}",
@@ -375,6 +376,7 @@ def main(argv=None):
     parser.add_argument("--seed",      type=int,  required=True)
     parser.add_argument("--command",   required=True)
     parser.add_argument("--output",    type=Path, required=True)
+    parser.add_argument("--finish",    action="store_true", help="the flow ran on to 6_final")
     arguments = parser.parse_args(argv)
 
     # The old report goes first and an unreadable input still leaves a new

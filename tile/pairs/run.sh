@@ -4,15 +4,18 @@
 # ============================================================================
 set -euo pipefail
 
-usage="usage: tile/pairs/run.sh [--lef-revision REVISION] [--report PATH]"
+usage="usage: tile/pairs/run.sh [--lef-revision REVISION] [--report PATH] [--finish]"
 command="tile/pairs/run.sh${*:+ $*}"
 here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
 lef_revision=
 report=$here/route_report.txt
+target=route
+finish=
 while (( $# )); do
     case $1 in
         --lef-revision) lef_revision=${2:?$usage}; shift 2 ;;
         --report)       report=${2:?$usage};       shift 2 ;;
+        --finish)       target=finish; finish=1;   shift ;;
         *)              echo "$usage" >&2; exit 2 ;;
     esac
 done
@@ -79,7 +82,7 @@ make -C "$work" -f "$flow_home/Makefile" \
     PAIRS_LEF_DIR="$lef_dir" \
     NUM_CORES=$cores \
     OR_SEED=$seed \
-    route 2>&1 | tee "$work/run.log"
+    "$target" 2>&1 | tee "$work/run.log"
 seconds=$(( $(date +%s) - start ))
 
 # ----------------------------------------------------------------------------
@@ -108,6 +111,7 @@ report_status=0
     --cores      "$cores" \
     --seed       "$seed" \
     --command    "$command" \
+    ${finish:+--finish} \
     --output     "$report" \
     || report_status=$?
 

@@ -105,7 +105,7 @@ The circuit was chosen by energy per write cycle at 10 fF. The candidates were c
 | transmission gates, clocked keepers, two-inverter clock buffer (the kit's form without reset) | 44.94 | 44.37 | 46.11 | holds |
 | transmission gates, clocked keepers, one clock inverter (CFGDFF_X1) | 38.42 | 37.98 | 39.30 | holds |
 
-A second clock inverter costs the clocked-CMOS form 3.0 fJ a cycle. The kit's form without reset also buffers D and drives Q through one more inverter, and takes 6.5 fJ more than CFGDFF_X1. With one clock inverter, the transmission gates take 2.3 fJ less than clocked-CMOS stages. An earlier version of the deck, which was not kept, had the master keeper's clock devices at the rails and gave 39.13 fJ for the drawn form at tt, so they sit next to MA. tests/test_topology.py runs the deck at tt and checks that the drawn form is the least, that no chain races and that 10 fF more on a D driver costs 14.52 fJ over the write of 1 against C V^2 = 14.40 fJ, and 0.12 fJ over the write of 0.
+A second clock inverter costs the clocked-CMOS form 3.0 fJ a cycle. The kit's form without reset also buffers D and drives Q through one more inverter, and takes 6.5 fJ more than CFGDFF_X1. With one clock inverter, the transmission gates take 2.3 fJ less than clocked-CMOS stages. An earlier version of the deck, which was not kept, had the master keeper's clock devices at the rails and gave 39.13 fJ for the drawn form at tt, so they sit next to MA. `make study` runs the whole deck and writes reports/topology_study.txt, with every figure and the sha256 of each deck file and kit model file that it read. tests/test_topology.py checks on that report that the drawn form is the least and below the kit, that no chain races and that 10 fF more on a D driver costs 14.52 fJ over the write of 1 against C V^2 = 14.40 fJ, and 0.12 fJ over the write of 0. It also runs a short deck of the drawn form, its chain and the driver pair, built from the same circuit and stimulus files, and makes the same checks on its figures, which must equal the report's within 0.1%. The test fails while a digest in the report differs from its file, so a changed deck or kit calls for `make study` again.
 
 The pins are listed below.
 
@@ -185,7 +185,7 @@ The candidates were compared at schematic level by benches/mux4c_topology.sp, ru
 | transmission gates on S0, clocked inverters on S1, output inverter (MUX4C_X1) | 12.75 |
 | clocked inverters on S0 and on S1, the second pair driving X | 15.32 |
 
-tests/test_topology.py runs the deck again and checks that the drawn form is the least. It also checks the deck against a hand calculation: 10 fF more on the driver costs 14.50 fJ on a rising edge against C V^2 = 14.40 fJ, and 0.09 fJ on a falling one. The post-extraction figure against sg13g2_mux4_1 is given further down, from the energy bench of section 14.
+`make study` runs the whole deck into reports/topology_study.txt, and tests/test_topology.py runs a short deck of the drawn form and the driver pair, as for CFGDFF_X1 in section 4. It checks, on the report and on the short deck, that the drawn form is the least and below the kit, and it checks the deck against a hand calculation: 10 fF more on the driver costs 14.50 fJ on a rising edge against C V^2 = 14.40 fJ, and 0.09 fJ on a falling one. The post-extraction figure against sg13g2_mux4_1 is given further down, from the energy bench of section 14.
 
 Each transmission-gate pair sits at one end of the cell with its data inputs on full-height Metal1 straps and its own S0 inverter, so only S0 runs the whole length. Inside a pair the two select phases cross, S0 on GatPoly and S0B on Metal1. The shared node of each pair and the nodes S0B, S1B and XB cross the rows on short Metal2 joins, and each shared node leaves its pair on a Metal2 jog over the inner data strap. X crosses the rows on a 0.30 um wide GatPoly riser beside the output diffusion, so no Metal2 lies over the output.
 
@@ -384,7 +384,7 @@ The make targets are listed below.
 
 | Target | Action |
 |---|---|
-| venv | build/venv with the packages of section 9, made once, and build/layers.txt |
+| venv | build/venv with the packages of section 9, made once, and the layer map resolved into build/layers.json |
 | template-check | `crosspoint template --check` against the kit |
 | cells | `crosspoint build` for the cells in CELLS (default CFGLATCH_X1,CFGDFF_X1,MUX4C_X1, comma-separated) |
 | merge | build/cells.gds from build/gds/*.gds |
@@ -400,8 +400,11 @@ The make targets are listed below.
 | char-cells | `crosspoint char --cells $(CHAR)` merged into lib/, then verilog/ (for example `make char-cells CHAR=MUX4C_X1`) |
 | contacts | extract where needed, then `crosspoint contacts` (build/reports/contact_current.txt), the current through each rail-tied source contact |
 | all | char, with the library drawn first where it needs to be (the default) |
-| test | extract where needed, then pytest on tests/ |
+| study | the whole topology studies of CFGDFF_X1 and MUX4C_X1 into reports/topology_study.txt (about 70 s) |
+| test | extract where needed, then pytest on tests/ under pytest-xdist, one worker a core, each test module on one worker (`--dist loadfile`) |
 | check | test, then `signoff run signoff/crosspoint.toml` |
+| pairs-routed | the pairs block on to 6_final.odb and 6_final.gds, then `signoff run tile/pairs/routed.toml --only routed`, which times signoff's routed check on it; not part of the sign-off |
+| budget | `python -m crosspoint.budget` on the output of a 2-core .ci/run (`make budget LOG=FILE`), with its build/ and the routed check of pairs-routed: the run projected to the ten cells of the release |
 | clean | removes build/ |
 
 Every cache is kept under build/, so the build does not depend on HOME. CI runs `bash .ci/run`, which installs the Debian packages it uses and then runs `make venv`, `make library`, `make extract`, `make char`, `make contacts`, `make pairs` and `make check` with an empty HOME, printing the time of each stage, the core count, the transients of each corner, the esdcheck report of the library, the contact-current report, the pending list and the ten slowest tests.
@@ -432,18 +435,18 @@ The build needs the tools below on the machine.
 | Python 3.12 | the virtual environment (python3.12 on PATH, or the newest under /root/.pyenv/versions) |
 | IHP SG13G2 kit in $PDK_ROOT/ihp-sg13g2 | LEF, GDS and rule values for the row template, models for sign-off |
 | signoff | sign-off of the library, with the kit's KLayout deck, Magic, Netgen and ngspice |
-| ngspice with OSDI | the MUX4C topology deck and the constraint cross-check in the tests, with the kit's models |
+| ngspice with OSDI | the topology decks, the second simulations and the constraint cross-check in the tests, with the kit's models |
 | libngspice (libngspice.so of ngspice 45, in /usr/local/lib, or named by NGSPICE_LIBRARY) | `crosspoint char`, which runs ngspice in its own process |
 
-`make venv` installs uv into the environment and, through it, gdsfactory 9.51, gplugins 2.1 with sax, pdk-schema, scikit-rf, pytest, PyYAML and liberty-parser 0.0.29 from PyPI, then ihp-gdsfactory 2.0.1 without its dependencies and the crosspoint package itself in editable mode.
+`make venv` installs uv into the environment and, through it, gdsfactory 9.51, gplugins 2.1 with sax, pdk-schema, scikit-rf, pytest, pytest-xdist 3.9, PyYAML and liberty-parser 0.0.29 from PyPI, then ihp-gdsfactory 2.0.1 without its dependencies and the crosspoint package itself in editable mode.
 
 `signoff` is the sign-off tool, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything which failed stands on the pending list. signoff/pending holds that list, one row for each figure not met yet and for each planned cell, check or fault not built yet, with its reason.
 
 ## 10. Layout source
 
-The generators draw through gdsfactory 9.51 with the layer map of ihp-gdsfactory 2.0.1. When ihp-gdsfactory fails to load, the project's own SG13G2 layer map over klayout.db takes its place. `make venv` records which of the two is in use in build/layers.txt, as either "ihp-gdsfactory 2.0.1" or "crosspoint layer map (ihp-gdsfactory failed to load)". The environment variable PDK is cleared for every command of the build, because gdsfactory takes it as the name of the active PDK.
+The generators draw on klayout.db with the layer map of ihp-gdsfactory 2.0.1. Importing that package with gdsfactory takes seconds in every process, so `make venv` resolves the map once into build/layers.json, with the package's version and the sha256 of its ihp/tech.py, where LAYER is defined. Every later build reads the map from there and fails when the file is missing or garbled, or when the installed package's version or tech.py differs from the one it was resolved from. When ihp-gdsfactory fails to load at `make venv`, the project's own SG13G2 layer map takes its place, and build/layers.json says so. `make venv` resolves the map again when the package is reinstalled. The environment variable PDK is cleared for every command of the build, because gdsfactory takes it as the name of the active PDK.
 
-In the `make venv` runs made for CFGLATCH_X1 and MUX4C_X1 on this machine, ihp-gdsfactory 2.0.1 loaded, so its layer map drew the cells.
+In the `make venv` runs on this machine, ihp-gdsfactory 2.0.1 loaded, and its map equals the own map (tests/test_layers.py compares both with the package). The cells drawn from the resolved map are the same shapes as those drawn through gdsfactory before, and their LEF files are byte for byte the same (compared on commit 60f7307 and the change that brought the resolved map). A one-cell build (`crosspoint build --cells CFGLATCH_X1`, 2 cores) took 7.9 to 8.3 s before and 0.35 s after, in three runs each made one after the other.
 
 ## 11. Repository layout
 
@@ -451,15 +454,15 @@ The repository holds the folders below.
 
 | Folder | Holds |
 |---|---|
-| crosspoint/ | the Python package: cli, template, layers, cells/, esd, guard, char/, views/, extracted (the netlists of the extraction step) |
+| crosspoint/ | the Python package: cli, template, layers (the resolved layer map), names (the drawn cells' names), cells/, esd, char/, views/, extracted (the netlists of the extraction step), study (the whole topology studies), budget (the CI time projection) |
 | cells/ | CDL schematics |
 | lef/, lib/, verilog/ | committed views; lib/ also holds pin_capacitance.txt, the per-state input capacitances |
-| benches/ | SPICE benches for energy, leakage and the guard strip, and the MUX4C topology comparison |
-| tile/ | tile Verilog, flow configuration, SDC; tile/pairs holds the block of abutted pairs routed for pin access |
+| benches/ | SPICE benches for energy and leakage, and the CFGDFF and MUX4C topology studies (whole and short decks over shared circuit files) |
+| tile/ | tile Verilog, flow configuration, SDC; tile/pairs holds the block of abutted pairs routed for pin access, and routed.toml, which times signoff's routed check on it |
 | signoff/ | crosspoint.toml, the locked limits file, pending |
 | tests/ | pytest, cases/, fixtures/, faults/ |
 | doc/ | datasheet, design review table |
-| reports/ | short generated reports, compared with their rebuilt copies (esd_kit.txt, antenna_kit.txt, pinaccess.txt, pinaccess_kit.txt) |
+| reports/ | short generated reports, compared with their rebuilt copies (esd_kit.txt, antenna_kit.txt, pinaccess.txt, pinaccess_kit.txt), and topology_study.txt of `make study`, whose digests the tests recompute |
 | .ci/ | the CI script, run |
 | build/ | virtual environment, caches and every built file, never committed |
 
