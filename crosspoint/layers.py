@@ -176,7 +176,9 @@ def main(argv=None):
     parser.add_argument("--out", default=str(MAP))
     args = parser.parse_args(argv)
     _, source = resolve(args.out)
-    print(f"layer map: {source}, {describe(package_stamp())}, in {args.out}")
+    stamp = package_stamp()
+    print(f"layer map: {source}" + (f", {stamp['file']} sha256 {stamp['sha256'][:12]}" if stamp else "")
+          + f", in {args.out}")
     return 0
 
 

@@ -756,3 +756,68 @@ and one extraction step before every stage that reads a netlist (32).
      - The step is named as extracted.STEP through the module.
      - tests/test_contacts.py (a missing netlist and a missing driver
        netlist name make extract).
+
+The cases in Table 12 were met while the rest of the CI run was made to
+fit its budget (README, section 8), each with the run that showed it. The
+work answers findings 31 and 33 of Design review of the crosspoint-cells
+plan, section 7: the routed check measured on the pairs block, the layer
+map resolved once and the projection made per cell family (31), and the
+topology studies kept in CI as short decks with a committed whole study
+whose digests a test recomputes (33).
+
+.. list-table:: Table 12. Cases met in the test and sign-off budget
+   :header-rows: 1
+   :widths: 4 14 32 8 24 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A short window after an unmeasured step leaves energy in the next
+     - In probe runs of the heavy-load second simulation at 300 fF, an
+       unmeasured step of ramp + 2 ns left MUX4C_X1's X 9 uV from VDD
+       (21 uV at slow), up to 6.7 aJ in the next measured step. With every
+       other step of CFGDFF_X1 short, the CLK fall that flips the master
+       put a supply-current tail of 6.3 aJ into the falling CLK to Q
+       edge.
+     - medium
+     - Unmeasured steps take ramp + 2 ns + 1e4 s/F x load, the CLK fall
+       before the compared edge keeps the long window, and a run fails
+       where an output is more than 0.5 aJ from its rail at either end of
+       a measured step or moves in an unmeasured one. The ten compared
+       figures moved by at most 0.31 aJ.
+     - tests/test_char_second.py (a kick of 9.9% and 10.1% of VDD, an
+       output 4.1 and 4.2 uV from its rail), tests/test_char_energy.py.
+   * - 2
+     - An operating point alone does not store the flip-flop's first bit
+     - Starting CFGDFF_X1's second simulation from a .nodeset of Q = 0,
+       without the CLK pulse that stores the 0, read the rising edge's
+       energy 40 aJ lower, 7.4% of the agreement bound.
+     - low
+     - The .nodeset stays, checked at the operating point, and the CLK
+       pulse is kept in two short steps.
+     - tests/test_char_second.py (an operating point that does not hold
+       the stored bit).
+   * - 3
+     - Netlist order moves a study figure
+     - With the drawn flip-flop candidate placed first in the whole deck,
+       the kit's figure moved from 66.5371 to 66.5198 fJ (0.026%),
+       because the solver orders its matrix by the netlist.
+     - low
+     - The whole decks include the drawn candidate's file after the
+       others, and the short decks must equal the report within 0.1%,
+       fifteen times under the closest margin (tg_tri under tri_tg,
+       1.5%).
+     - tests/test_topology.py (the short figures against the report).
+   * - 4
+     - The flow's finish target does not follow on from a routed block
+     - After `make pairs`, the flow's finish target ran the whole flow
+       again from synthesis (194 s), because an intermediate file of
+       synthesis is removed once the flow has used it.
+     - low
+     - `tile/pairs/run.sh --finish` runs the flow to 6_final in one call,
+       and `make pairs-routed` uses it before the routed check.
+     - tests/test_pairs.py (the report names the flow's end).
