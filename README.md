@@ -407,23 +407,53 @@ The make targets are listed below.
 | budget | `python -m crosspoint.budget` on the output of a 2-core .ci/run (`make budget LOG=FILE`), with its build/ and the routed check of pairs-routed: the run projected to the ten cells of the release |
 | clean | removes build/ |
 
-Every cache is kept under build/, so the build does not depend on HOME. CI runs `bash .ci/run`, which installs the Debian packages it uses and then runs `make venv`, `make library`, `make extract`, `make char`, `make contacts`, `make pairs` and `make check` with an empty HOME, printing the time of each stage, the core count, the transients of each corner, the esdcheck report of the library, the contact-current report, the pending list and the ten slowest tests.
+Every cache is kept under build/, so the build does not depend on HOME. CI runs `bash .ci/run`, which installs the Debian packages it uses and then runs `make venv`, `make library`, `make extract`, `make char`, `make contacts`, `make pairs` and `make check` with an empty HOME, printing the time of each stage, the core count, the transients of each corner, the esdcheck report of the library, the contact-current report, the pending list and the ten slowest tests. On 2 cores the stages run one after another. On more, char, contacts and pairs run side by side after the extraction step, each into a log of its own that is printed when all three are done, and CI fails if any of them fails. pytest runs one worker a core.
 
-The stage times below come from two CI runs made side by side on this machine, each on a clean clone with 2 cores of its own, CI=true and an empty HOME: commit 65a7b89, the last before the extraction step and the reuse of characterisation work, and 68aaa28, the commit that brought them. The budget is that of crosspoint-cells architecture, section 13, for ten cells, the tile and the guard strip. The routed pairs stand where the budget has the routing tile.
+The stage times below come from CI runs on clean clones with CI=true and an empty HOME: commit 60f7307 on 2 cores, the last before this budget work; de6a7c9 on 2 cores, the commit that brought it; and b5b9396 on all 8 cores of this machine, which differs from de6a7c9 only in a printed line and the design review. The budget is that of crosspoint-cells architecture, section 13, for ten cells, the tile and the guard strip.
 
-| Stage | Budget on 2 cores | 65a7b89 (s) | 68aaa28 (s) |
+| Stage | Budget on 2 cores | 60f7307, 2 cores (s) | de6a7c9, 2 cores (s) | b5b9396, 8 cores (s) |
+|---|---|---|---|---|
+| environment (`make venv`) | 2 min | 49 | 47 | 27 |
+| build, LEF, merge, esdcheck, pin access, antenna | 2 min | 22 | 16 | 17 |
+| extraction (`make extract`) | 1 min | 2 | 2 | 1 |
+| characterisation, typ and slow | 15 min | 136 | 138 | 140, side by side |
+| contact currents | 1 min | 13 | 13 | 14, side by side |
+| routed pairs | 8 min (routing tile) | 189 | 194 | 182, side by side |
+| pytest | 4 min | 238 | 91 | 44 |
+| `signoff run` | 17 min | 216 | 146 | 99 |
+| whole .ci/run | 60 min | 870 | 650 | 372 |
+
+On 8 cores the three stages side by side took 182 s. Against 60f7307, pytest gained most from the workers and from the short topology decks (the flip-flop study's fixture took 64 s before, its short deck 9 s), and the faults check of `signoff run` from the layer map resolved once: it took 118 s before and 47 s after, because a one-cell build takes 0.35 s instead of about 8 s (section 10).
+
+`make pairs-routed` runs the pairs block on to 6_final and then signoff's routed check on it through tile/pairs/routed.toml, a configuration of its own outside signoff/. On the clone of de6a7c9 with 2 cores, the flow took 168 s and the check passed in 28 s (KLayout DRC with no violation, LVS with 4,196 devices matched, every row cell as drawn).
+
+### Projection to the release
+
+`make budget LOG=FILE` projects a 2-core CI run to the ten cells of the release with the routing tile. Each cell not drawn yet takes the measured seconds of the drawn cell of its family, from char.log and from the signoff report's check times, scaled by its inputs against that cell's, as listed below.
+
+| Cell | Scaled from | Factor | Reason |
 |---|---|---|---|
-| environment (`make venv`) | 2 min | 48 | 51 |
-| build, LEF, merge, esdcheck, pin access, antenna | 2 min | 26 | 24 |
-| extraction (`make extract`) | 1 min | none | 3 |
-| characterisation, typ and slow | 15 min | 217 | 144 |
-| contact currents | 1 min | 17 | 13 |
-| routed pairs | 8 min (routing tile) | 197 | 190 |
-| pytest | 4 min | 273 | 274 |
-| `signoff run` | 17 min | 241 | 246 |
-| whole .ci/run | 60 min | 1028 | 950 |
+| CFGDFF_X2 | CFGDFF_X1 | 1 | the same arcs and searches |
+| MUX2C_X1, MUX2C_X2 | MUX4C_X1 | 3/6 | A0, A1 and S against six inputs |
+| MUX8C_X1 | MUX4C_X1 | 11/6 | eleven inputs, with the side sweep limited to the inputs on the arc's path as planned for it |
+| TBUFC_X2, TBUFC_X4 | MUX4C_X1 | 3/6 | A, and EN counted twice for its enable and disable arcs |
+| GUARDSTRIP | none | 0 | no logic, drawn checks only |
 
-In 68aaa28 a corner took 32 and 30 s for CFGLATCH_X1 at typ and slow (675 and 701 transients), 49 and 48 s for CFGDFF_X1 (831 and 861) and 61 and 58 s for MUX4C_X1 (590 each). The CI machine was faster in these runs than in the earlier ones: the char stage of 65a7b89 took 468 s in the run that crosspoint-cells architecture, section 13, quotes, against 217 s here. Against its own run beside it, the char stage of 68aaa28 takes 66% of the time. The projection to ten cells, the tile and the guard strip is the second part of the budget work, so plan:ci:budget stays in signoff/pending until it is made.
+Characterisation takes the slower corner's sum of the cells, because the corners run side by side. The build, the pairs block and the drawn checks of signoff (drc, lvs, pex, lef, original) scale with the drawn cells (10 against 3), and contacts, pytest and the logic, arcs and spec checks with the logic cells weighted by their factors (7.83 against 3). Abutment scales with its junctions, 2((n + 3)^2 - 9) + 3 for n row cells beside the check's three kit cells, which gives the 57 that signoff reported for today's three cells and 323 for ten. Faults scale from 5 to 7 with the guard strip's mosaic fault and the tile's enable fault, and the routed check with the drawn cells from its 26.7 s on the pairs block. The `signoff run` time scales with the sum of its checks' seconds, because the checks run side by side. The routing tile's flow takes its own budget of 7 min on 2 cores until `make tile` exists. The projection from the CI run of de6a7c9 is given below.
+
+| Stage | Budget on 2 cores | de6a7c9 (s) | Projected (s) |
+|---|---|---|---|
+| environment | 2 min | 47 | 47 |
+| build | 2 min | 16 | 53 |
+| extraction | 1 min | 2 | 5 |
+| characterisation | 15 min | 138 | 406 |
+| contact currents | 1 min | 13 | 34 |
+| routed pairs and routing tile | 8 min | 194 | 1,067 (647 and 420) |
+| pytest | 4 min | 91 | 239 |
+| `signoff run` | 17 min | 146 | 450 |
+| whole .ci/run | 50 min with the margin | 650 | 2,301 (38.4 min) |
+
+The whole run and characterisation fit the budget, at 38.4 and 6.8 minutes against 50 and 15. The routed pairs and the routing tile together come to 17.8 minutes against their 8, because the pairs block is taken to grow with the cells it pairs, so signoff/pending keeps that stage as plan:ci:tile-stage until `make tile` measures it.
 
 ## 9. Required tools
 
@@ -633,6 +663,8 @@ tests/test_char_setup.py applies one entry of each constraint table again in a d
 At the CFGDFF_X1 setup entry the second simulation puts CLK to Q 10.3% over its early-data delay, where the characteriser's own run at trtol 1 found it within 10%. The test holds each bound to within 1% of it, for both cells.
 
 tests/test_char_energy.py simulates the heavy-load corner of the output internal-power tables again through crosspoint.char.second: a deck of its own, run by the ngspice program at a 2 ps largest step and reltol 1e-4, with windows longer than the characteriser's, the supply's current summed on that grid and C V^2 taken off as a figure. It compares the 300 fF entries of CFGLATCH_X1's D to Q rise_power and fall_power at 2.5074 ns, and of MUX4C_X1's A0 to X at 2.5074 ns and 0.0966 ns at typ and at 2.5074 ns at slow, in the side states that the characteriser picked (build/char/CORNER/results.json). An entry agrees when it lies within 5% of the second figure plus 0.1 fJ and is not negative where the second figure is not, and a copy of the typical Liberty with the A0 to X entry at 0.0966 ns turned negative must fail. In a run of the same simulations at a 1 ps step on this machine, the typical entries came out equal to four digits.
+
+Only the edges that are compared, and a step after which the cell settles slowly, get the long window of 2 ns + 6e4 s/F x load after the ramp (18 ns at 300 fF). Any other step of a second simulation gets 2 ns + 1e4 s/F x load, and the run fails where an output moves more than 10% of VDD in it, or lies more than 0.5 aJ of its load's energy from a rail at either end of a compared step. CFGDFF_X1 starts from a .nodeset of Q at 0, checked at the operating point, and stores the 0 again with a CLK pulse, and D falls while CLK is high. The heavy-load comparison then took 34.6 s against 44.6 s, and the ten compared figures moved by at most 0.31 aJ (runs of tests/test_char_energy.py on 2 cores of this machine before and after the change).
 
 The table below gives the entries of the Liberty files before this measurement was repaired (commit ee8b161) and after (this commit's lib/), beside the second simulation, from a one-off run of crosspoint.char.second on this machine that also took the 108 fF point. Run on the typical Liberty of ee8b161, the test failed at all three rise_power entries it then compared (CFGLATCH_X1 at 2.5074 ns, MUX4C_X1 at 2.5074 and 0.0966 ns) and passed the fall_power ones. Before the repair, 13 output internal-power entries in 4 tables of the typical Liberty and 5 in 2 tables of the slow one were negative; after it, none of the 800 in each file is.
 
