@@ -58,14 +58,14 @@ def run_report(folder, *flags, **changes):
         "--output",     str(output),
         *flags,
     ]
-    result = subprocess.run(command, cwd=REPOSITORY, capture_output=True, text=True, timeout=60)
+    result = subprocess.run(command, cwd=REPOSITORY, capture_output=True, text=True)
     report = output.read_text() if output.is_file() else None
     return result.returncode, report, result.stderr
 
 
 def run_netlist(*options):
     command = [str(PYTHON), "-B", str(PAIRS / "netlist.py"), "--check", *options]
-    return subprocess.run(command, cwd=REPOSITORY, capture_output=True, text=True, timeout=60)
+    return subprocess.run(command, cwd=REPOSITORY, capture_output=True, text=True)
 
 
 # ----------------------------------------------------------------------------

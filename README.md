@@ -407,7 +407,7 @@ The make targets are listed below.
 | budget | `python -m crosspoint.budget` on the output of a 2-core .ci/run (`make budget LOG=FILE`), with its build/ and the routed check of pairs-routed: the run projected to the ten cells of the release |
 | clean | removes build/ |
 
-Every cache is kept under build/, so the build does not depend on HOME. CI runs `bash .ci/run`, which installs the Debian packages it uses and then runs `make venv`, `make library`, `make extract`, `make char`, `make contacts`, `make pairs` and `make check` with an empty HOME, printing the time of each stage, the core count, the transients of each corner, the esdcheck report of the library, the contact-current report, the pending list and the ten slowest tests. On 2 cores the stages run one after another. On more, char, contacts and pairs run side by side after the extraction step, each into a log of its own that is printed when all three are done, and CI fails if any of them fails. pytest runs one worker a core.
+Every cache is kept under build/, so the build does not depend on HOME. CI runs `bash .ci/run`, which installs the Debian packages it uses and then runs `make venv`, `make library`, `make extract`, `make char`, `make contacts`, `make pairs` and `make check` with an empty HOME, printing the time of each stage, the core count, the transients of each corner, the esdcheck report of the library, the contact-current report, the pending list and the ten slowest tests. On 2 cores the stages run one after another. On more, char, contacts and pairs run side by side after the extraction step, each into a log of its own that is printed when all three are done, and CI fails if any of them fails. tests/test_ci.py runs that part of .ci/run with a stand-in for make that fails each of the three stages in turn. pytest runs one worker a core.
 
 The stage times below come from CI runs on clean clones with CI=true and an empty HOME: commit 60f7307 on 2 cores, the last before this budget work; de6a7c9 on 2 cores, the commit that brought it; and b5b9396 on all 8 cores of this machine, which differs from de6a7c9 only in a printed line and the design review. The budget is that of crosspoint-cells architecture, section 13, for ten cells, the tile and the guard strip.
 
