@@ -123,10 +123,16 @@ def read_char(folder):
 
 
 def read_checks(path):
-    """{check: seconds} of a signoff report.json."""
+    """{check: (seconds, items)} of a signoff report.json."""
     try:
         checks = json.loads(Path(path).read_text())["checks"]
-        return {name: float(check["seconds"]) for name, check in checks.items()}
+        found = {}
+        for name, check in checks.items():
+            items = check.get("items", [])
+            if not isinstance(items, list):
+                raise TypeError(name)
+            found[name] = (float(check["seconds"]), len(items))
+        return found
     except OSError:
         raise CrosspointError(f"cannot read the signoff report {path}") from None
     except (ValueError, KeyError, TypeError, AttributeError):
@@ -279,10 +285,11 @@ def main(argv=None):
         routed = read_checks(args.routed).get("routed")
         if routed is None:
             raise CrosspointError(f"{args.routed} has no routed check")
-        faults = json.loads(Path(args.report).read_text())["checks"].get("faults", {}).get("items", [])
+        faults = checks.get("faults", (0.0, 0))[1]
         if not faults:
             raise CrosspointError(f"{args.report} holds no fault")
-        projection = project(read_log(args.log), read_char(args.char), checks, routed, len(faults))
+        seconds = {name: check_seconds for name, (check_seconds, _) in checks.items()}
+        projection = project(read_log(args.log), read_char(args.char), seconds, routed[0], faults)
     except CrosspointError as error:
         print(f"crosspoint budget: {error}", file=sys.stderr)
         return 1

@@ -14,7 +14,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from crosspoint.char.ngspice import failures
+from crosspoint.char.ngspice import program
 from crosspoint.errors import CrosspointError
 
 REPO           = Path(__file__).resolve().parent.parent
@@ -266,21 +266,11 @@ def simulate(deck, folder, pdk_root=None):
     for path in read_files(deck, folders):
         if path.parent == deck.parent:
             shutil.copy(path, folder / path.name)
-    environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK=KIT, OMP_NUM_THREADS="1",
-                       SPICE_USERINIT_DIR=str(folder))
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                              capture_output=True, text=True)
-    except FileNotFoundError:
-        raise CrosspointError("ngspice is not on PATH") from None
-    said = done.stdout + done.stderr
-    log = folder / f"{deck.stem}.log"
-    log.write_text(said)
-    wrong = failures(said)
-    if done.returncode or wrong:
-        raise CrosspointError(f"{deck.name}: ngspice stopped with status {done.returncode}"
-                              + (f" ({wrong[0]})" if wrong else "") + f"; see {log}")
-    return done.stdout
+        output, _ = program(folder / deck.name, {"PDK_ROOT": str(pdk_root), "PDK": KIT})
+    except CrosspointError as error:
+        raise CrosspointError(f"{deck.name}: {error}") from None
+    return output
 
 
 def short_values(study, folder, repo=REPO, pdk_root=None):

@@ -168,7 +168,8 @@ def test_unknown_check_fails():
         budget.project(STAGES, CHAR, dict(CHECKS, timing=3.0), routed=40.0, faults_now=5)
 
 
-@pytest.mark.parametrize("text", ['{"checks": {"drc": {"status": "pass"}}}', "{", '{"checks": [1]}'])
+@pytest.mark.parametrize("text", ['{"checks": {"drc": {"status": "pass"}}}', "{", '{"checks": [1]}',
+                                  '{"checks": {"faults": {"seconds": 1.0, "items": 5}}}'])
 def test_garbled_report_fails(tmp_path, text):
     path = tmp_path / "report.json"
     path.write_text(text)
@@ -202,3 +203,18 @@ def test_command_prints_the_projection(tmp_path, capsys):
     assert status == 0
     expected = budget.project(STAGES, CHAR, CHECKS, routed=40.0, faults_now=5)
     assert f"whole run: {expected.whole / 60:.1f} min" in printed
+
+
+def test_command_fails_on_a_report_without_faults(tmp_path, capsys):
+    path = tmp_path / "ci.log"
+    path.write_text(LOG)
+    report = tmp_path / "report.json"
+    report.write_text(json.dumps({"checks": {name: {"seconds": seconds, "items": []}
+                                             for name, seconds in CHECKS.items()}}))
+    routed = tmp_path / "routed.json"
+    routed.write_text(json.dumps({"checks": {"routed": {"seconds": 40.0}}}))
+    status = budget.main(["--log", str(path), "--char", str(char_folder(tmp_path)),
+                          "--report", str(report), "--routed", str(routed)])
+    assert status == 1
+    assert "holds no fault" in capsys.readouterr().err
+

@@ -151,10 +151,22 @@ def batch(deck_path, pdk_root):
     if not osdi:
         raise CrosspointError(f"no OSDI models under {Path(pdk_root) / OSDI}")
     (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {model}\n" for model in osdi))
+    return program(deck_path)[1]
+
+
+def program(deck_path, environment=None):
+    """(stdout, stdout and stderr) of a deck run by the ngspice program in the deck's folder.
+
+    The folder's .spiceinit is read, one thread is used, and the output is
+    kept beside the deck as DECK.log; environment adds variables.
+    """
+    deck_path = Path(deck_path)
+    folder = deck_path.parent
     log = folder / f"{deck_path.stem}.log"
     try:
         done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True,
-                              env=dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1"))
+                              env=dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1",
+                                       **(environment or {})))
     except FileNotFoundError:
         raise CrosspointError("ngspice is not on PATH") from None
     said = done.stdout + done.stderr
@@ -163,7 +175,7 @@ def batch(deck_path, pdk_root):
     if done.returncode or wrong:
         raise CrosspointError(f"ngspice stopped with status {done.returncode}"
                               + (f" ({wrong[0]})" if wrong else "") + f"; see {log}")
-    return said
+    return done.stdout, said
 
 
 def checked(text):
