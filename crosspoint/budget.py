@@ -37,25 +37,24 @@ class Cell:
     reason: str = ""
 
 
-# MUX4C_X1 has six inputs. TBUFC counts EN twice, for its enable and its
-# disable arcs. MUX8C_X1 assumes the side sweep of the inputs on the arc's
-# path only, as planned for it.
+# MUX4C_X1 has six inputs. MUX8C_X1 assumes the side sweep of the inputs on
+# the arc's path only, as planned for it.
 TEN = (
     Cell("CFGLATCH_X1", "CFGLATCH_X1", 1.0),
     Cell("CFGDFF_X1",   "CFGDFF_X1",   1.0),
     Cell("MUX4C_X1",    "MUX4C_X1",    1.0),
-    Cell("TBUFC_X2",    "MUX4C_X1",    3 / 6, reason="A, EN for enable and disable"),
+    Cell("TBUFC_X2",    "TBUFC_X2",    1.0),
     Cell("MUX2C_X1",    "MUX4C_X1",    3 / 6, reason="A0, A1, S"),
     Cell("MUX2C_X2",    "MUX4C_X1",    3 / 6, reason="A0, A1, S"),
     Cell("MUX8C_X1",    "MUX4C_X1",    11 / 6, reason="A0 to A7, S0 to S2"),
     Cell("CFGDFF_X2",   "CFGDFF_X1",   1.0, reason="the arcs of CFGDFF_X1"),
-    Cell("TBUFC_X4",    "MUX4C_X1",    3 / 6, reason="A, EN for enable and disable"),
+    Cell("TBUFC_X4",    "TBUFC_X2",    1.0, reason="the arcs of TBUFC_X2"),
     Cell("GUARDSTRIP",  "",            0.0, logic=False, reason="no logic"),
 )
 
 # netlists of the extraction step: the logic cells and the kit cells of the
 # benches and the contact drivers
-KIT_NOW   = 4
+KIT_NOW   = 5
 KIT_AFTER = 9
 
 # faults of the specification and of the library's own checks, with the

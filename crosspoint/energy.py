@@ -26,6 +26,9 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 SELECT_STATES = ("00", "01", "10", "11")
 STORED = ("1", "0")
 WRITTEN = {"one": 1, "zero": 0}
+# three-state leakage: enabled or disabled, with Z at 1 or 0
+DRIVEN = ("on_1", "on_0", "off_1", "off_0")
+SETTLED = {"rise": 1, "fall": 0}
 
 # a lookup may run past either end of an index by this share of the end
 # interval, taken along the end interval's line
@@ -128,7 +131,33 @@ def latch_figures(text):
     return lines
 
 
-KINDS = {"mux": mux_figures, "latch": latch_figures}
+def tbuf_figures(text):
+    """Figures of a three-state driver bench: the energy ratio and the leakage ratio."""
+    names = ["supply", "energy_dut", "energy_kit"]
+    names += [f"z_after_{edge}_{side}" for edge in SETTLED for side in ("dut", "kit")]
+    names += [f"held_{side}_{bit}" for side in ("dut", "kit") for bit in STORED]
+    names += [f"leakage_{side}_{state}" for side in ("dut", "kit") for state in DRIVEN]
+    found = figures(text, names)
+    for side in ("dut", "kit"):
+        for edge, bit in SETTLED.items():
+            level = found[f"z_after_{edge}_{side}"]
+            if off_rail(level, bit, found["supply"]):
+                raise CrosspointError(f"{side} output {edge}: Z settles at {level:.3g} V, so Z did not follow A")
+        for bit in STORED:
+            level = found[f"held_{side}_{bit}"]
+            if off_rail(level, int(bit), found["supply"]):
+                raise CrosspointError(f"{side} leakage, enabled with A at {bit}: Z sits at {level:.3g} V")
+    lines = [("ratio", ratio(found["energy_dut"], found["energy_kit"], "output energy"))]
+    leakages = {state: ratio(found[f"leakage_dut_{state}"], found[f"leakage_kit_{state}"], f"leakage, {state}")
+                for state in DRIVEN}
+    state, worst = greatest(leakages)
+    enabled, bit = state.split("_")
+    lines += [(f"leakage_ratio_{state}", value) for state, value in leakages.items()]
+    lines += [("leakage_ratio", worst), ("leakage_ratio_en", int(enabled == "on")), ("leakage_ratio_z", int(bit))]
+    return lines
+
+
+KINDS = {"mux": mux_figures, "latch": latch_figures, "tbuf": tbuf_figures}
 
 
 def main(argv=None):

@@ -3,4 +3,4 @@
 # ============================================================================
 
 # the cells that cells.GENERATORS draws, in the library's order
-CELLS = ("CFGLATCH_X1", "CFGDFF_X1", "MUX4C_X1")
+CELLS = ("CFGLATCH_X1", "CFGDFF_X1", "MUX4C_X1", "TBUFC_X2")

@@ -34,7 +34,7 @@ DIGEST         = re.compile(r"^[0-9a-f]{64}$")
 VARIABLE       = re.compile(r"\$(\w+)")
 LIST           = re.compile(r"\((.*)\)")
 
-# driver edges and loads in fF of the lone driver
+# output edges, and loads in fF of the lone driver
 EDGES          = ("rise", "fall")
 LOADS          = (10, 20)
 
@@ -50,6 +50,7 @@ class Study:
     drawn: str
     candidates: tuple
     chained: bool
+    timed: bool = False
 
     def names(self, candidates):
         """Figures the checks read, for those candidates."""
@@ -57,6 +58,8 @@ class Study:
         names += [f"driver_{edge}_{load}" for edge in EDGES for load in LOADS]
         if self.chained:
             names += [f"chain_{name}_{stage}" for name in candidates for stage in (1, 2)]
+        if self.timed:
+            names += [f"delay_{name}_{edge}" for name in candidates for edge in EDGES]
         return names
 
 
@@ -64,7 +67,9 @@ FLOP = Study(deck="cfgdff_topology.sp", short="cfgdff_topology_short.sp", drawn=
              candidates=("kit", "c2mos_one", "c2mos_two", "tg_two", "tg_one"), chained=True)
 MUX = Study(deck="mux4c_topology.sp", short="mux4c_topology_short.sp", drawn="tg_tri",
             candidates=("kit", "tri_tg", "tg_tg", "tg_tri", "tri_tri"), chained=False)
-STUDIES = (FLOP, MUX)
+TBUF = Study(deck="tbufc_topology.sp", short="tbufc_topology_short.sp", drawn="nand_nor",
+             candidates=("kit", "inv_tri", "nand_nor"), chained=False, timed=True)
+STUDIES = (FLOP, MUX, TBUF)
 
 
 def kit_root():

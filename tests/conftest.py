@@ -27,3 +27,11 @@ def flop():
     from crosspoint import cells
 
     return cells.cfgdff()
+
+
+@pytest.fixture(scope="session")
+def driver():
+    """TBUFC_X2 drawn once for the session."""
+    from crosspoint import cells
+
+    return cells.tbufc()

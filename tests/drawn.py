@@ -20,10 +20,10 @@ def at(point):
 
 
 def source_cuts(canvas, rail, x):
-    """Contacts drawn in one source column, on the NMOS or the PMOS side."""
+    """Diffusion contacts drawn in one source column, on the NMOS or the PMOS side."""
     low, high = (300, MIDDLE) if rail == "VSS" else (MIDDLE, 3500)
     column = kdb.Region(kdb.Box(x, low, x + 160, high))
-    return canvas.region("Cont").inside(column).count()
+    return canvas.region("Cont").inside(column).inside(canvas.region("Activ")).count()
 
 
 def row_box(canvas):

@@ -10,10 +10,10 @@ from crosspoint import budget
 from crosspoint.budget import Projection
 from crosspoint.errors import CrosspointError
 
-STAGES = {"venv": 50.0, "build": 20.0, "extract": 3.0, "char": 140.0, "contacts": 12.0, "pairs": 190.0,
+STAGES = {"venv": 50.0, "build": 20.0, "extract": 3.0, "char": 160.0, "contacts": 12.0, "pairs": 190.0,
           "check": 400.0, "pytest": 150.0, "signoff": 240.0}
-CHAR = {"typ": {"CFGLATCH_X1": 30.0, "CFGDFF_X1": 50.0, "MUX4C_X1": 60.0},
-        "slow": {"CFGLATCH_X1": 30.0, "CFGDFF_X1": 48.0, "MUX4C_X1": 58.0}}
+CHAR = {"typ": {"CFGLATCH_X1": 30.0, "CFGDFF_X1": 50.0, "MUX4C_X1": 60.0, "TBUFC_X2": 20.0},
+        "slow": {"CFGLATCH_X1": 30.0, "CFGDFF_X1": 48.0, "MUX4C_X1": 58.0, "TBUFC_X2": 19.0}}
 CHECKS = {"lock": 0.0, "drc": 20.0, "abutment": 28.0, "lvs": 2.0, "pex": 2.0, "lef": 0.0, "original": 0.0,
           "routed": 0.0, "logic": 50.0, "liberty": 1.0, "arcs": 80.0, "spec": 100.0, "rebuilt": 0.0,
           "goals": 0.0, "faults": 120.0}
@@ -22,7 +22,7 @@ LOG = """cores: 2
 stage venv: 50 s
 stage build: 20 s
 stage extract: 3 s
-stage char: 140 s
+stage char: 160 s
 stage contacts: 12 s
 stage pairs: 190 s
 726 passed, 1 xfailed in 150.0s (0:02:30)
@@ -51,18 +51,19 @@ def char_folder(tmp_path, char=CHAR):
 def test_projection_against_a_hand_calculation():
     found = budget.project(STAGES, CHAR, CHECKS, routed=40.0, faults_now=5)
 
-    # typ: latch, two flops, and the mux family at 1 + 4 x 3/6 + 11/6 of MUX4C_X1
-    typ = 30 + 2 * 50 + 60 * (1 + 4 * 0.5 + 11 / 6)
+    # typ: latch, two flops, two drivers, and the mux family at 1 + 2 x 3/6 +
+    # 11/6 of MUX4C_X1
+    typ = 30 + 2 * 50 + 2 * 20 + 60 * (1 + 2 * 0.5 + 11 / 6)
     assert found.char["typ"] == pytest.approx(typ)
     assert found.characterisation == pytest.approx(typ)
 
-    # checks: drawn x 10/3, logic x 7.8333/3, abutment x 323/57, faults x 7/5
-    drawn, logic = 10 / 3, (4 + 4 * 0.5 + 11 / 6) / 3
-    after = ((20 + 2 + 2 + 1) * drawn + 28 * 323 / 57 + (50 + 80 + 100) * logic + 120 * 7 / 5 + 40 * drawn)
+    # checks: drawn x 10/4, logic x 8.8333/4, abutment x 323/83, faults x 7/5
+    drawn, logic = 10 / 4, (6 + 2 * 0.5 + 11 / 6) / 4
+    after = ((20 + 2 + 2 + 1) * drawn + 28 * 323 / 83 + (50 + 80 + 100) * logic + 120 * 7 / 5 + 40 * drawn)
     before = 20 + 28 + 2 + 2 + 1 + 50 + 80 + 100 + 120
     assert found.stages["signoff"][1] == pytest.approx(240 * after / before)
 
-    whole = (50 + 20 * drawn + 3 * (9 + 9) / (3 + 4) + typ + 12 * logic + 190 * drawn + 7 * 60
+    whole = (50 + 20 * drawn + 3 * (9 + 9) / (4 + 5) + typ + 12 * logic + 190 * drawn + 7 * 60
              + 150 * logic + 240 * after / before + (400 - 150 - 240))
     assert found.whole == pytest.approx(whole)
 
@@ -81,7 +82,7 @@ def test_abutment_junctions_of_today_match_the_check():
 def test_slower_corner_sets_characterisation(slower):
     char = {corner: dict(CHAR["typ"]) for corner in budget.CORNERS}
     char[slower]["MUX4C_X1"] = 80.0
-    stages = dict(STAGES, char=160.0)
+    stages = dict(STAGES, char=180.0)
     found = budget.project(stages, char, CHECKS, routed=40.0, faults_now=5)
     assert found.characterisation == pytest.approx(found.char[slower])
     assert found.char[slower] > min(found.char.values())
@@ -155,7 +156,7 @@ def test_corners_of_other_cells_fail():
 
 def test_char_log_of_another_run_fails():
     with pytest.raises(CrosspointError, match="not of one run"):
-        budget.project(dict(STAGES, char=100.0), CHAR, CHECKS, routed=40.0, faults_now=5)
+        budget.project(dict(STAGES, char=120.0), CHAR, CHECKS, routed=40.0, faults_now=5)
 
 
 def test_missing_routed_seconds_fail():

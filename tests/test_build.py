@@ -45,6 +45,7 @@ def test_unwritable_folder_refused(tmp_path, capsys):
 LABELS = {
     "CFGLATCH_X1": {"D", "WE", "Q", "QN", "VDD", "VSS"},
     "MUX4C_X1": {"A0", "A1", "A2", "A3", "S0", "S1", "X", "VDD", "VSS"},
+    "TBUFC_X2": {"A", "EN", "Z", "VDD", "VSS"},
 }
 
 
@@ -75,7 +76,7 @@ def test_esdcheck_knows_the_cells_without_the_generators():
                "print(' '.join(esd.library_cells()), 'crosspoint.cells' in sys.modules)")
     done = subprocess.run([sys.executable, "-c", program], capture_output=True, text=True)
     assert done.returncode == 0, done.stderr[-2000:]
-    assert done.stdout.split() == ["CFGDFF_X1", "CFGLATCH_X1", "MUX4C_X1", "False"]
+    assert done.stdout.split() == ["CFGDFF_X1", "CFGLATCH_X1", "MUX4C_X1", "TBUFC_X2", "False"]
 
 
 def test_generators_draw_the_named_cells():

@@ -49,7 +49,8 @@ def test_liberty_holds_the_greatest_state_of_the_report():
     for name, path in LIBS.items():
         for cell in liberty.read(path).get_groups("cell"):
             for pin in cell.get_groups("pin"):
-                if str(pin["direction"]) != "input":
+                # inputs, and three-state outputs measured with the driver off
+                if str(pin["direction"]) != "input" and pin.get("three_state") is None:
                     continue
                 states = rows[(name, cell.args[0], pin.args[0])]
                 for index, kind in enumerate(("rise", "fall")):
@@ -63,7 +64,7 @@ def test_liberty_holds_the_greatest_state_of_the_report():
                 assert float(pin["capacitance"]) == pytest.approx(
                     max(float(pin["rise_capacitance"]), float(pin["fall_capacitance"])), rel=1e-9)
                 seen += 1
-    assert seen == 2 * (2 + 2 + 6)
+    assert seen == 2 * (2 + 2 + 6 + 3)
 
 
 # (cell, pin, state in the report, start levels, steps before the pin's toggles)

@@ -333,3 +333,87 @@ def test_agrees_fails_the_old_figure_of_mux4c_a0():
     # A0 to X rise_power at 0.0966 ns and 300 fF before the repair, against a fine step
     assert not second.agrees(-0.784 * FJ, 1.472 * FJ)[0]
     assert not second.agrees(0.792 * FJ, 1.430 * FJ)[0]
+
+
+# ----------------------------------------------------------------------------
+# Three-state disable
+# ----------------------------------------------------------------------------
+
+PS = 1e-12
+
+
+def pulled(level, moves_at, end=3 * NS):
+    """(time, trace) of an output driven at level that moves 10% of VDD off it at moves_at, on a 1 ps grid."""
+    time = np.arange(round(end / PS) + 1) * PS
+    away = np.clip((time - (moves_at - 100 * PS)) / (1000 * PS), 0.0, None)
+    return time, VDD * (1 - away if level else away)
+
+
+@pytest.mark.parametrize("level", [1, 0])
+def test_released_times_the_tenth_move_from_the_edge(level):
+    time, volts = pulled(level, 1.3 * NS)
+
+    found = second.released(time, volts, 1.0 * NS, level, 0.1, 0.5 * NS, 3 * NS, VDD)
+
+    assert found == pytest.approx(0.3 * NS, abs=1 * PS)
+
+
+@pytest.mark.parametrize("end, fails", [(1.301 * NS, False), (1.299 * NS, True)])
+def test_released_fails_where_the_output_moves_too_little_in_the_run(end, fails):
+    time, volts = pulled(1, 1.3 * NS)
+
+    if not fails:
+        assert second.released(time, volts, 1.0 * NS, 1, 0.1, 0.5 * NS, end, VDD) > 0
+    else:
+        with pytest.raises(CrosspointError, match="the output moves less than 10% of VDD off 1 by 1.299 ns"):
+            second.released(time, volts, 1.0 * NS, 1, 0.1, 0.5 * NS, end, VDD)
+
+
+def test_released_fails_where_the_output_is_not_at_its_driven_rail():
+    time, volts = pulled(0, 1.3 * NS)
+
+    with pytest.raises(CrosspointError, match="the output is at 0 V, not at its driven 1, where the enable pin falls"):
+        second.released(time, volts, 1.0 * NS, 1, 0.1, 0.5 * NS, 3 * NS, VDD)
+
+
+@pytest.fixture
+def buffer_netlist(tmp_path):
+    path = tmp_path / "TBUFC_X2.spice"
+    path.write_text(".subckt TBUFC_X2 A EN Z VDD VSS\n.ends\n")
+    return path
+
+
+@pytest.mark.parametrize("level, rail", [(1, "vss"), (0, "vdd")])
+def test_release_pulls_the_output_to_the_other_rail(buffer_netlist, tmp_path, monkeypatch, level, rail):
+    # EN ramps from the step's start at 0.2 ns over 0.161 ns; Z moves 10% 300 ps after its 50% point
+    _, spans = second.plan({"A": level, "EN": 1}, [({"EN": 0}, 0.0966 * NS)], 10 * FJ)
+    edge = spans[0][0] + 0.0966 * NS / 0.6 / 2
+    time, volts = pulled(level, edge + 0.3 * NS)
+    monkeypatch.setattr(second, "simulate", lambda path, root, columns: (time, [np.zeros_like(time), volts]))
+
+    found = second.release("TBUFC_X2", buffer_netlist, TYPICAL, {"A": level, "EN": 1}, "EN", 0.0966 * NS, 10 * FJ,
+                           "Z", level, 100e3, 0.1, tmp_path / "run", "unused")
+
+    assert found == pytest.approx(0.3 * NS, abs=1 * PS)
+    assert f"r_pull z {rail} 100000" in (tmp_path / "run" / "TBUFC_X2.second.cir").read_text().splitlines()
+
+
+def test_release_refuses_an_enable_that_starts_low(buffer_netlist, tmp_path):
+    with pytest.raises(CrosspointError, match="TBUFC_X2: EN must start high to be released"):
+        second.release("TBUFC_X2", buffer_netlist, TYPICAL, {"A": 1, "EN": 0}, "EN", 0.0966 * NS, 10 * FJ, "Z", 1,
+                       100e3, 0.1, tmp_path / "run", "unused")
+
+
+# bound at 200 ps: 5% of 200 ps plus 2 ps = 12 ps
+@pytest.mark.parametrize("table, agrees", [(211.9 * PS, True), (212.1 * PS, False), (188.1 * PS, True),
+                                           (187.9 * PS, False)])
+def test_delay_agrees_just_inside_and_past_the_bound_on_either_side(table, agrees):
+    ok, reason = second.agrees(table, 200 * PS, absolute=second.DELAY_ABSOLUTE, unit="ps")
+
+    assert ok is agrees
+    assert agrees or reason.endswith("from the second simulation's 200 ps, more than 12 ps")
+
+
+def test_agrees_refuses_an_unknown_unit():
+    with pytest.raises(CrosspointError, match="unit 'mV' is not one of fJ, ps"):
+        second.agrees(1.0, 1.0, unit="mV")

@@ -2,6 +2,7 @@
 # test_contacts.py : rail-tied source contact currents and their mapping
 # ============================================================================
 
+import dataclasses
 import os
 import re
 import shutil
@@ -139,7 +140,7 @@ def test_output_pull_down_against_a_hand_calculation(kit, mux, tmp_path):
     assert PEAK_SHARE[0] < peak / current < PEAK_SHARE[1], (peak, current)
 
     # average against C VDD f
-    charge = (contacts.LOAD + wiring("X")) * 1.2 / contacts.PERIOD / count
+    charge = (contacts.STIMULI["MUX4C_X1"].load + wiring("X")) * 1.2 / contacts.PERIOD / count
     assert AVERAGE_SHARE[0] < average / charge < AVERAGE_SHARE[1], (average, charge)
 
 
@@ -243,6 +244,140 @@ def test_every_source_of_the_flip_flop_is_within_the_limit(flip_flop):
     lines = [line for line in text.splitlines() if line.startswith("CFGDFF_X1")]
     assert [line.split()[-1] for line in lines] == ["within"] * len(rows)
     assert "CFGDFF_X1 writes 1 and then 0 each period" in text
+
+
+# ----------------------------------------------------------------------------
+# TBUFC_X2
+# ----------------------------------------------------------------------------
+
+def test_track_driver_stimulus_toggles_a_with_en_high():
+    stimulus = contacts.STIMULI["TBUFC_X2"]
+    data = stimulus.waves["data"]
+    begin, end = contacts.BEGIN, contacts.BEGIN + contacts.PERIOD
+
+    assert stimulus.states == {"": {"A": "data", "EN": 1}}
+    assert (stimulus.output, stimulus.unloaded) == ("Z", [])
+    assert rising(data) == [begin + 0.5e-9]
+    assert data[-1][1] == 0 and begin < data[-2][0] and data[-1][0] < end - 2e-9
+
+    # a track's 20 fF on Z, every other cell's output at 10 fF as before
+    assert stimulus.load == pytest.approx(20e-15)
+    assert all(other.load == pytest.approx(10e-15) for cell, other in contacts.STIMULI.items() if cell != "TBUFC_X2")
+
+
+def test_report_names_each_load():
+    assert contacts.loads(["CFGLATCH_X1", "MUX4C_X1"]) == "10 fF on CFGLATCH_X1 Q (QN unloaded), MUX4C_X1 X"
+    assert contacts.loads(["CFGLATCH_X1", "TBUFC_X2", "MUX4C_X1"]) == \
+        "10 fF on CFGLATCH_X1 Q (QN unloaded), MUX4C_X1 X; 20 fF on TBUFC_X2 Z"
+
+
+def made_up_track_driver(folder):
+    """(netlist, driver) of a TBUFC_X2 of its two output fingers alone and an empty kit buffer."""
+    netlist = folder / "TBUFC_X2.spice"
+    netlist.write_text(".subckt TBUFC_X2 A EN Z VDD VSS\n"
+                       "XPZ1 Z GP VDD VDD sg13_lv_pmos w=0.56u l=0.13u\n"
+                       "XNZ1 Z GN VSS VSS sg13_lv_nmos w=0.37u l=0.13u\n"
+                       ".ends\n")
+    driver = folder / "sg13g2_buf_1.spice"
+    driver.write_text(".subckt sg13g2_buf_1 X A VDD VSS\n.ends\n")
+    return netlist, driver
+
+
+def output_sources():
+    return [contacts.Region(esd.Source("VDD", "P+", 1.0, 2.88, 1, 17.0), None, "rail_source_1", [("XPZ1", "S")]),
+            contacts.Region(esd.Source("VSS", "N+", 1.0, 0.755, 1, 17.0), None, "rail_source_2", [("XNZ1", "S")])]
+
+
+@pytest.mark.parametrize("load, written", [(contacts.TRACK, "2e-14"), (contacts.LOAD, "1e-14")])
+def test_deck_hangs_the_stimulus_load_on_the_output(tmp_path, load, written):
+    netlist, driver = made_up_track_driver(tmp_path)
+    stimulus = dataclasses.replace(contacts.STIMULI["TBUFC_X2"], load=load)
+    corner = Corner("typ", "tt", 1.2, 25.0, "crosspoint_typ_1p20V_25C")
+    path, columns = contacts.deck("TBUFC_X2", netlist, driver, corner, output_sources(), stimulus, tmp_path / "run")
+    lines = path.read_text().splitlines()
+
+    assert [line for line in lines if line.startswith("cload_")] == [f"cload_0 z_0 0 {written}"]
+    assert "xdrive_a_0 a_0 data vdd vss sg13g2_buf_1" in lines
+    assert "xcell_0 a_0 high z_0 vdd vss rail_source_1_0 rail_source_2_0 TBUFC_X2_split" in lines
+    assert columns == ["i(vrail_source_1_0)", "i(vrail_source_2_0)", "v(z_0)"]
+
+
+# Peak through each output pull-down finger's source over its I_D at VGS =
+# VDS = 1.2 V. The simulated peak is 0.78 I_D (109.9 of 141.8 uA), because
+# Z is already down to 0.77 V when GN, pulled up through the NOR's two PMOS
+# in series, reaches 1.13 V. A halved or doubled current gives 0.39 or
+# 1.55, and the peak cannot pass I_D.
+TRACK_PEAK_SHARE = (0.6, 1.0)
+
+# Average through each finger's source over half of C VDD f of the 20 fF
+# and the wiring on Z, both fingers sharing the discharge. The simulated
+# figure is 1.17; halved or doubled it gives 0.59 or 2.3.
+TRACK_AVERAGE_SHARE = (1.0, 2.0)
+
+
+@pytest.fixture(scope="module")
+def track_driver(kit, tmp_path_factory):
+    for path in (GDS / "TBUFC_X2.gds", NETLISTS / "TBUFC_X2.spice"):
+        if not path.is_file():
+            pytest.fail(f"{path} is missing; make library and make extract write it")
+    folder = tmp_path_factory.mktemp("contacts_tbuf")
+    return contacts.run(["TBUFC_X2"], gds_dir=GDS, netlists=NETLISTS, folder=folder, pdk_root=kit)
+
+
+def output_fingers(kind, rail):
+    """{name: parameters} of TBUFC_X2's output devices of kind between Z and rail."""
+    found = {}
+    for line in (NETLISTS / "TBUFC_X2.spice").read_text().splitlines():
+        words = line.split()
+        if len(words) > 5 and words[5] == kind and {words[1], words[3]} == {"Z", rail}:
+            found[words[0]] = " ".join(words[5:])
+    assert len(found) == 2, found
+    return found
+
+
+def test_every_source_of_the_track_driver_is_within_the_limit(track_driver):
+    rows, text = track_driver
+    assert rows and all(row.devices and row.contacts >= 1 for row in rows)
+    lines = [line for line in text.splitlines() if line.startswith("TBUFC_X2")]
+    assert [line.split()[-1] for line in lines] == ["within"] * len(rows)
+    assert "20 fF on TBUFC_X2 Z" in text and "TBUFC_X2 toggles A with EN high" in text
+
+
+@pytest.mark.parametrize("kind, rail", [("sg13_lv_pmos", "VDD"), ("sg13_lv_nmos", "VSS")])
+def test_output_fingers_share_the_track_current(track_driver, kind, rail):
+    rows, _ = track_driver
+    fingers = output_fingers(kind, rail)
+    held = [row for row in rows if set(fingers) & set(row.devices)]
+
+    # each finger on a source of its own, with the same peak; the average is
+    # not compared, because one source also holds the NOR's enable device
+    assert len(held) == 2 and all(len(set(fingers) & set(row.devices)) == 1 for row in held)
+    assert held[0].peak == pytest.approx(held[1].peak, rel=0.05)
+
+
+def test_output_pull_down_fingers_against_a_hand_calculation(kit, track_driver, tmp_path):
+    rows, _ = track_driver
+    wired = sum(float(line.split()[3]) for line in (NETLISTS / "TBUFC_X2.spice").read_text().splitlines()
+                if line.startswith("Cw") and "Z" in line.split()[1:3])
+    for name, device in output_fingers("sg13_lv_nmos", "VSS").items():
+        row = next(row for row in rows if name in row.devices)
+        assert (row.rail, row.kind) == ("VSS", "N+")
+        assert row.contacts == contacts_at("TBUFC_X2", row.x_um, row.y_um)
+
+        current = drain_current(kit, device, tmp_path / name) / row.contacts
+        assert TRACK_PEAK_SHARE[0] < row.peak_each() / current < TRACK_PEAK_SHARE[1], (name, row.peak, current)
+
+        charge = (contacts.TRACK + wired) * 1.2 / contacts.PERIOD / 2 / row.contacts
+        assert TRACK_AVERAGE_SHARE[0] < row.average_each() / charge < TRACK_AVERAGE_SHARE[1], (name, row.average)
+
+
+@pytest.mark.parametrize("load", [0.0, -20e-15])
+def test_deck_refuses_a_load_that_is_no_capacitance(tmp_path, load):
+    netlist, driver = made_up_track_driver(tmp_path)
+    stimulus = dataclasses.replace(contacts.STIMULI["TBUFC_X2"], load=load)
+    corner = Corner("typ", "tt", 1.2, 25.0, "crosspoint_typ_1p20V_25C")
+    with pytest.raises(CrosspointError, match="TBUFC_X2: the stimulus's load is .* F, not a capacitance"):
+        contacts.deck("TBUFC_X2", netlist, driver, corner, output_sources(), stimulus, tmp_path / "run")
 
 
 # ----------------------------------------------------------------------------

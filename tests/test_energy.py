@@ -112,6 +112,71 @@ def test_garbled_or_missing_output_fails(text, said):
         energy.latch_figures(text)
 
 
+def tbuf_text(**changed):
+    values = {"supply": 1.2, "energy_dut": 15.0, "energy_kit": 20.0,
+              "z_after_rise_dut": 1.2, "z_after_fall_dut": 0.0, "z_after_rise_kit": 1.2, "z_after_fall_kit": 0.0,
+              "held_dut_1": 1.2, "held_dut_0": 0.0, "held_kit_1": 1.2, "held_kit_0": 0.0,
+              "leakage_dut_on_1": 160.0, "leakage_dut_on_0": 160.0, "leakage_dut_off_1": 60.0,
+              "leakage_dut_off_0": 120.0, "leakage_kit_on_1": 260.0, "leakage_kit_on_0": 300.0,
+              "leakage_kit_off_1": 180.0, "leakage_kit_off_0": 180.0}
+    values.update(changed)
+    return "".join(f"{name} = {value}\n" for name, value in values.items() if value is not None)
+
+
+@pytest.mark.parametrize("leakages, worst, enabled, bit", [
+    ({"leakage_dut_on_1": 200.0, "leakage_dut_off_0": 120.0}, 200.0 / 260.0, 1, 1),
+    ({"leakage_dut_on_1": 120.0, "leakage_dut_off_0": 150.0}, 150.0 / 180.0, 0, 0),
+])
+def test_tbuf_takes_the_greatest_leakage_ratio(leakages, worst, enabled, bit):
+    lines = dict(energy.tbuf_figures(tbuf_text(**leakages)))
+    assert lines["leakage_ratio"] == pytest.approx(worst)
+    assert (lines["leakage_ratio_en"], lines["leakage_ratio_z"]) == (enabled, bit)
+    assert lines["leakage_ratio_off_1"] == pytest.approx(60.0 / 180.0)
+    assert lines["ratio"] == pytest.approx(0.75)
+
+
+def test_tbuf_ratio_past_one_is_printed_as_measured():
+    lines = dict(energy.tbuf_figures(tbuf_text(energy_dut=20.02)))
+    assert lines["ratio"] == pytest.approx(1.001)
+
+
+@pytest.mark.parametrize("level, followed", [(0.121, False), (0.119, True)])
+def test_a_falling_z_just_past_a_tenth_of_the_supply_did_not_follow(level, followed):
+    text = tbuf_text(z_after_fall_dut=level)
+    if followed:
+        energy.tbuf_figures(text)
+    else:
+        with pytest.raises(CrosspointError, match="dut output fall: Z settles at 0.121 V, so Z did not follow A"):
+            energy.tbuf_figures(text)
+
+
+@pytest.mark.parametrize("changed, said", [
+    ({"z_after_rise_kit": 1.07}, "kit output rise: Z settles at 1.07 V"),
+    ({"held_dut_1": 1.07}, "dut leakage, enabled with A at 1: Z sits at 1.07 V"),
+    ({"held_kit_0": 0.6}, "kit leakage, enabled with A at 0"),
+])
+def test_a_tbuf_output_off_its_rail_is_refused(changed, said):
+    with pytest.raises(CrosspointError, match=re.escape(said)):
+        energy.tbuf_figures(tbuf_text(**changed))
+
+
+@pytest.mark.parametrize("text, said", [
+    (tbuf_text(energy_kit=None), "no figure for energy_kit"),
+    (tbuf_text(leakage_dut_off_0=None), "no figure for leakage_dut_off_0"),
+    (tbuf_text(held_kit_1=None), "no figure for held_kit_1"),
+    (tbuf_text(energy_dut="inf"), "energy_dut is printed as 'inf'"),
+    (tbuf_text(leakage_kit_on_0="3e2pW"), "not a number"),
+    (tbuf_text() + "energy_kit = 20.0\n", "printed twice"),
+    (tbuf_text(energy_kit=0.0), "output energy: the kit cell's figure is 0"),
+    (tbuf_text(leakage_kit_off_1=-5.0), "leakage, off_1: the kit cell's figure is -5"),
+    (tbuf_text(energy_dut=-1.0), "which no bench can give"),
+    ("", "no figure"),
+])
+def test_garbled_or_missing_tbuf_output_fails(text, said):
+    with pytest.raises(CrosspointError, match=said):
+        energy.tbuf_figures(text)
+
+
 def test_post_fails_without_the_log(tmp_path, capsys):
     assert energy.main(["mux", "--log", str(tmp_path / "run.log")]) == 1
     assert "cannot read the bench output" in capsys.readouterr().err
@@ -123,6 +188,24 @@ def test_post_prints_the_figures(tmp_path, capsys):
     assert energy.main(["mux", "--log", str(log)]) == 0
     printed = capsys.readouterr().out
     assert "ratio = 0.8\n" in printed and "ratio_s1 = 0\n" in printed and "ratio_s0 = 1\n" in printed
+
+
+def test_post_prints_the_tbuf_figures(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    log.write_text(tbuf_text(energy_dut=16.0))
+    assert energy.main(["tbuf", "--log", str(log)]) == 0
+    printed = capsys.readouterr().out
+    assert printed.startswith("ratio = 0.8\n")
+    assert "leakage_ratio = 0.666667\n" in printed
+    assert "leakage_ratio_en = 0\n" in printed and "leakage_ratio_z = 0\n" in printed
+
+
+def test_tbuf_post_fails_on_garbled_output(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    log.write_text(tbuf_text(leakage_dut_on_1="nan"))
+    assert energy.main(["tbuf", "--log", str(log)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "leakage_dut_on_1 is printed as 'nan'" in captured.err
 
 
 def test_greatest_refuses_nothing():
@@ -389,3 +472,66 @@ def test_dff_write_share_and_leakage_agree_with_its_liberty(dff_output):
                                         "leakage_dut_1", "leakage_dut_0"])
 
     check_share_against_liberty(found, DFF, "CLK")
+
+
+# ----------------------------------------------------------------------------
+# TBUFC_X2 bench on the extracted netlists
+# ----------------------------------------------------------------------------
+
+TBUF = "TBUFC_X2"
+TBUF_KIT_CELLS = ("sg13g2_buf_1", "sg13g2_ebufn_2")
+TBUF_LOAD = 20e-15
+TBUF_C_V2 = TBUF_LOAD * VDD ** 2 * 1e15      # fJ
+
+
+@pytest.fixture(scope="module")
+def tbuf_output(tmp_path_factory):
+    """ngspice's output of the whole TBUFC_X2 deck at typ, both sides."""
+    pdk_root = extracted([TBUF], TBUF_KIT_CELLS)
+    deck = (BENCHES / f"energy_{TBUF}.sp").read_text()
+    return energy.run_deck(deck, "typ", NETLISTS, tmp_path_factory.mktemp("tbuf"), pdk_root)
+
+
+def test_tbuf_bench_prints_every_figure_of_its_post(tbuf_output):
+    lines = dict(energy.tbuf_figures(tbuf_output))
+    parts = [f"{side}_{part}_{edge}" for side in ("dut", "kit") for part in ("cell", "drv")
+             for edge in ("rise", "fall")]
+    found = energy.figures(tbuf_output, ["energy_dut", "energy_kit", *parts])
+
+    assert lines["ratio"] == pytest.approx(found["energy_dut"] / found["energy_kit"], rel=1e-5)
+    assert 0 < lines["leakage_ratio"]
+
+    # every supply of both sides draws on both edges, and each cell's
+    # supply charges the load on the rising one
+    assert all(found[name] > 0 for name in parts), {name: found[name] for name in parts}
+    assert found["dut_cell_rise"] > TBUF_C_V2 and found["kit_cell_rise"] > TBUF_C_V2
+
+
+@pytest.mark.parametrize("name, level, said", [
+    ("z_after_rise_dut", 0.0, "dut output rise"),
+    ("held_kit_0", 0.6, "kit leakage, enabled with A at 0"),
+])
+def test_tbuf_bench_output_with_z_off_its_rail_is_refused(tbuf_output, name, level, said):
+    with pytest.raises(CrosspointError, match=said):
+        energy.tbuf_figures(moved(tbuf_output, name, level))
+
+
+def need_tbuf_liberty():
+    from crosspoint.char import liberty
+
+    if not any(child.args[0] == TBUF for child in liberty.read(TYPICAL).get_groups("cell")):
+        pytest.fail(f"{TYPICAL.name} has no cell {TBUF} yet, so its share cannot be checked")
+
+
+def test_tbuf_share_agrees_with_its_liberty(tbuf_output):
+    # the cell's share on the extracted netlist is 4.5 fJ with Z rising (less
+    # C V^2, 28.8 fJ) and 10.7 fJ with Z falling, so a swapped edge, or a
+    # factor of 2 in C V^2 or in an entry, lies well outside the bound
+    need_tbuf_liberty()
+    found = energy.figures(tbuf_output, ["dut_cell_rise", "dut_cell_fall", "dut_slew_rise", "dut_slew_fall",
+                                         "energy_dut", "energy_kit"])
+    for edge, share in (("rise", found["dut_cell_rise"] - TBUF_C_V2), ("fall", found["dut_cell_fall"])):
+        slew = found[f"dut_slew_{edge}"] * 1e-3
+        table = 1e3 * energy.table_energy(TYPICAL, TBUF, "Z", "A", edge, slew, TBUF_LOAD * 1e12)
+        assert share == pytest.approx(table, rel=0.1, abs=0.1), edge
+    assert found["energy_dut"] < found["energy_kit"]

@@ -10,7 +10,7 @@ import pytest
 
 from cases.esd import CASES, draw_case, relabelled_copies
 from crosspoint import cells, cli, esd
-from crosspoint.cells import latch
+from crosspoint.cells import latch, tbuf
 from crosspoint.cells.primitives import Rows, Rules
 from crosspoint.errors import CrosspointError
 
@@ -239,10 +239,10 @@ def test_summary_least_and_median_either_order(settings):
 # ----------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def library(tmp_path_factory, latch, mux):
+def library(tmp_path_factory, latch, mux, driver):
     folder = tmp_path_factory.mktemp("library")
     paths = []
-    for canvas in (latch, mux):
+    for canvas in (latch, mux, driver):
         path = folder / f"{canvas.name}.gds"
         canvas.write(path)
         paths.append(path)
@@ -263,6 +263,15 @@ def test_latch_pnpn_against_the_drawn_rows(library):
     hand = (rows.p_top - latch.WIDTH_P_OUT - (rows.n_bottom + latch.WIDTH_N_OUT)) / 1000
     assert hand == pytest.approx(1.430)
     assert library["CFGLATCH_X1"].outcomes["LU.PNPN"].value == pytest.approx(hand, abs=0.0005)
+
+
+def test_driver_pnpn_against_the_drawn_rows(library):
+    template = cells.load_template()
+    rows = Rows(template, Rules(template))
+    # output fingers: the widest PMOS over the NMOS beside it in the same column
+    hand = (rows.p_top - tbuf.WIDTH_P_OUT - (rows.n_bottom + tbuf.WIDTH_N_OUT)) / 1000
+    assert hand == pytest.approx(1.890)
+    assert library["TBUFC_X2"].outcomes["LU.PNPN"].value == pytest.approx(hand, abs=0.0005)
 
 
 def test_source_resistance_against_the_contact_count(library, settings):
@@ -298,10 +307,10 @@ def test_kit_run_exits_zero_with_every_cell(tmp_path):
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("rail", ["VSS", "VDD"])
-def test_rail_label_moved_onto_every_internal_net(rail, latch, mux, flop, tmp_path):
+def test_rail_label_moved_onto_every_internal_net(rail, latch, mux, flop, driver, tmp_path):
     layers = esd.layer_map("ihp-sg13g2", os.environ["PDK_ROOT"])
     ports = esd.read_ports(esd.default_schematics("ihp-sg13g2", os.environ["PDK_ROOT"]))
-    for canvas in (latch, mux, flop):
+    for canvas in (latch, mux, flop, driver):
         source = tmp_path / f"{canvas.name}.gds"
         canvas.write(source)
         target = tmp_path / f"{canvas.name}_{rail}.gds"

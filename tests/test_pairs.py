@@ -222,20 +222,55 @@ def load_macros():
     return macros
 
 
-def test_facing_check_finds_a_shared_net(monkeypatch):
-    # D of both flops on shared_d puts one net on both sides of the away edge.
+# One net on both sides of the away edge: D of both flops on shared_d, or EN
+# of both track drivers on shared_en_left. The same pair keeps other pins there.
+FACING = {
+    "dff":  ("D",  "shared_d",       ("dff_away_0",  34, 228), ("dff_same_0",  0, 228)),
+    "tbuf": ("EN", "shared_en_left", ("tbuf_away_0",  8, 242), ("tbuf_same_0", 4, 242)),
+}
+
+
+@pytest.mark.parametrize("cell", sorted(FACING))
+def test_facing_check_finds_a_shared_net(monkeypatch, cell):
+    pin, net, (away, away_row, away_site), (same, same_row, same_site) = FACING[cell]
     original = netlist.self_pair
 
-    def shared_d(cell):
-        pair = original(cell)
-        if cell == "dff":
-            pair[1][2]["D"] = "shared_d"
+    def shared(name):
+        pair = original(name)
+        if name == cell:
+            pair[1][2][pin] = net
         return pair
 
-    monkeypatch.setattr(netlist, "self_pair", shared_d)
-    with pytest.raises(SystemExit, match="face each other on shared_d"):
-        netlist.check_facing([("dff_away_0", 34, 228, ["MY", "R0"])], load_macros())
-    netlist.check_facing([("dff_same_0", 0, 228, ["R0", "R0"])], load_macros())
+    monkeypatch.setattr(netlist, "self_pair", shared)
+    with pytest.raises(SystemExit, match=f"face each other on {net}"):
+        netlist.check_facing([(away, away_row, away_site, ["MY", "R0"])], load_macros())
+    netlist.check_facing([(same, same_row, same_site, ["R0", "R0"])], load_macros())
+
+
+def test_track_drivers_never_share_a_net():
+    drivers = {}
+    for group, _row, _site, orientations in netlist.read_table(netlist.TABLE):
+        for name, master, _orientation, pins in netlist.instances_of(group, orientations):
+            if master == "TBUFC_X2":
+                drivers.setdefault(pins["Z"], []).append(name)
+    # two in each of the 28 self pairs, one in each of the 6 kit groups
+    assert len(drivers) == 28 * 2 + 6
+    assert all(len(names) == 1 for names in drivers.values())
+
+
+def test_two_track_drivers_on_one_net_fail(monkeypatch):
+    original = netlist.self_pair
+
+    def joined(cell):
+        pair = original(cell)
+        if cell == "tbuf":
+            pair[1][2]["Z"] = "@left_z"
+        return pair
+
+    monkeypatch.setattr(netlist, "self_pair", joined)
+    placed = netlist.instances_of("tbuf_same_0", ["R0", "R0"])
+    with pytest.raises(SystemExit, match="tbuf_same_0_left_z is driven by tbuf_same_0_left/Z and tbuf_same_0_right/Z"):
+        netlist.classify_nets(placed)
 
 
 def test_separation_check_finds_touching_groups():

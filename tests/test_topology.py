@@ -1,5 +1,5 @@
 # ============================================================================
-# test_topology.py : the MUX4C and CFGDFF topology studies
+# test_topology.py : the MUX4C, CFGDFF and TBUFC topology studies
 # ============================================================================
 
 import shutil
@@ -19,7 +19,11 @@ LOAD_STEP = 10e-15
 # 0.1% stays fifteen times under the closest margin (tg_tri under tri_tg, 1.5%).
 SHORT_TOLERANCE = 1e-3
 
-SHORT_FIXTURES = {study.FLOP: "short_flop", study.MUX: "short_mux"}
+# Z must cross half the supply within this of A, on the same edge; a Z that
+# never switches has no delay, and an inverted one crosses 4 ns later
+FOLLOWS = 1000.0   # ps
+
+SHORT_FIXTURES = {study.FLOP: "short_flop", study.MUX: "short_mux", study.TBUF: "short_tbuf"}
 
 
 def deck_of(whole):
@@ -42,6 +46,12 @@ def check_chain(found, name):
     # the first stage takes the 1 on the slow edge and the second keeps its 0
     assert found[f"chain_{name}_1"] > 0.9 * SUPPLY
     assert found[f"chain_{name}_2"] < 0.1 * SUPPLY
+
+
+def check_follows(found, name):
+    # Z follows A on both edges, so the energy is that of a switching output
+    for edge in study.EDGES:
+        assert 0 < found[f"delay_{name}_{edge}"] < FOLLOWS, edge
 
 
 @pytest.fixture(scope="module")
@@ -74,6 +84,11 @@ def test_flop_chain_does_not_race(report, name):
     check_chain(report.values(study.FLOP), name)
 
 
+@pytest.mark.parametrize("name", study.TBUF.candidates)
+def test_tbuf_output_follows_input(report, name):
+    check_follows(report.values(study.TBUF), name)
+
+
 @pytest.mark.parametrize("whole", study.STUDIES, ids=deck_of)
 def test_load_share_matches_c_v_squared(report, whole):
     check_load_share(report.values(whole))
@@ -91,6 +106,11 @@ def short_flop(tmp_path_factory):
 @pytest.fixture(scope="module")
 def short_mux(tmp_path_factory):
     return study.short_values(study.MUX, tmp_path_factory.mktemp("mux4c_topology_short"))
+
+
+@pytest.fixture(scope="module")
+def short_tbuf(tmp_path_factory):
+    return study.short_values(study.TBUF, tmp_path_factory.mktemp("tbufc_topology_short"))
 
 
 @pytest.fixture(params=study.STUDIES, ids=deck_of)
@@ -117,6 +137,10 @@ def test_short_drawn_beats_kit(report, short):
 
 def test_short_flop_chain_does_not_race(short_flop):
     check_chain(short_flop, study.FLOP.drawn)
+
+
+def test_short_tbuf_output_follows_input(short_tbuf):
+    check_follows(short_tbuf, study.TBUF.drawn)
 
 
 def test_short_load_share_matches_c_v_squared(short):
@@ -152,6 +176,16 @@ def test_failed_deck_refused(tmp_path):
 ])
 def test_least_takes_the_least_either_order(energies_given, expected):
     assert study.least(energies_given) == expected
+
+
+@pytest.mark.parametrize("delay, follows", [(999.0, True), (1001.0, False), (-1.0, False)])
+def test_output_follows_within_a_nanosecond(delay, follows):
+    found = {"delay_nand_nor_rise": 120.0, "delay_nand_nor_fall": delay}
+    if follows:
+        check_follows(found, "nand_nor")
+    else:
+        with pytest.raises(AssertionError, match="fall"):
+            check_follows(found, "nand_nor")
 
 
 def test_least_refuses_a_tie():
@@ -203,10 +237,12 @@ def test_missing_report_refused(tmp_path):
         study.read_report(tmp_path / "topology_study.txt")
 
 
-def test_missing_figure_refused(tmp_path):
-    report = study.read_report(written_report(tmp_path, drop="energy_tg_one"))
-    with pytest.raises(CrosspointError, match="no figure for energy_tg_one"):
-        report.values(study.FLOP)
+@pytest.mark.parametrize("whole, drop", [(study.FLOP, "energy_tg_one"), (study.TBUF, "delay_nand_nor_fall")],
+                         ids=["energy", "delay"])
+def test_missing_figure_refused(tmp_path, whole, drop):
+    report = study.read_report(written_report(tmp_path, drop=drop))
+    with pytest.raises(CrosspointError, match=f"no figure for {drop}"):
+        report.values(whole)
 
 
 # ----------------------------------------------------------------------------
@@ -290,6 +326,7 @@ def test_used_files_follow_the_decks_and_the_kit(tmp_path):
     assert list(used) == [
         "benches/cfgdff_topology.sp", "benches/cfgdff_topology.sp.bench",
         "benches/mux4c_topology.sp", "benches/mux4c_topology.sp.bench",
+        "benches/tbufc_topology.sp", "benches/tbufc_topology.sp.bench",
         f"{kit}/libs.tech/ngspice/.spiceinit", f"{kit}/libs.tech/ngspice/osdi/model.osdi",
         f"{kit}/libs.tech/ngspice/models/corner.lib", f"{kit}/libs.tech/ngspice/models/device.lib",
         f"{kit}/libs.tech/ngspice/models/parameters.lib", f"{kit}/cells/cells.spice",

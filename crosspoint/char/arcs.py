@@ -44,26 +44,37 @@ class Runner:
         self.references = {}
         self.leads = {}
 
-    def run(self, arc, start, steps, load, keep=False, judged=None, largest_step=None, after=()):
+    def run(self, arc, start, steps, load, keep=False, judged=None, largest_step=None, after=(), conditions=(),
+            starts=None):
         """Outcomes of the steps; the first judged steps (default: all) must settle as the logic says.
 
         after, lead-up steps from start, is run once for every run that names
         it, and the steps start where it leaves the cell (see lead). The
         largest time step is then that of a run of the lead-up and the steps
         together, unless largest_step is given.
+
+        conditions, deck lines such as the bench's initial and pull lines,
+        are given instead of a lead-up; starts, {output: level}, is where
+        they must leave the outputs as the first step begins.
         """
         loads = {pin: load for pin in self.bench.outputs}
         try:
-            levels, state, conditions, expected = dict(start), self.logic.initial(start), (), {}
+            if after and conditions:
+                raise MeasureError("a run starts either after a lead-up or from deck lines of its own, not both")
+            levels, state, expected = dict(start), self.logic.initial(start), {}
             if after:
                 levels, state, conditions, expected = self.lead(arc, start, after, load)
                 largest_step = largest_step or stepping.length(list(after) + list(steps)) / POINTS
             outcomes = stepping.run(self.bench, levels, steps, loads, arc, keep=keep, largest_step=largest_step,
-                                    conditions=conditions)
+                                    conditions=tuple(conditions))
             for pin, level in expected.items():
                 if level is not None and outcomes[0].before[pin] != level:
                     raise MeasureError(f"{pin} starts at {outcomes[0].before[pin]}, not at {level} where the "
                                        "lead-up left it")
+            for pin, level in (starts or {}).items():
+                if outcomes[0].before[pin] != level:
+                    raise MeasureError(f"{pin} starts at {outcomes[0].before[pin]}, not at {level} where the "
+                                       "deck's own lines should hold it")
             for outcome in outcomes[:judged]:
                 state = self._judge(outcome, levels, state, arc)
         except CrosspointError as error:

@@ -49,12 +49,18 @@ def load(pin):
 
 
 class Bench:
-    """The cell between ideal ramp sources and load capacitors; counts its transients."""
+    """The cell between ideal ramp sources and load capacitors; counts its transients.
 
-    def __init__(self, session, cell, netlist, inputs, outputs, corner, folder):
+    role names a bench of the same cell wired another way (see driving); it
+    goes into the deck's title and file name.
+    """
+
+    def __init__(self, session, cell, netlist, inputs, outputs, corner, folder, role=""):
         self.session, self.cell, self.corner = session, cell, corner
         self.inputs, self.outputs, self.vdd = list(inputs), list(outputs), corner.vdd
+        self.role = role
         self.transients = 0
+        self.owner = self
         self.kind = "other"
         self.profile = {}
         self.netlist, self.folder = Path(netlist), Path(folder)
@@ -96,8 +102,10 @@ class Bench:
         begun = monotonic()
         if key not in self.titles:
             title = f"* {self.cell} characterisation bench, corner {self.corner.name}"
+            title += f", {self.role}" if self.role else ""
             title += f", state {len(self.titles)}" if key else ""
-            name = f"{self.cell}.cir" if not key else f"{self.cell}.state{len(self.titles)}.cir"
+            stem = f"{self.cell}.{self.role.replace(' ', '_')}" if self.role else self.cell
+            name = f"{stem}.cir" if not key else f"{stem}.state{len(self.titles)}.cir"
             self.session.load(self._write(name, title, key))
             self.titles[key] = title
         else:
@@ -122,9 +130,43 @@ class Bench:
         path.write_text("\n".join(lines) + "\n")
         return path
 
+    @contextmanager
+    def driving(self, pin):
+        """A bench of the same cell with the output pin driven by a ramp source, as an input is.
+
+        Its transients and seconds count in this bench's profile. ngspice
+        has one current circuit for both, so this bench finds its own again
+        by title when it is next used.
+        """
+        if pin not in self.outputs:
+            raise CrosspointError(f"{self.cell}: {pin} is not an output to drive")
+        driven = Bench(self.session, self.cell, self.netlist, self.inputs + [pin],
+                       [other for other in self.outputs if other != pin], self.corner, self.folder,
+                       role=f"{pin} driven")
+        driven.owner, driven.profile, driven.kind = self, self.profile, self.kind
+        try:
+            yield driven
+        finally:
+            self.current = None
+
     def nodeset(self, levels):
         """.nodeset lines that start the operating point at {output or internal net: level}."""
         return tuple(f".nodeset v({self._node(name)})={level * self.vdd:g}" for name, level in levels.items())
+
+    def initial(self, levels):
+        """.ic lines that hold {output: level} through the operating point, and then let go."""
+        unknown = [pin for pin in levels if pin not in self.outputs]
+        if unknown:
+            raise CrosspointError(f"{self.cell}: {', '.join(unknown)} is not an output to start")
+        return tuple(f".ic v({pin.lower()})={level * self.vdd:g}" for pin, level in levels.items())
+
+    def pull(self, pin, level, resistance):
+        """A deck line that pulls the output pin to the rail of level through a resistor (ohms)."""
+        if pin not in self.outputs:
+            raise CrosspointError(f"{self.cell}: {pin} is not an output to pull")
+        if not (isinstance(resistance, (int, float)) and resistance > 0):
+            raise CrosspointError(f"{self.cell}: a pull of {resistance!r} ohms on {pin} is not a resistance")
+        return (f"r_pull_{pin.lower()} {pin.lower()} {'vdd' if level else 'vss'} {resistance:.9g}",)
 
     def _node(self, name):
         """A pin's node, or an internal net of the cell by its name in the netlist."""
@@ -165,7 +207,7 @@ class Bench:
         try:
             self.session.command(f"tran {step:.6g} {trial.end:.9g} 0 {step:.6g}")
         finally:
-            self.transients += 1
+            self.owner.transients += 1
             self._count(1, monotonic() - begun)
         try:
             time = self.session.vector("time")

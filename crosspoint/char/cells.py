@@ -7,10 +7,10 @@ from dataclasses import replace
 
 from crosspoint.char import arcs
 from crosspoint.char.arcs import Runner, quick, toggles, window
-from crosspoint.char.corners import CONSTRAINTS, LOADS, NS, PF, QUICK
+from crosspoint.char.corners import CONSTRAINTS, LOADS, NS, PF, QUICK, SLEWS
 from crosspoint.char.rules import greatest, hold_passes, pin_capacitance, pushout_passes, search
 from crosspoint.char.steps import Change, Step
-from crosspoint.char.waves import ramp
+from crosspoint.char.waves import MeasureError, ramp
 from crosspoint.errors import CrosspointError
 
 # constraint searches: first start, and bracket width from the slews
@@ -591,6 +591,206 @@ def mux4(bench, corner):
 
 
 # ----------------------------------------------------------------------------
+# TBUFC_X2
+# ----------------------------------------------------------------------------
+
+BUFFER_START = {"A": 0, "EN": 1}
+
+# A disable arc is timed from EN's 50% point to a 10% move of Z, which a
+# resistor pulls towards the other rail (Liberty's 0 to Z and 1 to Z).
+# 100 kOhm is 40 times the output stage's on resistance at slow (2.5 kOhm),
+# so a driven Z sits within 2.5% of its rail, and it moves a released Z
+# into 300 fF by 10% in about 3.5 ns of a 14.5 ns window, which would allow
+# up to about 460 kOhm. The pull's RC makes most of a heavy-load entry, so
+# the figure errs late, the safe side for a handover between two drivers.
+PULL = 100e3
+MOVE = 0.10
+
+# A driven Z further than this from its rail means the pull, not the
+# release, would make most of the timed move.
+HELD = 0.05
+
+
+class BufferLogic:
+    """Z follows A while EN is high and floats, judged at no level, while EN is low."""
+
+    def initial(self, start):
+        return None
+
+    def evaluate(self, levels, state):
+        return {"Z": _level(levels, "A") if _level(levels, "EN") else None}, state
+
+
+class DrivenLogic:
+    """A bench whose outputs are all driven by sources: nothing to judge."""
+
+    def initial(self, start):
+        return None
+
+    def evaluate(self, levels, state):
+        return {}, state
+
+
+def enable_arc(level):
+    return f"EN to Z enabling {level}"
+
+
+def disable_arc(level):
+    return f"EN to Z releasing {level}"
+
+
+def at_point(slew, load):
+    return f"at {slew / NS:g} ns and {load / PF * 1000:g} fF"
+
+
+def enable_edge(runner, level, slew, load, held=None):
+    """(outcome, loads) of EN rising onto A = level, Z held at held (default: the other rail) until then.
+
+    Z floats while EN is low, so the operating point is found with Z held
+    at the other rail by .ic and then let go, which is where signoff's
+    re-simulation starts an enabled output. Held at level, Z would not
+    move and no edge would be timed, so such a start is refused.
+    """
+    held = 1 - level if held is None else held
+    if held == level:
+        raise CrosspointError(f"{arcs.where(runner.bench.cell, enable_arc(level), runner.corner.name)}: "
+                              f"Z must start at {1 - level}, the rail opposite to its final level, not at {held}")
+    step = Step([Change("EN", 1, slew)], window(slew, load), f"EN+ drives {level}", measure=True)
+    with runner.bench.measuring("delay and slew"):
+        outcomes, loads = runner.run(enable_arc(level), {"A": level, "EN": 0}, [step], load,
+                                     conditions=runner.bench.initial({"Z": held}), starts={"Z": held})
+    if outcomes[0].switched != {"Z": level}:
+        raise CrosspointError(f"{arcs.where(runner.bench.cell, enable_arc(level), runner.corner.name)} "
+                              f"{at_point(slew, load)}: Z does not move from {held} to {level}")
+    return outcomes[0], loads
+
+
+def release(waves, edge, pin, level, begin, end):
+    """Time from edge's 50% point to a MOVE of pin off the rail of level, within [begin, end]."""
+    away = abs(waves.at(pin, begin) / waves.vdd - level)
+    if away > HELD:
+        raise MeasureError(f"{pin} sits {away:.1%} of VDD off its rail while driven, more than {HELD:.0%}; "
+                           "the pull is too strong")
+    found = waves.crossings(pin, 1 - MOVE if level else MOVE, not level, begin, end)
+    if not found:
+        moved = waves.departure(pin, level, begin, end)
+        raise MeasureError(f"{pin} moves {moved:.2%} of VDD by the window's end at {end / NS:.4g} ns, short of "
+                           f"{MOVE:.0%}; the pull is too weak")
+    return found[-1] - edge.time
+
+
+def disable_edge(runner, level, slew, load, pull=PULL):
+    """Time from EN falling under A = level to a MOVE of Z, pulled to the other rail through pull ohms."""
+    bench, arc = runner.bench, disable_arc(level)
+    step = Step([Change("EN", 0, slew)], window(slew, load), f"EN- releases {level}", timed=None)
+    with bench.measuring("three-state disable"):
+        outcomes, _ = runner.run(arc, {"A": level, "EN": 1}, [step], load, keep=True,
+                                 conditions=bench.pull("Z", 1 - level, pull))
+    outcome = outcomes[0]
+    try:
+        return release(outcome.waves, outcome.edges[0], "Z", level, outcome.begin, outcome.end)
+    except CrosspointError as error:
+        raise CrosspointError(f"{arcs.where(bench.cell, arc, runner.corner.name)} {at_point(slew, load)}, "
+                              f"pull {pull / 1e3:g} kOhm: {error}") from None
+
+
+def point_tables(measure):
+    """{name: table over slews and loads} from measure(slew, load), {name: value}, at every grid point."""
+    tables = {}
+    for row, slew in enumerate(SLEWS):
+        for column, load in enumerate(LOADS):
+            for name, value in measure(slew * NS, load * PF).items():
+                tables.setdefault(name, [[None] * len(LOADS) for _ in SLEWS])[row][column] = value
+    return tables
+
+
+def enable_tables(runner, level):
+    def measure(slew, load):
+        outcome, loads = enable_edge(runner, level, slew, load)
+        return {"delay": outcome.delay["Z"], "slew": outcome.slew["Z"],
+                "energy": arcs.internal(outcome, loads, runner.bench.vdd)["Z"]}
+
+    return point_tables(measure)
+
+
+def disable_tables(runner, level):
+    """Delay tables of releasing level; the transition tables repeat them.
+
+    Z floats after the edge and has no slew of its own. The kit's
+    sg13g2_ebufn_2 fills the transition tables of its disable arc with the
+    disable delays, and so does this one, so a timing tool that takes a
+    slew from the arc gets one of the arc's own size and not the pull's RC.
+    """
+    return point_tables(lambda slew, load: dict.fromkeys(("delay", "slew"), disable_edge(runner, level, slew, load)))
+
+
+def enable_capacitance_plans():
+    """EN toggled with Z at A's level, and rising onto each A with Z at the other rail, each edge named by A and Z.
+
+    Z keeps its level while it floats, so it names the state of an EN edge
+    as Q does that of a latch's WE edge.
+    """
+    fast, light = QUICK * NS, LOADS[0] * PF
+
+    def edge(level, state):
+        return Step([Change("EN", level, fast)], window(fast, light), f"EN{'-+'[level]} {state}", measure=True,
+                    state=state)
+
+    plan = [edge(0, "!A&!Z"), edge(1, "!A&!Z"), quick({"A": 1}, "A high", light),
+            edge(0, "A&Z"), edge(1, "A&Z"), edge(0, "A&Z"), quick({"A": 0}, "A low, Z floating at 1", light),
+            edge(1, "!A&Z"), edge(0, "!A&!Z"), quick({"A": 1}, "A high, Z floating at 0", light),
+            edge(1, "A&!Z")]
+    return [(BUFFER_START, plan)]
+
+
+def off_plans():
+    """Z toggled by a source with the driver off, at A low and then at A high."""
+    fast, light = QUICK * NS, LOADS[0] * PF
+    plan = (toggles("Z", 0, fast, light, "Z", "!A&!EN") + [quick({"A": 1}, "A high", light)]
+            + toggles("Z", 0, fast, light, "Z", "A&!EN"))
+    return [({"A": 0, "EN": 0, "Z": 0}, plan)]
+
+
+def tbuf(bench, corner):
+    runner = Runner(bench, BufferLogic(), corner)
+    found = {"timing": [], "constraints": [], "power": [], "leakage": [], "pins": {}, "counts": {}}
+
+    # A to Z, EN high
+    through = arcs.grid(runner, "A to Z", BUFFER_START, lambda slew, load: toggles("A", 0, slew, load, "A"))
+    found["timing"].append(timing("Z", "A", "combinational", "positive_unate", None, through[("Z", 1)],
+                                  through[("Z", 0)]))
+    found["power"].append(power("Z", "A", None, through[("Z", 1)]["energy"], through[("Z", 0)]["energy"]))
+
+    # EN to Z enabling each level, Z from the other rail
+    enabled = {level: enable_tables(runner, level) for level in (1, 0)}
+    found["timing"].append(timing("Z", "EN", "three_state_enable", "positive_unate", None, enabled[1], enabled[0]))
+    found["power"].append(power("Z", "EN", None, enabled[1]["energy"], enabled[0]["energy"]))
+
+    # EN to Z releasing each level: cell_rise is 0 to Z, cell_fall 1 to Z
+    released = {level: disable_tables(runner, level) for level in (0, 1)}
+    found["timing"].append(timing("Z", "EN", "three_state_disable", "negative_unate", None, released[0],
+                                  released[1]))
+
+    # input power, output quiet: A with Z floating, EN with Z at A's level,
+    # A low, where EN's rise and fall cost more than at A high
+    found["power"].append(input_power(runner, "A", BUFFER_START, [quick({"EN": 0}, "EN- floats Z")]))
+    found["power"].append(input_power(runner, "EN", BUFFER_START))
+
+    # pin capacitance in every state of the other input (and Z for EN), Z's with the driver off
+    found["pins"]["A"] = capacitances(runner, "A", every_state("A", BUFFER_START))
+    found["pins"]["EN"] = capacitances(runner, "EN", enable_capacitance_plans())
+    with bench.driving("Z") as driven:
+        found["pins"]["Z"] = capacitances(Runner(driven, DrivenLogic(), corner), "Z", off_plans())
+
+    # leakage driving 1 and 0, and off at A low and high with Z left floating
+    for levels in ({"A": 1, "EN": 1}, {"A": 0, "EN": 1}, {"A": 0, "EN": 0}, {"A": 1, "EN": 0}):
+        outputs = {pin: level for pin, level in BufferLogic().evaluate(levels, None)[0].items() if level is not None}
+        found["leakage"].append(leakage_state(bench, corner, levels, outputs, condition(levels), nodeset=False))
+    found["counts"]["transients"] = bench.transients
+    return found
+
+
+# ----------------------------------------------------------------------------
 # Cells of the library
 # ----------------------------------------------------------------------------
 
@@ -602,11 +802,14 @@ FLOP_VIEW = {"inputs": ["D", "CLK"], "outputs": ["Q", "QN"], "clock": ["CLK"],
              "ff": {"names": ["IQ", "IQN"], "clocked_on": "CLK", "next_state": "D"}}
 MUX_VIEW = {"inputs": ["A0", "A1", "A2", "A3", "S0", "S1"], "outputs": ["X"], "clock": [],
             "functions": {"X": "(A0*!S0*!S1)+(A1*S0*!S1)+(A2*!S0*S1)+(A3*S0*S1)"}, "latch": None}
+TBUF_VIEW = {"inputs": ["A", "EN"], "outputs": ["Z"], "clock": [], "functions": {"Z": "A"},
+             "three_state": {"Z": "!EN"}, "latch": None}
 
 CELLS = {
     "CFGLATCH_X1": (latch, LATCH_VIEW),
     "CFGDFF_X1":   (flop, FLOP_VIEW),
     "MUX4C_X1":    (mux4, MUX_VIEW),
+    "TBUFC_X2":    (tbuf, TBUF_VIEW),
 }
 
 

@@ -18,8 +18,8 @@ from crosspoint.char.ngspice import Session
 from crosspoint.errors import CrosspointError
 
 # profile rows in this order; leakage counts operating points, the rest transients
-KINDS = ("delay and slew", "side states", "setup and hold", "pulse width", "early-data references",
-         "pin capacitance", "input energy", "leakage", "other")
+KINDS = ("delay and slew", "three-state disable", "side states", "setup and hold", "pulse width",
+         "early-data references", "pin capacitance", "input energy", "leakage", "other")
 
 
 def profile_lines(corner_name, cell, profile):

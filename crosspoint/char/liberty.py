@@ -143,6 +143,15 @@ def _power(entry):
     return Group("internal_power", [], attributes, groups)
 
 
+def _capacitances(measured):
+    attributes = [Attribute("capacitance", figure(measured["capacitance"], PF))]
+    for kind in ("rise", "fall"):
+        attributes += [Attribute(f"{kind}_capacitance", figure(measured[f"{kind}_capacitance"], PF)),
+                       Attribute(f"{kind}_capacitance_range",
+                                 [figure(value, PF) for value in measured[f"{kind}_capacitance_range"]])]
+    return attributes
+
+
 def cell(name, view, found, area):
     attributes = [Attribute("area", figure(area))]
     states = found["leakage"]
@@ -151,23 +160,25 @@ def cell(name, view, found, area):
                                           Attribute("when", EscapedString(state["when"]))]) for state in states]
     for pin in view["outputs"]:
         attributes_pin = [Attribute("direction", "output"),
-                          Attribute("function", EscapedString(view["functions"][pin])),
-                          Attribute("max_capacitance", LOADS[-1]),
-                          Attribute("min_capacitance", LOADS[0])]
+                          Attribute("function", EscapedString(view["functions"][pin]))]
+        three_state = view.get("three_state", {}).get(pin)
+        if three_state:
+            # a three-state output's load is measured with its driver off
+            if pin not in found["pins"]:
+                raise CrosspointError(f"{name}: three-state output {pin} has no measured capacitance")
+            attributes_pin.append(Attribute("three_state", EscapedString(three_state)))
+        attributes_pin += [Attribute("max_capacitance", LOADS[-1]),
+                           Attribute("min_capacitance", LOADS[0])]
+        if pin in found["pins"]:
+            attributes_pin += _capacitances(found["pins"][pin])
         arcs = [_timing(arc) for arc in found["timing"] if arc["pin"] == pin]
         powers = [_power(entry) for entry in found["power"] if entry["pin"] == pin]
         groups.append(Group("pin", [pin], attributes_pin, arcs + powers))
     for pin in view["inputs"]:
-        measured = found["pins"][pin]
         attributes_pin = [Attribute("direction", "input")]
         if pin in view["clock"]:
             attributes_pin.insert(0, Attribute("clock", "true"))
-        attributes_pin += [Attribute("max_transition", SLEWS[-1]),
-                           Attribute("capacitance", figure(measured["capacitance"], PF))]
-        for kind in ("rise", "fall"):
-            attributes_pin += [Attribute(f"{kind}_capacitance", figure(measured[f"{kind}_capacitance"], PF)),
-                               Attribute(f"{kind}_capacitance_range",
-                                         [figure(value, PF) for value in measured[f"{kind}_capacitance_range"]])]
+        attributes_pin += [Attribute("max_transition", SLEWS[-1])] + _capacitances(found["pins"][pin])
         arcs = [_constraint(arc) for arc in found["constraints"] if arc["pin"] == pin]
         powers = [_power(entry) for entry in found["power"] if entry["pin"] == pin]
         groups.append(Group("pin", [pin], attributes_pin, arcs + powers))

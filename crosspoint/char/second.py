@@ -11,7 +11,9 @@
 # windows longer than the characteriser's, and the supply's current summed
 # on that fine grid with C VDD^2 taken off as a figure. The charge over
 # swing of an input in a chosen state, which lib/pin_capacitance.txt
-# reports, is simulated again the same way.
+# reports, is simulated again the same way. So is a point of a three-state
+# disable arc, which signoff does not simulate: the time from the enable
+# pin's 50% point to a 10% move of the output under its pull.
 #
 # Only the measured steps of a run get the long window. Any other step
 # must leave every output where it was: it gets a short window, and the
@@ -39,6 +41,12 @@ SETTLE_PER_FARAD = 6.0e4
 # 0.0966 ns and 300 fF, was 2.26 fJ (-0.784 against +1.472 fJ).
 RELATIVE = 0.05
 ABSOLUTE = 0.1e-15
+
+# A delay agrees within RELATIVE of the second figure plus this, the bound
+# that signoff's arcs check allows the delays it simulates again.
+DELAY_ABSOLUTE = 2e-12
+
+UNITS = {"fJ": 1e15, "ps": 1e12}
 
 # An unmeasured step only kicks an output by coupling: at 300 fF, MUX4C_X1's
 # X by 0.3 mV on a side pin and CFGDFF_X1's Q by 2.8 mV on a CLK edge. After
@@ -100,13 +108,15 @@ def plan(start, steps, load, measured=None):
     return corners, spans
 
 
-def deck(cell, netlist, corner, start, steps, load, outputs, folder, current="vvdd", measured=None, stored=None):
+def deck(cell, netlist, corner, start, steps, load, outputs, folder, current="vvdd", measured=None, stored=None,
+         extra=()):
     """Write the deck; returns (its path, each step's (begin, end), the run's end).
 
     It writes the current of the source named by current, then each output's
     voltage, to second.txt. measured: as for plan. stored, {output: level},
     is set by .nodeset for the operating point, for a bit that the start
-    levels leave open.
+    levels leave open. extra: element lines beside the loads, such as a
+    pull resistor.
     """
     ports = subcircuit_ports(netlist, cell)
     inputs = [port for port in ports if port not in outputs and port not in ("VDD", "VSS")]
@@ -118,7 +128,7 @@ def deck(cell, netlist, corner, start, steps, load, outputs, folder, current="vv
             raise CrosspointError(f"{cell}: a stored {pin} = {level!r} is not an output at 0 or 1")
     corners, spans = plan(start, steps, load, measured)
     end = spans[-1][1]
-    lines = [f"* {cell} output internal energy, second simulation at corner {corner.name}",
+    lines = [f"* {cell} second simulation at corner {corner.name}",
              *corner.models, f'.include "{Path(netlist).resolve()}"',
              f"xdut {' '.join(port.lower() for port in ports)} {cell}",
              f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
@@ -126,7 +136,7 @@ def deck(cell, netlist, corner, start, steps, load, outputs, folder, current="vv
         points = corners[pin] + [(end + 1e-9, corners[pin][-1][1])]
         text = " ".join(f"{time:.12g} {level * corner.vdd:g}" for time, level in points)
         lines.append(f"v_{pin.lower()} {pin.lower()} 0 pwl({text})")
-    lines += [f"c_{pin.lower()} {pin.lower()} 0 {load:.9g}" for pin in outputs]
+    lines += [f"c_{pin.lower()} {pin.lower()} 0 {load:.9g}" for pin in outputs] + list(extra)
     lines += [f".nodeset v({pin.lower()})={level * corner.vdd:g}" for pin, level in stored.items()]
     saved = " ".join(f"v({pin.lower()})" for pin in outputs)
     lines += [f".option klu method=gear reltol={RELTOL:g} chgtol=1e-16",
@@ -252,18 +262,58 @@ def pin_charges(cell, netlist, corner, start, steps, load, outputs, pin, folder,
     return charges(time, traces[0], spans, corner.vdd)
 
 
-def agrees(table, second, relative=RELATIVE, absolute=ABSOLUTE):
+def agrees(table, second, relative=RELATIVE, absolute=ABSOLUTE, unit="fJ"):
     """(whether a table entry agrees with its second simulation, the reason if not).
 
     It agrees when they differ by at most relative times the second figure
     plus absolute, and the table is not negative where the second figure is
-    not.
+    not. unit, fJ or ps, is that of the reason's figures.
     """
+    if unit not in UNITS:
+        raise CrosspointError(f"unit {unit!r} is not one of {', '.join(UNITS)}")
+    scale = UNITS[unit]
     if table < 0 <= second:
-        return False, f"the table's {table * 1e15:.4g} fJ is negative and the second simulation's " \
-                      f"{second * 1e15:.4g} fJ is not"
+        return False, f"the table's {table * scale:.4g} {unit} is negative and the second simulation's " \
+                      f"{second * scale:.4g} {unit} is not"
     bound = relative * abs(second) + absolute
     if abs(table - second) > bound:
-        return False, f"the table's {table * 1e15:.4g} fJ is {abs(table - second) * 1e15:.3g} fJ from the " \
-                      f"second simulation's {second * 1e15:.4g} fJ, more than {bound * 1e15:.3g} fJ"
+        return False, f"the table's {table * scale:.4g} {unit} is {abs(table - second) * scale:.3g} {unit} from " \
+                      f"the second simulation's {second * scale:.4g} {unit}, more than {bound * scale:.3g} {unit}"
     return True, ""
+
+
+# ----------------------------------------------------------------------------
+# Three-state disable
+# ----------------------------------------------------------------------------
+
+def released(time, volts, edge, level, move, begin, end, vdd):
+    """Time from edge to the last move of move x VDD off the rail of level within [begin, end].
+
+    The output must sit at that rail where the step begins.
+    """
+    waves = Waves(time, {"output": np.asarray(volts)}, {}, vdd)
+    if level_at(waves, "output", begin) != level:
+        raise CrosspointError(f"the output is at {waves.at('output', begin):.4g} V, not at its driven {level}, "
+                              "where the enable pin falls")
+    found = waves.crossings("output", 1 - move if level else move, not level, begin, end)
+    if not found:
+        raise CrosspointError(f"the output moves less than {move:.0%} of VDD off {level} by "
+                              f"{end * 1e9:.4g} ns under its pull")
+    return found[-1] - edge
+
+
+def release(cell, netlist, corner, start, enable, slew, load, output, level, pull, move, folder, pdk_root):
+    """Time from enable falling from start to a move of the output off its driven level, by a second simulation.
+
+    The output is pulled through pull ohms to the rail opposite to level,
+    and the time runs from the enable pin's 50% point to the output's move
+    of move x VDD.
+    """
+    if not start.get(enable):
+        raise CrosspointError(f"{cell}: {enable} must start high to be released")
+    rail = "vss" if level else "vdd"
+    path, spans, _ = deck(cell, netlist, corner, start, [({enable: 0}, slew)], load, [output], folder,
+                          extra=[f"r_pull {output.lower()} {rail} {pull:.9g}"])
+    time, traces = simulate(path, pdk_root, 2)
+    begin, end = spans[0]
+    return released(time, traces[1], begin + ramp(slew) / 2, level, move, begin, end, corner.vdd)

@@ -20,7 +20,10 @@ DESCRIPTIONS = {
     "CFGLATCH_X1": "configuration latch, transparent while WE is high",
     "CFGDFF_X1":   "configuration-chain flip-flop, rising edge",
     "MUX4C_X1":    "4:1 routing multiplexer, encoded selects",
+    "TBUFC_X2":    "configuration-enabled tri-state track driver",
 }
+
+THREE_STATE = ("three_state_enable", "three_state_disable")
 
 
 def _numbers(text):
@@ -75,6 +78,29 @@ def _delay(value):
     return f"{value:.3f}"
 
 
+def _enabled(three_state):
+    """The Verilog condition under which an output with this Liberty three_state drives."""
+    if re.fullmatch(r"!\s*\w+", three_state.strip()):
+        return three_state.strip()[1:].strip()
+    return f"~({_expression(three_state)})"
+
+
+def _three_state_path(name, pin, related, found):
+    """One six-delay path (t01, t10, t0z, tz1, t1z, tz0) from the enable and disable arcs of related.
+
+    An enable pin moves the output between 0 and 1 only together with the
+    data, so t01 and t10 repeat the enable delays. The disable arc's
+    cell_rise is 0 to Z and its cell_fall 1 to Z.
+    """
+    missing = [kind for kind in THREE_STATE if kind not in found]
+    if missing:
+        raise CrosspointError(f"{name}: {related} to {pin} has no {missing[0]} arc")
+    up, down = found["three_state_enable"]
+    low_off, high_off = found["three_state_disable"]
+    delays = ", ".join(_delay(value) for value in (up, down, low_off, up, high_off, down))
+    return f"({related} => {pin}) = ({delays});"
+
+
 # storage groups: data and clock attributes
 STORAGE = {"latch": ("data_in", "enable"), "ff": ("next_state", "clocked_on")}
 
@@ -117,6 +143,8 @@ def module(cell, source):
             lines += [f"    always @(posedge {clock})", f"        {state} <= {data};", ""]
         names = {state: state, inverse: f"~{state}"}
         for pin in outputs:
+            if pins[pin].get("three_state") is not None:
+                raise CrosspointError(f"{name}: three-state output {pin} of a {kind} group has no Verilog form")
             function = _text(pins[pin]["function"])
             if function not in names:
                 raise CrosspointError(f"{name}: output {pin} has function {function}, "
@@ -124,10 +152,16 @@ def module(cell, source):
             lines.append(f"    assign {pin} = {names[function]};")
     else:
         for pin in outputs:
-            lines.append(f"    assign {pin} = {_expression(_text(pins[pin]['function']))};")
+            function = _expression(_text(pins[pin]["function"]))
+            three_state = pins[pin].get("three_state")
+            if three_state is not None:
+                function = f"{_enabled(_text(three_state))} ? {function} : 1'bz"
+            lines.append(f"    assign {pin} = {function};")
 
     specify = []
     for pin in outputs:
+        # the enable and disable arcs of a pin become one path, where the first of them stands
+        paired = {}
         for timing in pins[pin].get_groups("timing"):
             related, kind = _text(timing["related_pin"]), timing["timing_type"]
             tables = {group.group_name: group for group in timing.groups}
@@ -144,8 +178,17 @@ def module(cell, source):
                 data = storage[3] if storage else related
                 polarity = "-:" if storage and _text(pins[pin]["function"]) == storage[2] else "+:"
                 specify.append(f"(posedge {related} => ({pin} {polarity} {data})) = {delays};")
+            elif kind in THREE_STATE:
+                if related not in paired:
+                    paired[related] = {}
+                    specify.append((pin, related))
+                if kind in paired[related]:
+                    raise CrosspointError(f"{name}: two {kind} arcs of {related} to {pin}")
+                paired[related][kind] = (rise, fall)
             else:
                 raise CrosspointError(f"{name}: timing_type {kind} of {related} to {pin} has no specify form")
+        specify = [_three_state_path(name, *line, paired[line[1]]) if isinstance(line, tuple) else line
+                   for line in specify]
     for pin in inputs:
         for timing in pins[pin].get_groups("timing"):
             related, kind = _text(timing["related_pin"]), timing["timing_type"]

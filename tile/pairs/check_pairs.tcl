@@ -104,7 +104,7 @@ foreach {group row_index site orientations phases} $pair_groups {
 
         set phase  [track_phase $block [$left_box xMax]]
         set cells  "[[$left getMaster] getName]/[[$right getMaster] getName]"
-        set cells  [string map {CFGLATCH_X1 latch CFGDFF_X1 dff MUX4C_X1 mux sg13g2_ ""} $cells]
+        set cells  [string map {CFGLATCH_X1 latch CFGDFF_X1 dff MUX4C_X1 mux TBUFC_X2 tbuf sg13g2_ ""} $cells]
         set actual "[$left getOrient] [$right getOrient]"
         if { [llength $problems] == 0 } {
             set verdict yes

@@ -153,6 +153,47 @@ set pair_groups {
 
     dff_and2_2           0   151  {R0 R0 R0}    {0.12 0.30}
     dff_and2_6           0    71  {R0 R0 R0}    {0.36 0.12}
+
+    tbuf_same_0          4   242  {R0 R0}       0.00
+    tbuf_same_1         44   117  {R0 R0}       0.06
+    tbuf_same_2         42   160  {R0 R0}       0.12
+    tbuf_same_3         46    35  {R0 R0}       0.18
+    tbuf_same_4         46   113  {R0 R0}       0.24
+    tbuf_same_5         44   198  {R0 R0}       0.30
+    tbuf_same_6         46   192  {R0 R0}       0.36
+
+    tbuf_flipped_0      43   137  {MX MX}       0.00
+    tbuf_flipped_1      43   159  {MX MX}       0.06
+    tbuf_flipped_2      45   195  {MX MX}       0.12
+    tbuf_flipped_3      41    35  {MX MX}       0.18
+    tbuf_flipped_4      41    57  {MX MX}       0.24
+    tbuf_flipped_5      41    79  {MX MX}       0.30
+    tbuf_flipped_6      43   115  {MX MX}       0.36
+
+    tbuf_facing_0        6   242  {R0 MY}       0.00
+    tbuf_facing_1       44   138  {R0 MY}       0.06
+    tbuf_facing_2       42   237  {R0 MY}       0.12
+    tbuf_facing_3       46    56  {R0 MY}       0.18
+    tbuf_facing_4       46   134  {R0 MY}       0.24
+    tbuf_facing_5       44   219  {R0 MY}       0.30
+    tbuf_facing_6       46   213  {R0 MY}       0.36
+
+    tbuf_away_0          8   242  {MY R0}       0.00
+    tbuf_away_1         44   159  {MY R0}       0.06
+    tbuf_away_2         24   160  {MY R0}       0.12
+    tbuf_away_3         46    77  {MY R0}       0.18
+    tbuf_away_4         46   155  {MY R0}       0.24
+    tbuf_away_5         44   240  {MY R0}       0.30
+    tbuf_away_6         46   234  {MY R0}       0.36
+
+    tbuf_mux4_0         42    35  {R0 R0 R0}    {0.00 0.18}
+    tbuf_mux4_3         44    38  {R0 R0 R0}    {0.18 0.36}
+
+    tbuf_dlhq_5         42   114  {R0 R0 R0}    {0.30 0.06}
+    tbuf_dlhq_6         42   192  {R0 R0 R0}    {0.36 0.12}
+
+    tbuf_and2_1          2   241  {R0 R0 R0}    {0.06 0.24}
+    tbuf_and2_4         12   160  {R0 R0 R0}    {0.24 0.00}
 }
 
 # ----------------------------------------------------------------------------

@@ -21,13 +21,14 @@ FACING_WINDOW = 1000
 # CoreSite width
 SITE_WIDTH    = 480
 
-LIBRARY = {"latch": "CFGLATCH_X1", "dff": "CFGDFF_X1", "mux": "MUX4C_X1"}
+LIBRARY = {"latch": "CFGLATCH_X1", "dff": "CFGDFF_X1", "mux": "MUX4C_X1", "tbuf": "TBUFC_X2"}
 KIT     = {"mux4": "sg13g2_mux4_1", "dlhq": "sg13g2_dlhq_1", "and2": "sg13g2_and2_1"}
 LEFS    = [REPOSITORY / "lef" / f"{cell}.lef" for cell in LIBRARY.values()]
 OUTPUTS = {
     "CFGLATCH_X1":   {"Q", "QN"},
     "CFGDFF_X1":     {"Q", "QN"},
     "MUX4C_X1":      {"X"},
+    "TBUFC_X2":      {"Z"},
     "sg13g2_mux4_1": {"X"},
     "sg13g2_dlhq_1": {"Q"},
     "sg13g2_and2_1": {"X"},
@@ -45,6 +46,8 @@ ROW = re.compile(r"^\s*(\w+)\s+(\d+)\s+(\d+)\s+\{([^}]*)\}\s+(\{[^}]*\}|\S+)\s*$
 # never shares its net with a pin of the other cell within 1 um of that edge,
 # so Metal1 spacing is checked at every abutment (check_facing). A net name
 # starting with @ belongs to one group and takes the group name in its place.
+# Z of TBUFC_X2 is a three-state output, and classify_nets allows one driver a
+# net, so no two Z pins ever meet on a track here.
 
 SELECT = {"S0": "shared_s0", "S1": "shared_s1"}
 
@@ -57,6 +60,11 @@ def self_pair(cell):
         return [
             ("left",  "MUX4C_X1", {**MUX_LEFT,  "X": "@left_x"}),
             ("right", "MUX4C_X1", {**MUX_RIGHT, "A0": "@left_x", "X": "@right_x"}),
+        ]
+    if cell == "tbuf":
+        return [
+            ("left",  "TBUFC_X2", {"A": "shared_a0", "EN": "shared_en_left", "Z": "@left_z"}),
+            ("right", "TBUFC_X2", {"A": "@left_z", "EN": "shared_en_right", "Z": "@right_z"}),
         ]
     if cell == "dff":
         return [
@@ -131,6 +139,25 @@ KIT_GROUPS = {
         ("left",   "sg13g2_and2_1", {"A": "shared_b1", "B": "shared_b2", "X": "@left_x"}),
         ("middle", "MUX4C_X1",      {**MUX_LEFT, "A1": "@left_x", "X": "@middle_x"}),
         ("right",  "sg13g2_and2_1", {"A": "@middle_x", "B": "shared_b3", "X": "@right_x"}),
+    ],
+    ("tbuf", "mux4"): [
+        ("left",   "sg13g2_mux4_1", {**MUX_LEFT, "X": "@left_x"}),
+        ("middle", "TBUFC_X2",      {"A": "@left_x", "EN": "shared_en_left", "Z": "@middle_z"}),
+        ("right",  "sg13g2_mux4_1", {**MUX_RIGHT, "A0": "@middle_z", "X": "@right_x"}),
+    ],
+    # Z of TBUFC_X2 lies at its right edge beside D of the kit latch, so it
+    # drives GATE and D comes from the shared port.
+    ("tbuf", "dlhq"): [
+        ("left",   "sg13g2_dlhq_1", {"D": "shared_d", "GATE": "shared_we_left", "Q": "@left_q"}),
+        ("middle", "TBUFC_X2",      {"A": "@left_q", "EN": "shared_en_left", "Z": "@middle_z"}),
+        ("right",  "sg13g2_dlhq_1", {"D": "shared_d", "GATE": "@middle_z", "Q": "@right_q"}),
+    ],
+    # A and B of sg13g2_and2_1 both lie within 1 um of its left edge, so Z
+    # goes to a port of its own.
+    ("tbuf", "and2"): [
+        ("left",   "sg13g2_and2_1", {"A": "shared_a0", "B": "shared_a1", "X": "@left_x"}),
+        ("middle", "TBUFC_X2",      {"A": "@left_x", "EN": "shared_en_left", "Z": "@middle_z"}),
+        ("right",  "sg13g2_and2_1", {"A": "shared_b1", "B": "shared_b2", "X": "@right_x"}),
     ],
 }
 

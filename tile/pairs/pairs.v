@@ -14,6 +14,8 @@ module pairs (
     shared_b3,
     shared_clk,
     shared_d,
+    shared_en_left,
+    shared_en_right,
     shared_s0,
     shared_s1,
     shared_we_left,
@@ -249,7 +251,43 @@ module pairs (
     dff_and2_2_right_x,
     dff_and2_6_left_x,
     dff_and2_6_middle_qn,
-    dff_and2_6_right_x
+    dff_and2_6_right_x,
+    tbuf_same_0_right_z,
+    tbuf_same_1_right_z,
+    tbuf_same_2_right_z,
+    tbuf_same_3_right_z,
+    tbuf_same_4_right_z,
+    tbuf_same_5_right_z,
+    tbuf_same_6_right_z,
+    tbuf_flipped_0_right_z,
+    tbuf_flipped_1_right_z,
+    tbuf_flipped_2_right_z,
+    tbuf_flipped_3_right_z,
+    tbuf_flipped_4_right_z,
+    tbuf_flipped_5_right_z,
+    tbuf_flipped_6_right_z,
+    tbuf_facing_0_right_z,
+    tbuf_facing_1_right_z,
+    tbuf_facing_2_right_z,
+    tbuf_facing_3_right_z,
+    tbuf_facing_4_right_z,
+    tbuf_facing_5_right_z,
+    tbuf_facing_6_right_z,
+    tbuf_away_0_right_z,
+    tbuf_away_1_right_z,
+    tbuf_away_2_right_z,
+    tbuf_away_3_right_z,
+    tbuf_away_4_right_z,
+    tbuf_away_5_right_z,
+    tbuf_away_6_right_z,
+    tbuf_mux4_0_right_x,
+    tbuf_mux4_3_right_x,
+    tbuf_dlhq_5_right_q,
+    tbuf_dlhq_6_right_q,
+    tbuf_and2_1_middle_z,
+    tbuf_and2_1_right_x,
+    tbuf_and2_4_middle_z,
+    tbuf_and2_4_right_x
 );
 
     // ------------------------------------------------------------------------
@@ -265,6 +303,8 @@ module pairs (
     input  shared_b3;
     input  shared_clk;
     input  shared_d;
+    input  shared_en_left;
+    input  shared_en_right;
     input  shared_s0;
     input  shared_s1;
     input  shared_we_left;
@@ -502,6 +542,42 @@ module pairs (
     output dff_and2_6_left_x;
     output dff_and2_6_middle_qn;
     output dff_and2_6_right_x;
+    output tbuf_same_0_right_z;
+    output tbuf_same_1_right_z;
+    output tbuf_same_2_right_z;
+    output tbuf_same_3_right_z;
+    output tbuf_same_4_right_z;
+    output tbuf_same_5_right_z;
+    output tbuf_same_6_right_z;
+    output tbuf_flipped_0_right_z;
+    output tbuf_flipped_1_right_z;
+    output tbuf_flipped_2_right_z;
+    output tbuf_flipped_3_right_z;
+    output tbuf_flipped_4_right_z;
+    output tbuf_flipped_5_right_z;
+    output tbuf_flipped_6_right_z;
+    output tbuf_facing_0_right_z;
+    output tbuf_facing_1_right_z;
+    output tbuf_facing_2_right_z;
+    output tbuf_facing_3_right_z;
+    output tbuf_facing_4_right_z;
+    output tbuf_facing_5_right_z;
+    output tbuf_facing_6_right_z;
+    output tbuf_away_0_right_z;
+    output tbuf_away_1_right_z;
+    output tbuf_away_2_right_z;
+    output tbuf_away_3_right_z;
+    output tbuf_away_4_right_z;
+    output tbuf_away_5_right_z;
+    output tbuf_away_6_right_z;
+    output tbuf_mux4_0_right_x;
+    output tbuf_mux4_3_right_x;
+    output tbuf_dlhq_5_right_q;
+    output tbuf_dlhq_6_right_q;
+    output tbuf_and2_1_middle_z;
+    output tbuf_and2_1_right_x;
+    output tbuf_and2_4_middle_z;
+    output tbuf_and2_4_right_x;
 
     // ------------------------------------------------------------------------
     // links between neighbours
@@ -621,6 +697,44 @@ module pairs (
     wire   dff_dlhq_5_middle_q;
     wire   dff_and2_2_middle_q;
     wire   dff_and2_6_middle_q;
+    wire   tbuf_same_0_left_z;
+    wire   tbuf_same_1_left_z;
+    wire   tbuf_same_2_left_z;
+    wire   tbuf_same_3_left_z;
+    wire   tbuf_same_4_left_z;
+    wire   tbuf_same_5_left_z;
+    wire   tbuf_same_6_left_z;
+    wire   tbuf_flipped_0_left_z;
+    wire   tbuf_flipped_1_left_z;
+    wire   tbuf_flipped_2_left_z;
+    wire   tbuf_flipped_3_left_z;
+    wire   tbuf_flipped_4_left_z;
+    wire   tbuf_flipped_5_left_z;
+    wire   tbuf_flipped_6_left_z;
+    wire   tbuf_facing_0_left_z;
+    wire   tbuf_facing_1_left_z;
+    wire   tbuf_facing_2_left_z;
+    wire   tbuf_facing_3_left_z;
+    wire   tbuf_facing_4_left_z;
+    wire   tbuf_facing_5_left_z;
+    wire   tbuf_facing_6_left_z;
+    wire   tbuf_away_0_left_z;
+    wire   tbuf_away_1_left_z;
+    wire   tbuf_away_2_left_z;
+    wire   tbuf_away_3_left_z;
+    wire   tbuf_away_4_left_z;
+    wire   tbuf_away_5_left_z;
+    wire   tbuf_away_6_left_z;
+    wire   tbuf_mux4_0_left_x;
+    wire   tbuf_mux4_0_middle_z;
+    wire   tbuf_mux4_3_left_x;
+    wire   tbuf_mux4_3_middle_z;
+    wire   tbuf_dlhq_5_left_q;
+    wire   tbuf_dlhq_5_middle_z;
+    wire   tbuf_dlhq_6_left_q;
+    wire   tbuf_dlhq_6_middle_z;
+    wire   tbuf_and2_1_left_x;
+    wire   tbuf_and2_4_left_x;
 
     // ------------------------------------------------------------------------
     // CFGLATCH_X1 groups
@@ -2366,6 +2480,464 @@ module pairs (
         .A (mux_and2_6_middle_x),
         .B (shared_b3),
         .X (mux_and2_6_right_x)
+    );
+
+    // ------------------------------------------------------------------------
+    // TBUFC_X2 groups
+    // ------------------------------------------------------------------------
+
+    // tbuf_same_0: both R0, row 4 site 242
+    TBUFC_X2 tbuf_same_0_left (
+        .A  (shared_a0),
+        .EN (shared_en_left),
+        .Z  (tbuf_same_0_left_z)
+    );
+    TBUFC_X2 tbuf_same_0_right (
+        .A  (tbuf_same_0_left_z),
+        .EN (shared_en_right),
+        .Z  (tbuf_same_0_right_z)
+    );
+
+    // tbuf_same_1: both R0, row 44 site 117
+    TBUFC_X2 tbuf_same_1_left (
+        .A  (shared_a0),
+        .EN (shared_en_left),
+        .Z  (tbuf_same_1_left_z)
+    );
+    TBUFC_X2 tbuf_same_1_right (
+        .A  (tbuf_same_1_left_z),
+        .EN (shared_en_right),
+        .Z  (tbuf_same_1_right_z)
+    );
+
+    // tbuf_same_2: both R0, row 42 site 160
+    TBUFC_X2 tbuf_same_2_left (
+        .A  (shared_a0),
+        .EN (shared_en_left),
+        .Z  (tbuf_same_2_left_z)
+    );
+    TBUFC_X2 tbuf_same_2_right (
+        .A  (tbuf_same_2_left_z),
+        .EN (shared_en_right),
+        .Z  (tbuf_same_2_right_z)
+    );
+
+    // tbuf_same_3: both R0, row 46 site 35
+    TBUFC_X2 tbuf_same_3_left (
+        .A  (shared_a0),
+        .EN (shared_en_left),
+        .Z  (tbuf_same_3_left_z)
+    );
+    TBUFC_X2 tbuf_same_3_right (
+        .A  (tbuf_same_3_left_z),
+        .EN (shared_en_right),
+        .Z  (tbuf_same_3_right_z)
+    );
+
+    // tbuf_same_4: both R0, row 46 site 113
+    TBUFC_X2 tbuf_same_4_left (
+        .A  (shared_a0),
+        .EN (shared_en_left),
+        .Z  (tbuf_same_4_left_z)
+    );
+    TBUFC_X2 tbuf_same_4_right (
+        .A  (tbuf_same_4_left_z),
+        .EN (shared_en_right),
+        .Z  (tbuf_same_4_right_z)
+    );
+
+    // tbuf_same_5: both R0, row 44 site 198
+    TBUFC_X2 tbuf_same_5_left (
+        .A  (shared_a0),
+        .EN (shared_en_left),
+        .Z  (tbuf_same_5_left_z)
+    );
+    TBUFC_X2 tbuf_same_5_right (
+        .A  (tbuf_same_5_left_z),
+        .EN (shared_en_right),
+        .Z  (tbuf_same_5_right_z)
+    );
+
+    // tbuf_same_6: both R0, row 46 site 192
+    TBUFC_X2 tbuf_same_6_left (
+        .A  (shared_a0),
+        .EN (shared_en_left),
+        .Z  (tbuf_same_6_left_z)
+    );
+    TBUFC_X2 tbuf_same_6_right (
+        .A  (tbuf_same_6_left_z),
+        .EN (shared_en_right),
+        .Z  (tbuf_same_6_right_z)
+    );
+
+    // tbuf_flipped_0: both MX, in a flipped row, row 43 site 137
+    TBUFC_X2 tbuf_flipped_0_left (
+        .A  (shared_a0),
+        .EN (shared_en_left),
+        .Z  (tbuf_flipped_0_left_z)
+    );
+    TBUFC_X2 tbuf_flipped_0_right (
+        .A  (tbuf_flipped_0_left_z),
+        .EN (shared_en_right),
+        .Z  (tbuf_flipped_0_right_z)
+    );
+
+    // tbuf_flipped_1: both MX, in a flipped row, row 43 site 159
+    TBUFC_X2 tbuf_flipped_1_left (
+        .A  (shared_a0),
+        .EN (shared_en_left),
+        .Z  (tbuf_flipped_1_left_z)
+    );
+    TBUFC_X2 tbuf_flipped_1_right (
+        .A  (tbuf_flipped_1_left_z),
+        .EN (shared_en_right),
+        .Z  (tbuf_flipped_1_right_z)
+    );
+
+    // tbuf_flipped_2: both MX, in a flipped row, row 45 site 195
+    TBUFC_X2 tbuf_flipped_2_left (
+        .A  (shared_a0),
+        .EN (shared_en_left),
+        .Z  (tbuf_flipped_2_left_z)
+    );
+    TBUFC_X2 tbuf_flipped_2_right (
+        .A  (tbuf_flipped_2_left_z),
+        .EN (shared_en_right),
+        .Z  (tbuf_flipped_2_right_z)
+    );
+
+    // tbuf_flipped_3: both MX, in a flipped row, row 41 site 35
+    TBUFC_X2 tbuf_flipped_3_left (
+        .A  (shared_a0),
+        .EN (shared_en_left),
+        .Z  (tbuf_flipped_3_left_z)
+    );
+    TBUFC_X2 tbuf_flipped_3_right (
+        .A  (tbuf_flipped_3_left_z),
+        .EN (shared_en_right),
+        .Z  (tbuf_flipped_3_right_z)
+    );
+
+    // tbuf_flipped_4: both MX, in a flipped row, row 41 site 57
+    TBUFC_X2 tbuf_flipped_4_left (
+        .A  (shared_a0),
+        .EN (shared_en_left),
+        .Z  (tbuf_flipped_4_left_z)
+    );
+    TBUFC_X2 tbuf_flipped_4_right (
+        .A  (tbuf_flipped_4_left_z),
+        .EN (shared_en_right),
+        .Z  (tbuf_flipped_4_right_z)
+    );
+
+    // tbuf_flipped_5: both MX, in a flipped row, row 41 site 79
+    TBUFC_X2 tbuf_flipped_5_left (
+        .A  (shared_a0),
+        .EN (shared_en_left),
+        .Z  (tbuf_flipped_5_left_z)
+    );
+    TBUFC_X2 tbuf_flipped_5_right (
+        .A  (tbuf_flipped_5_left_z),
+        .EN (shared_en_right),
+        .Z  (tbuf_flipped_5_right_z)
+    );
+
+    // tbuf_flipped_6: both MX, in a flipped row, row 43 site 115
+    TBUFC_X2 tbuf_flipped_6_left (
+        .A  (shared_a0),
+        .EN (shared_en_left),
+        .Z  (tbuf_flipped_6_left_z)
+    );
+    TBUFC_X2 tbuf_flipped_6_right (
+        .A  (tbuf_flipped_6_left_z),
+        .EN (shared_en_right),
+        .Z  (tbuf_flipped_6_right_z)
+    );
+
+    // tbuf_facing_0: R0 and MY, facing, row 6 site 242
+    TBUFC_X2 tbuf_facing_0_left (
+        .A  (shared_a0),
+        .EN (shared_en_left),
+        .Z  (tbuf_facing_0_left_z)
+    );
+    TBUFC_X2 tbuf_facing_0_right (
+        .A  (tbuf_facing_0_left_z),
+        .EN (shared_en_right),
+        .Z  (tbuf_facing_0_right_z)
+    );
+
+    // tbuf_facing_1: R0 and MY, facing, row 44 site 138
+    TBUFC_X2 tbuf_facing_1_left (
+        .A  (shared_a0),
+        .EN (shared_en_left),
+        .Z  (tbuf_facing_1_left_z)
+    );
+    TBUFC_X2 tbuf_facing_1_right (
+        .A  (tbuf_facing_1_left_z),
+        .EN (shared_en_right),
+        .Z  (tbuf_facing_1_right_z)
+    );
+
+    // tbuf_facing_2: R0 and MY, facing, row 42 site 237
+    TBUFC_X2 tbuf_facing_2_left (
+        .A  (shared_a0),
+        .EN (shared_en_left),
+        .Z  (tbuf_facing_2_left_z)
+    );
+    TBUFC_X2 tbuf_facing_2_right (
+        .A  (tbuf_facing_2_left_z),
+        .EN (shared_en_right),
+        .Z  (tbuf_facing_2_right_z)
+    );
+
+    // tbuf_facing_3: R0 and MY, facing, row 46 site 56
+    TBUFC_X2 tbuf_facing_3_left (
+        .A  (shared_a0),
+        .EN (shared_en_left),
+        .Z  (tbuf_facing_3_left_z)
+    );
+    TBUFC_X2 tbuf_facing_3_right (
+        .A  (tbuf_facing_3_left_z),
+        .EN (shared_en_right),
+        .Z  (tbuf_facing_3_right_z)
+    );
+
+    // tbuf_facing_4: R0 and MY, facing, row 46 site 134
+    TBUFC_X2 tbuf_facing_4_left (
+        .A  (shared_a0),
+        .EN (shared_en_left),
+        .Z  (tbuf_facing_4_left_z)
+    );
+    TBUFC_X2 tbuf_facing_4_right (
+        .A  (tbuf_facing_4_left_z),
+        .EN (shared_en_right),
+        .Z  (tbuf_facing_4_right_z)
+    );
+
+    // tbuf_facing_5: R0 and MY, facing, row 44 site 219
+    TBUFC_X2 tbuf_facing_5_left (
+        .A  (shared_a0),
+        .EN (shared_en_left),
+        .Z  (tbuf_facing_5_left_z)
+    );
+    TBUFC_X2 tbuf_facing_5_right (
+        .A  (tbuf_facing_5_left_z),
+        .EN (shared_en_right),
+        .Z  (tbuf_facing_5_right_z)
+    );
+
+    // tbuf_facing_6: R0 and MY, facing, row 46 site 213
+    TBUFC_X2 tbuf_facing_6_left (
+        .A  (shared_a0),
+        .EN (shared_en_left),
+        .Z  (tbuf_facing_6_left_z)
+    );
+    TBUFC_X2 tbuf_facing_6_right (
+        .A  (tbuf_facing_6_left_z),
+        .EN (shared_en_right),
+        .Z  (tbuf_facing_6_right_z)
+    );
+
+    // tbuf_away_0: MY and R0, back to back, row 8 site 242
+    TBUFC_X2 tbuf_away_0_left (
+        .A  (shared_a0),
+        .EN (shared_en_left),
+        .Z  (tbuf_away_0_left_z)
+    );
+    TBUFC_X2 tbuf_away_0_right (
+        .A  (tbuf_away_0_left_z),
+        .EN (shared_en_right),
+        .Z  (tbuf_away_0_right_z)
+    );
+
+    // tbuf_away_1: MY and R0, back to back, row 44 site 159
+    TBUFC_X2 tbuf_away_1_left (
+        .A  (shared_a0),
+        .EN (shared_en_left),
+        .Z  (tbuf_away_1_left_z)
+    );
+    TBUFC_X2 tbuf_away_1_right (
+        .A  (tbuf_away_1_left_z),
+        .EN (shared_en_right),
+        .Z  (tbuf_away_1_right_z)
+    );
+
+    // tbuf_away_2: MY and R0, back to back, row 24 site 160
+    TBUFC_X2 tbuf_away_2_left (
+        .A  (shared_a0),
+        .EN (shared_en_left),
+        .Z  (tbuf_away_2_left_z)
+    );
+    TBUFC_X2 tbuf_away_2_right (
+        .A  (tbuf_away_2_left_z),
+        .EN (shared_en_right),
+        .Z  (tbuf_away_2_right_z)
+    );
+
+    // tbuf_away_3: MY and R0, back to back, row 46 site 77
+    TBUFC_X2 tbuf_away_3_left (
+        .A  (shared_a0),
+        .EN (shared_en_left),
+        .Z  (tbuf_away_3_left_z)
+    );
+    TBUFC_X2 tbuf_away_3_right (
+        .A  (tbuf_away_3_left_z),
+        .EN (shared_en_right),
+        .Z  (tbuf_away_3_right_z)
+    );
+
+    // tbuf_away_4: MY and R0, back to back, row 46 site 155
+    TBUFC_X2 tbuf_away_4_left (
+        .A  (shared_a0),
+        .EN (shared_en_left),
+        .Z  (tbuf_away_4_left_z)
+    );
+    TBUFC_X2 tbuf_away_4_right (
+        .A  (tbuf_away_4_left_z),
+        .EN (shared_en_right),
+        .Z  (tbuf_away_4_right_z)
+    );
+
+    // tbuf_away_5: MY and R0, back to back, row 44 site 240
+    TBUFC_X2 tbuf_away_5_left (
+        .A  (shared_a0),
+        .EN (shared_en_left),
+        .Z  (tbuf_away_5_left_z)
+    );
+    TBUFC_X2 tbuf_away_5_right (
+        .A  (tbuf_away_5_left_z),
+        .EN (shared_en_right),
+        .Z  (tbuf_away_5_right_z)
+    );
+
+    // tbuf_away_6: MY and R0, back to back, row 46 site 234
+    TBUFC_X2 tbuf_away_6_left (
+        .A  (shared_a0),
+        .EN (shared_en_left),
+        .Z  (tbuf_away_6_left_z)
+    );
+    TBUFC_X2 tbuf_away_6_right (
+        .A  (tbuf_away_6_left_z),
+        .EN (shared_en_right),
+        .Z  (tbuf_away_6_right_z)
+    );
+
+    // tbuf_mux4_0: between two sg13g2_mux4_1, row 42 site 35
+    sg13g2_mux4_1 tbuf_mux4_0_left (
+        .A0 (shared_a0),
+        .A1 (shared_a1),
+        .A2 (shared_a2),
+        .A3 (shared_a3),
+        .S0 (shared_s0),
+        .S1 (shared_s1),
+        .X  (tbuf_mux4_0_left_x)
+    );
+    TBUFC_X2 tbuf_mux4_0_middle (
+        .A  (tbuf_mux4_0_left_x),
+        .EN (shared_en_left),
+        .Z  (tbuf_mux4_0_middle_z)
+    );
+    sg13g2_mux4_1 tbuf_mux4_0_right (
+        .A1 (shared_b1),
+        .A2 (shared_b2),
+        .A3 (shared_b3),
+        .S0 (shared_s0),
+        .S1 (shared_s1),
+        .A0 (tbuf_mux4_0_middle_z),
+        .X  (tbuf_mux4_0_right_x)
+    );
+
+    // tbuf_mux4_3: between two sg13g2_mux4_1, row 44 site 38
+    sg13g2_mux4_1 tbuf_mux4_3_left (
+        .A0 (shared_a0),
+        .A1 (shared_a1),
+        .A2 (shared_a2),
+        .A3 (shared_a3),
+        .S0 (shared_s0),
+        .S1 (shared_s1),
+        .X  (tbuf_mux4_3_left_x)
+    );
+    TBUFC_X2 tbuf_mux4_3_middle (
+        .A  (tbuf_mux4_3_left_x),
+        .EN (shared_en_left),
+        .Z  (tbuf_mux4_3_middle_z)
+    );
+    sg13g2_mux4_1 tbuf_mux4_3_right (
+        .A1 (shared_b1),
+        .A2 (shared_b2),
+        .A3 (shared_b3),
+        .S0 (shared_s0),
+        .S1 (shared_s1),
+        .A0 (tbuf_mux4_3_middle_z),
+        .X  (tbuf_mux4_3_right_x)
+    );
+
+    // tbuf_dlhq_5: between two sg13g2_dlhq_1, row 42 site 114
+    sg13g2_dlhq_1 tbuf_dlhq_5_left (
+        .D    (shared_d),
+        .GATE (shared_we_left),
+        .Q    (tbuf_dlhq_5_left_q)
+    );
+    TBUFC_X2 tbuf_dlhq_5_middle (
+        .A  (tbuf_dlhq_5_left_q),
+        .EN (shared_en_left),
+        .Z  (tbuf_dlhq_5_middle_z)
+    );
+    sg13g2_dlhq_1 tbuf_dlhq_5_right (
+        .D    (shared_d),
+        .GATE (tbuf_dlhq_5_middle_z),
+        .Q    (tbuf_dlhq_5_right_q)
+    );
+
+    // tbuf_dlhq_6: between two sg13g2_dlhq_1, row 42 site 192
+    sg13g2_dlhq_1 tbuf_dlhq_6_left (
+        .D    (shared_d),
+        .GATE (shared_we_left),
+        .Q    (tbuf_dlhq_6_left_q)
+    );
+    TBUFC_X2 tbuf_dlhq_6_middle (
+        .A  (tbuf_dlhq_6_left_q),
+        .EN (shared_en_left),
+        .Z  (tbuf_dlhq_6_middle_z)
+    );
+    sg13g2_dlhq_1 tbuf_dlhq_6_right (
+        .D    (shared_d),
+        .GATE (tbuf_dlhq_6_middle_z),
+        .Q    (tbuf_dlhq_6_right_q)
+    );
+
+    // tbuf_and2_1: between two sg13g2_and2_1, row 2 site 241
+    sg13g2_and2_1 tbuf_and2_1_left (
+        .A (shared_a0),
+        .B (shared_a1),
+        .X (tbuf_and2_1_left_x)
+    );
+    TBUFC_X2 tbuf_and2_1_middle (
+        .A  (tbuf_and2_1_left_x),
+        .EN (shared_en_left),
+        .Z  (tbuf_and2_1_middle_z)
+    );
+    sg13g2_and2_1 tbuf_and2_1_right (
+        .A (shared_b1),
+        .B (shared_b2),
+        .X (tbuf_and2_1_right_x)
+    );
+
+    // tbuf_and2_4: between two sg13g2_and2_1, row 12 site 160
+    sg13g2_and2_1 tbuf_and2_4_left (
+        .A (shared_a0),
+        .B (shared_a1),
+        .X (tbuf_and2_4_left_x)
+    );
+    TBUFC_X2 tbuf_and2_4_middle (
+        .A  (tbuf_and2_4_left_x),
+        .EN (shared_en_left),
+        .Z  (tbuf_and2_4_middle_z)
+    );
+    sg13g2_and2_1 tbuf_and2_4_right (
+        .A (shared_b1),
+        .B (shared_b2),
+        .X (tbuf_and2_4_right_x)
     );
 
 endmodule

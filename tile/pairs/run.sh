@@ -28,7 +28,7 @@ export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 
 cores=2
 seed=42
-cells=(CFGLATCH_X1 CFGDFF_X1 MUX4C_X1)
+cells=(CFGLATCH_X1 CFGDFF_X1 MUX4C_X1 TBUFC_X2)
 results=$work/results/ihp-sg13g2/pairs/base
 logs=$work/logs/ihp-sg13g2/pairs/base
 reports=$work/reports/ihp-sg13g2/pairs/base

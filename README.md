@@ -6,7 +6,7 @@ crosspoint-cells is a cell library for embedded FPGA fabrics on IHP SG13G2 at 1.
 
 The layouts follow the ESD- and latchup-aware practice of the paper "Layout Design and Verification for Cell Library to Improve ESD/Latchup Reliability in Deep-Submicron CMOS Technology". A rail-tied source carries a limited, set number of contacts, and no VDD-tied N+ is placed near a VSS-tied N+. The library is meant for a sensor-interface chip whose boards must pass system-level ESD gun tests, so each cell's latchup and ESD figures are reported beside its timing and power.
 
-Every view is rebuilt from source. Python generators draw the layout, the schematics are hand-written CDL, and the Liberty comes from ngspice runs on the netlists that `signoff extract` writes (section 13). The library is judged on energy: the post-extraction energy per output transition of each cell must not exceed that of its nearest kit cell at equal load.
+Every view is rebuilt from source. Python generators draw the layout, the schematics are hand-written CDL, and the Liberty comes from ngspice runs on the netlists that `signoff extract` writes (section 14). The library is judged on energy: the post-extraction energy per output transition of each cell must not exceed that of its nearest kit cell at equal load.
 
 ## 2. Cells
 
@@ -17,7 +17,7 @@ The first release holds the cells below, the central four first.
 | CFGLATCH_X1 | configuration bit, transparent while WE is high | D, WE, Q, QN | sg13g2_dlhq_1 | drawn, characterised, in sign-off |
 | CFGDFF_X1 | configuration-chain flip-flop, rising edge | D, CLK, Q, QN | sg13g2_dfrbpq_1 (RESET_B high) | drawn, characterised, in sign-off |
 | MUX4C_X1 | 4:1 routing mux, encoded selects | A0, A1, A2, A3, S0, S1, X | sg13g2_mux4_1 | drawn, characterised, in sign-off |
-| TBUFC_X2 | configuration-enabled tri-state track driver | A, EN, Z | sg13g2_ebufn_2 (TE_B inverted) | planned |
+| TBUFC_X2 | configuration-enabled tri-state track driver | A, EN, Z | sg13g2_ebufn_2 (TE_B inverted) | drawn, characterised, in sign-off |
 | MUX2C_X1 | 2:1 routing mux | A0, A1, S, X | sg13g2_mux2_1 | planned |
 | MUX2C_X2 | 2:1 routing mux, double drive | A0, A1, S, X | sg13g2_mux2_2 | planned |
 | MUX8C_X1 | 8:1 routing mux, encoded selects | A0 to A7, S0, S1, S2, X | two sg13g2_mux4_1 and one sg13g2_mux2_1 | planned |
@@ -48,7 +48,7 @@ The device sizes at drive 1 are given below, all with L = 0.13 um.
 | WE inverter, input stage, keeper | 0.36 | 0.30 |
 | Q and QN output inverters | 0.84 | 0.55 |
 
-Each rail-tied source carries `src_contacts` contacts where they fit (by default the cell's count in esd.yaml, one for every cell today, section 6), as the paper's contact-reduced source prescribes, and no N+ diffusion is tied to VDD. The generator is called as `cells.cfglatch(drive=1, src_contacts=1)`, and only drive 1 is drawn.
+Each rail-tied source carries `src_contacts` contacts where they fit (by default the cell's count in esd.yaml, one for every cell today, section 7), as the paper's contact-reduced source prescribes, and no N+ diffusion is tied to VDD. The generator is called as `cells.cfglatch(drive=1, src_contacts=1)`, and only drive 1 is drawn.
 
 The figures below come from `signoff run signoff/crosspoint.toml` (checks lvs and pex) and from the generator's count of contacts.
 
@@ -73,9 +73,9 @@ The timing and leakage below are read from lib/crosspoint_typ_1p20V_25C.lib, wri
 | leakage, mean (pW) | 140.5 | 368.5 |
 | input capacitance of D and WE (GATE), greatest state (fF) | 1.736, 3.861 | 2.470, 2.814 |
 
-The setup figures are larger because of the 10% push-out rule of section 13. QN is driven from Q, so with equal loads on both outputs the D to QN delay adds the QN inverter to D to Q. The input capacitance is the greatest of every state (section 13), in the kit's file the greatest end of its rise_capacitance_range and fall_capacitance_range. D's greatest is while WE is high and the input stage drives the storage node; WE's is when it opens to write 0 over a stored 1.
+The setup figures are larger because of the 10% push-out rule of section 14. QN is driven from Q, so with equal loads on both outputs the D to QN delay adds the QN inverter to D to Q. The input capacitance is the greatest of every state (section 14), in the kit's file the greatest end of its rise_capacitance_range and fall_capacitance_range. D's greatest is while WE is high and the input stage drives the storage node; WE's is when it opens to write 0 over a stored 1.
 
-The write energy and the leakage per stored bit against sg13g2_dlhq_1 come from the bench energy_CFGLATCH_X1 (section 14), in the `signoff run` of this version on this machine (build/signoff/crosspoint/spec). Energy is over whole write cycles with 10 fF on Q, from the cell's supply and those of its D and WE drivers, averaged over a write of 1 and a write of 0, less C V^2 / 2 of the load. QN is unloaded, because the kit cell has no QN.
+The write energy and the leakage per stored bit against sg13g2_dlhq_1 come from the bench energy_CFGLATCH_X1 (section 15), in the `signoff run` of this version on this machine (build/signoff/crosspoint/spec). Energy is over whole write cycles with 10 fF on Q, from the cell's supply and those of its D and WE drivers, averaged over a write of 1 and a write of 0, less C V^2 / 2 of the load. QN is unloaded, because the kit cell has no QN.
 
 | Figure | CFGLATCH_X1 | sg13g2_dlhq_1 | Ratio |
 |---|---|---|---|
@@ -95,7 +95,7 @@ The specification's figures are the energy ratio at typ, 0.625 against at most 1
 
 CFGDFF_X1 is the flip-flop of the configuration chain. It takes D on the rising edge of CLK and has no reset. A transmission gate that is open while CLK is low writes D into the master node MA, an inverter makes MB, and a clocked keeper fed back from MB holds MA while CLK is high. A second transmission gate, open while CLK is high, passes MB into the slave node SA, which a clocked keeper fed back from Q holds while CLK is low. Q is driven from SA and QN from Q, and one inverter makes CLKB, 20 transistors in all against the 32 of sg13g2_dfrbpq_1. Both stages are static, because the configuration is shifted in once and then held with the clock stopped. The keepers are switched off while their stage is written, so a write never fights them.
 
-The circuit was chosen by energy per write cycle at 10 fF. The candidates were compared at schematic level by benches/cfgdff_topology.sp, run with `ngspice -b` in a folder that holds the kit's .spiceinit. D and CLK of each candidate come through kit sg13g2_buf_1 drivers of their own, as in the energy bench of section 14, and the figure is the energy of the candidate and both drivers over a write of 1 and a write of 0, averaged, less leakage and less C V^2 / 2 of the 10 fF on Q. The same deck also shifts a 1 into a chain of two copies of each candidate on a CLK edge of 2.5 ns from 20 to 80%, the slowest slew of the tables, and reads whether the second copy keeps its 0. The table below gives the result at tt, 1.2 V and 25 C, and of the same deck with the models at ss and 125 C and at ff and -40 C, the supply left at 1.2 V.
+The circuit was chosen by energy per write cycle at 10 fF. The candidates were compared at schematic level by benches/cfgdff_topology.sp, run with `ngspice -b` in a folder that holds the kit's .spiceinit. D and CLK of each candidate come through kit sg13g2_buf_1 drivers of their own, as in the energy bench of section 15, and the figure is the energy of the candidate and both drivers over a write of 1 and a write of 0, averaged, less leakage and less C V^2 / 2 of the 10 fF on Q. The same deck also shifts a 1 into a chain of two copies of each candidate on a CLK edge of 2.5 ns from 20 to 80%, the slowest slew of the tables, and reads whether the second copy keeps its 0. The table below gives the result at tt, 1.2 V and 25 C, and of the same deck with the models at ss and 125 C and at ff and -40 C, the supply left at 1.2 V.
 
 | Form | tt (fJ) | ss, 125 C (fJ) | ff, -40 C (fJ) | Chain |
 |---|---|---|---|---|
@@ -153,9 +153,9 @@ The timing and leakage below are read from lib/crosspoint_typ_1p20V_25C.lib, wri
 | leakage, mean (pW) | 176.0 | 543.3 |
 | input capacitance of D and CLK, greatest state (fF) | 4.441, 5.314 | 1.781, 3.169 |
 
-D drives the master node through the transmission gate, so its load is 4.44 fF while CLK is low and 0.97 fF while CLK is high (lib/pin_capacitance.txt). CLK's greatest load is on the edge that writes 1 over a stored 0. The hold of a falling D is positive because CLKB, which closes the master gate's NMOS, lags CLK by the clock inverter. In a chain of CFGDFF_X1 it lies far below the clock-to-Q delay of the stage before (215.4 and 278.7 ps at this point). The hold entries follow the 10% rule of section 13, which the kit's Liberty does not state. So they hold back until the written bit arrives within 10% of its early-data delay, and at slow D edges they grow long (1.503 ns at a D slew of 2.5074 ns and a CLK slew of 0.0186 ns).
+D drives the master node through the transmission gate, so its load is 4.44 fF while CLK is low and 0.97 fF while CLK is high (lib/pin_capacitance.txt). CLK's greatest load is on the edge that writes 1 over a stored 0. The hold of a falling D is positive because CLKB, which closes the master gate's NMOS, lags CLK by the clock inverter. In a chain of CFGDFF_X1 it lies far below the clock-to-Q delay of the stage before (215.4 and 278.7 ps at this point). The hold entries follow the 10% rule of section 14, which the kit's Liberty does not state. So they hold back until the written bit arrives within 10% of its early-data delay, and at slow D edges they grow long (1.503 ns at a D slew of 2.5074 ns and a CLK slew of 0.0186 ns).
 
-The write energy and the leakage per stored bit against sg13g2_dfrbpq_1, with RESET_B tied to the kit cell's own supply, come from the bench energy_CFGDFF_X1 (section 14), in the `signoff run` of this version on this machine. Energy is over whole write cycles with 10 fF on Q, from the cell's supply and those of its D and CLK drivers, averaged over a write of 1 and a write of 0, less C V^2 / 2 of the load. QN is unloaded, because the kit cell has no QN.
+The write energy and the leakage per stored bit against sg13g2_dfrbpq_1, with RESET_B tied to the kit cell's own supply, come from the bench energy_CFGDFF_X1 (section 15), in the `signoff run` of this version on this machine. Energy is over whole write cycles with 10 fF on Q, from the cell's supply and those of its D and CLK drivers, averaged over a write of 1 and a write of 0, less C V^2 / 2 of the load. QN is unloaded, because the kit cell has no QN.
 
 | Figure | CFGDFF_X1 | sg13g2_dfrbpq_1 | Ratio |
 |---|---|---|---|
@@ -185,11 +185,11 @@ The candidates were compared at schematic level by benches/mux4c_topology.sp, ru
 | transmission gates on S0, clocked inverters on S1, output inverter (MUX4C_X1) | 12.75 |
 | clocked inverters on S0 and on S1, the second pair driving X | 15.32 |
 
-`make study` runs the whole deck into reports/topology_study.txt, and tests/test_topology.py runs a short deck of the drawn form and the driver pair, as for CFGDFF_X1 in section 4. It checks, on the report and on the short deck, that the drawn form is the least and below the kit, and it checks the deck against a hand calculation: 10 fF more on the driver costs 14.50 fJ on a rising edge against C V^2 = 14.40 fJ, and 0.09 fJ on a falling one. The post-extraction figure against sg13g2_mux4_1 is given further down, from the energy bench of section 14.
+`make study` runs the whole deck into reports/topology_study.txt, and tests/test_topology.py runs a short deck of the drawn form and the driver pair, as for CFGDFF_X1 in section 4. It checks, on the report and on the short deck, that the drawn form is the least and below the kit, and it checks the deck against a hand calculation: 10 fF more on the driver costs 14.50 fJ on a rising edge against C V^2 = 14.40 fJ, and 0.09 fJ on a falling one. The post-extraction figure against sg13g2_mux4_1 is given further down, from the energy bench of section 15.
 
 Each transmission-gate pair sits at one end of the cell with its data inputs on full-height Metal1 straps and its own S0 inverter, so only S0 runs the whole length. Inside a pair the two select phases cross, S0 on GatPoly and S0B on Metal1. The shared node of each pair and the nodes S0B, S1B and XB cross the rows on short Metal2 joins, and each shared node leaves its pair on a Metal2 jog over the inner data strap. X crosses the rows on a 0.30 um wide GatPoly riser beside the output diffusion, so no Metal2 lies over the output.
 
-The pins stand where the router can reach them beside any neighbour (section 7). The outer data straps A0 and A2 face the next cell, so they are 0.22 um wide and stand 0.235 um in from the cell edges, and a Via1 anywhere on them keeps its Metal1 pad half of M1.b inside the edge. That takes 210 nm of the 260 nm of slack in the 21-site width, and the area is unchanged. The right pair's N23 jog crosses the A3 strap at level 2, below its middle, and rises to level 3 on Metal1, so the centre of A3 takes a Via1. The S1 pad reaches 90 nm further right, clear of the S1B join on Metal2. The pin positions before and after this change are given below.
+The pins stand where the router can reach them beside any neighbour (section 8). The outer data straps A0 and A2 face the next cell, so they are 0.22 um wide and stand 0.235 um in from the cell edges, and a Via1 anywhere on them keeps its Metal1 pad half of M1.b inside the edge. That takes 210 nm of the 260 nm of slack in the 21-site width, and the area is unchanged. The right pair's N23 jog crosses the A3 strap at level 2, below its middle, and rises to level 3 on Metal1, so the centre of A3 takes a Via1. The S1 pad reaches 90 nm further right, clear of the S1B join on Metal2. The pin positions before and after this change are given below.
 
 | Pin | Before (LEF RECT, um) | After (LEF RECT, um) |
 |---|---|---|
@@ -240,7 +240,7 @@ Timing and leakage from the typical Liberty files, at 0.0966 ns and 10 fF as for
 
 MUX4C_X1's leakage counts the power of inputs held high as well as VDD, because through the transmission gates they feed leakage that their drivers draw from VDD. A data input drives the transmission gate straight, so the selected one loads its driver with the internal node and the clocked inverter's gates behind it: At typ, A0 reads 4.72 to 4.73 fF selected, 4.15 to 4.26 fF with S0 = 0 and S1 = 1 (its transmission gate on, the clocked inverter behind it off) and 0.97 fF with S0 = 1 (lib/pin_capacitance.txt), against at most 3.110 fF for the kit's A0.
 
-The energy per data transition against sg13g2_mux4_1 comes from the bench energy_MUX4C_X1 (section 14) at typ, in the `signoff run` of this version on this machine. Each select state has its own pair of muxes, the selected input toggling through a kit sg13g2_buf_1 and 10 fF on X, and the energy is that of the cell and its driver, averaged over the rising and falling output, less C V^2 / 2.
+The energy per data transition against sg13g2_mux4_1 comes from the bench energy_MUX4C_X1 (section 15) at typ, in the `signoff run` of this version on this machine. Each select state has its own pair of muxes, the selected input toggling through a kit sg13g2_buf_1 and 10 fF on X, and the energy is that of the cell and its driver, averaged over the rising and falling output, less C V^2 / 2.
 
 | Selects S1 S0 | Toggling input | MUX4C_X1 (fJ) | sg13g2_mux4_1 (fJ) | Ratio |
 |---|---|---|---|---|
@@ -253,7 +253,81 @@ The specification's figure is the greatest ratio, 0.716 with S1 = S0 = 1, agains
 
 The specification's area row for MUX4C_X1 reads the bounding box with the NWell and the rails, 46.36 um2 against its limit of 38.10 um2. It is a stretch row, and the miss stands on the pending list.
 
-## 6. ESD and latchup
+## 6. TBUFC_X2
+
+TBUFC_X2 is the configuration-enabled track driver, Z = A while EN is high and Z floating while EN is low. Two of them share a routing track in the tile, their enables taken from Q and QN of one configuration bit. Z is driven by a PMOS and an NMOS of two fingers each. The PMOS gate is GP = NAND(A, EN) and the NMOS gate GN = NOR(A, ENB), with ENB from an enable inverter, 14 transistors against the 8 (four of two fingers) of sg13g2_ebufn_2. EN is a configuration bit, so the circuit was chosen for the least energy per output transition at 20 fF with EN static. An edge on A then charges the four A gates, GP or GN and one output device's gates. The fast side of each gate (the single PMOS of the NAND, the single NMOS of the NOR) turns its output device off before the series side of the other turns its device on, so the output pair does not conduct at once. The kit's form, an input inverter into a stacked three-state inverter, swings one node that carries all four stacked output gates at twice the width, and its stack conducts briefly on every edge.
+
+The candidates were compared at schematic level by benches/tbufc_topology.sp, in the form of the other two studies (section 5). Each candidate is fed by its own kit sg13g2_buf_1 and drives 20 fF at tt, 1.2 V and 25 C, with the enable on, and the energy is that of the candidate and its driver over a rising and a falling output edge, less leakage and less C V^2 / 2. The table below gives the figures of reports/topology_study.txt, from `make study`. The delay runs from A to Z at half the supply.
+
+| Form | Energy per output transition (fJ) | A to Z, rise and fall (ps) |
+|---|---|---|
+| sg13g2_ebufn_2, the kit's schematic | 17.66 | 121.6, 107.5 |
+| input inverter and stacked three-state inverter, enable devices at the rails, output stack 2.24 and 1.48 um (the kit's form) | 16.26 | 148.0, 160.3 |
+| NAND and NOR gates, one output pair (TBUFC_X2) | 14.49 | 117.7, 124.1 |
+
+tests/test_topology.py runs a short deck of the drawn form and checks that it is the least, that it is below the kit and that Z follows A within 1 ns.
+
+The strip runs, left to right, through the enable inverter, the NAND (EN, then A), a diffusion break, the NOR (A, then ENB) and the two output fingers. The NAND and the NOR each join a drain of the PMOS row and one of the NMOS row at different columns, so either would wall off the channel in Metal1. Their PMOS drains therefore come down on short Metal2 drops to their channel tracks, and ENB runs along the top track from the inverter at the left end to its gate. A crosses the break on a GatPoly bridge between its two gates. The output gates are split, GP above and GN below, each pair of fingers joined by a GatPoly bridge. The Z strap between the fingers is widened to the right over the channel for a Via1 landing.
+
+The pins are listed below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| A | input | data |
+| EN | input | enable, a configuration bit; Z floats while it is low |
+| Z | output, three-state | the track |
+| VDD, VSS | supply | Metal1 rails, shared with the row |
+
+The device sizes at drive 2 are given below, all with L = 0.13 um.
+
+| Stage | PMOS W (um) | NMOS W (um) |
+|---|---|---|
+| enable inverter | 0.30 | 0.30 |
+| NAND, GP | 0.30, two in parallel | 0.42, two in series |
+| NOR, GN | 0.56, two in series | 0.30, two in parallel |
+| output, two fingers | 0.56 each | 0.37 each |
+
+The generator is called as `cells.tbufc(drive=2, src_contacts=1)`, and only drive 2 is drawn. Each output finger has a rail-tied source of its own, so each source contact carries half of the track's current. The count was set from `crosspoint contacts` (section 15) at 20 fF: with a source of its own, the most loaded finger source peaks at 109.9 uA a contact (VSS, 36.6% of the Process Specification's 0.3 mA a contact, section 2.15) and averages 1.45 uA. The two fingers of a device carry equal currents, so with one shared source of one contact the NMOS would peak at 219.9 uA (73.3%) and the PMOS at 203.9 uA (68.0%), from a simulation of the extracted netlist with the fingers' sources split and joined. Each of the eight rail-tied sources has one contact. The Z drain between the fingers has room for one contact in each row, so that contact carries the whole track current, twice a source's.
+
+The figures below come from `signoff run signoff/crosspoint.toml` (checks lvs, pex and spec) and from the generator.
+
+| Figure | TBUFC_X2 | sg13g2_ebufn_2 |
+|---|---|---|
+| size (um) | 4.80 by 3.78 (10 sites) | 4.80 by 3.78 (10 sites) |
+| area, TBUFC_X2.area_um2 from lvs (um2) | 18.144 | 18.144 |
+| transistors | 14 | 8, four of two fingers |
+| contacts on each of the eight rail-tied sources | 1 | not measured |
+| Metal2 | drops of GP and GN | none |
+
+The specification's area row reads the bounding box with the NWell and the rails, 23.18 um2 against its limit of 18.14 um2, as for MUX4C_X1. It is a stretch row, and the miss stands on the pending list.
+
+Timing, capacitance and leakage from the typical Liberty files are given below, at 0.0966 ns and 10 fF as for the other cells (the kit's entries interpolated from its 7 by 7 tables). The disable figures are not alike. TBUFC_X2's is the time for a 100 kohm pull to move the released Z by 10% (section 14), so it holds the pull's RC and grows with the load. The kit's is the same at every load.
+
+| Figure (typ, 1.2 V, 25 C) | TBUFC_X2 | sg13g2_ebufn_2 |
+|---|---|---|
+| A to Z, rise and fall (ps) | 123.2, 136.1 | 114.0, 105.9 |
+| A to Z at 20 fF, rise and fall (ps) | 151.3, 160.1 | 144.3, 128.7 |
+| Z slew, rise and fall (ps) | 52.6, 48.8 | 41.8, 25.5 |
+| enable, Z to 1 and Z to 0 (ps) | 122.0, 186.5 | 72.1, 100.2 |
+| disable, 0 to Z and 1 to Z (ps) | 286.7, 226.0 | 74.3, 27.6 |
+| Z capacitance with the driver off (fF) | 1.682 | 5.951 (rise 4.499, fall 7.404) |
+| input capacitance of A, and of EN or TE_B, greatest state (fF) | 3.750, 3.345 | 2.858, 7.824 |
+| leakage, Z high, Z low (pW) | 152.9, 153.8 | 289.2, 331.2 |
+| leakage, Z off, A high and A low (pW) | 57.3, 66.5 | 186.8, 138.4 |
+
+The kit's input figures are the greatest ends of its capacitance ranges. TBUFC_X2 is slower than the kit cell from A, most on a falling Z (136.1 against 105.9 ps), because GN rises through the NOR's two series PMOS. Its output stage has the kit's strength, 0.56 by 2 um of PMOS against a stack of two 2.24 um devices, so the difference lies in the gates before it. Z's load on the track with the driver off is 1.68 fF against the kit's 5.95 fF, which is what the other driver of a track sees.
+
+The energy per output transition against sg13g2_ebufn_2 comes from the bench energy_TBUFC_X2 (section 15) at typ, in the `signoff run` of this version on this machine: A through a kit sg13g2_buf_1 of its own, 20 fF on Z and EN held high (TE_B low).
+
+| Figure (typ) | TBUFC_X2 | sg13g2_ebufn_2 | Ratio |
+|---|---|---|---|
+| energy per output transition, cell and driver (fJ) | 15.835 | 17.278 | 0.917 |
+| leakage, enabled, A high and A low (pW) | 152.9, 153.8 | 260.7, 305.2 | 0.586, 0.504 |
+| leakage, disabled, Z held at 1 and at 0 (pW) | 57.7, 113.6 | 185.0, 178.6 | 0.312, 0.636 |
+
+The specification's figure, energy_TBUFC_X2.ratio, is 0.917 against at most 1.0. The bench's leakage is taken with Z held at a rail by a source while the driver is off, as on a track that the other driver holds, and the source's power is counted.
+
+## 7. ESD and latchup
 
 `crosspoint esdcheck` is the library's DRC and ERC pass for the ESD- and latchup-sensitive structures of the paper "Layout Design and Verification for Cell Library to Improve ESD/Latchup Reliability in Deep-Submicron CMOS Technology" (sections ESD/Latchup Sensitive Layout and Layout Verification). It reads each top cell of the GDS files with klayout.db, on the layer numbers of the kit's KLayout layer properties, and builds connectivity from Activ, GatPoly, Cont, Metal1 to Metal5, the vias and NWell with its ties. The VDD and VSS nets are found from the labels on their metal, and the labels are compared with the ports of the cell's CDL (cells/*.cdl for the library, the kit's CDL for sg13g2_* cells). Activ under pSD is P+, all other Activ is N+, and a region of Activ beside a gate is a source or drain.
 
@@ -280,28 +354,28 @@ esd.yaml holds the three library settings, each with its written reason, and a t
 | Setting | Value | Source |
 |---|---|---|
 | npn_space_um | 20.0 um | SG13G2 latchup rule LU.b; the process gives no n-p-n snapback figure, so the rule keeps VDD-tied N+ out of the p-well of the row |
-| src_contacts | 1 | the fewest that ties a source; the most loaded source of any cell peaks at 44% of 0.3 mA a contact (section 14) |
+| src_contacts | 1 | the fewest that ties a source; the most loaded source of any cell peaks at 44% of 0.3 mA a contact (section 15) |
 | contact_ohm | 17 ohm | SG13G2 Process Specification, section 2.14, contact on nSD and pSD Activ |
 
-The paper's spacings, its 80 to 120 ohm and its 1 mA per contact belong to older processes and are not used. The current through each source's contacts, against the Process Specification's 0.3 mA per contact (section 2.15), is reported by `crosspoint contacts` (section 14).
+The paper's spacings, its 80 to 120 ohm and its 1 mA per contact belong to older processes and are not used. The current through each source's contacts, against the Process Specification's 0.3 mA per contact (section 2.15), is reported by `crosspoint contacts` (section 15).
 
 An entry of cell_src_contacts gives the cell's count (value), the peak and average current a contact at that count as `crosspoint contacts` measures them (peak_ua, average_ua), which of the two sets the count (set_by) and a reason. The count must be the least that keeps the set_by current within 0.3 mA a contact, and it must differ from src_contacts. esdcheck gates the cell's LU.SRC against it, and the cell's generator draws it when called without src_contacts. An entry for a cell that the library does not have is an error, as is a garbled esd.yaml, and neither leaves a report behind. No cell needs an entry yet, so the table is empty.
 
 The table below gives the outcomes of `make` (build/esd.txt) for the library and of reports/esd_kit.txt for the kit. Both are written by the same esdcheck run on this machine, and CI prints build/esd.txt whole.
 
-| Figure | CFGLATCH_X1 | CFGDFF_X1 | MUX4C_X1 | sg13g2 kit, 84 cells |
-|---|---|---|---|---|
-| rail identity | pass | pass | pass | pass in every cell |
-| ESD.NPN | no pair | no pair | no pair | no pair in every cell |
-| LU.SRC, most contacts on a rail-tied source | 1 (6 sources) | 1 (6 sources) | 1 (8 sources) | above 1 in 76 cells, up to 4 |
-| LU.PNPN (um) | 1.430 | 1.430 | 1.430 | least 0.620 (sg13g2_a221oi_1), median 0.730 over 79 cells, no pair in 5 |
-| LU.RSRC (ohm) | 17.0 on each source | 17.0 on each source | 17.0 on each source | 4.2 to 17.0 |
+| Figure | CFGLATCH_X1 | CFGDFF_X1 | MUX4C_X1 | TBUFC_X2 | sg13g2 kit, 84 cells |
+|---|---|---|---|---|---|
+| rail identity | pass | pass | pass | pass | pass in every cell |
+| ESD.NPN | no pair | no pair | no pair | no pair | no pair in every cell |
+| LU.SRC, most contacts on a rail-tied source | 1 (6 sources) | 1 (6 sources) | 1 (8 sources) | 1 (8 sources) | above 1 in 76 cells, up to 4 |
+| LU.PNPN (um) | 1.430 | 1.430 | 1.430 | 1.890 | least 0.620 (sg13g2_a221oi_1), median 0.730 over 79 cells, no pair in 5 |
+| LU.RSRC (ohm) | 17.0 on each source | 17.0 on each source | 17.0 on each source | 17.0 on each source | 4.2 to 17.0 |
 
-No kit cell draws a VDD-tied N+ outside NWell either. The library's least P+ to N+ distance is that of its output inverters, whose 0.84 um PMOS and 0.55 um NMOS leave 1.430 um between the rows. tests/test_esd.py computes the same figure from the row template and the generator's widths, and checks each LU.RSRC value against 17 ohm over the contact count.
+No kit cell draws a VDD-tied N+ outside NWell either. The library's least P+ to N+ distance is that of its output inverters, whose 0.84 um PMOS and 0.55 um NMOS leave 1.430 um between the rows. tests/test_esd.py computes the same figure from the row template and the generator's widths, and checks each LU.RSRC value against 17 ohm over the contact count. In TBUFC_X2 the nearest pair lies at its output fingers, whose 0.56 um PMOS and 0.37 um NMOS leave 1.890 um, and the test computes that figure too.
 
 The rules are applied to one cell at a time, so a VDD-tied N+ near the edge of a neighbouring cell is not seen. `make reports` rewrites the committed kit report, which signoff compares with the one rebuilt in CI.
 
-tests/cases/esd.py describes the layouts that the tests draw: the Schmitt-trigger case (error at 0.700 um), the lateral n-p-n 5 nm past and 5 nm inside npn_space_um, sources at and one contact over src_contacts in both orders, two P+ to N+ pairs at 1.0 and 1.5 um in both orders (1.000 um reported either way), a fill cell and a one-rail cell (no pair throughout), and cells with an unlabelled port, a label that is not a port or two ports on one net. For the rail identity check they hold an inverter with its rails labelled as drawn (pass), the same inverter with the VSS label and with the VDD label moved onto its unlabelled output strap, the same inverter without its substrate tie and without its well tie, and a VSS-tied P+ source in NWell, a VDD-tied P+ source outside it and a VSS-tied N+ source in it (each an error). tests/test_esd.py also moves each rail label onto every unlabelled Metal1 net of each library cell (2 nets in CFGLATCH_X1, 4 in CFGDFF_X1 and 6 in MUX4C_X1), and every copy must fail. The esdcheck of the previous release passed all 12 copies with the VSS label moved and caught the VDD moves only by ESD.NPN.
+tests/cases/esd.py describes the layouts that the tests draw: the Schmitt-trigger case (error at 0.700 um), the lateral n-p-n 5 nm past and 5 nm inside npn_space_um, sources at and one contact over src_contacts in both orders, two P+ to N+ pairs at 1.0 and 1.5 um in both orders (1.000 um reported either way), a fill cell and a one-rail cell (no pair throughout), and cells with an unlabelled port, a label that is not a port or two ports on one net. For the rail identity check they hold an inverter with its rails labelled as drawn (pass), the same inverter with the VSS label and with the VDD label moved onto its unlabelled output strap, the same inverter without its substrate tie and without its well tie, and a VSS-tied P+ source in NWell, a VDD-tied P+ source outside it and a VSS-tied N+ source in it (each an error). tests/test_esd.py also moves each rail label onto every unlabelled Metal1 net of each library cell (2 nets in CFGLATCH_X1, 4 in CFGDFF_X1, 6 in MUX4C_X1 and 3 in TBUFC_X2), and every copy must fail. The esdcheck of the previous release passed all 12 copies with the VSS label moved and caught the VDD moves only by ESD.NPN.
 
 The per-cell setting is tested on CFGLATCH_X1 drawn with two contacts on each rail-tied source that has room. It fails against the library's src_contacts of 1 and against an entry of 1 under a library setting of 2, and passes against an entry of 2 and against a library setting of 2. An entry whose set_by current needs another count is refused, for example 150.0 uA a contact at two contacts (300.0 uA, one contact suffices) against 150.1 uA (two are needed).
 
@@ -313,12 +387,12 @@ Three faults are planted by signoff in a copy of the project, and each must fail
 | extra_source_contact | one contact more than src_contacts on each rail-tied source with room for it | LU.SRC |
 | vss_label_moved | the VSS label moves from its rail onto the M strap | rail identity |
 
-## 7. Pin access
+## 8. Pin access
 
 The ihp-sg13g2 platform lays its vertical Metal2 tracks at 0.42 um, which does not follow the 0.48 um site, so the router reaches a pin wherever a track happens to cross it or at the centre of a pin shape, and it lets the Metal1 pad of its Via1 reach past the pin. Where two cells abut, two such pads facing each other across the shared edge break M1.b (0.18 um) although both cells are clean. `crosspoint pinaccess` checks every signal pin of the library against that, on the LEF that the router reads and on the layout that DRC reads.
 
 ```
-crosspoint pinaccess build/lef/*.lef --gds build/gds/CFGDFF_X1.gds --gds build/gds/CFGLATCH_X1.gds --gds build/gds/MUX4C_X1.gds --report build/reports/pinaccess.txt
+crosspoint pinaccess build/lef/*.lef --gds build/gds/CFGDFF_X1.gds --gds build/gds/CFGLATCH_X1.gds --gds build/gds/MUX4C_X1.gds --gds build/gds/TBUFC_X2.gds --report build/reports/pinaccess.txt
 crosspoint pinaccess $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef --report build/reports/pinaccess_kit.txt
 ```
 
@@ -363,11 +437,12 @@ The abutted pairs were routed in a small OpenROAD block (tile/pairs), which stan
 | one site position a pair, A0 and A2 0.11 um from the edges (centre landings kept, reach not) | 22, 12, 6, 3 | 3, at the same three places |
 | seven site positions a pair, MUX4C_X1 of 125424e | 289, 102, 80, 46, then 27 to 33 up to iteration 52 | none: the run was ended after iteration 52, about 50 minutes into detail route, without converging |
 | seven site positions a pair, MUX4C_X1 as drawn now, before CFGDFF_X1 joined | 204, 75, 58, 0 | 0, in 349 s on 2 cores; an earlier run of the same block gave the same counts in 329 s |
-| the same with CFGDFF_X1 added, 102 groups and 222 instances | 370, 90, 46, 0 | 0, in 385 s on 2 cores (tile/pairs/route_report.txt); `make pairs` on the same block gave the same counts in 368 s |
+| the same with CFGDFF_X1 added, 102 groups and 222 instances | 370, 90, 46, 0 | 0, in 385 s on 2 cores; `make pairs` on the same block gave the same counts in 368 s |
+| the same with TBUFC_X2 added, 136 groups and 296 instances | 332, 74, 49, 0 | 0, in 308 s on 2 cores (tile/pairs/route_report.txt) |
 
-The first two rows come from an earlier version of the block with one site position for each pair, which was not kept. CFGDFF_X1 made the core 41 rows high instead of 30, because its 17-site pairs fit in no free stretch of the earlier rows, and the die grew from 166.08 by 156.24 um to 166.08 by 197.82 um. The router's count is its own check: it skips the LEF58_ENCLOSURE via rules of the kit's tech LEF (warning DRT-0349), and no KLayout DRC or LVS is run on the block, which stops at detail route. The kit-neighbour groups are placed at two of the seven positions each, and only with the kit cell in R0. `make pairs` runs the block in CI and fails on any violation, on a DRC report that disagrees with the route log, on a route log that ends before detail route completes, and on a broken abutment. tests/test_pairs.py checks that gate on small cuts of real route logs and DRC reports, and that tile/pairs/pairs.v is the netlist that tile/pairs/netlist.py writes from the group table.
+The first two rows come from an earlier version of the block with one site position for each pair, which was not kept. CFGDFF_X1 made the core 41 rows high instead of 30, because its 17-site pairs fit in no free stretch of the earlier rows, and the die grew from 166.08 by 156.24 um to 166.08 by 197.82 um. TBUFC_X2 added six rows (47, die 166.08 by 220.50 um), because its R0 groups needed three more R0 rows than the free stretches of rows 0 to 40 gave. No two TBUFC_X2 outputs share a net in the block, and netlist.py stops on a net with two drivers. The router's count is its own check: it skips the LEF58_ENCLOSURE via rules of the kit's tech LEF (warning DRT-0349), and no KLayout DRC or LVS is run on the block, which stops at detail route. The kit-neighbour groups are placed at two of the seven positions each, and only with the kit cell in R0. `make pairs` runs the block in CI and fails on any violation, on a DRC report that disagrees with the route log, on a route log that ends before detail route completes, and on a broken abutment. tests/test_pairs.py checks that gate on small cuts of real route logs and DRC reports, and that tile/pairs/pairs.v is the netlist that tile/pairs/netlist.py writes from the group table.
 
-## 8. Set-up
+## 9. Set-up
 
 On a fresh machine the library is built and checked with two commands, run from the repository root:
 
@@ -384,7 +459,7 @@ The make targets are listed below.
 
 | Target | Action |
 |---|---|
-| venv | build/venv with the packages of section 9, made once, and the layer map resolved into build/layers.json |
+| venv | build/venv with the packages of section 10, made once, and the layer map resolved into build/layers.json |
 | template-check | `crosspoint template --check` against the kit |
 | cells | `crosspoint build` for the cells in CELLS (default CFGLATCH_X1,CFGDFF_X1,MUX4C_X1, comma-separated) |
 | merge | build/cells.gds from build/gds/*.gds |
@@ -423,7 +498,7 @@ The stage times below come from CI runs on clean clones with CI=true and an empt
 | `signoff run` | 17 min | 216 | 146 | 99 |
 | whole .ci/run | 60 min | 870 | 650 | 372 |
 
-On 8 cores the three stages side by side took 182 s. Against 60f7307, pytest gained most from the workers and from the short topology decks (the flip-flop study's fixture took 64 s before, its short deck 9 s), and the faults check of `signoff run` from the layer map resolved once: it took 118 s before and 47 s after, because a one-cell build takes 0.35 s instead of about 8 s (section 10).
+On 8 cores the three stages side by side took 182 s. Against 60f7307, pytest gained most from the workers and from the short topology decks (the flip-flop study's fixture took 64 s before, its short deck 9 s), and the faults check of `signoff run` from the layer map resolved once: it took 118 s before and 47 s after, because a one-cell build takes 0.35 s instead of about 8 s (section 11).
 
 `make pairs-routed` runs the pairs block on to 6_final and then signoff's routed check on it through tile/pairs/routed.toml, a configuration of its own outside signoff/. On the clone of de6a7c9 with 2 cores, the flow took 168 s and the check passed in 28 s (KLayout DRC with no violation, LVS with 4,196 devices matched, every row cell as drawn).
 
@@ -455,7 +530,7 @@ Characterisation takes the slower corner's sum of the cells, because the corners
 
 The whole run and characterisation fit the budget, at 38.4 and 6.8 minutes against 50 and 15. The routed pairs and the routing tile together come to 17.8 minutes against their 8, because the pairs block is taken to grow with the cells it pairs, so signoff/pending keeps that stage as plan:ci:tile-stage until `make tile` measures it.
 
-## 9. Required tools
+## 10. Required tools
 
 The build needs the tools below on the machine.
 
@@ -472,13 +547,13 @@ The build needs the tools below on the machine.
 
 `signoff` is the sign-off tool, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything which failed stands on the pending list. signoff/pending holds that list, one row for each figure not met yet and for each planned cell, check or fault not built yet, with its reason.
 
-## 10. Layout source
+## 11. Layout source
 
 The generators draw on klayout.db with the layer map of ihp-gdsfactory 2.0.1. Importing that package with gdsfactory takes seconds in every process, so `make venv` resolves the map once into build/layers.json, with the package's version and the sha256 of its ihp/tech.py, where LAYER is defined. Every later build reads the map from there and fails when the file is missing or garbled, or when the installed package's version or tech.py differs from the one it was resolved from. When ihp-gdsfactory fails to load at `make venv`, the project's own SG13G2 layer map takes its place, and build/layers.json says so. `make venv` resolves the map again when the package is reinstalled. The environment variable PDK is cleared for every command of the build, because gdsfactory takes it as the name of the active PDK.
 
 In the `make venv` runs on this machine, ihp-gdsfactory 2.0.1 loaded, and its map equals the own map (tests/test_layers.py compares both with the package). The cells drawn from the resolved map are the same shapes as those drawn through gdsfactory before, and their LEF files are byte for byte the same (compared on commit 60f7307 and the change that brought the resolved map). A one-cell build (`crosspoint build --cells CFGLATCH_X1`, 2 cores) took 7.9 to 8.3 s before and 0.35 s after, in three runs each made one after the other.
 
-## 11. Repository layout
+## 12. Repository layout
 
 The repository holds the folders below.
 
@@ -498,7 +573,7 @@ The repository holds the folders below.
 
 template.yaml, at the root, is the row template written by `crosspoint template` from the kit, and esd.yaml holds the ESD and latchup settings.
 
-## 12. Views
+## 13. Views
 
 Each cell has the views below. All but the CDL are generated, and a committed generated view is compared with the one rebuilt in CI.
 
@@ -572,7 +647,7 @@ The ratio follows from the wire: 400.955 um x 0.2 um is 80.191 um2, and with the
 
 **Tests.** tests/test_antenna.py draws the cases of tests/cases/antenna.py: a transmission-gate input that reaches only diffusion, an output whose strap also reaches a gate, a gate reached through a Metal1 strap of three shapes, a drain shared by two devices, an output on two regions of unequal length in both orders, an input labelled on Metal2, and four cases that must fail (a pin that reaches neither gate nor diffusion, no label, a label off metal, and labels on two nets). It checks the rounding bar at 0.00005 and just past it, in both orders, the statements against the kit's own text for sg13g2_inv_2, sg13g2_antennanp and sg13g2_sighold, garbled, missing and wrong-kit inputs, and the read-back with two planted writer faults: D's and WE's gate figures exchanged in CFGLATCH_X1, and MUX4C_X1 A0's diffusion figure written as gate area. Both must fail the read-back, and both do. It also compares every library pin's gate area with the W x L sum, and its diffusion area with the AD and AS sum, of the extracted netlist (Magic splits a shared region between the devices that share it, as the halves of sg13g2_inv_2's shared drain show), reads back LEF paths given relative to the caller, and rebuilds the kit report from a kit folder reached by another path.
 
-## 13. Characterisation
+## 14. Characterisation
 
 `crosspoint char` writes the Liberty files of the library from the netlists in build/extracted, so the tables come from the same C-only extraction that signoff simulates again. Those netlists are written by the extraction step, `make extract`, one `signoff extract signoff/crosspoint.toml` of every cell and of the kit cells that the benches and tests use. `signoff extract` works in a folder named after the first cell it is given, so two extractions side by side would share it, and char, contacts and the tests only read its netlists. A missing netlist stops each of them with a message that names the step. Each corner runs as a process of its own with one ngspice session (libngspice, one thread) and its run folder build/char/CORNER, and the corners run side by side. Every arc of every cell is simulated inside that session. The Liberty files are built and written through liberty-parser, and they are written only when every corner has finished without an error.
 
@@ -610,6 +685,10 @@ The data arcs of MUX4C_X1 carry `when` conditions on the selects and the select 
 Setup and hold of D against the falling WE and the least WE pulse are searched by bisection. The search of each table entry starts from its neighbours (the entry to the left, or the one above, or the plane through three neighbours), finds a bracket by steps of 20 ps plus 0.2 times the larger slew, and then halves it six times. The table holds the passing end of the final interval. A setup or pulse trial passes only when the value is stored and the delay of every switching output, from D or from WE rising, is within 10% of its delay with early, stable data, so a path timed at the tabulated setup never sees a longer delay than the delay table gives. In a hold trial the output must not move, so it passes only when the value is kept and the output strays from its rail by at most 10% of the swing. A pulse shorter than its own ramps is not tried. The pulse entry is the larger of the widths that write 1 and 0.
 
 CFGDFF_X1 is timed the same way against the rising CLK. Its arcs are CLK to Q and QN (rising_edge), setup_rising and hold_rising of D, and the least CLK pulse high and low, each pulse entry the larger of the widths that write 1 and write 0. The hold of a flip-flop takes two trials, and both must pass. In the first, CLK stores the bit that is already held and D moves after the edge, and Q and QN may stray at most 10% of the swing. In the second, CLK writes the other bit and D moves after the edge, and the bit must be stored with the clock-to-output delay within 10% of its value when D moves late. With the first trial alone, signoff's arcs check failed four hold entries, two at each corner, because it clocks in a new bit: at the entry of -51.5 ps the cell still failed at -44.3 ps, starting from D = 1, CLK = 0 and Q = 0. D's input power is taken with CLK low, where D drives the master node, and its capacitance while CLK is low and high over each stored level. CLK's capacitance is taken on edges that keep the stored bit and on edges that write 1 over 0 and 0 over 1.
+
+TBUFC_X2's three-state output has a method of its own. A to Z is timed as a combinational arc with EN high. An enable arc (three_state_enable, EN rising) starts with Z at the rail opposite its final level, set by an initial condition with EN low, because that is where signoff's arcs check starts an enabled output; a start at the final rail is refused before the run, and a Z that does not start at the other rail fails the run. A disable arc (three_state_disable, EN falling) cannot be timed at 50%, because a released Z keeps its charge and never crosses it. A 100 kohm resistor therefore pulls Z towards the other rail, and the arc runs from EN's 50% point to a move of Z by 10% of the supply, cell_rise for 0 to Z and cell_fall for 1 to Z. The pull is 40 times the output stage's on resistance at slow (about 2.5 kohm), so a driven Z sits within 2.5% of its rail, and it still moves a released Z into 300 fF by 10% in about 3.5 ns of a 14.5 ns window. A driven Z more than 5% off its rail stops the run as a pull too strong, and a Z that has not moved 10% by the window's end stops it as a pull too weak, naming the cell, arc, grid point and corner. The disable transition tables repeat the delay tables, as the kit's do, because a floating Z has no slew of its own. The figure holds the pull's RC, so it grows with the load and errs late, the safe side for a handover between two drivers of a track.
+
+signoff does not simulate a disable arc, so tests/test_char_tbuf.py compares one point of each edge with a second simulation, a deck of its own at a 2 ps step with the same pull (crosspoint.char.second). In its run on this machine at typ, 0.0966 ns and 10 fF, 1 to Z read 226.0 ps in the tables and 226.5 ps in the second simulation, and 0 to Z 286.7 ps against 286.7 ps, against a bound of 5% or 2 ps. The same test runs the pull at 300 fF 3% under and over the weakest pull that reaches 10% in the window, and the weaker one must fail with its error. Z's capacitance is the charge from a source on Z over the swing with EN low, at A low and A high, the greater taken, and EN's capacitance covers the states where its rise drives Z from the other rail. Leakage is taken with Z high, Z low and Z off at each level of A, Z then left floating.
 
 ### Reuse of work within a corner
 
@@ -680,7 +759,7 @@ The table below gives the entries of the Liberty files before this measurement w
 | slow, MUX4C_X1 A0 to X, rise_power | 300 | 2.5074 | -0.511 | 1.802 | 1.800 |
 | slow, MUX4C_X1 A0 to X, fall_power | 300 | 2.5074 | 8.065 | 8.064 | 8.037 |
 
-## 14. Energy and leakage
+## 15. Energy and leakage
 
 Each cell is compared with its nearest kit cell in one ngspice deck under benches/, run by signoff on the netlists that `signoff extract` writes for both cells. The deck places the two cells side by side, feeds each switching input through a kit sg13g2_buf_1 of its own from an ideal 0.1 ns ramp, hangs 10 fF on the output and gives every cell and every driver a supply of its own. Energy is summed from the supply currents over each window at a 2 ps largest step (gear, reltol 1e-4), less the standing current at the window's end. A side's figure is its cell's and its drivers' energy averaged over a rising and a falling output, less C V^2 / 2 of the load.
 
@@ -689,8 +768,9 @@ Each cell is compared with its nearest kit cell in one ngspice deck under benche
 | energy_CFGLATCH_X1 | sg13g2_dlhq_1 | a write of 0 to start, then a write of 1 and a write of 0, 8 ns each: D moves, WE rises 0.5 ns later, stays high 1 ns, and the output settles | ratio, leakage_ratio (the greater of the two stored bits) |
 | energy_CFGDFF_X1 | sg13g2_dfrbpq_1, RESET_B tied to its own supply | the same write cycles, CLK in place of WE: D moves, CLK rises 0.5 ns later, stays high 1 ns, and the output settles | ratio, leakage_ratio (the greater of the two stored bits) |
 | energy_MUX4C_X1 | sg13g2_mux4_1 | one pair of muxes for each select state, the selected input toggling, the selects and the other inputs static | ratio (the greatest of the four states), ratio_s1 and ratio_s0 (its state), ratio_00 to ratio_11 |
+| energy_TBUFC_X2 | sg13g2_ebufn_2, TE_B low | A toggling with EN high, 20 fF on Z | ratio, leakage_ratio (the greatest of four states: enabled at A high and low, disabled with Z held at 1 and at 0 by a source) |
 
-Leakage per stored bit is measured on four more copies of the latches, each holding one bit with WE low and D at that bit, set by an initial condition on the node of the storage loop (Q in CFGLATCH_X1, qint in sg13g2_dlhq_1). The flip-flops hold theirs with CLK low, set on both nodes of the slave loop (Q and SA in CFGDFF_X1, net5 and net2 in sg13g2_dfrbpq_1). It is the power of the cell's supply and of its D source, at the end of the run. The deck prints each energy, each leakage, the written and the stored levels, and `python -m crosspoint.energy latch` or `mux`, run by signoff after the deck, prints the ratios from them. The latch post serves the flip-flop bench too. It fails, and the row then has no figure, when a name is missing or printed twice, a value is not a number, the kit's energy is not positive, or Q after a write or a stored level lies more than 10% of the supply off its rail. `signoff sim signoff/crosspoint.toml energy_CFGLATCH_X1 --corner typ` runs one bench alone in about 40 s.
+Leakage per stored bit is measured on four more copies of the latches, each holding one bit with WE low and D at that bit, set by an initial condition on the node of the storage loop (Q in CFGLATCH_X1, qint in sg13g2_dlhq_1). The flip-flops hold theirs with CLK low, set on both nodes of the slave loop (Q and SA in CFGDFF_X1, net5 and net2 in sg13g2_dfrbpq_1). It is the power of the cell's supply and of its D source, at the end of the run. The deck prints each energy, each leakage, the written and the stored levels, and `python -m crosspoint.energy latch`, `mux` or `tbuf`, run by signoff after the deck, prints the ratios from them. The latch post serves the flip-flop bench too. It fails, and the row then has no figure, when a name is missing or printed twice, a value is not a number, the kit's energy is not positive, or Q after a write or a stored level lies more than 10% of the supply off its rail. `signoff sim signoff/crosspoint.toml energy_CFGLATCH_X1 --corner typ` runs one bench alone in about 40 s.
 
 tests/test_energy.py checks the benches against a hand calculation and against the Liberty files, running the committed decks with the header that signoff supplies (crosspoint.energy.run_deck, which refuses a deck that names the kit's sg13g2_stdcell.spice, because its cells could stand in for the extracted ones). The figures of its run on this machine are given below. For the driver alone, both muxes are taken out and the 10 fF hangs on the driver, which sees a 0.06 ns input slew (20 to 80% of the ramp).
 
@@ -709,10 +789,12 @@ tests/test_energy.py checks the benches against a hand calculation and against t
 | CFGDFF_X1 share, write of 0 (D 18.3 ps) | 28.26 | 27.82 | 10% or 0.5 fJ, the larger |
 | CFGDFF_X1 leakage, 1 stored (pW) | 170.981 | Liberty D&!CLK&Q 170.981 | 2% |
 | CFGDFF_X1 leakage, 0 stored (pW) | 146.817 | Liberty !D&!CLK&!Q 146.816 | 2% |
+| TBUFC_X2 share, A rising, 20 fF, less C V^2 (22.2 ps input slew) | 4.53 | Liberty A to Z rise_power 4.45 | 10% or 0.1 fJ, the larger |
+| TBUFC_X2 share, A falling (19.7 ps) | 10.66 | Liberty fall_power 10.59 | 10% or 0.1 fJ, the larger |
 
 The kit's Liberty gives sg13g2_buf_1 about the same internal energy on either edge, while its extracted netlist draws 3.9 fJ with the output rising and 7.6 fJ with it falling, when its first stage charges. So the edges are held loosely and their sum tightly. A factor of 2 in C V^2 or in the internal energy, or a swapped edge, fails at least one row. The Liberty entries are read at the slews that the bench measures at the cell's inputs, with lookups allowed a tenth of the end interval past the index (the falling A0 edge lies 0.01 ps under the 0.0186 ns index). QN of CFGLATCH_X1 and of CFGDFF_X1 is unloaded in the bench and read at the least load of the tables, 1 fF. The CFGDFF_X1 rows catch a swapped D or CLK edge (27.3 against 19.7 fJ for the write of 1), a factor of 2 in C V^2 and a factor of 2 in any arc entry of either write, but not Q's and QN's rise and fall entries exchanged, which differ by less than 0.5 fJ, nor a doubled D rise entry, which is -0.82 fJ.
 
-`crosspoint contacts` reports the current through the contacts of every rail-tied source, for the ESD and latchup figures of section 6. It extracts MOS devices from each layout with klayout.db, maps them onto the extracted netlist by a netlist comparison, and splits every source region that esdcheck finds off its rail with a 0 V source in a copy of the extracted netlist, so that a source shared by two devices carries both currents. The stimulus is that of the benches at typ, with the output rising and falling once every 10 ns (100 MHz): CFGLATCH_X1 and CFGDFF_X1 write 1 and then 0 each period, D leading a 1 ns WE or CLK pulse by 0.5 ns, and MUX4C_X1 toggles the selected input in each select state, the greatest state being taken. Peak is the greatest current in the period and average its mean magnitude, each divided by the source's contacts. The figures below are those of build/reports/contact_current.txt from `make contacts` on this machine, beside the Process Specification's 0.3 mA per contact (section 2.15) and 17 ohm per contact (section 2.14).
+`crosspoint contacts` reports the current through the contacts of every rail-tied source, for the ESD and latchup figures of section 7. It extracts MOS devices from each layout with klayout.db, maps them onto the extracted netlist by a netlist comparison, and splits every source region that esdcheck finds off its rail with a 0 V source in a copy of the extracted netlist, so that a source shared by two devices carries both currents. The stimulus is that of the benches at typ, with the output rising and falling once every 10 ns (100 MHz): CFGLATCH_X1 and CFGDFF_X1 write 1 and then 0 each period, D leading a 1 ns WE or CLK pulse by 0.5 ns, and MUX4C_X1 toggles the selected input in each select state, the greatest state being taken. Peak is the greatest current in the period and average its mean magnitude, each divided by the source's contacts. The figures below are those of build/reports/contact_current.txt from `make contacts` on this machine, beside the Process Specification's 0.3 mA per contact (section 2.15) and 17 ohm per contact (section 2.14).
 
 | Cell | Most loaded source | Devices | Contacts | Peak (uA a contact) | Average (uA a contact) | Share of 0.3 mA, peak |
 |---|---|---|---|---|---|---|
@@ -722,8 +804,10 @@ The kit's Liberty gives sg13g2_buf_1 about the same internal energy on either ed
 | CFGDFF_X1 | VSS N+ at (7.095, 0.755) | Q and QN output NMOS | 1 | 112.9 | 2.69 | 37.6% |
 | MUX4C_X1 | VDD P+ at (5.770, 2.880) | X output and clocked-inverter PMOS | 1 | 132.9 | 2.13 | 44.3% |
 | MUX4C_X1 | VSS N+ at (5.770, 0.755) | X output and clocked-inverter NMOS | 1 | 124.5 | 2.16 | 41.5% |
+| TBUFC_X2, 20 fF | VDD P+ at (4.320, 3.020) | right output finger PMOS | 1 | 102.0 | 1.45 | 34.0% |
+| TBUFC_X2, 20 fF | VSS N+ at (3.320, 0.665) | left output finger and NOR enable NMOS | 1 | 109.9 | 1.45 | 36.6% |
 
-Every one of the 20 sources stays within the limit, so one contact a source holds for all three cells. Of CFGDFF_X1's other sources, the slave keeper's and clock inverter's VSS source peaks at 110.9 uA (37.0%), and the four others at 77.7 uA or less. The 17 ohm of a contact at the greatest peak drops 2.3 mV. tests/test_contacts.py compares the pull-down of MUX4C_X1's output with a hand calculation: its drain current at VGS = VDS = 1.2 V is 211.6 uA, one contact is counted in the GDS, and the peak of 124.5 uA is 0.59 of it, because the clocked inverter that drives its gate rises slower than X falls (bound 0.45 to 0.85). Its average of 2.16 uA is 1.66 times C VDD f of the 10 fF and the 0.82 fF of wiring on X (1.30 uA), the rest being junction and crowbar charge and the clocked inverter's own discharge through the shared source (bound 1.0 to 2.0). The report is not a gate, but a file, netlist or tool that is missing, an ngspice error and a device that does not map onto a source stop `make contacts`, and CI with it.
+Every one of the 28 sources stays within the limit, so one contact a source holds for all four cells. TBUFC_X2 drives a track and is measured at 20 fF, A toggling through a kit sg13g2_buf_1 with EN high; the other cells at 10 fF. Of CFGDFF_X1's other sources, the slave keeper's and clock inverter's VSS source peaks at 110.9 uA (37.0%), and the four others at 77.7 uA or less. The 17 ohm of a contact at the greatest peak drops 2.3 mV. tests/test_contacts.py compares the pull-down of MUX4C_X1's output with a hand calculation: its drain current at VGS = VDS = 1.2 V is 211.6 uA, one contact is counted in the GDS, and the peak of 124.5 uA is 0.59 of it, because the clocked inverter that drives its gate rises slower than X falls (bound 0.45 to 0.85). Its average of 2.16 uA is 1.66 times C VDD f of the 10 fF and the 0.82 fF of wiring on X (1.30 uA), the rest being junction and crowbar charge and the clocked inverter's own discharge through the shared source (bound 1.0 to 2.0). The report is not a gate, but a file, netlist or tool that is missing, an ngspice error and a device that does not map onto a source stop `make contacts`, and CI with it.
 
 In the CI run of this version on a clean clone with 2 cores (commit 77be071), the contacts stage took 20 s, pytest 210 s (472 tests, against 124 to 182 s before the benches), and `signoff run` 277 s, of which its spec check, which runs energy_CFGLATCH_X1 at typ and slow and energy_MUX4C_X1 at typ, took 103 s. The whole .ci/run took 1123 s. The bench figures and the contact-current report of that run equal those given above.
 
