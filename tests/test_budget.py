@@ -74,6 +74,12 @@ def test_abutment_junctions_of_today_match_the_check():
     assert budget.junctions(20) == budget.ABUTMENT_CAP
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the formula gives 83 junctions for four row cells, where "
+                                       "signoff reported 84 in the CI run of 0002311")
+def test_abutment_junctions_of_four_cells_match_the_check():
+    assert budget.junctions(4) == 84
+
+
 # ----------------------------------------------------------------------------
 # The slower corner sets the stage
 # ----------------------------------------------------------------------------

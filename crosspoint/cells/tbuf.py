@@ -4,14 +4,13 @@
 #
 # Z is driven by one PMOS and one NMOS of two fingers each, whose gates come
 # from separate gates: GP = NAND(A, EN) and GN = NOR(A, ENB). With EN static,
-# an edge on A charges the four A gates, GP or GN and one output gate, and
-# the output pair never conducts at once: the fast side of each gate turns
-# its output device off before the series side of the other turns its device
-# on. The inverter-and-stacked-three-state-inverter of sg13g2_ebufn_2 swings
-# one node that carries all four output gates at twice the width, and
-# draws a short-circuit current through the stack on every edge. Of the
-# candidates in benches/tbufc_topology.sp this one took the least energy
-# per output transition at 20 fF.
+# an edge on A charges the four A gates, GP or GN and one output gate. The
+# fast side of each gate turns its output device off before the series side
+# of the other turns its device on, so little current flows straight through
+# the output pair. The inverter-and-stacked-three-state-inverter of
+# sg13g2_ebufn_2 swings one node that carries all four output gates at twice
+# the width. Of the candidates in benches/tbufc_topology.sp this one took the
+# least energy per output transition at 20 fF.
 #
 # Strip, left to right (gates as PMOS/NMOS, R a rail-tied source; GP and GN
 # are split at the output columns):

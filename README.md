@@ -255,7 +255,7 @@ The specification's area row for MUX4C_X1 reads the bounding box with the NWell 
 
 ## 6. TBUFC_X2
 
-TBUFC_X2 is the configuration-enabled track driver, Z = A while EN is high and Z floating while EN is low. Two of them share a routing track in the tile, their enables taken from Q and QN of one configuration bit. Z is driven by a PMOS and an NMOS of two fingers each. The PMOS gate is GP = NAND(A, EN) and the NMOS gate GN = NOR(A, ENB), with ENB from an enable inverter, 14 transistors against the 8 (four of two fingers) of sg13g2_ebufn_2. EN is a configuration bit, so the circuit was chosen for the least energy per output transition at 20 fF with EN static. An edge on A then charges the four A gates, GP or GN and one output device's gates. The fast side of each gate (the single PMOS of the NAND, the single NMOS of the NOR) turns its output device off before the series side of the other turns its device on, so the output pair does not conduct at once. The kit's form, an input inverter into a stacked three-state inverter, swings one node that carries all four stacked output gates at twice the width, and its stack conducts briefly on every edge.
+TBUFC_X2 is the configuration-enabled track driver, Z = A while EN is high and Z floating while EN is low. Two of them share a routing track in the tile, their enables taken from Q and QN of one configuration bit. Z is driven by a PMOS and an NMOS of two fingers each. The PMOS gate is GP = NAND(A, EN) and the NMOS gate GN = NOR(A, ENB), with ENB from an enable inverter, 14 transistors against the 8 (four of two fingers) of sg13g2_ebufn_2. EN is a configuration bit, so the circuit was chosen for the least energy per output transition at 20 fF with EN static. An edge on A then charges the four A gates, GP or GN and one output device's gates. The fast side of each gate (the single PMOS of the NAND, the single NMOS of the NOR) turns its output device off before the series side of the other turns its device on, so little current flows straight through the output pair. The kit's form, an input inverter into a stacked three-state inverter, swings one node that carries all four stacked output gates at twice the width.
 
 The candidates were compared at schematic level by benches/tbufc_topology.sp, in the form of the other two studies (section 5). Each candidate is fed by its own kit sg13g2_buf_1 and drives 20 fF at tt, 1.2 V and 25 C, with the enable on, and the energy is that of the candidate and its driver over a rising and a falling output edge, less leakage and less C V^2 / 2. The table below gives the figures of reports/topology_study.txt, from `make study`. The delay runs from A to Z at half the supply.
 
@@ -461,21 +461,21 @@ The make targets are listed below.
 |---|---|
 | venv | build/venv with the packages of section 10, made once, and the layer map resolved into build/layers.json |
 | template-check | `crosspoint template --check` against the kit |
-| cells | `crosspoint build` for the cells in CELLS (default CFGLATCH_X1,CFGDFF_X1,MUX4C_X1, comma-separated) |
+| cells | `crosspoint build` for the cells in CELLS (default CFGLATCH_X1,CFGDFF_X1,MUX4C_X1,TBUFC_X2, comma-separated) |
 | merge | build/cells.gds from build/gds/*.gds |
 | esd | esdcheck on build/cells.gds (build/esd.txt, fails on an error) and on the kit (build/reports/esd_kit.txt) |
 | pinaccess | `crosspoint pinaccess` on the library's LEF and GDS (build/reports/pinaccess.txt, fails on a pin without access) and on the kit's LEF (build/reports/pinaccess_kit.txt) |
 | antenna | `crosspoint antenna`: the antenna measurement that writes the library's LEF, run on the kit's GDS and compared with the kit's LEF on every signal pin (build/reports/antenna_kit.txt); fails on any pin that differs by more than the LEF's rounding |
 | reports | esd, pinaccess and antenna, then copies esd_kit.txt, antenna_kit.txt, pinaccess.txt and pinaccess_kit.txt to reports/ |
 | library | venv, template-check, cells, merge, esd, pinaccess and antenna; marks the drawing done in build/library.done |
-| extract | library where needed, then one `signoff extract` of the cells in CELLS and of sg13g2_buf_1, sg13g2_dlhq_1, sg13g2_dfrbpq_1 and sg13g2_mux4_1 into build/extracted, marked done in build/extract.done; these are the only netlists that char, contacts and the tests read, and no later stage extracts |
+| extract | library where needed, then one `signoff extract` of the cells in CELLS and of sg13g2_buf_1, sg13g2_dlhq_1, sg13g2_dfrbpq_1, sg13g2_mux4_1 and sg13g2_ebufn_2 into build/extracted, marked done in build/extract.done; these are the only netlists that char, contacts and the tests read, and no later stage extracts |
 | pairs | library where build/library.done is missing or older than the sources, then `tile/pairs/run.sh`, the routed block of abutted pairs (build/pairs, report build/pairs/route_report.txt), which fails on any detail-route violation or broken abutment |
 | char | extract where build/extract.done is missing or older than the drawing, then `crosspoint char` at typ and slow into build/lib (the Liberty files and pin_capacitance.txt) and `crosspoint verilog` from the committed typical Liberty into build/verilog |
 | views | copies the Liberty files and pin_capacitance.txt from build/lib to lib/ and writes verilog/ from the typical Liberty, after a full char run |
 | char-cells | `crosspoint char --cells $(CHAR)` merged into lib/, then verilog/ (for example `make char-cells CHAR=MUX4C_X1`) |
 | contacts | extract where needed, then `crosspoint contacts` (build/reports/contact_current.txt), the current through each rail-tied source contact |
 | all | char, with the library drawn first where it needs to be (the default) |
-| study | the whole topology studies of CFGDFF_X1 and MUX4C_X1 into reports/topology_study.txt (about 70 s) |
+| study | the whole topology studies of CFGDFF_X1, MUX4C_X1 and TBUFC_X2 into reports/topology_study.txt |
 | test | extract where needed, then pytest on tests/ under pytest-xdist, one worker a core, each test module on one worker (`--dist loadfile`) |
 | check | test, then `signoff run signoff/crosspoint.toml` |
 | pairs-routed | the pairs block on to 6_final.odb and 6_final.gds, then `signoff run tile/pairs/routed.toml --only routed`, which times signoff's routed check on it; not part of the sign-off |
@@ -484,23 +484,23 @@ The make targets are listed below.
 
 Every cache is kept under build/, so the build does not depend on HOME. CI runs `bash .ci/run`, which installs the Debian packages it uses and then runs `make venv`, `make library`, `make extract`, `make char`, `make contacts`, `make pairs` and `make check` with an empty HOME, printing the time of each stage, the core count, the transients of each corner, the esdcheck report of the library, the contact-current report, the pending list and the ten slowest tests. On 2 cores the stages run one after another. On more, char, contacts and pairs run side by side after the extraction step, each into a log of its own that is printed when all three are done, and CI fails if any of them fails. tests/test_ci.py runs that part of .ci/run with a stand-in for make that fails each of the three stages in turn. pytest runs one worker a core.
 
-The stage times below come from CI runs on clean clones with CI=true and an empty HOME: commit 60f7307 on 2 cores, the last before this budget work; de6a7c9 on 2 cores, the commit that brought it; and b5b9396 on all 8 cores of this machine, which differs from de6a7c9 only in a printed line and the design review. The budget is that of crosspoint-cells architecture, section 13, for ten cells, the tile and the guard strip.
+The stage times below come from CI runs on clean clones with CI=true and an empty HOME: commit 60f7307 on 2 cores, the last before this budget work; de6a7c9 on 2 cores, the commit that brought it; b5b9396 on all 8 cores of this machine, which differs from de6a7c9 only in a printed line and the design review; and 0002311 on 2 cores, with TBUFC_X2 as the fourth cell. The budget is that of crosspoint-cells architecture, section 13, for ten cells, the tile and the guard strip.
 
-| Stage | Budget on 2 cores | 60f7307, 2 cores (s) | de6a7c9, 2 cores (s) | b5b9396, 8 cores (s) |
-|---|---|---|---|---|
-| environment (`make venv`) | 2 min | 49 | 47 | 27 |
-| build, LEF, merge, esdcheck, pin access, antenna | 2 min | 22 | 16 | 17 |
-| extraction (`make extract`) | 1 min | 2 | 2 | 1 |
-| characterisation, typ and slow | 15 min | 136 | 138 | 140, side by side |
-| contact currents | 1 min | 13 | 13 | 14, side by side |
-| routed pairs | 8 min (routing tile) | 189 | 194 | 182, side by side |
-| pytest | 4 min | 238 | 91 | 44 |
-| `signoff run` | 17 min | 216 | 146 | 99 |
-| whole .ci/run | 60 min | 870 | 650 | 372 |
+| Stage | Budget on 2 cores | 60f7307, 2 cores (s) | de6a7c9, 2 cores (s) | b5b9396, 8 cores (s) | 0002311, 2 cores (s) |
+|---|---|---|---|---|---|
+| environment (`make venv`) | 2 min | 49 | 47 | 27 | 43 |
+| build, LEF, merge, esdcheck, pin access, antenna | 2 min | 22 | 16 | 17 | 16 |
+| extraction (`make extract`) | 1 min | 2 | 2 | 1 | 2 |
+| characterisation, typ and slow | 15 min | 136 | 138 | 140, side by side | 142 |
+| contact currents | 1 min | 13 | 13 | 14, side by side | 14 |
+| routed pairs | 8 min (routing tile) | 189 | 194 | 182, side by side | 189 |
+| pytest | 4 min | 238 | 91 | 44 | 93 |
+| `signoff run` | 17 min | 216 | 146 | 99 | 142 |
+| whole .ci/run | 60 min | 870 | 650 | 372 | 644 |
 
 On 8 cores the three stages side by side took 182 s. Against 60f7307, pytest gained most from the workers and from the short topology decks (the flip-flop study's fixture took 64 s before, its short deck 9 s), and the faults check of `signoff run` from the layer map resolved once: it took 118 s before and 47 s after, because a one-cell build takes 0.35 s instead of about 8 s (section 11).
 
-`make pairs-routed` runs the pairs block on to 6_final and then signoff's routed check on it through tile/pairs/routed.toml, a configuration of its own outside signoff/. On the clone of de6a7c9 with 2 cores, the flow took 168 s and the check passed in 28 s (KLayout DRC with no violation, LVS with 4,196 devices matched, every row cell as drawn).
+`make pairs-routed` runs the pairs block on to 6_final and then signoff's routed check on it through tile/pairs/routed.toml, a configuration of its own outside signoff/. On the clone of de6a7c9 with 2 cores, the flow took 168 s and the check passed in 28 s (KLayout DRC with no violation, LVS with 4,196 devices matched, every row cell as drawn). With TBUFC_X2 in the block (the working tree of 0002311, 2 cores of this machine while a CI run held two others), the flow took 206 s and the check passed in 32 s.
 
 ### Projection to the release
 
@@ -511,24 +511,24 @@ On 8 cores the three stages side by side took 182 s. Against 60f7307, pytest gai
 | CFGDFF_X2 | CFGDFF_X1 | 1 | the same arcs and searches |
 | MUX2C_X1, MUX2C_X2 | MUX4C_X1 | 3/6 | A0, A1 and S against six inputs |
 | MUX8C_X1 | MUX4C_X1 | 11/6 | eleven inputs, with the side sweep limited to the inputs on the arc's path as planned for it |
-| TBUFC_X2, TBUFC_X4 | MUX4C_X1 | 3/6 | A, and EN counted twice for its enable and disable arcs |
+| TBUFC_X4 | TBUFC_X2 | 1 | the same arcs |
 | GUARDSTRIP | none | 0 | no logic, drawn checks only |
 
-Characterisation takes the slower corner's sum of the cells, because the corners run side by side. The build, the pairs block and the drawn checks of signoff (drc, lvs, pex, lef, original) scale with the drawn cells (10 against 3), and contacts, pytest and the logic, arcs and spec checks with the logic cells weighted by their factors (7.83 against 3). Abutment scales with its junctions, 2((n + 3)^2 - 9) + 3 for n row cells beside the check's three kit cells, which gives the 57 that signoff reported for today's three cells and 323 for ten. Faults scale from 5 to 7 with the guard strip's mosaic fault and the tile's enable fault, and the routed check with the drawn cells from its 26.7 s on the pairs block. The `signoff run` time scales with the sum of its checks' seconds, because the checks run side by side. The routing tile's flow takes its own budget of 7 min on 2 cores until `make tile` exists. The projection from the CI run of de6a7c9 is given below.
+Characterisation takes the slower corner's sum of the cells, because the corners run side by side. The build, the pairs block and the drawn checks of signoff (drc, lvs, pex, lef, original) scale with the drawn cells (10 against 4), and contacts, pytest and the logic, arcs and spec checks with the logic cells weighted by their factors (8.83 against 4). Abutment scales with its junctions, 2((n + 3)^2 - 9) + 3 for n row cells beside the check's three kit cells, which gives the 57 that signoff reported for three cells and 323 for ten, but 83 for four, where signoff reported 84 in the run below (a listed miss in tests/test_budget.py). Faults scale from 5 to 7 with the guard strip's mosaic fault and the tile's enable fault, and the routed check with the drawn cells from its 30.7 s on the pairs block. The `signoff run` time scales with the sum of its checks' seconds, because the checks run side by side. The routing tile's flow takes its own budget of 7 min on 2 cores until `make tile` exists. The projection from the CI run of 0002311 is given below, with the routed check of `make pairs-routed` on the same block.
 
-| Stage | Budget on 2 cores | de6a7c9 (s) | Projected (s) |
+| Stage | Budget on 2 cores | 0002311 (s) | Projected (s) |
 |---|---|---|---|
-| environment | 2 min | 47 | 47 |
-| build | 2 min | 16 | 53 |
-| extraction | 1 min | 2 | 5 |
-| characterisation | 15 min | 138 | 406 |
-| contact currents | 1 min | 13 | 34 |
-| routed pairs and routing tile | 8 min | 194 | 1,067 (647 and 420) |
-| pytest | 4 min | 91 | 239 |
-| `signoff run` | 17 min | 146 | 450 |
-| whole .ci/run | 50 min with the margin | 650 | 2,301 (38.4 min) |
+| environment | 2 min | 43 | 43 |
+| build | 2 min | 16 | 40 |
+| extraction | 1 min | 2 | 4 |
+| characterisation | 15 min | 142 | 364 |
+| contact currents | 1 min | 14 | 31 |
+| routed pairs and routing tile | 8 min | 189 | 892 (472 and 420) |
+| pytest | 4 min | 93 | 205 |
+| `signoff run` | 17 min | 142 | 357 |
+| whole .ci/run | 50 min with the margin | 644 | 1,937 (32.3 min) |
 
-The whole run and characterisation fit the budget, at 38.4 and 6.8 minutes against 50 and 15. The routed pairs and the routing tile together come to 17.8 minutes against their 8, because the pairs block is taken to grow with the cells it pairs, so signoff/pending keeps that stage as plan:ci:tile-stage until `make tile` measures it.
+The whole run and characterisation fit the budget, at 32.3 and 6.1 minutes against 50 and 15. The projection from de6a7c9, with three cells, came to 38.4 and 6.8 minutes. The routed pairs and the routing tile together come to 14.9 minutes against their 8, because the pairs block is taken to grow with the cells it pairs, so signoff/pending keeps that stage as plan:ci:tile-stage until `make tile` measures it.
 
 ## 10. Required tools
 
