@@ -26,7 +26,7 @@ NS = 1e-9
 FF = 1e-15
 FAST = 0.05 * NS
 LIGHT = 1 * FF
-OUTPUTS = {"CFGLATCH_X1": ["Q", "QN"], "CFGDFF_X1": ["Q", "QN"], "MUX4C_X1": ["X"]}
+OUTPUTS = {"CFGLATCH_X1": ["Q", "QN"], "CFGDFF_X1": ["Q", "QN"], "MUX4C_X1": ["X"], "TBUFC_X2": ["Z"]}
 
 # within 3% plus 0.02 fF of the second simulation
 RELATIVE = 0.03
@@ -75,6 +75,8 @@ CASES = [
     ("CFGLATCH_X1", "D", "!WE&!Q", {"D": 0, "WE": 1}, [({"WE": 0}, FAST)]),
     ("CFGDFF_X1", "D", "!CLK&!Q", {"D": 0, "CLK": 0}, [({"CLK": 1}, FAST), ({"CLK": 0}, FAST)]),
     ("CFGDFF_X1", "D", "CLK&!Q", {"D": 0, "CLK": 0}, [({"CLK": 1}, FAST)]),
+    ("TBUFC_X2", "A", "EN", {"A": 0, "EN": 1}, []),
+    ("TBUFC_X2", "A", "!EN", {"A": 0, "EN": 0}, []),
 ]
 
 
@@ -93,6 +95,23 @@ def test_state_agrees_with_a_second_simulation(tmp_path, cell, pin, state, start
     for kind, tabled, fine in (("rise", table[0], rise), ("fall", table[1], fall)):
         assert abs(tabled - fine) <= RELATIVE * fine + ABSOLUTE, \
             f"{cell} {pin} {kind} in {state}: report {tabled / FF:.4f} fF, second simulation {fine / FF:.4f} fF"
+
+
+@pytest.mark.parametrize("state, start", [("!A&!EN", {"A": 0, "EN": 0, "Z": 0}), ("A&!EN", {"A": 1, "EN": 0, "Z": 0})])
+def test_three_state_output_agrees_with_a_second_simulation(tmp_path, state, start):
+    # Z driven by a source of its own with the driver off, no output loaded
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set"
+    netlist = extracted_netlist("TBUFC_X2", EXTRACTED)
+    steps = [({"Z": 1}, FAST), ({"Z": 0}, FAST)]
+
+    rise, fall = second.pin_charges("TBUFC_X2", netlist, corner("typ", root), start, steps, LIGHT, [], "Z",
+                                    tmp_path, root)
+    table = report()[("typ", "TBUFC_X2", "Z")][state]
+
+    for kind, tabled, fine in (("rise", table[0], rise), ("fall", table[1], fall)):
+        assert abs(tabled - fine) <= RELATIVE * fine + ABSOLUTE, \
+            f"TBUFC_X2 Z {kind} in {state}: report {tabled / FF:.4f} fF, second simulation {fine / FF:.4f} fF"
 
 
 # ----------------------------------------------------------------------------

@@ -688,7 +688,7 @@ CFGDFF_X1 is timed the same way against the rising CLK. Its arcs are CLK to Q an
 
 TBUFC_X2's three-state output has a method of its own. A to Z is timed as a combinational arc with EN high. An enable arc (three_state_enable, EN rising) starts with Z at the rail opposite its final level, set by an initial condition with EN low, because that is where signoff's arcs check starts an enabled output; a start at the final rail is refused before the run, and a Z that does not start at the other rail fails the run. A disable arc (three_state_disable, EN falling) cannot be timed at 50%, because a released Z keeps its charge and never crosses it. A 100 kohm resistor therefore pulls Z towards the other rail, and the arc runs from EN's 50% point to a move of Z by 10% of the supply, cell_rise for 0 to Z and cell_fall for 1 to Z. The pull is 40 times the output stage's on resistance at slow (about 2.5 kohm), so a driven Z sits within 2.5% of its rail, and it still moves a released Z into 300 fF by 10% in about 3.5 ns of a 14.5 ns window. A driven Z more than 5% off its rail stops the run as a pull too strong, and a Z that has not moved 10% by the window's end stops it as a pull too weak, naming the cell, arc, grid point and corner. The disable transition tables repeat the delay tables, as the kit's do, because a floating Z has no slew of its own. The figure holds the pull's RC, so it grows with the load and errs late, the safe side for a handover between two drivers of a track.
 
-signoff does not simulate a disable arc, so tests/test_char_tbuf.py compares one point of each edge with a second simulation, a deck of its own at a 2 ps step with the same pull (crosspoint.char.second). In its run on this machine at typ, 0.0966 ns and 10 fF, 1 to Z read 226.0 ps in the tables and 226.5 ps in the second simulation, and 0 to Z 286.7 ps against 286.7 ps, against a bound of 5% or 2 ps. The same test runs the pull at 300 fF 3% under and over the weakest pull that reaches 10% in the window, and the weaker one must fail with its error. Z's capacitance is the charge from a source on Z over the swing with EN low, at A low and A high, the greater taken, and EN's capacitance covers the states where its rise drives Z from the other rail. Leakage is taken with Z high, Z low and Z off at each level of A, Z then left floating.
+signoff does not simulate a disable arc, so tests/test_char_tbuf.py compares one point of each edge with a second simulation, a deck of its own at a 2 ps step with the same pull (crosspoint.char.second). In its run on this machine at typ, 0.0966 ns and 10 fF, 1 to Z read 226.0 ps in the tables and 226.5 ps in the second simulation, and 0 to Z 286.7 ps against 286.7 ps, against a bound of 5% or 2 ps. The same test runs the pull at 300 fF 3% under and over the weakest pull that reaches 10% in the window, and the weaker one must fail with its error. Z's capacitance is the charge from a source on Z over the swing with EN low, at A low and A high, the greater taken, and EN's capacitance covers the states where its rise drives Z from the other rail. signoff does not compare an output's capacitance, so tests/test_char_pincap.py compares Z's in both states with a second simulation of the same source in a deck of its own (at typ, A low, 1.682 fF rising in lib/pin_capacitance.txt against 1.681 fF, bound 3% or 0.02 fF), as it does A's with EN high and low. Leakage is taken with Z high, Z low and Z off at each level of A, Z then left floating.
 
 ### Reuse of work within a corner
 
@@ -807,7 +807,7 @@ The kit's Liberty gives sg13g2_buf_1 about the same internal energy on either ed
 | TBUFC_X2, 20 fF | VDD P+ at (4.320, 3.020) | right output finger PMOS | 1 | 102.0 | 1.45 | 34.0% |
 | TBUFC_X2, 20 fF | VSS N+ at (3.320, 0.665) | left output finger and NOR enable NMOS | 1 | 109.9 | 1.45 | 36.6% |
 
-Every one of the 28 sources stays within the limit, so one contact a source holds for all four cells. TBUFC_X2 drives a track and is measured at 20 fF, A toggling through a kit sg13g2_buf_1 with EN high; the other cells at 10 fF. Of CFGDFF_X1's other sources, the slave keeper's and clock inverter's VSS source peaks at 110.9 uA (37.0%), and the four others at 77.7 uA or less. The 17 ohm of a contact at the greatest peak drops 2.3 mV. tests/test_contacts.py compares the pull-down of MUX4C_X1's output with a hand calculation: its drain current at VGS = VDS = 1.2 V is 211.6 uA, one contact is counted in the GDS, and the peak of 124.5 uA is 0.59 of it, because the clocked inverter that drives its gate rises slower than X falls (bound 0.45 to 0.85). Its average of 2.16 uA is 1.66 times C VDD f of the 10 fF and the 0.82 fF of wiring on X (1.30 uA), the rest being junction and crowbar charge and the clocked inverter's own discharge through the shared source (bound 1.0 to 2.0). The report is not a gate, but a file, netlist or tool that is missing, an ngspice error and a device that does not map onto a source stop `make contacts`, and CI with it.
+Every one of the 28 sources stays within the limit, so one contact a source holds for all four cells. TBUFC_X2 drives a track and is measured at 20 fF, A toggling through a kit sg13g2_buf_1 with EN high; the other cells at 10 fF. Of CFGDFF_X1's other sources, the slave keeper's and clock inverter's VSS source peaks at 110.9 uA (37.0%), and the four others at 77.7 uA or less. The 17 ohm of a contact at the greatest peak drops 2.3 mV. tests/test_contacts.py compares the pull-down of MUX4C_X1's output with a hand calculation: its drain current at VGS = VDS = 1.2 V is 211.6 uA, one contact is counted in the GDS, and the peak of 124.5 uA is 0.59 of it, because the clocked inverter that drives its gate rises slower than X falls (bound 0.45 to 0.85). Its average of 2.16 uA is 1.66 times C VDD f of the 10 fF and the 0.82 fF of wiring on X (1.30 uA), the rest being junction and crowbar charge and the clocked inverter's own discharge through the shared source (bound 1.0 to 2.0). For TBUFC_X2 the same test finds each pull-down finger's peak at 0.78 of its drain current at VGS = VDS = 1.2 V, 141.8 uA (bound 0.6 to 1.0), because Z is already down to 0.77 V when GN, pulled up through the NOR's two series PMOS, reaches 1.13 V. Its average is 1.17 times half of C VDD f of the 20 fF and the wiring on Z, the fingers sharing the discharge (bound 1.0 to 2.0), and the two fingers of each device peak within 5% of each other. The report is not a gate, but a file, netlist or tool that is missing, an ngspice error and a device that does not map onto a source stop `make contacts`, and CI with it.
 
 In the CI run of this version on a clean clone with 2 cores (commit 77be071), the contacts stage took 20 s, pytest 210 s (472 tests, against 124 to 182 s before the benches), and `signoff run` 277 s, of which its spec check, which runs energy_CFGLATCH_X1 at typ and slow and energy_MUX4C_X1 at typ, took 103 s. The whole .ci/run took 1123 s. The bench figures and the contact-current report of that run equal those given above.
 
