@@ -256,22 +256,14 @@ def test_library_cells_have_no_error(library):
         assert result.outcomes["ESD.NPN"].state == "no pair"
 
 
-def test_latch_pnpn_against_the_drawn_rows(library):
+@pytest.mark.parametrize("name, generator, expected", [("CFGLATCH_X1", latch, 1.430), ("TBUFC_X2", tbuf, 1.890)])
+def test_pnpn_against_the_drawn_rows(library, name, generator, expected):
     template = cells.load_template()
     rows = Rows(template, Rules(template))
-    # output inverter: PMOS row bottom above the NMOS row top, in the same column
-    hand = (rows.p_top - latch.WIDTH_P_OUT - (rows.n_bottom + latch.WIDTH_N_OUT)) / 1000
-    assert hand == pytest.approx(1.430)
-    assert library["CFGLATCH_X1"].outcomes["LU.PNPN"].value == pytest.approx(hand, abs=0.0005)
-
-
-def test_driver_pnpn_against_the_drawn_rows(library):
-    template = cells.load_template()
-    rows = Rows(template, Rules(template))
-    # output fingers: the widest PMOS over the NMOS beside it in the same column
-    hand = (rows.p_top - tbuf.WIDTH_P_OUT - (rows.n_bottom + tbuf.WIDTH_N_OUT)) / 1000
-    assert hand == pytest.approx(1.890)
-    assert library["TBUFC_X2"].outcomes["LU.PNPN"].value == pytest.approx(hand, abs=0.0005)
+    # output stage: PMOS row bottom above the NMOS row top, in the same column
+    hand = (rows.p_top - generator.WIDTH_P_OUT - (rows.n_bottom + generator.WIDTH_N_OUT)) / 1000
+    assert hand == pytest.approx(expected)
+    assert library[name].outcomes["LU.PNPN"].value == pytest.approx(hand, abs=0.0005)
 
 
 def test_source_resistance_against_the_contact_count(library, settings):

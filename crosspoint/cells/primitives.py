@@ -26,10 +26,11 @@ class Rules:
             raise CrosspointError(f"template.yaml has no rule {key}") from None
 
 
-def check_parameters(family, drive, src_contacts):
+def check_parameters(family, drive, src_contacts, drawn=(1,)):
     """Refuse a drive that is not drawn and a src_contacts that is no count."""
-    if drive != 1:
-        raise CrosspointError(f"{family} drive {drive} is not drawn yet, only drive 1")
+    if drive not in drawn:
+        raise CrosspointError(f"{family} drive {drive} is not drawn yet, only drive "
+                              f"{', '.join(str(value) for value in drawn)}")
     if not isinstance(src_contacts, int) or src_contacts < 1:
         raise CrosspointError(f"src_contacts must be a whole number of at least 1, not {src_contacts!r}")
 

@@ -46,10 +46,7 @@ DRAWN = (2,)
 
 def tbufc(template, drive=2, src_contacts=1, name=None):
     """Draw TBUFC_X<drive>; returns the canvas with its figures."""
-    if drive not in DRAWN:
-        raise CrosspointError(f"TBUFC drive {drive} is not drawn yet, only drive 2")
-    if not isinstance(src_contacts, int) or src_contacts < 1:
-        raise CrosspointError(f"src_contacts must be a whole number of at least 1, not {src_contacts!r}")
+    draw.check_parameters("TBUFC", drive, src_contacts, DRAWN)
     rules = draw.Rules(template)
     rows = draw.Rows(template, rules)
     canvas = draw.Canvas(name or f"TBUFC_X{drive}")

@@ -160,7 +160,7 @@ def module(cell, source):
 
     specify = []
     for pin in outputs:
-        # the enable and disable arcs of a pin become one path, where the first of them stands
+        # the enable and disable arcs of a pin become one path, after its other arcs
         paired = {}
         for timing in pins[pin].get_groups("timing"):
             related, kind = _text(timing["related_pin"]), timing["timing_type"]
@@ -179,16 +179,13 @@ def module(cell, source):
                 polarity = "-:" if storage and _text(pins[pin]["function"]) == storage[2] else "+:"
                 specify.append(f"(posedge {related} => ({pin} {polarity} {data})) = {delays};")
             elif kind in THREE_STATE:
-                if related not in paired:
-                    paired[related] = {}
-                    specify.append((pin, related))
-                if kind in paired[related]:
+                found = paired.setdefault(related, {})
+                if kind in found:
                     raise CrosspointError(f"{name}: two {kind} arcs of {related} to {pin}")
-                paired[related][kind] = (rise, fall)
+                found[kind] = (rise, fall)
             else:
                 raise CrosspointError(f"{name}: timing_type {kind} of {related} to {pin} has no specify form")
-        specify = [_three_state_path(name, *line, paired[line[1]]) if isinstance(line, tuple) else line
-                   for line in specify]
+        specify += [_three_state_path(name, pin, related, found) for related, found in paired.items()]
     for pin in inputs:
         for timing in pins[pin].get_groups("timing"):
             related, kind = _text(timing["related_pin"]), timing["timing_type"]
