@@ -44,9 +44,11 @@ xs2p sa mb ps1 VDD sg13_lv_pmos w=wp l=0.13u
 xs2n sa mb ns1 VSS sg13_lv_nmos w=wn l=0.13u
 xs1n ns1 CLK VSS VSS sg13_lv_nmos w=wn l=0.13u
 xl1p pl1 CLK VDD VDD sg13_lv_pmos w=wp l=0.13u
-xl2p sa Q pl1 VDD sg13_lv_pmos w=wp l=0.13u
-xl2n sa Q nl1 VSS sg13_lv_nmos w=wn l=0.13u
+xl2p sa sb pl1 VDD sg13_lv_pmos w=wp l=0.13u
+xl2n sa sb nl1 VSS sg13_lv_nmos w=wn l=0.13u
 xl1n nl1 clkb VSS VSS sg13_lv_nmos w=wn l=0.13u
+xsbp sb sa VDD VDD sg13_lv_pmos w=wp l=0.13u
+xsbn sb sa VSS VSS sg13_lv_nmos w=wn l=0.13u
 xqp Q sa VDD VDD sg13_lv_pmos w=wpo l=0.13u
 xqn Q sa VSS VSS sg13_lv_nmos w=wno l=0.13u
 xnp QN Q VDD VDD sg13_lv_pmos w=wpo l=0.13u
@@ -74,9 +76,11 @@ xs2p sa mb ps1 VDD sg13_lv_pmos w=wp l=0.13u
 xs2n sa mb ns1 VSS sg13_lv_nmos w=wn l=0.13u
 xs1n ns1 clkp VSS VSS sg13_lv_nmos w=wn l=0.13u
 xl1p pl1 clkp VDD VDD sg13_lv_pmos w=wp l=0.13u
-xl2p sa Q pl1 VDD sg13_lv_pmos w=wp l=0.13u
-xl2n sa Q nl1 VSS sg13_lv_nmos w=wn l=0.13u
+xl2p sa sb pl1 VDD sg13_lv_pmos w=wp l=0.13u
+xl2n sa sb nl1 VSS sg13_lv_nmos w=wn l=0.13u
 xl1n nl1 clkb VSS VSS sg13_lv_nmos w=wn l=0.13u
+xsbp sb sa VDD VDD sg13_lv_pmos w=wp l=0.13u
+xsbn sb sa VSS VSS sg13_lv_nmos w=wn l=0.13u
 xqp Q sa VDD VDD sg13_lv_pmos w=wpo l=0.13u
 xqn Q sa VSS VSS sg13_lv_nmos w=wno l=0.13u
 xnp QN Q VDD VDD sg13_lv_pmos w=wpo l=0.13u
@@ -116,7 +120,8 @@ xnn QN sa VSS VSS sg13_lv_nmos w=wno l=0.13u
 
 * transmission gates into master and slave, one clock inverter, D into the
 * master gate's diffusion, the master keeper's clock devices beside its
-* node, keeper of the slave from Q: the circuit of cells/CFGDFF_X1.cdl
+* node, keeper of the slave from an inverter of its node: the circuit of
+* cells/CFGDFF_X1.cdl
 .subckt tg_one D CLK Q QN VDD VSS
 xcp clkb CLK VDD VDD sg13_lv_pmos w=wp l=0.13u
 xcn clkb CLK VSS VSS sg13_lv_nmos w=wn l=0.13u
@@ -131,9 +136,11 @@ xk1n ma CLK nk1 VSS sg13_lv_nmos w=wn l=0.13u
 xsp mb clkb sa VDD sg13_lv_pmos w=wp l=0.13u
 xsn mb CLK sa VSS sg13_lv_nmos w=wn l=0.13u
 xl1p pl1 CLK VDD VDD sg13_lv_pmos w=wp l=0.13u
-xl2p sa Q pl1 VDD sg13_lv_pmos w=wp l=0.13u
-xl2n sa Q nl1 VSS sg13_lv_nmos w=wn l=0.13u
+xl2p sa sb pl1 VDD sg13_lv_pmos w=wp l=0.13u
+xl2n sa sb nl1 VSS sg13_lv_nmos w=wn l=0.13u
 xl1n nl1 clkb VSS VSS sg13_lv_nmos w=wn l=0.13u
+xsbp sb sa VDD VDD sg13_lv_pmos w=wp l=0.13u
+xsbn sb sa VSS VSS sg13_lv_nmos w=wn l=0.13u
 xqp Q sa VDD VDD sg13_lv_pmos w=wpo l=0.13u
 xqn Q sa VSS VSS sg13_lv_nmos w=wno l=0.13u
 xnp QN Q VDD VDD sg13_lv_pmos w=wpo l=0.13u

@@ -60,8 +60,8 @@ xleak_dut_0  ld_dut_0 vss q_leak_dut_0 qn_leak_dut_0 l_dut_0 vss CFGDFF_X1
 xleak_kit_1  q_leak_kit_1 vss ld_kit_1 l_kit_1 l_kit_1 vss sg13g2_dfrbpq_1
 xleak_kit_0  q_leak_kit_0 vss ld_kit_0 l_kit_0 l_kit_0 vss sg13g2_dfrbpq_1
 * With CLK low the master follows D and the slave loop holds the bit. The
-* loop is Q and sa in CFGDFF_X1, and net5 and net2 in sg13g2_dfrbpq_1.
-.ic v(q_leak_dut_1)={vdd} v(xleak_dut_1.sa)=0 v(q_leak_dut_0)=0 v(xleak_dut_0.sa)={vdd}
+* loop is sa and sb in CFGDFF_X1, and net5 and net2 in sg13g2_dfrbpq_1.
+.ic v(xleak_dut_1.sa)=0 v(xleak_dut_1.sb)={vdd} v(xleak_dut_0.sa)={vdd} v(xleak_dut_0.sb)=0
 .ic v(xleak_kit_1.net5)={vdd} v(xleak_kit_1.net2)=0 v(xleak_kit_0.net5)=0 v(xleak_kit_0.net2)={vdd}
 
 * ----------------------------------------------------------------------------

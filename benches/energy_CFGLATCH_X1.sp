@@ -67,9 +67,10 @@ xleak_dut_1  ld_dut_1 vss q_leak_dut_1 qn_leak_dut_1 l_dut_1 vss CFGLATCH_X1
 xleak_dut_0  ld_dut_0 vss q_leak_dut_0 qn_leak_dut_0 l_dut_0 vss CFGLATCH_X1
 xleak_kit_1  q_leak_kit_1 ld_kit_1 vss l_kit_1 vss sg13g2_dlhq_1
 xleak_kit_0  q_leak_kit_0 ld_kit_0 vss l_kit_0 vss sg13g2_dlhq_1
-* Q closes the loop in CFGLATCH_X1; in sg13g2_dlhq_1 the loop node is qint
-* and Q is buffered from it.
-.ic v(q_leak_dut_1)={vdd} v(q_leak_dut_0)=0 v(xleak_kit_1.qint)={vdd} v(xleak_kit_0.qint)=0
+* The loop is m and mb in CFGLATCH_X1, and qint in sg13g2_dlhq_1; Q is
+* buffered from it in both.
+.ic v(xleak_dut_1.m)=0 v(xleak_dut_1.mb)={vdd} v(xleak_dut_0.m)={vdd} v(xleak_dut_0.mb)=0
+.ic v(xleak_kit_1.qint)={vdd} v(xleak_kit_0.qint)=0
 
 * ----------------------------------------------------------------------------
 * Input slew (ps), energy (fJ), leakage (pW), stored levels (V)

@@ -21,11 +21,14 @@ MNK1  MA   CLK  nk  VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 * slave transmission gate, open while CLK is high
 MPS   SA   CLKB MB  VDD sg13_lv_pmos m=1 w=360.00n l=130.00n ng=1
 MNS   SA   CLK  MB  VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
-* slave keeper from Q, clock devices at the rails
+* slave keeper from SB, clock devices at the rails
 MPL1  pl   CLK  VDD VDD sg13_lv_pmos m=1 w=360.00n l=130.00n ng=1
-MPL2  SA   Q    pl  VDD sg13_lv_pmos m=1 w=360.00n l=130.00n ng=1
-MNL2  SA   Q    nl  VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MPL2  SA   SB   pl  VDD sg13_lv_pmos m=1 w=360.00n l=130.00n ng=1
+MNL2  SA   SB   nl  VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MNL1  nl   CLKB VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+* SB inverter for the slave keeper
+MPSB  SB   SA   VDD VDD sg13_lv_pmos m=1 w=360.00n l=130.00n ng=1
+MNSB  SB   SA   VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 * output inverters
 MPQ   Q    SA   VDD VDD sg13_lv_pmos m=1 w=840.00n l=130.00n ng=1
 MNQ   Q    SA   VSS VSS sg13_lv_nmos m=1 w=550.00n l=130.00n ng=1

@@ -441,10 +441,11 @@ Metal1 spacing violations between abutted MUX4C_X1 in a routed block.
 6. Cases met in the characterisation repairs
 ============================================
 
-The case in Table 6 was found while the internal power at heavy loads and
-the capacitance of state-dependent inputs were repaired (findings 15 and 17
-of the design review of the plan; README, section 13), with the run that
-showed it.
+The first case in Table 6 was found while the internal power at heavy loads
+and the capacitance of state-dependent inputs were repaired (findings 15 and
+17 of the design review of the plan; README, section 13), with the run that
+showed it, and the second while the constraint tables were applied with the
+outputs loaded.
 
 .. list-table:: Table 6. Cases met in the characterisation repairs
    :header-rows: 1
@@ -471,6 +472,14 @@ showed it.
      - tests/test_char_waves.py (commands of 1,000 and 1,001 characters)
        and tests/test_char_pincap.py (every PWL of the sweep within the
        limit).
+   * - 2
+     - Keepers fed from the loaded Q
+     - With 10 fF on Q and QN, CFGLATCH_X1 stored the wrong bit 5% over
+       its tabulated setup.
+     - high
+     - Keepers take inner inverters, MB and SB. Constraints pass at every
+       table load.
+     - tests/test_char_load.py
 
 
 7. Cases met in the energy benches

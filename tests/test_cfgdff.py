@@ -22,7 +22,7 @@ def test_every_port_labelled_on_its_own_metal1_shape(flop):
 
 def test_gate_count_is_the_reported_transistor_count(flop):
     channels = flop.region("GatPoly") & flop.region("Activ")
-    assert channels.count() == flop.figures["transistors"] == 20
+    assert channels.count() == flop.figures["transistors"] == 22
 
 
 def test_every_signal_pin_keeps_a_via1_landing_clear_of_metal2(flop):
@@ -31,8 +31,8 @@ def test_every_signal_pin_keeps_a_via1_landing_clear_of_metal2(flop):
 
 def test_one_contact_on_each_rail_tied_source(flop):
     figures = flop.figures["source_contacts"]
-    assert sorted(rail for rail, _, _ in figures) == ["VDD"] * 3 + ["VSS"] * 3
-    assert [count for _, _, count in figures] == [1] * 6
+    assert sorted(rail for rail, _, _ in figures) == ["VDD"] * 4 + ["VSS"] * 4
+    assert [count for _, _, count in figures] == [1] * 8
     for rail, x, count in figures:
         assert source_cuts(flop, rail, x) == count, (rail, x)
 
@@ -41,7 +41,7 @@ def test_extra_source_contacts_where_they_fit():
     canvas = cells.cfgdff(src_contacts=2)
     counts = {(rail, x): count for rail, x, count in canvas.figures["source_contacts"]}
     # only the output stage's wide PMOS source holds a second contact
-    assert sorted(counts.values()) == [1, 1, 1, 1, 1, 2]
+    assert sorted(counts.values()) == [1] * 7 + [2]
     widest = max(x for rail, x in counts if rail == "VDD")
     assert counts[("VDD", widest)] == 2
     for (rail, x), count in counts.items():

@@ -28,10 +28,23 @@ def test_every_port_labelled_on_metal1(latch):
         assert metal.interacting(at(point)).count() == 1, name
 
 
+def test_gate_count_is_the_reported_transistor_count(latch):
+    channels = latch.region("GatPoly") & latch.region("Activ")
+    assert channels.count() == latch.figures["transistors"] == 16
+
+
+def test_metal1_only(latch):
+    assert latch.region("Via1").is_empty()
+    assert latch.region("Metal2").is_empty()
+
+
 def test_one_contact_on_each_rail_tied_source(latch):
     figures = latch.figures["source_contacts"]
     assert [rail for rail, _, _ in figures] == ["VSS", "VDD"] * 3
     assert [count for _, _, count in figures] == [1] * 6
+    # S1 and S2 in strip A, S3 in strip B, left to right
+    columns = [x for _, x, _ in figures]
+    assert columns[0::2] == columns[1::2] and columns[0::2] == sorted(set(columns))
     for rail, x, count in figures:
         assert source_cuts(latch, rail, x) == count, (rail, x)
 
@@ -39,7 +52,8 @@ def test_one_contact_on_each_rail_tied_source(latch):
 def test_extra_source_contacts_where_they_fit():
     canvas = cells.cfglatch(src_contacts=2)
     counts = [count for _, _, count in canvas.figures["source_contacts"]]
-    # only strip B's wide PMOS source holds a second contact
+    # only strip B's wide PMOS source, shared by the Q and QN inverters,
+    # holds a second contact
     assert counts == [1, 1, 1, 1, 1, 2]
     for rail, x, count in canvas.figures["source_contacts"]:
         assert source_cuts(canvas, rail, x) == count, (rail, x)

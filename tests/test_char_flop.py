@@ -190,7 +190,7 @@ def pushed(factor_q, factor_qn, captured=True):
 def test_pushout_just_inside_and_just_past_ten_percent(kind, factor_q, factor_qn, passes):
     # every trial here must end with Q at 1: a hold capture writes 1 - level
     level = 0 if kind == "hold capture" else 1
-    trials = ConstraintTrials(Recorder(pushed(factor_q, factor_qn)), kind, level, LOAD, flop_trial)
+    trials = ConstraintTrials(Recorder(pushed(factor_q, factor_qn)), kind, level, (LOAD,), flop_trial)
 
     assert trials.passes(SLEW, SLEW, 0.2 * NS) is passes
     assert trials.early[(kind, level, SLEW, SLEW, LOAD)] == EARLY
@@ -199,7 +199,7 @@ def test_pushout_just_inside_and_just_past_ten_percent(kind, factor_q, factor_qn
 @pytest.mark.parametrize("kind", ["setup", "hold capture", "pulse high", "pulse low"])
 def test_trial_not_captured_fails_however_fast(kind):
     level = 0 if kind == "hold capture" else 1
-    trials = ConstraintTrials(Recorder(pushed(0.5, 0.5, captured=False)), kind, level, LOAD, flop_trial)
+    trials = ConstraintTrials(Recorder(pushed(0.5, 0.5, captured=False)), kind, level, (LOAD,), flop_trial)
 
     assert trials.passes(SLEW, SLEW, 0.2 * NS) is False
 
@@ -214,7 +214,7 @@ def test_hold_departure_just_inside_and_just_past_ten_percent(pin, departure, ke
     def rule(value):
         return (0 if kept else 1), {}, {"Q": 0.0, "QN": 0.0} | {pin: departure}
 
-    trials = ConstraintTrials(Recorder(rule), "hold", 1, LOAD, flop_trial)
+    trials = ConstraintTrials(Recorder(rule), "hold", 1, (LOAD,), flop_trial)
 
     assert trials.passes(SLEW, SLEW, 0.05 * NS) is passes
 
@@ -237,7 +237,7 @@ def both(capture, departure):
 ])
 def test_flop_hold_passes_only_when_both_variants_pass(capture, departure, passes):
     runner = Recorder(both(capture, departure), kind=True)
-    trials = ConstraintTrials(runner, "hold", 1, LOAD, flop_trial, cells.FLOP_VARIANTS["hold"])
+    trials = ConstraintTrials(runner, "hold", 1, (LOAD,), flop_trial, cells.FLOP_VARIANTS["hold"])
 
     assert trials.passes(SLEW, SLEW, 0.05 * NS) is passes
     names = [plan[-1].name for _, plan, _ in runner.plans]
@@ -247,29 +247,82 @@ def test_flop_hold_passes_only_when_both_variants_pass(capture, departure, passe
 
 
 def test_latch_hold_is_its_own_single_variant():
-    trials = ConstraintTrials(Recorder(), "hold", 1, LOAD)
+    trials = ConstraintTrials(Recorder(), "hold", 1, (LOAD,))
 
     assert trials.variants == ("hold",) and trials.trial is cells.constraint_trial
 
 
 def test_relaxed_setup_not_stored_is_an_error():
-    trials = ConstraintTrials(Recorder(lambda value: (0, dict(EARLY), {})), "setup", 1, LOAD, flop_trial)
+    trials = ConstraintTrials(Recorder(lambda value: (0, dict(EARLY), {})), "setup", 1, (LOAD,), flop_trial)
 
     with pytest.raises(CrosspointError, match="CFGDFF_X1 setup at typ: the cell does not store 1 at a relaxed 1772 ps"):
         trials.passes(SLEW, SLEW, 0.2 * NS)
 
 
 def test_relaxed_hold_capture_not_stored_is_an_error():
-    trials = ConstraintTrials(Recorder(lambda value: (1, dict(EARLY), {})), "hold", 1, LOAD, flop_trial,
+    trials = ConstraintTrials(Recorder(lambda value: (1, dict(EARLY), {})), "hold", 1, (LOAD,), flop_trial,
                               ("hold capture",))
 
     with pytest.raises(CrosspointError, match="CFGDFF_X1 hold capture at typ: the cell does not store 0 at a relaxed"):
         trials.passes(SLEW, SLEW, 0.05 * NS)
 
 
+class LoadRecorder(Recorder):
+    """A Recorder whose rule also sees the load of each run, rule(value, load)."""
+
+    def __init__(self, rule):
+        super().__init__()
+        self.load_rule = rule
+        self.loads = []
+
+    def run(self, arc, start, plan, load, **options):
+        self.loads.append(load)
+        self.rule = lambda value: self.load_rule(value, load)
+        return super().run(arc, start, plan, load, **options)
+
+
+def pushed_at(heavy, factor):
+    """Early delays at every load and for an early trial, the delays times factor at the heavy load."""
+    def rule(value, load):
+        if value > 1 * NS or load != heavy:
+            return 1, dict(EARLY), {}
+        return 1, {pin: delay * factor for pin, delay in EARLY.items()}, {}
+    return rule
+
+
+@pytest.mark.parametrize("loads", [(1e-15, 39e-15), (39e-15, 1e-15)])
+@pytest.mark.parametrize("factor, passes", [(1.0999, True), (1.1001, False)])
+def test_value_must_pass_at_every_load_in_either_order(loads, factor, passes):
+    runner = LoadRecorder(pushed_at(39e-15, factor))
+    trials = ConstraintTrials(runner, "setup", 1, loads, flop_trial)
+
+    assert trials.passes(SLEW, SLEW, 0.2 * NS) is passes
+    # each load run has its own early-data reference, and a failing load ends the value
+    assert set(runner.loads) == (set(loads) if passes or loads[-1] == 39e-15 else {39e-15})
+    assert all(trials.early[("setup", 1, SLEW, SLEW, load)] == EARLY for load in runner.loads)
+
+
+def test_failing_load_tried_first_stops_the_value():
+    runner = LoadRecorder(pushed_at(39e-15, 1.2))
+    trials = ConstraintTrials(runner, "pulse high", 1, (39e-15, 1e-15, 300e-15), flop_trial)
+
+    assert trials.passes(SLEW, SLEW, 0.2 * NS) is False
+    assert set(runner.loads) == {39e-15}
+
+
+@pytest.mark.parametrize("loads", [(), (0.0,), (1e-15, -1e-15)])
+def test_constraint_loads_must_be_positive(loads):
+    with pytest.raises(CrosspointError, match="constraint loads"):
+        ConstraintTrials(Recorder(), "setup", 1, loads, flop_trial)
+
+
+def test_constraint_loads_are_the_table_loads():
+    assert sorted(cells.CONSTRAINT_LOADS) == list(cells.LOADS)
+
+
 def test_pulse_shorter_than_its_ramps_is_not_tried():
     runner = Recorder(pushed(1.0, 1.0))
-    trials = ConstraintTrials(runner, "pulse low", 1, LOAD, flop_trial)
+    trials = ConstraintTrials(runner, "pulse low", 1, (LOAD,), flop_trial)
 
     # a 0.0966 ns slew ramps over 0.161 ns
     assert trials.passes(SLEW, SLEW, 0.160 * NS) is False

@@ -25,6 +25,8 @@ from crosspoint.char.ngspice import batch
 from crosspoint.char.waves import ramp
 from crosspoint.errors import CrosspointError
 from crosspoint.extracted import netlist
+from crosspoint.views.verilog import entry as table_entry
+from waveforms import last_crossing
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
@@ -51,8 +53,8 @@ ENTRIES = {
     "flop CLK high pulse":    ("CFGDFF_X1", "CLK", "CLK", "CLK", "min_pulse_width", "rise_constraint"),
 }
 
-# every row fails on the cells whose keepers take their data from Q
-MISSES = {(entry, corner_name, load) for entry in ENTRIES for corner_name in ("typ", "slow") for load in LOADS}
+# rows that fail, kept as listed misses
+MISSES = set()
 
 
 # ----------------------------------------------------------------------------
@@ -120,6 +122,12 @@ def test_judge_fails_a_missing_crossing_or_reference():
     assert judge(1, finals, {"Q": 200e-12}, {"Q": 200e-12, "QN": 250e-12}, 1.2)
 
 
+@pytest.mark.parametrize("rising, after, found", [(True, 0.0, 3.5), (False, 0.0, 1.5), (True, 4.5, None)])
+def test_last_crossing_takes_the_last_in_its_sense(rising, after, found):
+    times, volts = [0, 1, 2, 3, 4], [0.0, 1.0, 0.0, 0.0, 1.0]
+    assert last_crossing(times, volts, rising, after, 0.5) == (None if found is None else pytest.approx(found))
+
+
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
@@ -137,16 +145,6 @@ def pwl(edges, start, vdd):
         level = 1 - level
     points.append((1.0, level))
     return " ".join(f"{time:.12g} {value * vdd:g}" for time, value in points)
-
-
-def last_crossing(times, volts, rising, after, level):
-    found = None
-    for (t0, v0), (t1, v1) in zip(zip(times, volts), zip(times[1:], volts[1:])):
-        if t1 < after:
-            continue
-        if (v0 < level <= v1) if rising else (v0 > level >= v1):
-            found = t0 + (t1 - t0) * (level - v0) / (v1 - v0)
-    return found
 
 
 def simulate(folder, name, cell, corner, load, inputs, end, extracted=EXTRACTED):
@@ -220,8 +218,6 @@ def flop_pulse(folder, corner, load, bit, width, name):
 
 def table_value(corner_name, entry):
     cell, _, pin, related, kind, table = ENTRIES[entry]
-    from crosspoint.views.verilog import entry as table_entry
-
     found = liberty.read(LIBS[corner_name]).get_groups("cell", cell)
     assert found, f"{LIBS[corner_name]} holds no {cell}"
     for group in found[0].get_groups("pin", pin)[0].get_groups("timing"):

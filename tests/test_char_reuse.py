@@ -95,7 +95,7 @@ class Answers:
 
 
 def trials(runner, kind, level, written=cells.FLOP_WRITTEN):
-    return cells.ConstraintTrials(runner, kind, level, LOAD, runner.trial, written=written)
+    return cells.ConstraintTrials(runner, kind, level, (LOAD,), runner.trial, written=written)
 
 
 def test_setup_of_d_rising_and_hold_capture_of_d_falling_share_a_reference():

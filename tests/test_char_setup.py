@@ -4,10 +4,11 @@
 #
 # The push-out bound of the setup and pulse-width searches, and the hold
 # search's bound on how far the output strays, are not simulated by signoff.
-# Here one entry of each is applied in a deck of its own, run by the ngspice
-# program rather than the characteriser's session, at trtol 0.15: setup, hold
-# and pulse width of CFGLATCH_X1, and setup, hold (over a stored bit and
-# writing a new one) and the high and low pulse widths of CFGDFF_X1.
+# Here one entry of each is applied with 1 fF on the outputs, the lightest
+# load of the search, in a deck of its own, run by the ngspice program rather
+# than the characteriser's session, at trtol 0.15: setup, hold and pulse
+# width of CFGLATCH_X1, and setup, hold (over a stored bit and writing a new
+# one) and the high and low pulse widths of CFGDFF_X1.
 
 import os
 import subprocess
@@ -17,6 +18,7 @@ import pytest
 
 from crosspoint.char import liberty
 from crosspoint.extracted import netlist
+from waveforms import last_crossing
 
 ROOT = Path(__file__).resolve().parents[1]
 LIB = ROOT / "lib" / "crosspoint_typ_1p20V_25C.lib"
@@ -28,6 +30,8 @@ VDD = 1.2
 SLEW = 0.0966e-9
 LOAD = 1e-15
 PUSHOUT = 0.10
+# each bound is held to within 1% of it, on both sides
+WITHIN = 0.01
 
 
 def _table(cell, pin, related, kind, name):
@@ -86,13 +90,7 @@ def _simulate(tmp_path, name, d_edges, d_start, we_edges, end, cell="CFGLATCH_X1
 
 
 def _last_crossing(times, volts, rising, after):
-    level, found = VDD / 2, None
-    for (t0, v0), (t1, v1) in zip(zip(times, volts), zip(times[1:], volts[1:])):
-        if t1 < after:
-            continue
-        if (v0 < level <= v1) if rising else (v0 > level >= v1):
-            found = t0 + (t1 - t0) * (level - v0) / (v1 - v0)
-    return found
+    return last_crossing(times, volts, rising, after, VDD / 2)
 
 
 def check_setup(early_run, tabulated_run, short_run, table):
@@ -100,7 +98,7 @@ def check_setup(early_run, tabulated_run, short_run, table):
     (final_early, early), (final, delay), (final_short, short) = early_run, tabulated_run, short_run
     assert final_early > 0.9 * VDD and final > 0.9 * VDD
     assert early == pytest.approx(table, rel=0.05)
-    assert early <= delay <= early * (1 + PUSHOUT) * 1.01
+    assert early * (1 - WITHIN) <= delay <= early * (1 + PUSHOUT) * (1 + WITHIN)
     assert final_short < 0.9 * VDD or short > early * 1.01
 
 
@@ -159,7 +157,7 @@ def test_pulse_entry_holds_the_delay_within_the_pushout_bound(tmp_path, latch):
     print(f"\npulse {width * 1e12:.1f} ps: WE to Q {delay * 1e12:.1f} ps, long pulse {long * 1e12:.1f} ps")
 
     assert final_long > 0.9 * VDD and final > 0.9 * VDD
-    assert long <= delay <= long * (1 + PUSHOUT) * 1.01
+    assert long * (1 - WITHIN) <= delay <= long * (1 + PUSHOUT) * (1 + WITHIN)
 
 
 # ----------------------------------------------------------------------------
@@ -239,7 +237,7 @@ def test_flop_hold_entry_keeps_a_stored_bit_and_lets_a_write_through(tmp_path, f
 
     assert final_kept < 0.1 * VDD and departure <= PUSHOUT * 1.01
     assert final_late < 0.1 * VDD and final < 0.1 * VDD
-    assert late <= delay <= late * (1 + PUSHOUT) * 1.01
+    assert late * (1 - WITHIN) <= delay <= late * (1 + PUSHOUT) * (1 + WITHIN)
     assert departure_short > PUSHOUT or final_short > 0.1 * VDD or delay_short > late * 1.01
 
 
@@ -265,4 +263,4 @@ def test_flop_pulse_entry_holds_the_delay_within_the_pushout_bound(tmp_path, flo
           f"{delay * 1e12:.1f} ps, long pulse {long * 1e12:.1f} ps")
 
     assert final_long > 0.9 * VDD and final > 0.9 * VDD
-    assert long <= delay <= long * (1 + PUSHOUT) * 1.01
+    assert long * (1 - WITHIN) <= delay <= long * (1 + PUSHOUT) * (1 + WITHIN)

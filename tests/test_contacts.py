@@ -191,7 +191,7 @@ def test_rail_label_on_an_internal_net_fails(kit, tmp_path):
 def test_netlist_that_differs_from_the_layout_fails(kit, tmp_path):
     netlist = tmp_path / "CFGLATCH_X1.spice"
     text = (NETLISTS / "CFGLATCH_X1.spice").read_text()
-    netlist.write_text(re.sub(r"^(X2 .* w=)0\.55u", r"\g<1>1.1u", text, flags=re.M))
+    netlist.write_text(re.sub(r"^(X\d+ .* w=)0\.55u", r"\g<1>1.1u", text, count=1, flags=re.M))
     assert netlist.read_text() != text
 
     with pytest.raises(CrosspointError, match="do not match the extracted netlist"):

@@ -231,7 +231,7 @@ def test_lookup_gives_table_entries_at_grid_points():
 
 
 def test_lookup_reads_an_input_pins_own_table():
-    assert energy.table_energy(TYPICAL, "CFGLATCH_X1", "WE", None, "fall", 0.0186) == pytest.approx(0.00423153)
+    assert energy.table_energy(TYPICAL, "CFGLATCH_X1", "WE", None, "fall", 0.0186) == pytest.approx(0.00462126)
     with pytest.raises(CrosspointError, match="no load index"):
         energy.table_energy(TYPICAL, "CFGLATCH_X1", "WE", None, "fall", 0.0186, 0.01)
 

@@ -275,8 +275,8 @@ def test_two_track_drivers_on_one_net_fail(monkeypatch):
 
 def test_separation_check_finds_touching_groups():
     macros = load_macros()
-    apart = [("dff_same_6", 0, 192, ["R0", "R0"]), ("dff_same_0", 0, 227, ["R0", "R0"])]
+    apart = [("dff_same_6", 0, 192, ["R0", "R0"]), ("dff_same_0", 0, 229, ["R0", "R0"])]
     netlist.check_separation(apart, macros)
-    touching = [("dff_same_6", 0, 192, ["R0", "R0"]), ("dff_same_0", 0, 226, ["R0", "R0"])]
+    touching = [("dff_same_6", 0, 192, ["R0", "R0"]), ("dff_same_0", 0, 228, ["R0", "R0"])]
     with pytest.raises(SystemExit, match="touch or overlap in row 0"):
         netlist.check_separation(touching, macros)

@@ -301,7 +301,9 @@ def test_layout_metal_missing_from_the_lef_fails(tmp_path):
 def test_lef_pin_off_the_layout_fails(library, tmp_path):
     lef_path, gds = next(entry for entry in library if entry[0].stem == "CFGLATCH_X1")
     moved = tmp_path / "CFGLATCH_X1.lef"
-    moved.write_text(lef_path.read_text().replace("RECT 2.04 2.62 2.58 2.84", "RECT 2.04 2.52 2.58 2.84"))
+    text = lef_path.read_text()
+    moved.write_text(text.replace("RECT 2.04 2.62 2.54 2.84", "RECT 2.04 2.52 2.54 2.84"))
+    assert moved.read_text() != text
     with pytest.raises(CrosspointError, match="LEF pin D lies off the layout"):
         pinaccess.run([moved], gds=[gds], neighbours=[])
 

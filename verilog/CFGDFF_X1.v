@@ -20,14 +20,14 @@ module CFGDFF_X1 (D, CLK, Q, QN);
     assign QN = ~IQ;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.215, 0.279);
-        (posedge CLK => (QN -: D)) = (0.376, 0.308);
-        $setup(posedge D, posedge CLK, 0.137);
-        $setup(negedge D, posedge CLK, 0.052);
-        $hold(posedge CLK, posedge D, -0.080);
-        $hold(posedge CLK, negedge D, 0.017);
-        $width(posedge CLK, 0.191);
-        $width(negedge CLK, 0.166);
+        (posedge CLK => (Q +: D)) = (0.212, 0.296);
+        (posedge CLK => (QN -: D)) = (0.393, 0.303);
+        $setup(posedge D, posedge CLK, 0.140);
+        $setup(negedge D, posedge CLK, 0.053);
+        $hold(posedge CLK, posedge D, -0.077);
+        $hold(posedge CLK, negedge D, 0.020);
+        $width(posedge CLK, 0.244);
+        $width(negedge CLK, 0.164);
     endspecify
 endmodule
 `endcelldefine

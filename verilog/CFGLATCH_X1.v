@@ -21,15 +21,15 @@ module CFGLATCH_X1 (D, WE, Q, QN);
     assign QN = ~IQ;
 
     specify
-        (D => Q) = (0.197, 0.252);
-        (posedge WE => (Q +: D)) = (0.190, 0.298);
-        (D => QN) = (0.346, 0.288);
-        (posedge WE => (QN -: D)) = (0.391, 0.280);
-        $setup(posedge D, negedge WE, 0.169);
-        $setup(negedge D, negedge WE, 0.117);
-        $hold(negedge WE, posedge D, -0.127);
-        $hold(negedge WE, negedge D, -0.075);
-        $width(posedge WE, 0.162);
+        (D => Q) = (0.200, 0.271);
+        (posedge WE => (Q +: D)) = (0.201, 0.304);
+        (D => QN) = (0.363, 0.287);
+        (posedge WE => (QN -: D)) = (0.395, 0.287);
+        $setup(posedge D, negedge WE, 0.213);
+        $setup(negedge D, negedge WE, 0.149);
+        $hold(negedge WE, posedge D, -0.128);
+        $hold(negedge WE, negedge D, -0.096);
+        $width(posedge WE, 0.210);
     endspecify
 endmodule
 `endcelldefine

@@ -5,27 +5,32 @@
 # A transmission gate on CLK low writes D into the master node MA, a clocked
 # keeper from MB holds it while CLK is high, and a second transmission gate
 # on CLK high passes MB into the slave node SA, held by a clocked keeper from
-# Q while CLK is low. One inverter makes CLKB. Of the candidates compared in
+# SB while CLK is low. A small inverter of its own makes SB from SA. A keeper
+# fed from Q would drive SA back to the old bit when CLK falls before the
+# user's load has let Q cross, and the least CLK high pulse would grow with
+# that load. One inverter makes CLKB. Of the candidates compared in
 # benches/cfgdff_topology.sp (clocked-CMOS and transmission-gate master-slave
 # forms with one or two clock inverters) this one took the least energy per
 # write cycle at 10 fF, and a shift chain of two copies does not race on the
-# slowest clock edge of the tables. Configuration is shifted in while the
-# fabric is idle and then held with the clock stopped, so both stages are
-# static.
+# slowest clock edge of the tables.
+# Configuration is shifted in while the fabric is idle and then held with
+# the clock stopped, so both stages are static.
 #
-# Strip, left to right (gates as PMOS/NMOS, R a rail-tied source):
+# Strips, left to right (gates as PMOS/NMOS, R a rail-tied source):
 #
-#   D [CLK/CLKB] MA [CLKB/CLK] pk [MB] R [MA] MB [CLKB/CLK] SA [Q] pl
-#   [CLK/CLKB] R [CLK] CLKB | Q [SA] R [Q] QN
+#   D [CLK/CLKB] MA [CLKB/CLK] pk [MB] R [MA] MB [CLKB/CLK] SA [SB] pl
+#   [CLK/CLKB] R [CLK] CLKB | R [SA] SB | Q [SA] R [Q] QN
 #
 # The master gate and its keeper's clock device face each other across MA,
 # as the transmission-gate pairs of MUX4C do: CLK runs from the upper gate
 # of the first to the lower gate of the second on a GatPoly bar, CLKB on
-# Metal1 up the MA column, and MA crosses the rows on Metal2. MB and SA cross
-# on GatPoly risers between their contacts, and CLKB and Q on risers beyond
-# the diffusion ends, so the long channel routes pass over all of them. The
-# slave keeper's upper clock gate is bridged to the CLK gate on GatPoly, as
-# in CFGLATCH. CLK runs on the second channel track and CLKB on the fifth.
+# Metal1 up the MA column, and MA crosses the rows on Metal2. MB, SA and
+# CLKB cross on GatPoly risers between their contacts, so the long channel
+# routes pass over all of them. SA runs on the third track to the SB gate
+# and on to the Q gate on a GatPoly bridge under the SB and Q straps, and SB
+# comes back on the fourth track to the keeper. The slave keeper's upper
+# clock gate is bridged to the CLK gate on GatPoly, as in CFGLATCH. CLK runs
+# on the second channel track and CLKB on the fifth.
 
 from crosspoint.cells import primitives as draw
 from crosspoint.cells.primitives import nm
@@ -40,7 +45,7 @@ WIDTH_P_STACK = 360
 WIDTH_N_OUT   = 550
 WIDTH_P_OUT   = 840
 
-TRANSISTORS = 20
+TRANSISTORS = 22
 
 # outer straps and pin shapes wide enough for a Via1 landing
 OUTER_STRAP = 220
@@ -154,23 +159,6 @@ def cfgdff(template, drive=1, src_contacts=1, name=None):
         metal(x, level[6], x + cut, p_cut + cut + endcap)
         metal(x - endcap, level[6], x + cut + endcap, level[6] + cut)
 
-    def end_riser(drain, riser, lower, uppers):
-        """Drain contacts at x = drain joined to a full-height GatPoly riser beyond the diffusion end."""
-        for y in (lower, *uppers):
-            contact(drain, y)
-        poly_pad(riser, n_cut)
-        poly_pad(riser, p_cut)
-        canvas.rect("GatPoly", riser - border, n_cut, riser + cut + border, p_cut + cut)
-        left, right = sorted((drain, riser))
-        metal(left - endcap * (left == riser), n_cut - endcap, right + cut + endcap * (right == riser),
-              n_cut + cut + endcap)
-        metal(left - endcap * (left == riser), p_cut - endcap, right + cut + endcap * (right == riser),
-              p_cut + cut + endcap)
-        metal(drain, lower - endcap, drain + cut, lower + cut + endcap)
-        top = max(uppers)
-        bottom = min(uppers)
-        metal(drain, bottom - endcap, drain + cut, top + cut + endcap)
-
     # ------------------------------------------------------------------------
     # Columns
     # ------------------------------------------------------------------------
@@ -197,19 +185,25 @@ def cfgdff(template, drive=1, src_contacts=1, name=None):
     mb_cut = gate_ma + length + rules.Gat_b + border
     gate_s = mb_cut + cut + border + rules.Gat_b + (pad - length) // 2
     sa_cut = gate_s + length + (pad - length) // 2 + rules.Gat_b + border
-    gate_q = sa_cut + cut + border + rules.Gat_b
-    # the slave clock gate's pad leans right, clear of the Q pad
-    gate_l = gate_q + pad + rules.Gat_b
+    gate_sb = sa_cut + cut + border + rules.Gat_b
+    # the slave clock gate's pad leans right, clear of the SB pad
+    gate_l = gate_sb + pad + rules.Gat_b
     vdd_2 = gate_l + length + to_gate
     gate_clk = vdd_2 + cut + to_gate
-    clkb_cut = gate_clk + length + to_gate
+    # the CLKB riser ends the strip, its pads a Gat.b from the CLK gate
+    clkb_cut = gate_clk + length + rules.Gat_b + border
     end_s = clkb_cut + cut + rules.Cnt_c
-    clkb_riser = end_s + rules.Cnt_e
-    q_riser = clkb_riser + pad + rules.Gat_b
-    start_o = q_riser + cut + border + rules.Gat_d
+    # SB inverter strip
+    start_b = end_s + rules.Act_b
+    vdd_4 = start_b + rules.Cnt_c
+    gate_sa = vdd_4 + cut + to_gate
+    sb_cut = gate_sa + length + to_gate
+    end_b = sb_cut + cut + rules.Cnt_c
+    # output strip, its Q inverter gate fed from the SB inverter's gate
+    start_o = end_b + rules.Act_b
     q_cut = start_o + rules.Cnt_c
-    gate_sa = q_cut + cut + to_gate
-    vdd_3 = gate_sa + length + to_gate
+    gate_out = q_cut + cut + to_gate
+    vdd_3 = gate_out + length + to_gate
     gate_qn = vdd_3 + cut + to_gate
     # the QN pad leans left, and the QN strap keeps M1.b from it
     qn_pad = gate_qn + length - cut - border
@@ -227,6 +221,8 @@ def cfgdff(template, drive=1, src_contacts=1, name=None):
 
     canvas.rect("Activ", d_cut - rules.Cnt_c, n_bottom, end_s, n_top)
     canvas.rect("Activ", d_cut - rules.Cnt_c, p_bottom, end_s, p_top)
+    canvas.rect("Activ", start_b, n_bottom, end_b, n_top)
+    canvas.rect("Activ", start_b, p_bottom, end_b, p_top)
     canvas.rect("Activ", start_o, n_bottom, end_o, n_top_out)
     canvas.rect("Activ", start_o, p_bottom_out, end_o, p_top)
 
@@ -309,9 +305,9 @@ def cfgdff(template, drive=1, src_contacts=1, name=None):
     # Slave keeper, clock inverter
     # ------------------------------------------------------------------------
 
-    gate(gate_q, poly_bottom, poly_top)
-    q_pad = gate_q + border
-    poly_pad(q_pad, level[4])
+    gate(gate_sb, poly_bottom, poly_top)
+    sb_pad = gate_sb + border
+    poly_pad(sb_pad, level[4])
 
     # CLKB below at level 5, CLK above from the CLK gate over the bridge
     l_pad = gate_l + border
@@ -322,30 +318,46 @@ def cfgdff(template, drive=1, src_contacts=1, name=None):
 
     rail_source(vdd_2, p_bottom)
 
+    # the CLK pad leans left, clear of the CLKB riser's lower pad
     gate(gate_clk, poly_bottom, poly_top)
-    clk_pad = gate_clk + border
+    clk_pad = gate_clk + length - cut - border
     poly_pad(clk_pad, level[2])
-    pin("CLK", clk_pad + cut // 2 - FAT // 2, n_cut + cut + endcap + space, clk_pad + cut // 2 + FAT // 2,
-        level[2] + cut, level[2] + cut // 2)
+    pin("CLK", clk_pad + cut // 2 - FAT // 2, level[1], clk_pad + cut // 2 + FAT // 2, level[2] + cut,
+        level[2] + cut // 2)
 
-    # CLKB at the strip end, on a riser with a tap at level 5
-    end_riser(clkb_cut, clkb_riser, n_cut, (p_cut,))
-    contact(clkb_riser, level[5])
+    # the tap pad lies a track below the upper pad, so the two are drawn as
+    # one to leave no GatPoly notch between them
+    inner_riser(clkb_cut, level[5])
+    canvas.rect("GatPoly", clkb_cut - border, level[5] - border, clkb_cut + cut + border, level[6] + cut + border)
+
+    # ------------------------------------------------------------------------
+    # SB inverter
+    # ------------------------------------------------------------------------
+
+    rail_source(vdd_4, p_bottom)
+
+    # the SA pad leans left, its Metal1 end M1.b clear of the SB strap, and
+    # a GatPoly bridge takes SA on under the SB and Q straps to the Q gate
+    gate(gate_sa, poly_bottom, poly_top)
+    sa_pad = sb_cut - space - endcap - cut
+    poly_pad(sa_pad, level[3])
+    sa_bridge = level[3] + (cut - length) // 2
+    canvas.rect("GatPoly", gate_sa, sa_bridge, gate_out + length, sa_bridge + length)
+
+    contact(sb_cut, n_cut)
+    contact(sb_cut, p_cut)
+    metal(sb_cut, n_cut - endcap, sb_cut + cut, p_cut + cut + endcap)
 
     # ------------------------------------------------------------------------
     # Output inverters
     # ------------------------------------------------------------------------
 
-    # Q at the start of the output strip, on a riser with a tap at level 4
-    end_riser(q_cut, q_riser, n_cut, (p_upper, p_cut))
-    contact(q_riser, level[4])
-    pin("Q", q_cut, p_upper - endcap, q_cut + FAT, p_cut + cut + endcap)
+    contact(q_cut, n_cut)
+    contact(q_cut, p_upper)
+    contact(q_cut, p_cut)
+    pin("Q", q_cut, n_cut - endcap, q_cut + FAT, p_cut + cut + endcap, (first + last) // 2)
 
-    gate(gate_sa, poly_bottom, poly_top)
-    # the SA pad leans left, clear of the Q pad on the diagonal
-    sa_pad = gate_sa + length - cut - border
-    poly_pad(sa_pad, level[3])
-
+    gate(gate_out, poly_bottom, poly_top)
     rail_source(vdd_3, p_bottom_out)
 
     gate(gate_qn, poly_bottom, poly_top)
@@ -364,11 +376,14 @@ def cfgdff(template, drive=1, src_contacts=1, name=None):
     track(export, clk_pad, level[2])
 
     # CLKB at level 5 from the MA column to the CLKB riser
-    track(high_pad, clkb_riser, level[5])
+    track(high_pad, clkb_cut, level[5])
 
-    # SA at level 3 to the SA gate, Q at level 4 to both Q gates
+    # SA at level 3 to the SB inverter, SB back at level 4 to the keeper
     track(sa_cut, sa_pad, level[3])
-    track(q_pad, qn_pad, level[4])
+    metal(sb_pad - endcap, level[4], sb_cut + cut, level[4] + cut)
+
+    # Q at level 4 from its strap to the QN gate
+    metal(q_cut, level[4], qn_pad + cut + endcap, level[4] + cut)
 
     draw.rail_pins(canvas, template, width)
 

@@ -2,8 +2,10 @@
 # latch.py : CFGLATCH configuration latch generator
 # ============================================================================
 #
-# The latch is a clocked-CMOS input stage into node M, a clocked-CMOS keeper
-# back from Q, and two output inverters (Q from M, QN from Q). The clock
+# The latch is a clocked-CMOS input stage into node M, an inverter that makes
+# MB from M, a clocked-CMOS keeper back from MB, and two output inverters (Q
+# from M, QN from Q). The keeper is fed from MB rather than from Q, so that
+# the load on Q plays no part in setup or in the least WE pulse. The clock
 # devices of both clocked stages sit at the rail side of their stacks, so the
 # two opposite-phase columns lie at the outer ends of the stack strip and the
 # shared drain M between them crosses the middle channel on GatPoly. Every
@@ -11,10 +13,13 @@
 #
 # Strip A, left to right (top row PMOS, bottom row NMOS):
 #
-#   WEB [WE]  S1 [WE/WEB] c/d [Q] M [D] a/b [WEB/WE] S2 [M]  Q
-#   strip B:  S3 [Q] QN
+#   WEB [WE]  S1 [WE/WEB] c/d [MB] M [D] a/b [WEB/WE] S2 [M]  MB
+#   strip B:  Q [M] S3 [Q] QN
 #
-# S1 to S3 are rail-tied sources with src_contacts contacts each.
+# S1 to S3 are rail-tied sources with src_contacts contacts each where they
+# fit. M reaches the gate of the MB inverter on the lowest channel track, and
+# a GatPoly bridge at the foot of the channel carries it on to the gate of
+# the Q inverter, under the MB and Q straps.
 
 from crosspoint.cells import primitives as draw
 from crosspoint.cells.primitives import nm
@@ -29,6 +34,8 @@ WIDTH_P_STACK = 360
 WIDTH_N_OUT   = 550
 WIDTH_P_OUT   = 840
 
+TRANSISTORS = 16
+
 
 def cfglatch(template, drive=1, src_contacts=1, name=None):
     """Draw CFGLATCH_X<drive>; returns the canvas with its figures."""
@@ -39,6 +46,8 @@ def cfglatch(template, drive=1, src_contacts=1, name=None):
     cut = rules.Cnt_a
     length = rules.Gat_a
     endcap = rules.M1_c1
+    border = rules.Cnt_d
+    pad = cut + 2 * border
 
     # ------------------------------------------------------------------------
     # Columns
@@ -53,28 +62,30 @@ def cfglatch(template, drive=1, src_contacts=1, name=None):
     gate_w = web_cut + cut + to_gate
     s1_cut = gate_w + length + to_gate
     gate_l = s1_cut + cut + to_gate
-    gate_q = gate_l + length + rules.Gat_b
+    gate_mb = gate_l + length + rules.Gat_b
     # M holds its GatPoly riser with a pad, spaced from both neighbours
-    pad = cut + 2 * rules.Cnt_d
     m_space = 2 * rules.Gat_b + pad
-    gate_d = gate_q + length + m_space
-    m_cut = gate_q + length + (m_space - cut) // 2
-    # D's pad leans right of its gate, clear of M's pad; 40 nm more keeps it
-    # clear of gate R's upper pad on the diagonal
-    gate_r = gate_d + pad + rules.Gat_b + 40
+    gate_d = gate_mb + length + m_space
+    m_cut = gate_mb + length + (m_space - cut) // 2
+    # D's pad leans right of its gate, clear of M's pad, and gate R keeps
+    # Gat.b from it
+    gate_r = gate_d + pad + rules.Gat_b
     s2_cut = gate_r + length + to_gate
-    # gate R's pads lean right, so the wide output diffusion starts clear of
-    # them and the Activ extension past gate 1 still holds
-    r_pad = gate_r + 35
-    jog = r_pad + cut + rules.Cnt_d + rules.Gat_d
-    gate_1 = max(s2_cut + cut + to_gate, jog + rules.Act_c)
-    # room for gate 1's pad and its Metal1 end beside the Q strap
-    q_cut = gate_1 + length // 2 + cut // 2 + endcap + rules.M1_b
-    end_a = q_cut + cut + rules.Cnt_c
+    gate_m = s2_cut + cut + to_gate
+    # the M pad on gate M keeps Gat.b from gate R's lower half, and the MB
+    # strap keeps M1.b from its Metal1 end
+    m_pad = gate_r + length + rules.Gat_b + border
+    mb_cut = max(gate_m + length + to_gate, m_pad + cut + endcap + rules.M1_b)
+    end_a = mb_cut + cut + rules.Cnt_c
     activ_b = end_a + rules.Act_b
-    s3_cut = activ_b + rules.Cnt_c
+    q_cut = activ_b + rules.Cnt_c
+    gate_1 = q_cut + cut + to_gate
+    s3_cut = gate_1 + length + to_gate
     gate_0 = s3_cut + cut + to_gate
-    qn_cut = gate_0 + length + to_gate
+    # gate 0's pad stands Gat.b clear of gate 1, and the QN strap keeps M1.b
+    # from its Metal1 end
+    zero_pad = gate_1 + length + rules.Gat_b + border
+    qn_cut = max(gate_0 + length + to_gate, zero_pad + cut + endcap + rules.M1_b)
     end_b = qn_cut + cut + rules.Cnt_c
 
     site = nm(template["site"]["width"])
@@ -109,16 +120,19 @@ def cfglatch(template, drive=1, src_contacts=1, name=None):
     if level5 + cut + rules.M1_b > level6:
         raise CrosspointError("CFGLATCH channel levels do not fit between the rows")
 
+    # the M bridge keeps Gat.d from strip B's NMOS and Cnt.f from the Q contact
+    bridge_m = max(n_top_out + rules.Gat_d, n_drain_out + cut + to_gate)
+    if bridge_m + length + to_gate > p_drain_out:
+        raise CrosspointError("CFGLATCH M bridge does not fit between the output rows")
+
     draw.row_frame(canvas, template, width)
 
     # ------------------------------------------------------------------------
     # Diffusion
     # ------------------------------------------------------------------------
 
-    canvas.rect("Activ", activ_a, n_bottom, jog, n_top_stack)
-    canvas.rect("Activ", jog, n_bottom, end_a, n_top_out)
-    canvas.rect("Activ", activ_a, p_bottom_stack, jog, p_top)
-    canvas.rect("Activ", jog, p_bottom_out, end_a, p_top)
+    canvas.rect("Activ", activ_a, n_bottom, end_a, n_top_stack)
+    canvas.rect("Activ", activ_a, p_bottom_stack, end_a, p_top)
     canvas.rect("Activ", activ_b, n_bottom, end_b, n_top_out)
     canvas.rect("Activ", activ_b, p_bottom_out, end_b, p_top)
 
@@ -126,40 +140,46 @@ def cfglatch(template, drive=1, src_contacts=1, name=None):
     # Gates
     # ------------------------------------------------------------------------
 
-    for x in (gate_w, gate_q, gate_d, gate_1, gate_0):
+    for x in (gate_w, gate_mb, gate_d, gate_m, gate_1, gate_0):
         draw.gate(canvas, rules, x, poly_bottom, poly_top)
 
     # split columns: WE above and WEB below at gate L, WEB above and WE below at gate R
-    pad_low = level1 - rules.Cnt_d
-    draw.gate(canvas, rules, gate_l, poly_bottom, level1 + cut + rules.Cnt_d)
+    pad_low = level1 - border
+    draw.gate(canvas, rules, gate_l, poly_bottom, level1 + cut + border)
     bridge = level6 + (cut - length) // 2
     draw.gate(canvas, rules, gate_l, bridge, poly_top)
     canvas.rect("GatPoly", gate_w, bridge, gate_l + length, bridge + length)
-    draw.gate(canvas, rules, gate_r, poly_bottom, level2 + cut + rules.Cnt_d)
-    draw.gate(canvas, rules, gate_r, level5 - rules.Cnt_d, poly_top)
+    draw.gate(canvas, rules, gate_r, poly_bottom, level2 + cut + border)
+    draw.gate(canvas, rules, gate_r, level5 - border, poly_top)
 
     # M riser between its drain contacts
     m_centre = m_cut + cut // 2
     canvas.rect("GatPoly", m_centre - length // 2, pad_low, m_centre + length // 2,
-                level6 + cut + rules.Cnt_d)
+                level6 + cut + border)
+
+    # M bridge from gate M to gate 1
+    canvas.rect("GatPoly", gate_m, bridge_m, gate_1 + length, bridge_m + length)
 
     # pads
-    w_pad = gate_l - rules.Gat_b - rules.Cnt_d - cut
-    l_pad = gate_l + length - rules.Cnt_d - cut
-    # gate Q's pad leans left, clear of M's middle pad on the diagonal
-    q_pad = gate_q - 120
-    d_pad = gate_d + rules.Cnt_d
-    one_pad = gate_1 + length // 2 - cut // 2
-    zero_pad = qn_cut - rules.M1_b - endcap - cut
+    w_pad = gate_l - rules.Gat_b - border - cut
+    l_pad = gate_l + length - border - cut
+    # gate MB's pad leans left, so the WE pin keeps the shape that the
+    # antenna test block lands its Via1 on
+    mb_pad = gate_mb - 120
+    d_pad = gate_d + border
+    # gate R's pads lean apart: the lower one left, clear of the M pad, the
+    # upper one right, clear of D's pad
+    r_low = gate_r + length - border - cut
+    r_high = gate_r + border
     draw.poly_contact(canvas, rules, w_pad, level3)
     draw.poly_contact(canvas, rules, l_pad, level1)
-    draw.poly_contact(canvas, rules, q_pad, level3)
-    for level in (level1, level4, level6):
+    draw.poly_contact(canvas, rules, mb_pad, level3)
+    for level in (level1, level6):
         draw.poly_contact(canvas, rules, m_cut, level)
     draw.poly_contact(canvas, rules, d_pad, level6)
-    draw.poly_contact(canvas, rules, r_pad, level2)
-    draw.poly_contact(canvas, rules, r_pad, level5)
-    draw.poly_contact(canvas, rules, one_pad, level4)
+    draw.poly_contact(canvas, rules, r_low, level2)
+    draw.poly_contact(canvas, rules, r_high, level5)
+    draw.poly_contact(canvas, rules, m_pad, level1)
     draw.poly_contact(canvas, rules, zero_pad, level3)
 
     # ------------------------------------------------------------------------
@@ -197,9 +217,13 @@ def cfglatch(template, drive=1, src_contacts=1, name=None):
     draw.contact(canvas, rules, m_cut, n_cut)
     draw.contact(canvas, rules, m_cut, p_drain_stack)
     draw.metal(canvas, m_cut, n_cut - endcap, m_cut + cut, level1 + cut)
-    draw.metal(canvas, m_cut - endcap, level1, m_cut + cut + endcap, level1 + cut)
     draw.metal(canvas, m_cut, level6, m_cut + cut, p_drain_stack + cut + endcap)
     draw.metal(canvas, m_cut - endcap, level6, m_cut + cut + endcap, level6 + cut)
+
+    # MB strap at the end of strip A
+    draw.contact(canvas, rules, mb_cut, n_cut)
+    draw.contact(canvas, rules, mb_cut, p_drain_stack)
+    draw.metal(canvas, mb_cut, n_cut - endcap, mb_cut + cut, p_drain_stack + cut + endcap)
 
     # Q and QN straps
     for x in (q_cut, qn_cut):
@@ -213,16 +237,19 @@ def cfglatch(template, drive=1, src_contacts=1, name=None):
 
     # WEB to gate L below and gate R above
     draw.metal(canvas, web_cut, level1, l_pad + cut + endcap, level1 + cut)
-    draw.metal(canvas, web_cut, level5, r_pad + cut + endcap, level5 + cut)
+    draw.metal(canvas, web_cut, level5, r_high + cut + endcap, level5 + cut)
 
     # WE from gate W to gate R below
-    draw.metal(canvas, w_pad, level2, r_pad + cut + endcap, level2 + cut)
+    draw.metal(canvas, w_pad, level2, r_low + cut + endcap, level2 + cut)
 
-    # Q to gate Q and gate 0
-    draw.metal(canvas, q_pad - endcap, level3, zero_pad + cut + endcap, level3 + cut)
+    # MB to gate MB
+    draw.metal(canvas, mb_pad - endcap, level3, mb_cut + cut, level3 + cut)
 
-    # M to gate 1
-    draw.metal(canvas, m_cut - endcap, level4, one_pad + cut + endcap, level4 + cut)
+    # M to gate M
+    draw.metal(canvas, m_cut - endcap, level1, m_pad + cut + endcap, level1 + cut)
+
+    # Q to gate 0
+    draw.metal(canvas, q_cut, level3, zero_pad + cut + endcap, level3 + cut)
 
     # ------------------------------------------------------------------------
     # Pins
@@ -230,7 +257,7 @@ def cfglatch(template, drive=1, src_contacts=1, name=None):
 
     # pins wide enough for a Via1 landing
     fat = 300
-    draw.pin(canvas, "WE", w_pad, level2, q_pad - endcap - rules.M1_b, level3 + cut + endcap)
+    draw.pin(canvas, "WE", w_pad, level2, mb_pad - endcap - rules.M1_b, level3 + cut + endcap)
     d_bottom = level5 + cut + rules.M1_b
     d_top = p_source - endcap - rules.M1_b
     draw.pin(canvas, "D", m_cut + cut + endcap + rules.M1_b, d_bottom, gate_r, d_top)
@@ -243,7 +270,7 @@ def cfglatch(template, drive=1, src_contacts=1, name=None):
         "width_um": width / 1000,
         "area_um2": round(width * nm(template["site"]["height"]) / 1e6, 4),
         "source_contacts": sources,
-        "transistors": 14,
+        "transistors": TRANSISTORS,
     }
     canvas.figures = figures
     return canvas

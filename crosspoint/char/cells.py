@@ -20,6 +20,12 @@ FIRST_PULSE = 0.1e-9
 WIDTH = 0.02e-9
 WIDTH_PER_SLEW = 0.2
 
+# A constraint table has no load index, so a value passes only where it
+# passes with each load of the tables on every output. The push-out of a
+# late write is greatest at the middle loads, so they are tried first and a
+# failing value mostly costs one run.
+CONSTRAINT_LOADS = (0.039, 0.01, 0.108, 0.001, 0.3)
+
 
 # ----------------------------------------------------------------------------
 # Logic
@@ -185,9 +191,11 @@ def _shorter_than_ramps(kind, value, constrained):
 class ConstraintTrials:
     """Trials of one constraint kind and D edge, with the early-data references they need.
 
-    trial is the cell's trial, constraint_trial for the latch and flop_trial
-    for the flip-flop. variants are the trial kinds that must all pass for a
-    value of this kind, in the order tried (default: the kind alone).
+    loads are the capacitances on every output, in the order tried, at each
+    of which a value must pass. trial is the cell's trial, constraint_trial
+    for the latch and flop_trial for the flip-flop. variants are the trial
+    kinds that must all pass for a value of this kind, in the order tried
+    (default: the kind alone).
 
     The references live on the runner, so every table of the cell shares
     them. written, {trial kind: level written for a D edge to level}, names
@@ -195,23 +203,26 @@ class ConstraintTrials:
     settled; at the same slews they share it whatever their kind.
     """
 
-    def __init__(self, runner, kind, level, load, trial=None, variants=None, written=None):
-        self.runner, self.kind, self.level, self.load = runner, kind, level, load
+    def __init__(self, runner, kind, level, loads, trial=None, variants=None, written=None):
+        self.runner, self.kind, self.level = runner, kind, level
+        self.loads = tuple(loads)
+        if not self.loads or any(not load > 0 for load in self.loads):
+            raise CrosspointError(f"{kind}: constraint loads {loads!r} are not positive capacitances")
         self.trial = trial or constraint_trial
         self.variants = tuple(variants or (kind,))
         self.written = written or {}
         self.early = runner.references
         self.count = 0
 
-    def reference(self, variant, constrained, related):
+    def reference(self, variant, constrained, related, load):
         if variant in self.written:
-            key = ("writes", self.written[variant](self.level), constrained, related, self.load)
+            key = ("writes", self.written[variant](self.level), constrained, related, load)
         else:
-            key = (variant, self.level, constrained, related, self.load)
+            key = (variant, self.level, constrained, related, load)
         if key not in self.early:
-            far = 2 * ramp(constrained + related) + window(QUICK * NS, self.load)
+            far = 2 * ramp(constrained + related) + window(QUICK * NS, load)
             with self.runner.bench.measuring("early-data references"):
-                outcome, held = self.trial(self.runner, variant, self.level, constrained, related, far, self.load)
+                outcome, held = self.trial(self.runner, variant, self.level, constrained, related, far, load)
             self.count += 1
             if outcome.after != held:
                 raise CrosspointError(f"{arcs.where(self.runner.bench.cell, variant, self.runner.corner.name)}: "
@@ -222,16 +233,17 @@ class ConstraintTrials:
     def passes(self, constrained, related, value):
         if _shorter_than_ramps(self.kind, value, constrained):
             return False
-        return all(self._passes(variant, constrained, related, value) for variant in self.variants)
+        return all(self._passes(variant, constrained, related, value, load)
+                   for load in self.loads for variant in self.variants)
 
-    def _passes(self, variant, constrained, related, value):
-        outcome, held = self.trial(self.runner, variant, self.level, constrained, related, value, self.load)
+    def _passes(self, variant, constrained, related, value, load):
+        outcome, held = self.trial(self.runner, variant, self.level, constrained, related, value, load)
         self.count += 1
         captured = outcome.after == held
         if variant == "hold":
             departure = max(outcome.waves.departure(pin, held[pin], outcome.begin, outcome.end) for pin in held)
             return hold_passes(captured, departure)
-        return pushout_passes(captured, outcome.delay, self.reference(variant, constrained, related))
+        return pushout_passes(captured, outcome.delay, self.reference(variant, constrained, related, load))
 
 
 def constraint_table(runner, kind, level, first, trial=None, variants=None, profiled="setup and hold", written=None):
@@ -240,7 +252,8 @@ def constraint_table(runner, kind, level, first, trial=None, variants=None, prof
     The search starts at the entry to the left, or the one above in the first
     column, or, with both, at the plane through the three neighbours.
     """
-    trials = ConstraintTrials(runner, kind, level, LOADS[0] * PF, trial, variants, written)
+    trials = ConstraintTrials(runner, kind, level, [load * PF for load in CONSTRAINT_LOADS], trial, variants,
+                              written)
     columns = CONSTRAINTS if not kind.startswith("pulse") else (None,)
     table = [[None] * len(columns) for _ in CONSTRAINTS]
     for row, constrained in enumerate(CONSTRAINTS):
@@ -327,11 +340,13 @@ def latch(bench, corner):
     found["pins"]["D"] = capacitances(runner, "D", latch_capacitance_plans("D"))
     found["pins"]["WE"] = capacitances(runner, "WE", latch_capacitance_plans("WE"))
 
-    # leakage in each state, by operating point from the stored level
+    # leakage in each state, by operating point from the stored level; the
+    # storage loop is M and MB, which the outputs do not feed
     for when in ("!D&!WE&!Q", "D&!WE&!Q", "D&WE&Q", "D&!WE&Q", "!D&!WE&Q", "!D&WE&!Q"):
         levels = {term.lstrip("!"): int(not term.startswith("!")) for term in when.split("&")}
         stored = levels.pop("Q")
-        found["leakage"].append(leakage_state(bench, corner, levels, {"Q": stored, "QN": 1 - stored}, when))
+        found["leakage"].append(leakage_state(bench, corner, levels, {"Q": stored, "QN": 1 - stored}, when,
+                                              inside={"m": 1 - stored, "mb": stored}))
     found["counts"]["transients"] = bench.transients
     return found
 
@@ -480,13 +495,14 @@ def flop(bench, corner):
     found["pins"]["D"] = capacitances(runner, "D", flop_capacitance_plans("D"))
     found["pins"]["CLK"] = capacitances(runner, "CLK", flop_capacitance_plans("CLK"))
 
-    # leakage in each state, by operating point from the stored level; while
-    # CLK is high the bit sits in the master's loop, which Q does not feed
+    # leakage in each state, by operating point from the stored level, set
+    # in both loops, which the outputs do not feed
     for data, clock, stored in itertools.product((0, 1), repeat=3):
         when = condition({"D": data, "CLK": clock, "Q": stored})
         found["leakage"].append(leakage_state(bench, corner, {"D": data, "CLK": clock},
                                               {"Q": stored, "QN": 1 - stored}, when,
-                                              inside={"ma": stored, "mb": 1 - stored}))
+                                              inside={"ma": stored, "mb": 1 - stored,
+                                                      "sa": 1 - stored, "sb": stored}))
     found["counts"]["transients"] = bench.transients
     return found
 

@@ -32,7 +32,7 @@ set stripe_clearance 1.7
 #   group              row  site  orientations  phases (um)
 set pair_groups {
     latch_same_0        16    38  {R0 R0}       0.00
-    latch_same_1        16    67  {R0 R0}       0.06
+    latch_same_1         0    39  {R0 R0}       0.06
     latch_same_2        16   117  {R0 R0}       0.12
     latch_same_3        16   146  {R0 R0}       0.18
     latch_same_4        16   196  {R0 R0}       0.24
@@ -61,7 +61,7 @@ set pair_groups {
     latch_away_3        20   223  {MY R0}       0.18
     latch_away_4        26   231  {MY R0}       0.24
     latch_away_5        28    71  {MY R0}       0.30
-    latch_away_6        28   142  {MY R0}       0.36
+    latch_away_6        30   198  {MY R0}       0.36
 
     latch_mux4_0        22   196  {R0 R0 R0}    {0.00 0.24}
     latch_mux4_3        24   192  {R0 R0 R0}    {0.18 0.00}
@@ -110,49 +110,49 @@ set pair_groups {
     mux_dlhq_4          26    36  {R0 R0 R0}    {0.24 0.24}
     mux_dlhq_6          26   115  {R0 R0 R0}    {0.36 0.36}
 
-    mux_and2_3          26   194  {R0 R0 R0}    {0.18 0.18}
+    mux_and2_3          34   229  {R0 R0 R0}    {0.18 0.18}
     mux_and2_6          28    36  {R0 R0 R0}    {0.36 0.36}
 
-    dff_same_0           0   228  {R0 R0}       0.00
-    dff_same_1          30    54  {R0 R0}       0.06
-    dff_same_2          28   223  {R0 R0}       0.12
-    dff_same_3           0    35  {R0 R0}       0.18
-    dff_same_4           0   113  {R0 R0}       0.24
-    dff_same_5          30   128  {R0 R0}       0.30
-    dff_same_6           0   192  {R0 R0}       0.36
+    dff_same_0           0   192  {R0 R0}       0.00
+    dff_same_1          30    53  {R0 R0}       0.06
+    dff_same_2          28   222  {R0 R0}       0.12
+    dff_same_3          16    62  {R0 R0}       0.18
+    dff_same_4           0    63  {R0 R0}       0.24
+    dff_same_5          30   127  {R0 R0}       0.30
+    dff_same_6           0   114  {R0 R0}       0.36
 
-    dff_flipped_0       31    53  {MX MX}       0.00
-    dff_flipped_1       31   208  {MX MX}       0.06
-    dff_flipped_2       33   132  {MX MX}       0.12
-    dff_flipped_3       35    49  {MX MX}       0.18
-    dff_flipped_4       35   211  {MX MX}       0.24
-    dff_flipped_5       37   128  {MX MX}       0.30
-    dff_flipped_6       39   213  {MX MX}       0.36
+    dff_flipped_0       31    52  {MX MX}       0.00
+    dff_flipped_1       31   207  {MX MX}       0.06
+    dff_flipped_2       33   131  {MX MX}       0.12
+    dff_flipped_3       35    48  {MX MX}       0.18
+    dff_flipped_4       35   210  {MX MX}       0.24
+    dff_flipped_5       37   127  {MX MX}       0.30
+    dff_flipped_6       39   212  {MX MX}       0.36
 
-    dff_facing_0        30   228  {R0 MY}       0.00
-    dff_facing_1        32    54  {R0 MY}       0.06
-    dff_facing_2        32   132  {R0 MY}       0.12
-    dff_facing_3        32   210  {R0 MY}       0.18
-    dff_facing_4        34    50  {R0 MY}       0.24
-    dff_facing_5        34   128  {R0 MY}       0.30
-    dff_facing_6        30   192  {R0 MY}       0.36
+    dff_facing_0        26   192  {R0 MY}       0.00
+    dff_facing_1        32    53  {R0 MY}       0.06
+    dff_facing_2        32   131  {R0 MY}       0.12
+    dff_facing_3        32   209  {R0 MY}       0.18
+    dff_facing_4        34    49  {R0 MY}       0.24
+    dff_facing_5        34   127  {R0 MY}       0.30
+    dff_facing_6        28   142  {R0 MY}       0.36
 
-    dff_away_0          34   228  {MY R0}       0.00
-    dff_away_1          36    54  {MY R0}       0.06
-    dff_away_2          36   132  {MY R0}       0.12
-    dff_away_3          36   210  {MY R0}       0.18
-    dff_away_4          38   211  {MY R0}       0.24
-    dff_away_5          40   212  {MY R0}       0.30
-    dff_away_6          34   192  {MY R0}       0.36
+    dff_away_0          34   192  {MY R0}       0.00
+    dff_away_1          36    53  {MY R0}       0.06
+    dff_away_2          36   131  {MY R0}       0.12
+    dff_away_3          36   209  {MY R0}       0.18
+    dff_away_4          38   210  {MY R0}       0.24
+    dff_away_5          40   211  {MY R0}       0.30
+    dff_away_6          30   226  {MY R0}       0.36
 
-    dff_mux4_0          38    35  {R0 R0 R0}    {0.00 0.18}
-    dff_mux4_4          40    39  {R0 R0 R0}    {0.24 0.00}
+    dff_mux4_0          38    35  {R0 R0 R0}    {0.00 0.24}
+    dff_mux4_4          40    39  {R0 R0 R0}    {0.24 0.06}
 
-    dff_dlhq_1          38   117  {R0 R0 R0}    {0.06 0.24}
-    dff_dlhq_5          40   121  {R0 R0 R0}    {0.30 0.06}
+    dff_dlhq_1          38   117  {R0 R0 R0}    {0.06 0.30}
+    dff_dlhq_5          40   121  {R0 R0 R0}    {0.30 0.12}
 
-    dff_and2_2           0   151  {R0 R0 R0}    {0.12 0.30}
-    dff_and2_6           0    71  {R0 R0 R0}    {0.36 0.12}
+    dff_and2_2           0   151  {R0 R0 R0}    {0.12 0.36}
+    dff_and2_6           0   232  {R0 R0 R0}    {0.36 0.18}
 
     tbuf_same_0          4   242  {R0 R0}       0.00
     tbuf_same_1         44   117  {R0 R0}       0.06

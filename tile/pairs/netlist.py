@@ -66,11 +66,13 @@ def self_pair(cell):
             ("left",  "TBUFC_X2", {"A": "shared_a0", "EN": "shared_en_left", "Z": "@left_z"}),
             ("right", "TBUFC_X2", {"A": "@left_z", "EN": "shared_en_right", "Z": "@right_z"}),
         ]
+    # Q and QN of CFGDFF_X1 lie within 1 um of its right edge, beside D of the
+    # right flop, so that D comes from a port of its own.
     if cell == "dff":
         return [
             ("left",  "CFGDFF_X1", {"D": "shared_d", "CLK": "shared_clk",
                                     "Q": "@left_q", "QN": "@left_qn"}),
-            ("right", "CFGDFF_X1", {"D": "@left_q", "CLK": "shared_clk",
+            ("right", "CFGDFF_X1", {"D": "shared_d_right", "CLK": "shared_clk",
                                     "Q": "@right_q", "QN": "@right_qn"}),
         ]
     return [
@@ -105,7 +107,8 @@ KIT_GROUPS = {
     ],
     # D of CFGDFF_X1 lies at its left edge beside the kit cell's output, so
     # the flop takes D from the shared port and the left kit output goes to
-    # a port of its own.
+    # a port of its own. Q and QN lie within 1 um of its right edge, so they
+    # drive GATE of the kit latch and no pin of the kit AND gate.
     ("dff", "mux4"): [
         ("left",   "sg13g2_mux4_1", {**MUX_LEFT, "X": "@left_x"}),
         ("middle", "CFGDFF_X1",     {"D": "shared_d", "CLK": "shared_clk",
@@ -117,13 +120,13 @@ KIT_GROUPS = {
         ("left",   "sg13g2_dlhq_1", {"D": "shared_d", "GATE": "shared_we_left", "Q": "@left_q"}),
         ("middle", "CFGDFF_X1",     {"D": "shared_d", "CLK": "shared_clk",
                                      "Q": "@middle_q", "QN": "@middle_qn"}),
-        ("right",  "sg13g2_dlhq_1", {"D": "@middle_q", "GATE": "shared_we_left", "Q": "@right_q"}),
+        ("right",  "sg13g2_dlhq_1", {"D": "shared_d", "GATE": "@middle_q", "Q": "@right_q"}),
     ],
     ("dff", "and2"): [
         ("left",   "sg13g2_and2_1", {"A": "shared_a0", "B": "shared_a1", "X": "@left_x"}),
         ("middle", "CFGDFF_X1",     {"D": "shared_d", "CLK": "shared_clk",
                                      "Q": "@middle_q", "QN": "@middle_qn"}),
-        ("right",  "sg13g2_and2_1", {"A": "@middle_q", "B": "shared_b2", "X": "@right_x"}),
+        ("right",  "sg13g2_and2_1", {"A": "shared_b1", "B": "shared_b2", "X": "@right_x"}),
     ],
     ("mux", "mux4"): [
         ("left",   "sg13g2_mux4_1", {**MUX_LEFT, "X": "@left_x"}),

@@ -14,6 +14,7 @@ module pairs (
     shared_b3,
     shared_clk,
     shared_d,
+    shared_d_right,
     shared_en_left,
     shared_en_right,
     shared_s0,
@@ -152,87 +153,115 @@ module pairs (
     mux_dlhq_6_right_q,
     mux_and2_3_right_x,
     mux_and2_6_right_x,
+    dff_same_0_left_q,
     dff_same_0_left_qn,
     dff_same_0_right_q,
     dff_same_0_right_qn,
+    dff_same_1_left_q,
     dff_same_1_left_qn,
     dff_same_1_right_q,
     dff_same_1_right_qn,
+    dff_same_2_left_q,
     dff_same_2_left_qn,
     dff_same_2_right_q,
     dff_same_2_right_qn,
+    dff_same_3_left_q,
     dff_same_3_left_qn,
     dff_same_3_right_q,
     dff_same_3_right_qn,
+    dff_same_4_left_q,
     dff_same_4_left_qn,
     dff_same_4_right_q,
     dff_same_4_right_qn,
+    dff_same_5_left_q,
     dff_same_5_left_qn,
     dff_same_5_right_q,
     dff_same_5_right_qn,
+    dff_same_6_left_q,
     dff_same_6_left_qn,
     dff_same_6_right_q,
     dff_same_6_right_qn,
+    dff_flipped_0_left_q,
     dff_flipped_0_left_qn,
     dff_flipped_0_right_q,
     dff_flipped_0_right_qn,
+    dff_flipped_1_left_q,
     dff_flipped_1_left_qn,
     dff_flipped_1_right_q,
     dff_flipped_1_right_qn,
+    dff_flipped_2_left_q,
     dff_flipped_2_left_qn,
     dff_flipped_2_right_q,
     dff_flipped_2_right_qn,
+    dff_flipped_3_left_q,
     dff_flipped_3_left_qn,
     dff_flipped_3_right_q,
     dff_flipped_3_right_qn,
+    dff_flipped_4_left_q,
     dff_flipped_4_left_qn,
     dff_flipped_4_right_q,
     dff_flipped_4_right_qn,
+    dff_flipped_5_left_q,
     dff_flipped_5_left_qn,
     dff_flipped_5_right_q,
     dff_flipped_5_right_qn,
+    dff_flipped_6_left_q,
     dff_flipped_6_left_qn,
     dff_flipped_6_right_q,
     dff_flipped_6_right_qn,
+    dff_facing_0_left_q,
     dff_facing_0_left_qn,
     dff_facing_0_right_q,
     dff_facing_0_right_qn,
+    dff_facing_1_left_q,
     dff_facing_1_left_qn,
     dff_facing_1_right_q,
     dff_facing_1_right_qn,
+    dff_facing_2_left_q,
     dff_facing_2_left_qn,
     dff_facing_2_right_q,
     dff_facing_2_right_qn,
+    dff_facing_3_left_q,
     dff_facing_3_left_qn,
     dff_facing_3_right_q,
     dff_facing_3_right_qn,
+    dff_facing_4_left_q,
     dff_facing_4_left_qn,
     dff_facing_4_right_q,
     dff_facing_4_right_qn,
+    dff_facing_5_left_q,
     dff_facing_5_left_qn,
     dff_facing_5_right_q,
     dff_facing_5_right_qn,
+    dff_facing_6_left_q,
     dff_facing_6_left_qn,
     dff_facing_6_right_q,
     dff_facing_6_right_qn,
+    dff_away_0_left_q,
     dff_away_0_left_qn,
     dff_away_0_right_q,
     dff_away_0_right_qn,
+    dff_away_1_left_q,
     dff_away_1_left_qn,
     dff_away_1_right_q,
     dff_away_1_right_qn,
+    dff_away_2_left_q,
     dff_away_2_left_qn,
     dff_away_2_right_q,
     dff_away_2_right_qn,
+    dff_away_3_left_q,
     dff_away_3_left_qn,
     dff_away_3_right_q,
     dff_away_3_right_qn,
+    dff_away_4_left_q,
     dff_away_4_left_qn,
     dff_away_4_right_q,
     dff_away_4_right_qn,
+    dff_away_5_left_q,
     dff_away_5_left_qn,
     dff_away_5_right_q,
     dff_away_5_right_qn,
+    dff_away_6_left_q,
     dff_away_6_left_qn,
     dff_away_6_right_q,
     dff_away_6_right_qn,
@@ -247,9 +276,11 @@ module pairs (
     dff_dlhq_5_middle_qn,
     dff_dlhq_5_right_q,
     dff_and2_2_left_x,
+    dff_and2_2_middle_q,
     dff_and2_2_middle_qn,
     dff_and2_2_right_x,
     dff_and2_6_left_x,
+    dff_and2_6_middle_q,
     dff_and2_6_middle_qn,
     dff_and2_6_right_x,
     tbuf_same_0_right_z,
@@ -303,6 +334,7 @@ module pairs (
     input  shared_b3;
     input  shared_clk;
     input  shared_d;
+    input  shared_d_right;
     input  shared_en_left;
     input  shared_en_right;
     input  shared_s0;
@@ -442,87 +474,115 @@ module pairs (
     output mux_dlhq_6_right_q;
     output mux_and2_3_right_x;
     output mux_and2_6_right_x;
+    output dff_same_0_left_q;
     output dff_same_0_left_qn;
     output dff_same_0_right_q;
     output dff_same_0_right_qn;
+    output dff_same_1_left_q;
     output dff_same_1_left_qn;
     output dff_same_1_right_q;
     output dff_same_1_right_qn;
+    output dff_same_2_left_q;
     output dff_same_2_left_qn;
     output dff_same_2_right_q;
     output dff_same_2_right_qn;
+    output dff_same_3_left_q;
     output dff_same_3_left_qn;
     output dff_same_3_right_q;
     output dff_same_3_right_qn;
+    output dff_same_4_left_q;
     output dff_same_4_left_qn;
     output dff_same_4_right_q;
     output dff_same_4_right_qn;
+    output dff_same_5_left_q;
     output dff_same_5_left_qn;
     output dff_same_5_right_q;
     output dff_same_5_right_qn;
+    output dff_same_6_left_q;
     output dff_same_6_left_qn;
     output dff_same_6_right_q;
     output dff_same_6_right_qn;
+    output dff_flipped_0_left_q;
     output dff_flipped_0_left_qn;
     output dff_flipped_0_right_q;
     output dff_flipped_0_right_qn;
+    output dff_flipped_1_left_q;
     output dff_flipped_1_left_qn;
     output dff_flipped_1_right_q;
     output dff_flipped_1_right_qn;
+    output dff_flipped_2_left_q;
     output dff_flipped_2_left_qn;
     output dff_flipped_2_right_q;
     output dff_flipped_2_right_qn;
+    output dff_flipped_3_left_q;
     output dff_flipped_3_left_qn;
     output dff_flipped_3_right_q;
     output dff_flipped_3_right_qn;
+    output dff_flipped_4_left_q;
     output dff_flipped_4_left_qn;
     output dff_flipped_4_right_q;
     output dff_flipped_4_right_qn;
+    output dff_flipped_5_left_q;
     output dff_flipped_5_left_qn;
     output dff_flipped_5_right_q;
     output dff_flipped_5_right_qn;
+    output dff_flipped_6_left_q;
     output dff_flipped_6_left_qn;
     output dff_flipped_6_right_q;
     output dff_flipped_6_right_qn;
+    output dff_facing_0_left_q;
     output dff_facing_0_left_qn;
     output dff_facing_0_right_q;
     output dff_facing_0_right_qn;
+    output dff_facing_1_left_q;
     output dff_facing_1_left_qn;
     output dff_facing_1_right_q;
     output dff_facing_1_right_qn;
+    output dff_facing_2_left_q;
     output dff_facing_2_left_qn;
     output dff_facing_2_right_q;
     output dff_facing_2_right_qn;
+    output dff_facing_3_left_q;
     output dff_facing_3_left_qn;
     output dff_facing_3_right_q;
     output dff_facing_3_right_qn;
+    output dff_facing_4_left_q;
     output dff_facing_4_left_qn;
     output dff_facing_4_right_q;
     output dff_facing_4_right_qn;
+    output dff_facing_5_left_q;
     output dff_facing_5_left_qn;
     output dff_facing_5_right_q;
     output dff_facing_5_right_qn;
+    output dff_facing_6_left_q;
     output dff_facing_6_left_qn;
     output dff_facing_6_right_q;
     output dff_facing_6_right_qn;
+    output dff_away_0_left_q;
     output dff_away_0_left_qn;
     output dff_away_0_right_q;
     output dff_away_0_right_qn;
+    output dff_away_1_left_q;
     output dff_away_1_left_qn;
     output dff_away_1_right_q;
     output dff_away_1_right_qn;
+    output dff_away_2_left_q;
     output dff_away_2_left_qn;
     output dff_away_2_right_q;
     output dff_away_2_right_qn;
+    output dff_away_3_left_q;
     output dff_away_3_left_qn;
     output dff_away_3_right_q;
     output dff_away_3_right_qn;
+    output dff_away_4_left_q;
     output dff_away_4_left_qn;
     output dff_away_4_right_q;
     output dff_away_4_right_qn;
+    output dff_away_5_left_q;
     output dff_away_5_left_qn;
     output dff_away_5_right_q;
     output dff_away_5_right_qn;
+    output dff_away_6_left_q;
     output dff_away_6_left_qn;
     output dff_away_6_right_q;
     output dff_away_6_right_qn;
@@ -537,9 +597,11 @@ module pairs (
     output dff_dlhq_5_middle_qn;
     output dff_dlhq_5_right_q;
     output dff_and2_2_left_x;
+    output dff_and2_2_middle_q;
     output dff_and2_2_middle_qn;
     output dff_and2_2_right_x;
     output dff_and2_6_left_x;
+    output dff_and2_6_middle_q;
     output dff_and2_6_middle_qn;
     output dff_and2_6_right_x;
     output tbuf_same_0_right_z;
@@ -661,42 +723,12 @@ module pairs (
     wire   mux_and2_3_middle_x;
     wire   mux_and2_6_left_x;
     wire   mux_and2_6_middle_x;
-    wire   dff_same_0_left_q;
-    wire   dff_same_1_left_q;
-    wire   dff_same_2_left_q;
-    wire   dff_same_3_left_q;
-    wire   dff_same_4_left_q;
-    wire   dff_same_5_left_q;
-    wire   dff_same_6_left_q;
-    wire   dff_flipped_0_left_q;
-    wire   dff_flipped_1_left_q;
-    wire   dff_flipped_2_left_q;
-    wire   dff_flipped_3_left_q;
-    wire   dff_flipped_4_left_q;
-    wire   dff_flipped_5_left_q;
-    wire   dff_flipped_6_left_q;
-    wire   dff_facing_0_left_q;
-    wire   dff_facing_1_left_q;
-    wire   dff_facing_2_left_q;
-    wire   dff_facing_3_left_q;
-    wire   dff_facing_4_left_q;
-    wire   dff_facing_5_left_q;
-    wire   dff_facing_6_left_q;
-    wire   dff_away_0_left_q;
-    wire   dff_away_1_left_q;
-    wire   dff_away_2_left_q;
-    wire   dff_away_3_left_q;
-    wire   dff_away_4_left_q;
-    wire   dff_away_5_left_q;
-    wire   dff_away_6_left_q;
     wire   dff_mux4_0_middle_q;
     wire   dff_mux4_0_middle_qn;
     wire   dff_mux4_4_middle_q;
     wire   dff_mux4_4_middle_qn;
     wire   dff_dlhq_1_middle_q;
     wire   dff_dlhq_5_middle_q;
-    wire   dff_and2_2_middle_q;
-    wire   dff_and2_6_middle_q;
     wire   tbuf_same_0_left_z;
     wire   tbuf_same_1_left_z;
     wire   tbuf_same_2_left_z;
@@ -754,7 +786,7 @@ module pairs (
         .QN (latch_same_0_right_qn)
     );
 
-    // latch_same_1: both R0, row 16 site 67
+    // latch_same_1: both R0, row 0 site 39
     CFGLATCH_X1 latch_same_1_left (
         .D  (shared_d),
         .WE (shared_we_left),
@@ -1118,7 +1150,7 @@ module pairs (
         .QN (latch_away_5_right_qn)
     );
 
-    // latch_away_6: MY and R0, back to back, row 28 site 142
+    // latch_away_6: MY and R0, back to back, row 30 site 198
     CFGLATCH_X1 latch_away_6_left (
         .D  (shared_d),
         .WE (shared_we_left),
@@ -1260,7 +1292,7 @@ module pairs (
     // CFGDFF_X1 groups
     // ------------------------------------------------------------------------
 
-    // dff_same_0: both R0, row 0 site 228
+    // dff_same_0: both R0, row 0 site 192
     CFGDFF_X1 dff_same_0_left (
         .D   (shared_d),
         .CLK (shared_clk),
@@ -1268,13 +1300,13 @@ module pairs (
         .QN  (dff_same_0_left_qn)
     );
     CFGDFF_X1 dff_same_0_right (
-        .D   (dff_same_0_left_q),
+        .D   (shared_d_right),
         .CLK (shared_clk),
         .Q   (dff_same_0_right_q),
         .QN  (dff_same_0_right_qn)
     );
 
-    // dff_same_1: both R0, row 30 site 54
+    // dff_same_1: both R0, row 30 site 53
     CFGDFF_X1 dff_same_1_left (
         .D   (shared_d),
         .CLK (shared_clk),
@@ -1282,13 +1314,13 @@ module pairs (
         .QN  (dff_same_1_left_qn)
     );
     CFGDFF_X1 dff_same_1_right (
-        .D   (dff_same_1_left_q),
+        .D   (shared_d_right),
         .CLK (shared_clk),
         .Q   (dff_same_1_right_q),
         .QN  (dff_same_1_right_qn)
     );
 
-    // dff_same_2: both R0, row 28 site 223
+    // dff_same_2: both R0, row 28 site 222
     CFGDFF_X1 dff_same_2_left (
         .D   (shared_d),
         .CLK (shared_clk),
@@ -1296,13 +1328,13 @@ module pairs (
         .QN  (dff_same_2_left_qn)
     );
     CFGDFF_X1 dff_same_2_right (
-        .D   (dff_same_2_left_q),
+        .D   (shared_d_right),
         .CLK (shared_clk),
         .Q   (dff_same_2_right_q),
         .QN  (dff_same_2_right_qn)
     );
 
-    // dff_same_3: both R0, row 0 site 35
+    // dff_same_3: both R0, row 16 site 62
     CFGDFF_X1 dff_same_3_left (
         .D   (shared_d),
         .CLK (shared_clk),
@@ -1310,13 +1342,13 @@ module pairs (
         .QN  (dff_same_3_left_qn)
     );
     CFGDFF_X1 dff_same_3_right (
-        .D   (dff_same_3_left_q),
+        .D   (shared_d_right),
         .CLK (shared_clk),
         .Q   (dff_same_3_right_q),
         .QN  (dff_same_3_right_qn)
     );
 
-    // dff_same_4: both R0, row 0 site 113
+    // dff_same_4: both R0, row 0 site 63
     CFGDFF_X1 dff_same_4_left (
         .D   (shared_d),
         .CLK (shared_clk),
@@ -1324,13 +1356,13 @@ module pairs (
         .QN  (dff_same_4_left_qn)
     );
     CFGDFF_X1 dff_same_4_right (
-        .D   (dff_same_4_left_q),
+        .D   (shared_d_right),
         .CLK (shared_clk),
         .Q   (dff_same_4_right_q),
         .QN  (dff_same_4_right_qn)
     );
 
-    // dff_same_5: both R0, row 30 site 128
+    // dff_same_5: both R0, row 30 site 127
     CFGDFF_X1 dff_same_5_left (
         .D   (shared_d),
         .CLK (shared_clk),
@@ -1338,13 +1370,13 @@ module pairs (
         .QN  (dff_same_5_left_qn)
     );
     CFGDFF_X1 dff_same_5_right (
-        .D   (dff_same_5_left_q),
+        .D   (shared_d_right),
         .CLK (shared_clk),
         .Q   (dff_same_5_right_q),
         .QN  (dff_same_5_right_qn)
     );
 
-    // dff_same_6: both R0, row 0 site 192
+    // dff_same_6: both R0, row 0 site 114
     CFGDFF_X1 dff_same_6_left (
         .D   (shared_d),
         .CLK (shared_clk),
@@ -1352,13 +1384,13 @@ module pairs (
         .QN  (dff_same_6_left_qn)
     );
     CFGDFF_X1 dff_same_6_right (
-        .D   (dff_same_6_left_q),
+        .D   (shared_d_right),
         .CLK (shared_clk),
         .Q   (dff_same_6_right_q),
         .QN  (dff_same_6_right_qn)
     );
 
-    // dff_flipped_0: both MX, in a flipped row, row 31 site 53
+    // dff_flipped_0: both MX, in a flipped row, row 31 site 52
     CFGDFF_X1 dff_flipped_0_left (
         .D   (shared_d),
         .CLK (shared_clk),
@@ -1366,13 +1398,13 @@ module pairs (
         .QN  (dff_flipped_0_left_qn)
     );
     CFGDFF_X1 dff_flipped_0_right (
-        .D   (dff_flipped_0_left_q),
+        .D   (shared_d_right),
         .CLK (shared_clk),
         .Q   (dff_flipped_0_right_q),
         .QN  (dff_flipped_0_right_qn)
     );
 
-    // dff_flipped_1: both MX, in a flipped row, row 31 site 208
+    // dff_flipped_1: both MX, in a flipped row, row 31 site 207
     CFGDFF_X1 dff_flipped_1_left (
         .D   (shared_d),
         .CLK (shared_clk),
@@ -1380,13 +1412,13 @@ module pairs (
         .QN  (dff_flipped_1_left_qn)
     );
     CFGDFF_X1 dff_flipped_1_right (
-        .D   (dff_flipped_1_left_q),
+        .D   (shared_d_right),
         .CLK (shared_clk),
         .Q   (dff_flipped_1_right_q),
         .QN  (dff_flipped_1_right_qn)
     );
 
-    // dff_flipped_2: both MX, in a flipped row, row 33 site 132
+    // dff_flipped_2: both MX, in a flipped row, row 33 site 131
     CFGDFF_X1 dff_flipped_2_left (
         .D   (shared_d),
         .CLK (shared_clk),
@@ -1394,13 +1426,13 @@ module pairs (
         .QN  (dff_flipped_2_left_qn)
     );
     CFGDFF_X1 dff_flipped_2_right (
-        .D   (dff_flipped_2_left_q),
+        .D   (shared_d_right),
         .CLK (shared_clk),
         .Q   (dff_flipped_2_right_q),
         .QN  (dff_flipped_2_right_qn)
     );
 
-    // dff_flipped_3: both MX, in a flipped row, row 35 site 49
+    // dff_flipped_3: both MX, in a flipped row, row 35 site 48
     CFGDFF_X1 dff_flipped_3_left (
         .D   (shared_d),
         .CLK (shared_clk),
@@ -1408,13 +1440,13 @@ module pairs (
         .QN  (dff_flipped_3_left_qn)
     );
     CFGDFF_X1 dff_flipped_3_right (
-        .D   (dff_flipped_3_left_q),
+        .D   (shared_d_right),
         .CLK (shared_clk),
         .Q   (dff_flipped_3_right_q),
         .QN  (dff_flipped_3_right_qn)
     );
 
-    // dff_flipped_4: both MX, in a flipped row, row 35 site 211
+    // dff_flipped_4: both MX, in a flipped row, row 35 site 210
     CFGDFF_X1 dff_flipped_4_left (
         .D   (shared_d),
         .CLK (shared_clk),
@@ -1422,13 +1454,13 @@ module pairs (
         .QN  (dff_flipped_4_left_qn)
     );
     CFGDFF_X1 dff_flipped_4_right (
-        .D   (dff_flipped_4_left_q),
+        .D   (shared_d_right),
         .CLK (shared_clk),
         .Q   (dff_flipped_4_right_q),
         .QN  (dff_flipped_4_right_qn)
     );
 
-    // dff_flipped_5: both MX, in a flipped row, row 37 site 128
+    // dff_flipped_5: both MX, in a flipped row, row 37 site 127
     CFGDFF_X1 dff_flipped_5_left (
         .D   (shared_d),
         .CLK (shared_clk),
@@ -1436,13 +1468,13 @@ module pairs (
         .QN  (dff_flipped_5_left_qn)
     );
     CFGDFF_X1 dff_flipped_5_right (
-        .D   (dff_flipped_5_left_q),
+        .D   (shared_d_right),
         .CLK (shared_clk),
         .Q   (dff_flipped_5_right_q),
         .QN  (dff_flipped_5_right_qn)
     );
 
-    // dff_flipped_6: both MX, in a flipped row, row 39 site 213
+    // dff_flipped_6: both MX, in a flipped row, row 39 site 212
     CFGDFF_X1 dff_flipped_6_left (
         .D   (shared_d),
         .CLK (shared_clk),
@@ -1450,13 +1482,13 @@ module pairs (
         .QN  (dff_flipped_6_left_qn)
     );
     CFGDFF_X1 dff_flipped_6_right (
-        .D   (dff_flipped_6_left_q),
+        .D   (shared_d_right),
         .CLK (shared_clk),
         .Q   (dff_flipped_6_right_q),
         .QN  (dff_flipped_6_right_qn)
     );
 
-    // dff_facing_0: R0 and MY, facing, row 30 site 228
+    // dff_facing_0: R0 and MY, facing, row 26 site 192
     CFGDFF_X1 dff_facing_0_left (
         .D   (shared_d),
         .CLK (shared_clk),
@@ -1464,13 +1496,13 @@ module pairs (
         .QN  (dff_facing_0_left_qn)
     );
     CFGDFF_X1 dff_facing_0_right (
-        .D   (dff_facing_0_left_q),
+        .D   (shared_d_right),
         .CLK (shared_clk),
         .Q   (dff_facing_0_right_q),
         .QN  (dff_facing_0_right_qn)
     );
 
-    // dff_facing_1: R0 and MY, facing, row 32 site 54
+    // dff_facing_1: R0 and MY, facing, row 32 site 53
     CFGDFF_X1 dff_facing_1_left (
         .D   (shared_d),
         .CLK (shared_clk),
@@ -1478,13 +1510,13 @@ module pairs (
         .QN  (dff_facing_1_left_qn)
     );
     CFGDFF_X1 dff_facing_1_right (
-        .D   (dff_facing_1_left_q),
+        .D   (shared_d_right),
         .CLK (shared_clk),
         .Q   (dff_facing_1_right_q),
         .QN  (dff_facing_1_right_qn)
     );
 
-    // dff_facing_2: R0 and MY, facing, row 32 site 132
+    // dff_facing_2: R0 and MY, facing, row 32 site 131
     CFGDFF_X1 dff_facing_2_left (
         .D   (shared_d),
         .CLK (shared_clk),
@@ -1492,13 +1524,13 @@ module pairs (
         .QN  (dff_facing_2_left_qn)
     );
     CFGDFF_X1 dff_facing_2_right (
-        .D   (dff_facing_2_left_q),
+        .D   (shared_d_right),
         .CLK (shared_clk),
         .Q   (dff_facing_2_right_q),
         .QN  (dff_facing_2_right_qn)
     );
 
-    // dff_facing_3: R0 and MY, facing, row 32 site 210
+    // dff_facing_3: R0 and MY, facing, row 32 site 209
     CFGDFF_X1 dff_facing_3_left (
         .D   (shared_d),
         .CLK (shared_clk),
@@ -1506,13 +1538,13 @@ module pairs (
         .QN  (dff_facing_3_left_qn)
     );
     CFGDFF_X1 dff_facing_3_right (
-        .D   (dff_facing_3_left_q),
+        .D   (shared_d_right),
         .CLK (shared_clk),
         .Q   (dff_facing_3_right_q),
         .QN  (dff_facing_3_right_qn)
     );
 
-    // dff_facing_4: R0 and MY, facing, row 34 site 50
+    // dff_facing_4: R0 and MY, facing, row 34 site 49
     CFGDFF_X1 dff_facing_4_left (
         .D   (shared_d),
         .CLK (shared_clk),
@@ -1520,13 +1552,13 @@ module pairs (
         .QN  (dff_facing_4_left_qn)
     );
     CFGDFF_X1 dff_facing_4_right (
-        .D   (dff_facing_4_left_q),
+        .D   (shared_d_right),
         .CLK (shared_clk),
         .Q   (dff_facing_4_right_q),
         .QN  (dff_facing_4_right_qn)
     );
 
-    // dff_facing_5: R0 and MY, facing, row 34 site 128
+    // dff_facing_5: R0 and MY, facing, row 34 site 127
     CFGDFF_X1 dff_facing_5_left (
         .D   (shared_d),
         .CLK (shared_clk),
@@ -1534,13 +1566,13 @@ module pairs (
         .QN  (dff_facing_5_left_qn)
     );
     CFGDFF_X1 dff_facing_5_right (
-        .D   (dff_facing_5_left_q),
+        .D   (shared_d_right),
         .CLK (shared_clk),
         .Q   (dff_facing_5_right_q),
         .QN  (dff_facing_5_right_qn)
     );
 
-    // dff_facing_6: R0 and MY, facing, row 30 site 192
+    // dff_facing_6: R0 and MY, facing, row 28 site 142
     CFGDFF_X1 dff_facing_6_left (
         .D   (shared_d),
         .CLK (shared_clk),
@@ -1548,13 +1580,13 @@ module pairs (
         .QN  (dff_facing_6_left_qn)
     );
     CFGDFF_X1 dff_facing_6_right (
-        .D   (dff_facing_6_left_q),
+        .D   (shared_d_right),
         .CLK (shared_clk),
         .Q   (dff_facing_6_right_q),
         .QN  (dff_facing_6_right_qn)
     );
 
-    // dff_away_0: MY and R0, back to back, row 34 site 228
+    // dff_away_0: MY and R0, back to back, row 34 site 192
     CFGDFF_X1 dff_away_0_left (
         .D   (shared_d),
         .CLK (shared_clk),
@@ -1562,13 +1594,13 @@ module pairs (
         .QN  (dff_away_0_left_qn)
     );
     CFGDFF_X1 dff_away_0_right (
-        .D   (dff_away_0_left_q),
+        .D   (shared_d_right),
         .CLK (shared_clk),
         .Q   (dff_away_0_right_q),
         .QN  (dff_away_0_right_qn)
     );
 
-    // dff_away_1: MY and R0, back to back, row 36 site 54
+    // dff_away_1: MY and R0, back to back, row 36 site 53
     CFGDFF_X1 dff_away_1_left (
         .D   (shared_d),
         .CLK (shared_clk),
@@ -1576,13 +1608,13 @@ module pairs (
         .QN  (dff_away_1_left_qn)
     );
     CFGDFF_X1 dff_away_1_right (
-        .D   (dff_away_1_left_q),
+        .D   (shared_d_right),
         .CLK (shared_clk),
         .Q   (dff_away_1_right_q),
         .QN  (dff_away_1_right_qn)
     );
 
-    // dff_away_2: MY and R0, back to back, row 36 site 132
+    // dff_away_2: MY and R0, back to back, row 36 site 131
     CFGDFF_X1 dff_away_2_left (
         .D   (shared_d),
         .CLK (shared_clk),
@@ -1590,13 +1622,13 @@ module pairs (
         .QN  (dff_away_2_left_qn)
     );
     CFGDFF_X1 dff_away_2_right (
-        .D   (dff_away_2_left_q),
+        .D   (shared_d_right),
         .CLK (shared_clk),
         .Q   (dff_away_2_right_q),
         .QN  (dff_away_2_right_qn)
     );
 
-    // dff_away_3: MY and R0, back to back, row 36 site 210
+    // dff_away_3: MY and R0, back to back, row 36 site 209
     CFGDFF_X1 dff_away_3_left (
         .D   (shared_d),
         .CLK (shared_clk),
@@ -1604,13 +1636,13 @@ module pairs (
         .QN  (dff_away_3_left_qn)
     );
     CFGDFF_X1 dff_away_3_right (
-        .D   (dff_away_3_left_q),
+        .D   (shared_d_right),
         .CLK (shared_clk),
         .Q   (dff_away_3_right_q),
         .QN  (dff_away_3_right_qn)
     );
 
-    // dff_away_4: MY and R0, back to back, row 38 site 211
+    // dff_away_4: MY and R0, back to back, row 38 site 210
     CFGDFF_X1 dff_away_4_left (
         .D   (shared_d),
         .CLK (shared_clk),
@@ -1618,13 +1650,13 @@ module pairs (
         .QN  (dff_away_4_left_qn)
     );
     CFGDFF_X1 dff_away_4_right (
-        .D   (dff_away_4_left_q),
+        .D   (shared_d_right),
         .CLK (shared_clk),
         .Q   (dff_away_4_right_q),
         .QN  (dff_away_4_right_qn)
     );
 
-    // dff_away_5: MY and R0, back to back, row 40 site 212
+    // dff_away_5: MY and R0, back to back, row 40 site 211
     CFGDFF_X1 dff_away_5_left (
         .D   (shared_d),
         .CLK (shared_clk),
@@ -1632,13 +1664,13 @@ module pairs (
         .QN  (dff_away_5_left_qn)
     );
     CFGDFF_X1 dff_away_5_right (
-        .D   (dff_away_5_left_q),
+        .D   (shared_d_right),
         .CLK (shared_clk),
         .Q   (dff_away_5_right_q),
         .QN  (dff_away_5_right_qn)
     );
 
-    // dff_away_6: MY and R0, back to back, row 34 site 192
+    // dff_away_6: MY and R0, back to back, row 30 site 226
     CFGDFF_X1 dff_away_6_left (
         .D   (shared_d),
         .CLK (shared_clk),
@@ -1646,7 +1678,7 @@ module pairs (
         .QN  (dff_away_6_left_qn)
     );
     CFGDFF_X1 dff_away_6_right (
-        .D   (dff_away_6_left_q),
+        .D   (shared_d_right),
         .CLK (shared_clk),
         .Q   (dff_away_6_right_q),
         .QN  (dff_away_6_right_qn)
@@ -1717,8 +1749,8 @@ module pairs (
         .QN  (dff_dlhq_1_middle_qn)
     );
     sg13g2_dlhq_1 dff_dlhq_1_right (
-        .D    (dff_dlhq_1_middle_q),
-        .GATE (shared_we_left),
+        .D    (shared_d),
+        .GATE (dff_dlhq_1_middle_q),
         .Q    (dff_dlhq_1_right_q)
     );
 
@@ -1735,8 +1767,8 @@ module pairs (
         .QN  (dff_dlhq_5_middle_qn)
     );
     sg13g2_dlhq_1 dff_dlhq_5_right (
-        .D    (dff_dlhq_5_middle_q),
-        .GATE (shared_we_left),
+        .D    (shared_d),
+        .GATE (dff_dlhq_5_middle_q),
         .Q    (dff_dlhq_5_right_q)
     );
 
@@ -1753,12 +1785,12 @@ module pairs (
         .QN  (dff_and2_2_middle_qn)
     );
     sg13g2_and2_1 dff_and2_2_right (
-        .A (dff_and2_2_middle_q),
+        .A (shared_b1),
         .B (shared_b2),
         .X (dff_and2_2_right_x)
     );
 
-    // dff_and2_6: between two sg13g2_and2_1, row 0 site 71
+    // dff_and2_6: between two sg13g2_and2_1, row 0 site 232
     sg13g2_and2_1 dff_and2_6_left (
         .A (shared_a0),
         .B (shared_a1),
@@ -1771,7 +1803,7 @@ module pairs (
         .QN  (dff_and2_6_middle_qn)
     );
     sg13g2_and2_1 dff_and2_6_right (
-        .A (dff_and2_6_middle_q),
+        .A (shared_b1),
         .B (shared_b2),
         .X (dff_and2_6_right_x)
     );
@@ -2440,7 +2472,7 @@ module pairs (
         .Q    (mux_dlhq_6_right_q)
     );
 
-    // mux_and2_3: between two sg13g2_and2_1, row 26 site 194
+    // mux_and2_3: between two sg13g2_and2_1, row 34 site 229
     sg13g2_and2_1 mux_and2_3_left (
         .A (shared_b1),
         .B (shared_b2),

@@ -29,7 +29,7 @@ Every row cell has VDD and VSS on Metal1 rails. Select and enable pins are confi
 
 ## 3. CFGLATCH_X1
 
-CFGLATCH_X1 holds one configuration bit. It is transparent while WE is high and holds its value while WE is low. The circuit is a clocked-CMOS input stage into the storage node, a clocked-CMOS keeper fed back from Q, and two output inverters, one for Q and one for QN, 14 transistors in all against the 18 of sg13g2_dlhq_1. The keeper is switched off while the latch is transparent, so a write never fights it, and the storage node is only ever driven by one stage at a time. The clock devices of both clocked stages sit at the rail side of their stacks. The two columns that take opposite clock phases then lie at the outer ends of the stack strip, and the storage node crosses the channel between the transistor rows on GatPoly, which lets every horizontal Metal1 route pass over it. The cell uses Metal1 only.
+CFGLATCH_X1 holds one configuration bit. It is transparent while WE is high and holds its value while WE is low. The circuit is a clocked-CMOS input stage into the storage node M, an inverter that makes MB from M, a clocked-CMOS keeper fed back from MB, and two output inverters, Q from M and QN from Q, 16 transistors in all against the 18 of sg13g2_dlhq_1. The keeper is switched off while the latch is transparent, so a write never fights it, and the storage node is only ever driven by one stage at a time. Because the keeper takes MB and not Q, a write is complete once M and MB have switched, whatever the load on Q. The clock devices of both clocked stages sit at the rail side of their stacks. The two columns that take opposite clock phases then lie at the outer ends of the stack strip, and the storage node crosses the channel between the transistor rows on GatPoly, which lets every horizontal Metal1 route pass over it. The stack strip ends with the MB inverter, and a GatPoly bridge carries M under the MB and Q straps to the Q inverter, which shares its source with the QN inverter in a second strip. The cell uses Metal1 only.
 
 The pins are listed below.
 
@@ -45,7 +45,7 @@ The device sizes at drive 1 are given below, all with L = 0.13 um.
 
 | Stage | PMOS W (um) | NMOS W (um) |
 |---|---|---|
-| WE inverter, input stage, keeper | 0.36 | 0.30 |
+| WE inverter, input stage, MB inverter, keeper | 0.36 | 0.30 |
 | Q and QN output inverters | 0.84 | 0.55 |
 
 Each rail-tied source carries `src_contacts` contacts where they fit (by default the cell's count in esd.yaml, one for every cell today, section 7), as the paper's contact-reduced source prescribes, and no N+ diffusion is tied to VDD. The generator is called as `cells.cfglatch(drive=1, src_contacts=1)`, and only drive 1 is drawn.
@@ -56,22 +56,22 @@ The figures below come from `signoff run signoff/crosspoint.toml` (checks lvs an
 |---|---|---|
 | size (um) | 5.28 by 3.78 (11 sites) | 8.16 by 3.78 (17 sites) |
 | area, CFGLATCH_X1.area_um2 (um2) | 19.958 | 30.845 |
-| transistors | 14 | 18 |
+| transistors | 16 | 18 |
 | contacts on each of the six rail-tied sources | 1 | not measured |
-| extracted wiring capacitance, CFGLATCH_X1.wiring_fF (fF) | 5.249 | not measured |
+| extracted wiring capacitance, CFGLATCH_X1.wiring_fF (fF) | 5.569 | not measured |
 
 The timing and leakage below are read from lib/crosspoint_typ_1p20V_25C.lib, written by `make char`, and from the kit's sg13g2_stdcell_typ_1p20V_25C.lib, at an input slew of 0.0966 ns and 10 fF on every output. The kit's tables have no 10 fF index, so its figures are interpolated linearly in load. Setup and hold are the entries at 0.0186 ns on both pins.
 
 | Figure (typ, 1.2 V, 25 C) | CFGLATCH_X1 | sg13g2_dlhq_1 |
 |---|---|---|
-| D to Q, rise and fall (ps) | 197.4, 252.5 | 236.9, 212.2 |
-| WE (GATE) to Q, rise and fall (ps) | 190.0, 298.3 | 211.0, 217.7 |
-| Q slew, rise and fall (ps) | 97.8, 100.0 | 51.7, 41.1 |
-| setup of D to WE falling, D rise and fall (ps) | 110.8, 113.0 | 102.7, 46.5 |
-| hold of D to WE falling, D rise and fall (ps) | -75.2, -72.6 | -95.4, -36.7 |
-| leakage, least to greatest of 6 states (pW) | 123.1 to 160.8 | 339.7 to 417.2 |
-| leakage, mean (pW) | 140.5 | 368.5 |
-| input capacitance of D and WE (GATE), greatest state (fF) | 1.736, 3.861 | 2.470, 2.814 |
+| D to Q, rise and fall (ps) | 200.0, 270.7 | 236.9, 212.2 |
+| WE (GATE) to Q, rise and fall (ps) | 200.5, 303.8 | 211.0, 217.7 |
+| Q slew, rise and fall (ps) | 93.5, 106.7 | 51.7, 41.1 |
+| setup of D to WE falling, D rise and fall (ps) | 120.4, 147.1 | 102.7, 46.5 |
+| hold of D to WE falling, D rise and fall (ps) | -71.2, -95.6 | -95.4, -36.7 |
+| leakage, least to greatest of 6 states (pW) | 149.3 to 171.4 | 339.7 to 417.2 |
+| leakage, mean (pW) | 159.0 | 368.5 |
+| input capacitance of D and WE (GATE), greatest state (fF) | 1.720, 3.746 | 2.470, 2.814 |
 
 The setup figures are larger because of the 10% push-out rule of section 14. QN is driven from Q, so with equal loads on both outputs the D to QN delay adds the QN inverter to D to Q. The input capacitance is the greatest of every state (section 14), in the kit's file the greatest end of its rise_capacitance_range and fall_capacitance_range. D's greatest is while WE is high and the input stage drives the storage node; WE's is when it opens to write 0 over a stored 1.
 
@@ -79,33 +79,33 @@ The write energy and the leakage per stored bit against sg13g2_dlhq_1 come from 
 
 | Figure | CFGLATCH_X1 | sg13g2_dlhq_1 | Ratio |
 |---|---|---|---|
-| energy per output transition, typ (fJ) | 38.06 | 60.92 | 0.625 |
-| energy per output transition, slow (fJ) | 30.91 | 49.34 | 0.626 |
-| cell supply, write of 1 and write of 0, typ (fJ) | 28.92, 15.94 | 48.99, 42.00 | |
-| D driver, write of 1 and write of 0, typ (fJ) | 6.05, 7.31 | 7.51, 7.35 | |
-| WE driver, write of 1 and write of 0, typ (fJ) | 15.65, 16.65 | 15.38, 15.03 | |
-| leakage with 1 stored, WE low, typ (pW) | 145.18 | 315.38 | 0.460 |
-| leakage with 0 stored, WE low, typ (pW) | 123.99 | 320.90 | 0.386 |
-| leakage with 1 stored, WE low, slow (pW) | 697.04 | 1543.96 | 0.451 |
-| leakage with 0 stored, WE low, slow (pW) | 536.13 | 1627.69 | 0.329 |
+| energy per output transition, typ (fJ) | 38.55 | 60.92 | 0.633 |
+| energy per output transition, slow (fJ) | 31.28 | 49.34 | 0.634 |
+| cell supply, write of 1 and write of 0, typ (fJ) | 28.79, 16.71 | 48.99, 42.00 | |
+| D driver, write of 1 and write of 0, typ (fJ) | 6.03, 7.31 | 7.51, 7.35 | |
+| WE driver, write of 1 and write of 0, typ (fJ) | 16.17, 16.49 | 15.38, 15.03 | |
+| leakage with 1 stored, WE low, typ (pW) | 155.80 | 315.38 | 0.494 |
+| leakage with 0 stored, WE low, typ (pW) | 150.23 | 320.90 | 0.468 |
+| leakage with 1 stored, WE low, slow (pW) | 735.57 | 1543.96 | 0.476 |
+| leakage with 0 stored, WE low, slow (pW) | 674.02 | 1627.69 | 0.414 |
 
-The specification's figures are the energy ratio at typ, 0.625 against at most 1.0, and the greater leakage ratio, 0.460 at typ and 0.451 at slow (with 1 stored). The WE driver costs both cells alike, because WE's greatest input capacitance, 3.861 fF, is near the kit's 2.814 fF, while the storage and output stages of CFGLATCH_X1 draw 22.4 fJ a write against 45.5 fJ. The leakage counts the D source when D is held high, as the Liberty does, and equals the Liberty's states D&!WE&Q and !D&!WE&!Q at both corners to 0.01 pW. On the same extracted netlist the kit cell leaks 315.4 and 320.9 pW at typ, below the 350.0 and 353.8 pW of the kit's own Liberty in those states.
+The specification's figures are the energy ratio at typ, 0.633 against at most 1.0, and the greater leakage ratio, 0.494 at typ and 0.476 at slow (with 1 stored). The WE driver costs both cells alike, because WE's greatest input capacitance, 3.746 fF, is near the kit's 2.814 fF, while the storage and output stages of CFGLATCH_X1 draw 22.8 fJ a write against 45.5 fJ. The leakage counts the D source when D is held high, as the Liberty does, and equals the Liberty's states D&!WE&Q and !D&!WE&!Q at both corners to 0.01 pW. On the same extracted netlist the kit cell leaks 315.4 and 320.9 pW at typ, below the 350.0 and 353.8 pW of the kit's own Liberty in those states.
 
 ## 4. CFGDFF_X1
 
-CFGDFF_X1 is the flip-flop of the configuration chain. It takes D on the rising edge of CLK and has no reset. A transmission gate that is open while CLK is low writes D into the master node MA, an inverter makes MB, and a clocked keeper fed back from MB holds MA while CLK is high. A second transmission gate, open while CLK is high, passes MB into the slave node SA, which a clocked keeper fed back from Q holds while CLK is low. Q is driven from SA and QN from Q, and one inverter makes CLKB, 20 transistors in all against the 32 of sg13g2_dfrbpq_1. Both stages are static, because the configuration is shifted in once and then held with the clock stopped. The keepers are switched off while their stage is written, so a write never fights them.
+CFGDFF_X1 is the flip-flop of the configuration chain. It takes D on the rising edge of CLK and has no reset. A transmission gate that is open while CLK is low writes D into the master node MA, an inverter makes MB, and a clocked keeper fed back from MB holds MA while CLK is high. A second transmission gate, open while CLK is high, passes MB into the slave node SA, which a clocked keeper fed back from SB holds while CLK is low. A small inverter makes SB from SA, Q is driven from SA and QN from Q, and one inverter makes CLKB, 22 transistors in all against the 32 of sg13g2_dfrbpq_1. Both stages are static, because the configuration is shifted in once and then held with the clock stopped. The keepers are switched off while their stage is written, so a write never fights them. Because the slave keeper takes SB and not Q, a write is complete once SA and SB have switched, whatever the load on Q.
 
 The circuit was chosen by energy per write cycle at 10 fF. The candidates were compared at schematic level by benches/cfgdff_topology.sp, run with `ngspice -b` in a folder that holds the kit's .spiceinit. D and CLK of each candidate come through kit sg13g2_buf_1 drivers of their own, as in the energy bench of section 15, and the figure is the energy of the candidate and both drivers over a write of 1 and a write of 0, averaged, less leakage and less C V^2 / 2 of the 10 fF on Q. The same deck also shifts a 1 into a chain of two copies of each candidate on a CLK edge of 2.5 ns from 20 to 80%, the slowest slew of the tables, and reads whether the second copy keeps its 0. The table below gives the result at tt, 1.2 V and 25 C, and of the same deck with the models at ss and 125 C and at ff and -40 C, the supply left at 1.2 V.
 
 | Form | tt (fJ) | ss, 125 C (fJ) | ff, -40 C (fJ) | Chain |
 |---|---|---|---|---|
-| sg13g2_dfrbpq_1, the kit's schematic, RESET_B high | 66.54 | 65.65 | 68.10 | holds |
-| clocked-CMOS master and slave with clocked keepers, one clock inverter | 40.69 | 40.10 | 41.79 | holds |
-| the same, with a two-inverter clock buffer | 43.67 | 43.02 | 44.88 | holds |
+| sg13g2_dfrbpq_1, the kit's schematic, RESET_B high | 66.52 | 65.65 | 68.12 | holds |
+| clocked-CMOS master and slave with clocked keepers, one clock inverter | 41.91 | 41.33 | 43.06 | holds |
+| the same, with a two-inverter clock buffer | 44.91 | 44.26 | 46.15 | holds |
 | transmission gates, clocked keepers, two-inverter clock buffer (the kit's form without reset) | 44.94 | 44.37 | 46.11 | holds |
-| transmission gates, clocked keepers, one clock inverter (CFGDFF_X1) | 38.42 | 37.98 | 39.30 | holds |
+| transmission gates, clocked keepers, one clock inverter (CFGDFF_X1) | 39.62 | 39.20 | 40.55 | holds |
 
-A second clock inverter costs the clocked-CMOS form 3.0 fJ a cycle. The kit's form without reset also buffers D and drives Q through one more inverter, and takes 6.5 fJ more than CFGDFF_X1. With one clock inverter, the transmission gates take 2.3 fJ less than clocked-CMOS stages. An earlier version of the deck, which was not kept, had the master keeper's clock devices at the rails and gave 39.13 fJ for the drawn form at tt, so they sit next to MA. `make study` runs the whole deck and writes reports/topology_study.txt, with every figure and the sha256 of each deck file and kit model file that it read. tests/test_topology.py checks on that report that the drawn form is the least and below the kit, that no chain races and that 10 fF more on a D driver costs 14.52 fJ over the write of 1 against C V^2 = 14.40 fJ, and 0.12 fJ over the write of 0. It also runs a short deck of the drawn form, its chain and the driver pair, built from the same circuit and stimulus files, and makes the same checks on its figures, which must equal the report's within 0.1%. The test fails while a digest in the report differs from its file, so a changed deck or kit calls for `make study` again.
+In every candidate the slave keeper is fed from an inverter of the slave node, not from Q. A second clock inverter costs the clocked-CMOS form 3.0 fJ a cycle. The kit's form without reset also buffers D and drives Q through one more inverter, and takes 5.3 fJ more than CFGDFF_X1. With one clock inverter, the transmission gates take 2.3 fJ less than clocked-CMOS stages. An earlier version of the deck, which was not kept, had the master keeper's clock devices at the rails and gave 39.13 fJ for the drawn form at tt against 38.42 fJ, both with the slave keeper fed from Q, so they sit next to MA. `make study` runs the whole deck and writes reports/topology_study.txt, with every figure and the sha256 of each deck file and kit model file that it read. tests/test_topology.py checks on that report that the drawn form is the least and below the kit, that no chain races and that 10 fF more on a D driver costs 14.52 fJ over the write of 1 against C V^2 = 14.40 fJ, and 0.12 fJ over the write of 0. It also runs a short deck of the drawn form, its chain and the driver pair, built from the same circuit and stimulus files, and makes the same checks on its figures, which must equal the report's within 0.1%. The test fails while a digest in the report differs from its file, so a changed deck or kit calls for `make study` again.
 
 The pins are listed below.
 
@@ -121,10 +121,10 @@ The device sizes at drive 1 are given below, all with L = 0.13 um.
 
 | Stage | PMOS W (um) | NMOS W (um) |
 |---|---|---|
-| clock inverter, transmission gates, master inverter, keepers | 0.36 | 0.30 |
+| clock inverter, transmission gates, master and SB inverters, keepers | 0.36 | 0.30 |
 | Q and QN output inverters | 0.84 | 0.55 |
 
-The cell is one strip of 16 transistors, D [CLK/CLKB] MA [CLKB/CLK] pk [MB] VDD [MA] MB [CLKB/CLK] SA [Q] pl [CLK/CLKB] VDD [CLK] CLKB, with gates given as PMOS/NMOS, followed by the output strip Q [SA] VDD [Q] QN. The master gate and its keeper's clock device face each other across MA, as the transmission-gate pairs of MUX4C_X1 do. CLK runs from the upper gate of the first to the lower gate of the second on a GatPoly bar, CLKB runs on Metal1 up the MA column, and MA crosses the rows on Metal2. MB and SA cross the rows on GatPoly risers between their contacts, and CLKB and Q on risers beyond the diffusion ends. CLK and CLKB then run the length of the cell on the second and fifth Metal1 tracks of the channel, over every riser. The slave keeper's upper clock gate is bridged to the CLK gate on GatPoly, as in CFGLATCH_X1. D and QN are full-height straps, 0.235 and 0.365 um in from the cell edges, like the outer straps of MUX4C_X1, and the only Metal2 is the MA join, 0.785 um from the left edge.
+The cell is one strip of 16 transistors, D [CLK/CLKB] MA [CLKB/CLK] pk [MB] VDD [MA] MB [CLKB/CLK] SA [SB] pl [CLK/CLKB] VDD [CLK] CLKB, with gates given as PMOS/NMOS, followed by the SB inverter VDD [SA] SB and the output strip Q [SA] VDD [Q] QN. The master gate and its keeper's clock device face each other across MA, as the transmission-gate pairs of MUX4C_X1 do. CLK runs from the upper gate of the first to the lower gate of the second on a GatPoly bar, CLKB runs on Metal1 up the MA column, and MA crosses the rows on Metal2. MB, SA and CLKB cross the rows on GatPoly risers between their contacts, and SB and Q on Metal1 straps. CLK and CLKB then run the length of the cell on the second and fifth Metal1 tracks of the channel, over every riser. SA runs on the third track to the SB inverter and on to the Q inverter on a GatPoly bridge under the SB and Q straps, and SB comes back to the keeper on the fourth. The slave keeper's upper clock gate is bridged to the CLK gate on GatPoly, as in CFGLATCH_X1. D and QN are full-height straps, 0.235 and 0.395 um in from the cell edges, like the outer straps of MUX4C_X1, and the only Metal2 is the MA join, 0.785 um from the left edge.
 
 Each rail-tied source carries `src_contacts` contacts where they fit (by default the cell's count in esd.yaml, one today). Only the output stage's 0.84 um PMOS source has room for a second. No N+ diffusion is tied to VDD. The generator is called as `cells.cfgdff(drive=1, src_contacts=1)`, and only drive 1 is drawn.
 
@@ -132,44 +132,44 @@ The figures below come from `signoff run signoff/crosspoint.toml` (checks lvs an
 
 | Figure | CFGDFF_X1 | sg13g2_dfrbpq_1 |
 |---|---|---|
-| size (um) | 8.16 by 3.78 (17 sites) | 12.96 by 3.78 (27 sites) |
-| area, CFGDFF_X1.area_um2 (um2) | 30.845 | 48.989 |
-| transistors | 20 | 32 |
-| contacts on each of the six rail-tied sources | 1 | not measured |
-| extracted wiring capacitance, CFGDFF_X1.wiring_fF (fF) | 9.677 | not measured |
+| size (um) | 8.64 by 3.78 (18 sites) | 12.96 by 3.78 (27 sites) |
+| area, CFGDFF_X1.area_um2 (um2) | 32.659 | 48.989 |
+| transistors | 22 | 32 |
+| contacts on each of the eight rail-tied sources | 1 | not measured |
+| extracted wiring capacitance, CFGDFF_X1.wiring_fF (fF) | 9.818 | not measured |
 
-The specification's stretch row area_CFGDFF_X1 reads the bounding box with the NWell and the rails, 37.93 um2 against at most 48.99 um2, and is met.
+The specification's stretch row area_CFGDFF_X1 reads the bounding box with the NWell and the rails, 40.04 um2 against at most 48.99 um2, and is met.
 
 The timing and leakage below are read from lib/crosspoint_typ_1p20V_25C.lib, written by `make char`, and from the kit's sg13g2_stdcell_typ_1p20V_25C.lib, at an input slew of 0.0966 ns and 10 fF on every output. The kit's tables have no 10 fF index and its constraint tables no 0.0966 ns index, so its figures are interpolated linearly.
 
 | Figure (typ, 1.2 V, 25 C) | CFGDFF_X1 | sg13g2_dfrbpq_1 |
 |---|---|---|
-| CLK to Q, rise and fall (ps) | 215.4, 278.7 | 220.3, 213.9 |
-| CLK to QN, rise and fall (ps) | 376.0, 308.1 | no QN |
-| setup of D to CLK rising, D rise and fall (ps) | 137.4, 52.3 | 126.1, 120.7 |
-| hold of D to CLK rising, D rise and fall (ps) | -80.4, 16.7 | -71.6, -42.8 |
-| least CLK pulse, high and low (ps) | 190.8, 166.2 | 211.6, 244.1 |
-| leakage, least to greatest of 8 states (pW) | 146.8 to 197.0 | 474.0 to 593.7 |
-| leakage, mean (pW) | 176.0 | 543.3 |
-| input capacitance of D and CLK, greatest state (fF) | 4.441, 5.314 | 1.781, 3.169 |
+| CLK to Q, rise and fall (ps) | 212.4, 295.8 | 220.3, 213.9 |
+| CLK to QN, rise and fall (ps) | 393.2, 303.2 | no QN |
+| setup of D to CLK rising, D rise and fall (ps) | 139.8, 52.9 | 126.1, 120.7 |
+| hold of D to CLK rising, D rise and fall (ps) | -77.1, 20.2 | -71.6, -42.8 |
+| least CLK pulse, high and low (ps) | 243.6, 164.3 | 211.6, 244.1 |
+| leakage, least to greatest of 8 states (pW) | 173.1 to 215.3 | 474.0 to 593.7 |
+| leakage, mean (pW) | 194.4 | 543.3 |
+| input capacitance of D and CLK, greatest state (fF) | 4.440, 5.376 | 1.781, 3.169 |
 
-D drives the master node through the transmission gate, so its load is 4.44 fF while CLK is low and 0.97 fF while CLK is high (lib/pin_capacitance.txt). CLK's greatest load is on the edge that writes 1 over a stored 0. The hold of a falling D is positive because CLKB, which closes the master gate's NMOS, lags CLK by the clock inverter. In a chain of CFGDFF_X1 it lies far below the clock-to-Q delay of the stage before (215.4 and 278.7 ps at this point). The hold entries follow the 10% rule of section 14, which the kit's Liberty does not state. So they hold back until the written bit arrives within 10% of its early-data delay, and at slow D edges they grow long (1.503 ns at a D slew of 2.5074 ns and a CLK slew of 0.0186 ns).
+D drives the master node through the transmission gate, so its load is 4.44 fF while CLK is low and 0.97 fF while CLK is high (lib/pin_capacitance.txt). CLK's greatest load is on the edge that writes 1 over a stored 0. The hold of a falling D is positive because CLKB, which closes the master gate's NMOS, lags CLK by the clock inverter. In a chain of CFGDFF_X1 it lies far below the clock-to-Q delay of the stage before (212.4 and 295.8 ps at this point). The hold entries follow the 10% rule of section 14, which the kit's Liberty does not state. So they hold back until the written bit arrives within 10% of its early-data delay, and at slow D edges they grow long (1.583 ns at a D slew of 2.5074 ns and a CLK slew of 0.0186 ns).
 
 The write energy and the leakage per stored bit against sg13g2_dfrbpq_1, with RESET_B tied to the kit cell's own supply, come from the bench energy_CFGDFF_X1 (section 15), in the `signoff run` of this version on this machine. Energy is over whole write cycles with 10 fF on Q, from the cell's supply and those of its D and CLK drivers, averaged over a write of 1 and a write of 0, less C V^2 / 2 of the load. QN is unloaded, because the kit cell has no QN.
 
 | Figure | CFGDFF_X1 | sg13g2_dfrbpq_1 | Ratio |
 |---|---|---|---|
-| energy per output transition, typ (fJ) | 50.27 | 73.08 | 0.688 |
-| energy per output transition, slow (fJ) | 40.79 | 59.08 | 0.690 |
-| cell supply, write of 1 and write of 0, typ (fJ) | 34.12, 28.26 | 64.82, 50.20 | |
-| D driver, write of 1 and write of 0, typ (fJ) | 9.29, 7.39 | 6.58, 7.33 | |
-| CLK driver, write of 1 and write of 0, typ (fJ) | 18.82, 17.08 | 15.82, 15.82 | |
-| leakage with 1 stored, CLK low, typ (pW) | 171.0 | 489.4 | 0.349 |
-| leakage with 0 stored, CLK low, typ (pW) | 146.8 | 424.7 | 0.346 |
-| leakage with 1 stored, CLK low, slow (pW) | 849.0 | 2420.6 | 0.351 |
-| leakage with 0 stored, CLK low, slow (pW) | 711.5 | 2225.9 | 0.320 |
+| energy per output transition, typ (fJ) | 50.73 | 73.08 | 0.694 |
+| energy per output transition, slow (fJ) | 41.16 | 59.08 | 0.697 |
+| cell supply, write of 1 and write of 0, typ (fJ) | 34.05, 28.94 | 64.82, 50.20 | |
+| D driver, write of 1 and write of 0, typ (fJ) | 9.28, 7.39 | 6.58, 7.33 | |
+| CLK driver, write of 1 and write of 0, typ (fJ) | 18.91, 17.30 | 15.82, 15.82 | |
+| leakage with 1 stored, CLK low, typ (pW) | 181.6 | 489.4 | 0.371 |
+| leakage with 0 stored, CLK low, typ (pW) | 173.1 | 424.7 | 0.407 |
+| leakage with 1 stored, CLK low, slow (pW) | 887.6 | 2420.6 | 0.367 |
+| leakage with 0 stored, CLK low, slow (pW) | 849.4 | 2225.9 | 0.382 |
 
-The specification's figures are the energy ratio at typ, 0.688 against at most 1.0, and the greater leakage ratio, 0.349 at typ and 0.351 at slow (with 1 stored). Over the two writes, the D and CLK drivers of CFGDFF_X1 draw 7.0 fJ more than the kit's because of its larger input capacitances, while its own supply draws 62.4 fJ against 115.0 fJ.
+The specification's figures are the energy ratio at typ, 0.694 against at most 1.0, and the greater leakage ratio, 0.407 at typ and 0.382 at slow (with 0 stored). Over the two writes, the D and CLK drivers of CFGDFF_X1 draw 7.3 fJ more than the kit's because of its larger input capacitances, while its own supply draws 63.0 fJ against 115.0 fJ.
 
 ## 5. MUX4C_X1
 
@@ -367,7 +367,7 @@ The table below gives the outcomes of `make` (build/esd.txt) for the library and
 |---|---|---|---|---|---|
 | rail identity | pass | pass | pass | pass | pass in every cell |
 | ESD.NPN | no pair | no pair | no pair | no pair | no pair in every cell |
-| LU.SRC, most contacts on a rail-tied source | 1 (6 sources) | 1 (6 sources) | 1 (8 sources) | 1 (8 sources) | above 1 in 76 cells, up to 4 |
+| LU.SRC, most contacts on a rail-tied source | 1 (6 sources) | 1 (8 sources) | 1 (8 sources) | 1 (8 sources) | above 1 in 76 cells, up to 4 |
 | LU.PNPN (um) | 1.430 | 1.430 | 1.430 | 1.890 | least 0.620 (sg13g2_a221oi_1), median 0.730 over 79 cells, no pair in 5 |
 | LU.RSRC (ohm) | 17.0 on each source | 17.0 on each source | 17.0 on each source | 17.0 on each source | 4.2 to 17.0 |
 
@@ -375,7 +375,7 @@ No kit cell draws a VDD-tied N+ outside NWell either. The library's least P+ to 
 
 The rules are applied to one cell at a time, so a VDD-tied N+ near the edge of a neighbouring cell is not seen. `make reports` rewrites the committed kit report, which signoff compares with the one rebuilt in CI.
 
-tests/cases/esd.py describes the layouts that the tests draw: the Schmitt-trigger case (error at 0.700 um), the lateral n-p-n 5 nm past and 5 nm inside npn_space_um, sources at and one contact over src_contacts in both orders, two P+ to N+ pairs at 1.0 and 1.5 um in both orders (1.000 um reported either way), a fill cell and a one-rail cell (no pair throughout), and cells with an unlabelled port, a label that is not a port or two ports on one net. For the rail identity check they hold an inverter with its rails labelled as drawn (pass), the same inverter with the VSS label and with the VDD label moved onto its unlabelled output strap, the same inverter without its substrate tie and without its well tie, and a VSS-tied P+ source in NWell, a VDD-tied P+ source outside it and a VSS-tied N+ source in it (each an error). tests/test_esd.py also moves each rail label onto every unlabelled Metal1 net of each library cell (2 nets in CFGLATCH_X1, 4 in CFGDFF_X1, 6 in MUX4C_X1 and 3 in TBUFC_X2), and every copy must fail. The esdcheck of the previous release passed all 12 copies with the VSS label moved and caught the VDD moves only by ESD.NPN.
+tests/cases/esd.py describes the layouts that the tests draw: the Schmitt-trigger case (error at 0.700 um), the lateral n-p-n 5 nm past and 5 nm inside npn_space_um, sources at and one contact over src_contacts in both orders, two P+ to N+ pairs at 1.0 and 1.5 um in both orders (1.000 um reported either way), a fill cell and a one-rail cell (no pair throughout), and cells with an unlabelled port, a label that is not a port or two ports on one net. For the rail identity check they hold an inverter with its rails labelled as drawn (pass), the same inverter with the VSS label and with the VDD label moved onto its unlabelled output strap, the same inverter without its substrate tie and without its well tie, and a VSS-tied P+ source in NWell, a VDD-tied P+ source outside it and a VSS-tied N+ source in it (each an error). tests/test_esd.py also moves each rail label onto every unlabelled Metal1 net of each library cell (3 nets in CFGLATCH_X1, 5 in CFGDFF_X1, 6 in MUX4C_X1 and 3 in TBUFC_X2), and every copy must fail. The esdcheck of the previous release passed all 12 copies of the cells then drawn with the VSS label moved and caught the VDD moves only by ESD.NPN.
 
 The per-cell setting is tested on CFGLATCH_X1 drawn with two contacts on each rail-tied source that has room. It fails against the library's src_contacts of 1 and against an entry of 1 under a library setting of 2, and passes against an entry of 2 and against a library setting of 2. An entry whose set_by current needs another count is refused, for example 150.0 uA a contact at two contacts (300.0 uA, one contact suffices) against 150.1 uA (two are needed).
 
@@ -411,12 +411,12 @@ The pin-access figures of the library, from build/reports/pinaccess.txt of `make
 |---|---|---|---|---|---|---|---|
 | CFGDFF_X1 | D | 1 | 1 | 0.200 | 0.325 | 0.090 | 0.215 |
 | CFGDFF_X1 | CLK | 3 | 3 | >1.000 | >1.000 | >1.000 | >1.000 |
-| CFGDFF_X1 | Q | 2 | 2 | >1.000 | >1.000 | >1.000 | >1.000 |
-| CFGDFF_X1 | QN | 1 | 1 | 0.330 | 0.455 | 0.220 | 0.345 |
+| CFGDFF_X1 | Q | 2 | 2 | >1.000 | >1.000 | 0.650 | 0.775 |
+| CFGDFF_X1 | QN | 1 | 1 | 0.360 | 0.485 | 0.250 | 0.375 |
 | CFGLATCH_X1 | D | 1 | 1 | >1.000 | >1.000 | >1.000 | >1.000 |
 | CFGLATCH_X1 | WE | 2 | 1 | 0.590 | 0.715 | 0.405 | 0.530 |
-| CFGLATCH_X1 | Q | 4 | 2 | >1.000 | >1.000 | 0.775 | 0.900 |
-| CFGLATCH_X1 | QN | 2 | 1 | 0.665 | 0.790 | 0.435 | 0.560 |
+| CFGLATCH_X1 | Q | 3 | 3 | >1.000 | >1.000 | 0.455 | 0.580 |
+| CFGLATCH_X1 | QN | 2 | 1 | 0.345 | 0.470 | 0.115 | 0.240 |
 | MUX4C_X1 | A0 | 1 | 1 | 0.200 | 0.325 | 0.090 | 0.215 |
 | MUX4C_X1 | A1 | 1 | 1 | >1.000 | >1.000 | >1.000 | >1.000 |
 | MUX4C_X1 | A2 | 1 | 1 | 0.200 | 0.325 | 0.090 | 0.215 |
@@ -438,9 +438,10 @@ The abutted pairs were routed in a small OpenROAD block (tile/pairs), which stan
 | seven site positions a pair, MUX4C_X1 of 125424e | 289, 102, 80, 46, then 27 to 33 up to iteration 52 | none: the run was ended after iteration 52, about 50 minutes into detail route, without converging |
 | seven site positions a pair, MUX4C_X1 as drawn now, before CFGDFF_X1 joined | 204, 75, 58, 0 | 0, in 349 s on 2 cores; an earlier run of the same block gave the same counts in 329 s |
 | the same with CFGDFF_X1 added, 102 groups and 222 instances | 370, 90, 46, 0 | 0, in 385 s on 2 cores; `make pairs` on the same block gave the same counts in 368 s |
-| the same with TBUFC_X2 added, 136 groups and 296 instances | 332, 74, 49, 0 | 0, in 308 s on 2 cores (tile/pairs/route_report.txt) |
+| the same with TBUFC_X2 added, 136 groups and 296 instances | 332, 74, 49, 0 | 0, in 308 s on 2 cores |
+| the same with CFGDFF_X1 of 18 sites and the CFGLATCH_X1 of its MB inverter | 393, 79, 90, 6, 0 | 0, in 244 s on 2 cores (tile/pairs/route_report.txt); `make pairs` on the same block gave the same counts in 233 s |
 
-The first two rows come from an earlier version of the block with one site position for each pair, which was not kept. CFGDFF_X1 made the core 41 rows high instead of 30, because its 17-site pairs fit in no free stretch of the earlier rows, and the die grew from 166.08 by 156.24 um to 166.08 by 197.82 um. TBUFC_X2 added six rows (47, die 166.08 by 220.50 um), because its R0 groups needed three more R0 rows than the free stretches of rows 0 to 40 gave. No two TBUFC_X2 outputs share a net in the block, and netlist.py stops on a net with two drivers. The router's count is its own check: it skips the LEF58_ENCLOSURE via rules of the kit's tech LEF (warning DRT-0349), and no KLayout DRC or LVS is run on the block, which stops at detail route. The kit-neighbour groups are placed at two of the seven positions each, and only with the kit cell in R0. `make pairs` runs the block in CI and fails on any violation, on a DRC report that disagrees with the route log, on a route log that ends before detail route completes, and on a broken abutment. tests/test_pairs.py checks that gate on small cuts of real route logs and DRC reports, and that tile/pairs/pairs.v is the netlist that tile/pairs/netlist.py writes from the group table.
+The first two rows come from an earlier version of the block with one site position for each pair, which was not kept. CFGDFF_X1 made the core 41 rows high instead of 30, because its 17-site pairs fit in no free stretch of the earlier rows, and the die grew from 166.08 by 156.24 um to 166.08 by 197.82 um. TBUFC_X2 added six rows (47, die 166.08 by 220.50 um), because its R0 groups needed three more R0 rows than the free stretches of rows 0 to 40 gave. No two TBUFC_X2 outputs share a net in the block, and netlist.py stops on a net with two drivers. The SB inverter made CFGDFF_X1 18 sites wide. The core kept its 47 rows. Each self-pair group of the flip-flop starts one site further left or was moved, one of its kit-neighbour groups was moved, and three groups of other cells were moved to free room. Its Q now lies within 1 um of its right edge, and netlist.py stops where two pins of one net face each other across a shared edge, so in the self pairs the right flop takes D from a port of its own, and beside the kit cells Q drives the right latch's GATE and no pin of the right AND gate. The router's count is its own check: it skips the LEF58_ENCLOSURE via rules of the kit's tech LEF (warning DRT-0349), and no KLayout DRC or LVS is run on the block, which stops at detail route. The kit-neighbour groups are placed at two of the seven positions each, and only with the kit cell in R0. `make pairs` runs the block in CI and fails on any violation, on a DRC report that disagrees with the route log, on a route log that ends before detail route completes, and on a broken abutment. tests/test_pairs.py checks that gate on small cuts of real route logs and DRC reports, and that tile/pairs/pairs.v is the netlist that tile/pairs/netlist.py writes from the group table.
 
 ## 9. Set-up
 
@@ -599,7 +600,7 @@ A block's antenna check and repair (OpenROAD's check_antennas and repair_antenna
       ANTENNAGATEAREA 0.1716 LAYER Metal1 ;
 ```
 
-- **Gate area:** the GatPoly over Activ of every poly shape on the pin's net. It goes on every pin that is not an output, as in the kit, where none of the 83 outputs carries one. CFGLATCH_X1 Q reaches 0.2665 um2 of gate (its keeper and the QN inverter) and is written with its diffusion area only.
+- **Gate area:** the GatPoly over Activ of every poly shape on the pin's net. It goes on every pin that is not an output, as in the kit, where none of the 83 outputs carries one. CFGLATCH_X1 Q reaches 0.1807 um2 of gate (the QN inverter) and is written with its diffusion area only.
 - **Diffusion area:** the Activ less GatPoly of every source or drain region that the net contacts, each region counted once however many devices share it. It goes on every pin that contacts diffusion: every output, and each transmission-gate data input (CFGDFF_X1 D, MUX4C_X1 A0 to A3), which has no gate area, as the kit's sg13g2_antennanp A.
 - **Format:** um2 to four decimals with trailing zeros dropped (0.204, not 0.2040), as in the kit.
 - **Errors:** a pin with no label, a label on no metal, labels of one pin on two nets, a net that reaches neither a gate nor diffusion, and an output that contacts no diffusion stop the build. None is written as a zero.
@@ -620,11 +621,11 @@ It fails on any pin that differs by more than the LEF's rounding (0.00005 um2), 
 |---|---|---|---|---|---|---|---|---|
 | CFGLATCH_X1 | D | INPUT | 0.0858 | 0.0000 | 0.0858 / 0.0858 | - / - | 0.0858 | 0.0000 |
 | CFGLATCH_X1 | WE | INPUT | 0.1716 | 0.0000 | 0.1716 / 0.1716 | - / - | 0.1716 | 0.0000 |
-| CFGLATCH_X1 | Q | OUTPUT | 0.2665 | 0.6603 | - / - | 0.6603 / 0.6603 | 0.2665 | 0.6603 |
-| CFGLATCH_X1 | QN | OUTPUT | 0.0000 | 0.4726 | - / - | 0.4726 / 0.4726 | 0.0000 | 0.4726 |
+| CFGLATCH_X1 | Q | OUTPUT | 0.1807 | 0.4726 | - / - | 0.4726 / 0.4726 | 0.1807 | 0.4726 |
+| CFGLATCH_X1 | QN | OUTPUT | 0.0000 | 0.5004 | - / - | 0.5004 / 0.5004 | 0.0000 | 0.5004 |
 | CFGDFF_X1 | D | INPUT | 0.0000 | 0.2244 | - / - | 0.2244 / 0.2244 | 0.0000 | 0.2244 |
 | CFGDFF_X1 | CLK | INPUT | 0.2574 | 0.0000 | 0.2574 / 0.2574 | - / - | 0.2574 | 0.0000 |
-| CFGDFF_X1 | Q | OUTPUT | 0.2665 | 0.4726 | - / - | 0.4726 / 0.4726 | 0.2665 | 0.4726 |
+| CFGDFF_X1 | Q | OUTPUT | 0.1807 | 0.4726 | - / - | 0.4726 / 0.4726 | 0.1807 | 0.4726 |
 | CFGDFF_X1 | QN | OUTPUT | 0.0000 | 0.5421 | - / - | 0.5421 / 0.5421 | 0.0000 | 0.5421 |
 | MUX4C_X1 | A0 | INPUT | 0.0000 | 0.2244 | - / - | 0.2244 / 0.2244 | 0.0000 | 0.2244 |
 | MUX4C_X1 | A1 | INPUT | 0.0000 | 0.2244 | - / - | 0.2244 / 0.2244 | 0.0000 | 0.2244 |
@@ -682,7 +683,7 @@ The measured quantities are defined as follows.
 
 The data arcs of MUX4C_X1 carry `when` conditions on the selects and the select arcs conditions on the select and the two data inputs that it chooses between. For each arc one transient at 0.0966 ns and 10 fF steps through every state of the other data inputs, and the slowest state of each output edge is then run over the whole grid. In the CI run of this step (build/char/typ/results.json, which keeps the delay of every side state), the side states moved the S0 arcs by up to 38.8 ps (14.8%, X falling with S1 = 0, A0 = 1 and A1 = 0), the data arcs by up to 4.4 ps (1.8%) and the S1 arcs by up to 1.2 ps.
 
-Setup and hold of D against the falling WE and the least WE pulse are searched by bisection. The search of each table entry starts from its neighbours (the entry to the left, or the one above, or the plane through three neighbours), finds a bracket by steps of 20 ps plus 0.2 times the larger slew, and then halves it six times. The table holds the passing end of the final interval. A setup or pulse trial passes only when the value is stored and the delay of every switching output, from D or from WE rising, is within 10% of its delay with early, stable data, so a path timed at the tabulated setup never sees a longer delay than the delay table gives. In a hold trial the output must not move, so it passes only when the value is kept and the output strays from its rail by at most 10% of the swing. A pulse shorter than its own ramps is not tried. The pulse entry is the larger of the widths that write 1 and 0.
+Setup and hold of D against the falling WE and the least WE pulse are searched by bisection. The search of each table entry starts from its neighbours (the entry to the left, or the one above, or the plane through three neighbours), finds a bracket by steps of 20 ps plus 0.2 times the larger slew, and then halves it six times. The table holds the passing end of the final interval. A setup or pulse trial passes only when the value is stored and the delay of every switching output, from D or from WE rising, is within 10% of its delay with early, stable data, so a path timed at the tabulated setup never sees a longer delay than the delay table gives. A constraint table has no load index, so every setup, hold and pulse value is tried with each load of the delay tables on every output, 39, 10, 108, 1 and 300 fF in that order, and passes only where it passes at all five. In a hold trial the output must not move, so it passes only when the value is kept and the output strays from its rail by at most 10% of the swing. A pulse shorter than its own ramps is not tried. The pulse entry is the larger of the widths that write 1 and 0.
 
 CFGDFF_X1 is timed the same way against the rising CLK. Its arcs are CLK to Q and QN (rising_edge), setup_rising and hold_rising of D, and the least CLK pulse high and low, each pulse entry the larger of the widths that write 1 and write 0. The hold of a flip-flop takes two trials, and both must pass. In the first, CLK stores the bit that is already held and D moves after the edge, and Q and QN may stray at most 10% of the swing. In the second, CLK writes the other bit and D moves after the edge, and the bit must be stored with the clock-to-output delay within 10% of its value when D moves late. With the first trial alone, signoff's arcs check failed four hold entries, two at each corner, because it clocks in a new bit: at the entry of -51.5 ps the cell still failed at -44.3 ps, starting from D = 1, CLK = 0 and Q = 0. D's input power is taken with CLK low, where D drives the master node, and its capacitance while CLK is low and high over each stored level. CLK's capacitance is taken on edges that keep the stored bit and on edges that write 1 over 0 and 0 over 1.
 
@@ -732,14 +733,14 @@ tests/test_char_setup.py applies one entry of each constraint table again in a d
 
 | Entry (typ, both slews 0.0966 ns, 1 fF) | Tabulated | At the entry | With early data or a long pulse | 30% short |
 |---|---|---|---|---|
-| setup, D rising | 168.5 ps | D to Q 169.4 ps | 158.3 ps (the D to Q table at 0.0966 ns and 1 fF gives 158.1 ps) | not stored |
-| hold, D rising | -126.8 ps | Q strays 9.0% of VDD | | Q flips |
-| pulse, writing 1 | 161.8 ps | WE to Q 160.4 ps | 150.4 ps | |
-| CFGDFF_X1 setup, D rising | 137.4 ps | CLK to Q 190.9 ps | 173.1 ps | not stored |
-| CFGDFF_X1 hold, D rising | -80.4 ps | over a stored 0, Q and QN stray 0.3% of VDD; writing 0 over 1, CLK to Q 259.8 ps | 237.1 ps with D moving 1.5 ns late | 0 not stored |
-| CFGDFF_X1 pulse high and low | 190.8 and 166.2 ps | CLK to Q 175.3 and 176.0 ps | 173.1 ps | |
+| setup, D rising | 213.2 ps | D to Q 153.1 ps | 153.3 ps (the D to Q table at 0.0966 ns and 1 fF gives 153.2 ps) | not stored |
+| hold, D rising | -128.3 ps | Q strays 9.5% of VDD | | Q flips |
+| pulse, writing 1 | 210.3 ps | WE to Q 153.2 ps | 153.4 ps | |
+| CFGDFF_X1 setup, D rising | 139.8 ps | CLK to Q 176.8 ps | 160.3 ps | not stored |
+| CFGDFF_X1 hold, D rising | -77.1 ps | over a stored 0, Q and QN stray 0.1% of VDD; writing 0 over 1, CLK to Q 253.6 ps | 231.3 ps with D moving 1.5 ns late | 0 not stored |
+| CFGDFF_X1 pulse high and low | 243.6 and 164.3 ps | CLK to Q 160.3 and 165.5 ps | 160.3 ps | |
 
-At the CFGDFF_X1 setup entry the second simulation puts CLK to Q 10.3% over its early-data delay, where the characteriser's own run at trtol 1 found it within 10%. The test holds each bound to within 1% of it, for both cells.
+At the CFGDFF_X1 setup entry the second simulation puts CLK to Q 10.3% over its early-data delay, where the characteriser's own run at trtol 1 found it within 10%. The latch's setup and pulse entries and the flip-flop's high pulse are set by a heavier load, so at 1 fF their delays at the entry equal the early-data ones. The test holds each bound to within 1% of it, on both sides, for both cells.
 
 tests/test_char_energy.py simulates the heavy-load corner of the output internal-power tables again through crosspoint.char.second: a deck of its own, run by the ngspice program at a 2 ps largest step and reltol 1e-4, with windows longer than the characteriser's, the supply's current summed on that grid and C V^2 taken off as a figure. It compares the 300 fF entries of CFGLATCH_X1's D to Q rise_power and fall_power at 2.5074 ns, and of MUX4C_X1's A0 to X at 2.5074 ns and 0.0966 ns at typ and at 2.5074 ns at slow, in the side states that the characteriser picked (build/char/CORNER/results.json). An entry agrees when it lies within 5% of the second figure plus 0.1 fJ and is not negative where the second figure is not, and a copy of the typical Liberty with the A0 to X entry at 0.0966 ns turned negative must fail. In a run of the same simulations at a 1 ps step on this machine, the typical entries came out equal to four digits.
 
@@ -772,7 +773,7 @@ Each cell is compared with its nearest kit cell in one ngspice deck under benche
 
 Leakage per stored bit is measured on four more copies of the latches, each holding one bit with WE low and D at that bit, set by an initial condition on the node of the storage loop (Q in CFGLATCH_X1, qint in sg13g2_dlhq_1). The flip-flops hold theirs with CLK low, set on both nodes of the slave loop (Q and SA in CFGDFF_X1, net5 and net2 in sg13g2_dfrbpq_1). It is the power of the cell's supply and of its D source, at the end of the run. The deck prints each energy, each leakage, the written and the stored levels, and `python -m crosspoint.energy latch`, `mux` or `tbuf`, run by signoff after the deck, prints the ratios from them. The latch post serves the flip-flop bench too. It fails, and the row then has no figure, when a name is missing or printed twice, a value is not a number, the kit's energy is not positive, or Q after a write or a stored level lies more than 10% of the supply off its rail. `signoff sim signoff/crosspoint.toml energy_CFGLATCH_X1 --corner typ` runs one bench alone in about 40 s.
 
-tests/test_energy.py checks the benches against a hand calculation and against the Liberty files, running the committed decks with the header that signoff supplies (crosspoint.energy.run_deck, which refuses a deck that names the kit's sg13g2_stdcell.spice, because its cells could stand in for the extracted ones). The figures of its run on this machine are given below. For the driver alone, both muxes are taken out and the 10 fF hangs on the driver, which sees a 0.06 ns input slew (20 to 80% of the ramp).
+tests/test_energy.py checks the benches against a hand calculation and against the Liberty files, running the committed decks with the header that signoff supplies (crosspoint.energy.run_deck, which refuses a deck that names the kit's sg13g2_stdcell.spice, because its cells could stand in for the extracted ones). The figures of its run on this machine are given below, those of CFGLATCH_X1 and CFGDFF_X1 from the same benches in the `signoff run` of the change that gave them the MB and SB inverters, with the same sums of Liberty entries. For the driver alone, both muxes are taken out and the 10 fF hangs on the driver, which sees a 0.06 ns input slew (20 to 80% of the ramp).
 
 | Check (typ) | Bench (fJ) | Hand or Liberty (fJ) | Bound |
 |---|---|---|---|
@@ -781,14 +782,14 @@ tests/test_energy.py checks the benches against a hand calculation and against t
 | driver alone, both edges less C V^2 | 11.47 | kit Liberty 11.38 | 5% |
 | MUX4C_X1 share, A0 rising, S1 = S0 = 0 (22.0 ps input slew) | 1.32 | Liberty A0 to X rise_power 1.33 | 10% or 0.1 fJ, the larger |
 | MUX4C_X1 share, A0 falling (18.6 ps) | 8.90 | Liberty fall_power 9.14 | 10% or 0.1 fJ, the larger |
-| CFGLATCH_X1 share, write of 1, less C V^2 | 14.52 | Liberty D, WE to Q and QN, and WE entries 13.41 | 10% or 0.5 fJ, the larger |
-| CFGLATCH_X1 share, write of 0 | 15.94 | 16.26 | 10% or 0.5 fJ, the larger |
-| CFGLATCH_X1 leakage, 1 stored (pW) | 145.177 | Liberty D&!WE&Q 145.176 | 2% |
-| CFGLATCH_X1 leakage, 0 stored (pW) | 123.985 | Liberty !D&!WE&!Q 123.985 | 2% |
-| CFGDFF_X1 share, write of 1, less C V^2 (D 20.9 ps, CLK 26.5 and 23.6 ps) | 19.72 | Liberty D rise, CLK to Q rise, CLK to QN fall and CLK entries 20.67 | 10% or 0.5 fJ, the larger |
-| CFGDFF_X1 share, write of 0 (D 18.3 ps) | 28.26 | 27.82 | 10% or 0.5 fJ, the larger |
-| CFGDFF_X1 leakage, 1 stored (pW) | 170.981 | Liberty D&!CLK&Q 170.981 | 2% |
-| CFGDFF_X1 leakage, 0 stored (pW) | 146.817 | Liberty !D&!CLK&!Q 146.816 | 2% |
+| CFGLATCH_X1 share, write of 1, less C V^2 | 14.39 | Liberty D, WE to Q and QN, and WE entries 14.17 | 10% or 0.5 fJ, the larger |
+| CFGLATCH_X1 share, write of 0 | 16.71 | 17.15 | 10% or 0.5 fJ, the larger |
+| CFGLATCH_X1 leakage, 1 stored (pW) | 155.796 | Liberty D&!WE&Q 155.794 | 2% |
+| CFGLATCH_X1 leakage, 0 stored (pW) | 150.233 | Liberty !D&!WE&!Q 150.233 | 2% |
+| CFGDFF_X1 share, write of 1, less C V^2 (D 21.0 ps, CLK 26.7 and 23.7 ps) | 19.65 | Liberty D rise, CLK to Q rise, CLK to QN fall and CLK entries 20.25 | 10% or 0.5 fJ, the larger |
+| CFGDFF_X1 share, write of 0 (D 18.3 ps) | 28.94 | 28.48 | 10% or 0.5 fJ, the larger |
+| CFGDFF_X1 leakage, 1 stored (pW) | 181.600 | Liberty D&!CLK&Q 181.600 | 2% |
+| CFGDFF_X1 leakage, 0 stored (pW) | 173.065 | Liberty !D&!CLK&!Q 173.064 | 2% |
 | TBUFC_X2 share, A rising, 20 fF, less C V^2 (22.2 ps input slew) | 4.53 | Liberty A to Z rise_power 4.45 | 10% or 0.1 fJ, the larger |
 | TBUFC_X2 share, A falling (19.7 ps) | 10.66 | Liberty fall_power 10.59 | 10% or 0.1 fJ, the larger |
 
@@ -798,16 +799,16 @@ The kit's Liberty gives sg13g2_buf_1 about the same internal energy on either ed
 
 | Cell | Most loaded source | Devices | Contacts | Peak (uA a contact) | Average (uA a contact) | Share of 0.3 mA, peak |
 |---|---|---|---|---|---|---|
-| CFGLATCH_X1 | VDD P+ at (2.927, 2.880) | Q output and input-stage PMOS | 1 | 131.7 | 3.03 | 43.9% |
-| CFGLATCH_X1 | VSS N+ at (2.927, 0.755) | Q output and input-stage NMOS | 1 | 121.1 | 3.07 | 40.4% |
-| CFGDFF_X1 | VDD P+ at (7.095, 2.880) | Q and QN output PMOS | 1 | 118.6 | 2.72 | 39.5% |
-| CFGDFF_X1 | VSS N+ at (7.095, 0.755) | Q and QN output NMOS | 1 | 112.9 | 2.69 | 37.6% |
+| CFGLATCH_X1 | VDD P+ at (4.410, 2.880) | Q and QN output PMOS | 1 | 109.0 | 2.05 | 36.3% |
+| CFGLATCH_X1 | VSS N+ at (4.410, 0.755) | Q and QN output NMOS | 1 | 106.8 | 2.06 | 35.6% |
+| CFGDFF_X1 | VDD P+ at (7.545, 2.880) | Q and QN output PMOS | 1 | 98.7 | 2.08 | 32.9% |
+| CFGDFF_X1 | VSS N+ at (4.855, 0.630) | slave keeper and clock inverter NMOS | 1 | 108.4 | 1.76 | 36.1% |
 | MUX4C_X1 | VDD P+ at (5.770, 2.880) | X output and clocked-inverter PMOS | 1 | 132.9 | 2.13 | 44.3% |
 | MUX4C_X1 | VSS N+ at (5.770, 0.755) | X output and clocked-inverter NMOS | 1 | 124.5 | 2.16 | 41.5% |
 | TBUFC_X2, 20 fF | VDD P+ at (4.320, 3.020) | right output finger PMOS | 1 | 102.0 | 1.45 | 34.0% |
 | TBUFC_X2, 20 fF | VSS N+ at (3.320, 0.665) | left output finger and NOR enable NMOS | 1 | 109.9 | 1.45 | 36.6% |
 
-Every one of the 28 sources stays within the limit, so one contact a source holds for all four cells. TBUFC_X2 drives a track and is measured at 20 fF, A toggling through a kit sg13g2_buf_1 with EN high; the other cells at 10 fF. Of CFGDFF_X1's other sources, the slave keeper's and clock inverter's VSS source peaks at 110.9 uA (37.0%), and the four others at 77.7 uA or less. The 17 ohm of a contact at the greatest peak drops 2.3 mV. tests/test_contacts.py compares the pull-down of MUX4C_X1's output with a hand calculation: its drain current at VGS = VDS = 1.2 V is 211.6 uA, one contact is counted in the GDS, and the peak of 124.5 uA is 0.59 of it, because the clocked inverter that drives its gate rises slower than X falls (bound 0.45 to 0.85). Its average of 2.16 uA is 1.66 times C VDD f of the 10 fF and the 0.82 fF of wiring on X (1.30 uA), the rest being junction and crowbar charge and the clocked inverter's own discharge through the shared source (bound 1.0 to 2.0). For TBUFC_X2 the same test finds each pull-down finger's peak at 0.78 of its drain current at VGS = VDS = 1.2 V, 141.8 uA (bound 0.6 to 1.0), because Z is already down to 0.77 V when GN, pulled up through the NOR's two series PMOS, reaches 1.13 V. Its average is 1.17 times half of C VDD f of the 20 fF and the wiring on Z, the fingers sharing the discharge (bound 1.0 to 2.0), and the two fingers of each device peak within 5% of each other. The report is not a gate, but a file, netlist or tool that is missing, an ngspice error and a device that does not map onto a source stop `make contacts`, and CI with it.
+Every one of the 30 sources stays within the limit, so one contact a source holds for all four cells. TBUFC_X2 drives a track and is measured at 20 fF, A toggling through a kit sg13g2_buf_1 with EN high; the other cells at 10 fF. Of CFGDFF_X1's other sources, the output stage's VSS source peaks at 97.0 uA (32.3%), and the five others at 76.5 uA or less. The 17 ohm of a contact at the greatest peak drops 2.3 mV. tests/test_contacts.py compares the pull-down of MUX4C_X1's output with a hand calculation: its drain current at VGS = VDS = 1.2 V is 211.6 uA, one contact is counted in the GDS, and the peak of 124.5 uA is 0.59 of it, because the clocked inverter that drives its gate rises slower than X falls (bound 0.45 to 0.85). Its average of 2.16 uA is 1.66 times C VDD f of the 10 fF and the 0.82 fF of wiring on X (1.30 uA), the rest being junction and crowbar charge and the clocked inverter's own discharge through the shared source (bound 1.0 to 2.0). For TBUFC_X2 the same test finds each pull-down finger's peak at 0.78 of its drain current at VGS = VDS = 1.2 V, 141.8 uA (bound 0.6 to 1.0), because Z is already down to 0.77 V when GN, pulled up through the NOR's two series PMOS, reaches 1.13 V. Its average is 1.17 times half of C VDD f of the 20 fF and the wiring on Z, the fingers sharing the discharge (bound 1.0 to 2.0), and the two fingers of each device peak within 5% of each other. The report is not a gate, but a file, netlist or tool that is missing, an ngspice error and a device that does not map onto a source stop `make contacts`, and CI with it.
 
 In the CI run of this version on a clean clone with 2 cores (commit 77be071), the contacts stage took 20 s, pytest 210 s (472 tests, against 124 to 182 s before the benches), and `signoff run` 277 s, of which its spec check, which runs energy_CFGLATCH_X1 at typ and slow and energy_MUX4C_X1 at typ, took 103 s. The whole .ci/run took 1123 s. The bench figures and the contact-current report of that run equal those given above.
 
