@@ -60,7 +60,7 @@ The figures below come from `signoff run signoff/crosspoint.toml` (checks lvs an
 | contacts on each of the six rail-tied sources | 1 | not measured |
 | extracted wiring capacitance, CFGLATCH_X1.wiring_fF (fF) | 5.569 | not measured |
 
-The timing and leakage below are read from lib/crosspoint_typ_1p20V_25C.lib, written by `make char`, and from the kit's sg13g2_stdcell_typ_1p20V_25C.lib, at an input slew of 0.0966 ns and 10 fF on every output. The kit's tables have no 10 fF index, so its figures are interpolated linearly in load. Setup and hold are the entries at 0.0186 ns on both pins.
+The timing and leakage below are read from lib/crosspoint_typ_1p20V_25C.lib, written by `make char`, and from the kit's sg13g2_stdcell_typ_1p20V_25C.lib, at an input slew of 0.0966 ns and 10 fF on every output. The kit's tables have no 10 fF index, so its figures are interpolated linearly in load. Setup and hold are the entries at 0.0186 ns on both pins. The setup, hold and pulse entries have no load index and hold with each load of the delay tables on Q and QN, 1 fF to 0.3 pF (section 14).
 
 | Figure (typ, 1.2 V, 25 C) | CFGLATCH_X1 | sg13g2_dlhq_1 |
 |---|---|---|
@@ -140,7 +140,7 @@ The figures below come from `signoff run signoff/crosspoint.toml` (checks lvs an
 
 The specification's stretch row area_CFGDFF_X1 reads the bounding box with the NWell and the rails, 40.04 um2 against at most 48.99 um2, and is met.
 
-The timing and leakage below are read from lib/crosspoint_typ_1p20V_25C.lib, written by `make char`, and from the kit's sg13g2_stdcell_typ_1p20V_25C.lib, at an input slew of 0.0966 ns and 10 fF on every output. The kit's tables have no 10 fF index and its constraint tables no 0.0966 ns index, so its figures are interpolated linearly.
+The timing and leakage below are read from lib/crosspoint_typ_1p20V_25C.lib, written by `make char`, and from the kit's sg13g2_stdcell_typ_1p20V_25C.lib, at an input slew of 0.0966 ns and 10 fF on every output. The kit's tables have no 10 fF index and its constraint tables no 0.0966 ns index, so its figures are interpolated linearly. The setup, hold and pulse entries have no load index and hold with each load of the delay tables on Q and QN, 1 fF to 0.3 pF (section 14).
 
 | Figure (typ, 1.2 V, 25 C) | CFGDFF_X1 | sg13g2_dfrbpq_1 |
 |---|---|---|
@@ -674,6 +674,8 @@ Inputs are driven by straight ramps from ideal sources, and the tables use the k
 | setup and hold | D slew 0.0186, 0.0966, 0.6408, 2.5074 ns | WE or CLK slew, the same four |
 | WE pulse width, CLK pulse width high and low | WE or CLK slew, the same four | none |
 
+The setup, hold and pulse-width tables have no load index, so each of their values is tried with every load of the delay tables on Q and QN, 39, 10, 108, 1 and 300 fF in that order, and passes only where it passes at all five.
+
 The measured quantities are defined as follows.
 
 - Internal energy of an output edge is the energy drawn from VDD over the step, less the standing current at its end and less C V^2 for each load that the step charges. When Q and QN switch together, each is given half. At 300 fF, C V^2 is 432 fJ against an internal energy near 1.5 fJ, and the supply's charge summed on the transient's own time points is off by about 0.5%. So each load hangs on its output through a 0 V source, the energy that the supply put into a rising load is summed through that source on the same time points and taken off as summed, and the same error cancels. What the load still lacks of C V^2 at the step's end, C VDD (VDD less its swing), is taken off as a figure.
@@ -683,7 +685,7 @@ The measured quantities are defined as follows.
 
 The data arcs of MUX4C_X1 carry `when` conditions on the selects and the select arcs conditions on the select and the two data inputs that it chooses between. For each arc one transient at 0.0966 ns and 10 fF steps through every state of the other data inputs, and the slowest state of each output edge is then run over the whole grid. In the CI run of this step (build/char/typ/results.json, which keeps the delay of every side state), the side states moved the S0 arcs by up to 38.8 ps (14.8%, X falling with S1 = 0, A0 = 1 and A1 = 0), the data arcs by up to 4.4 ps (1.8%) and the S1 arcs by up to 1.2 ps.
 
-Setup and hold of D against the falling WE and the least WE pulse are searched by bisection. The search of each table entry starts from its neighbours (the entry to the left, or the one above, or the plane through three neighbours), finds a bracket by steps of 20 ps plus 0.2 times the larger slew, and then halves it six times. The table holds the passing end of the final interval. A setup or pulse trial passes only when the value is stored and the delay of every switching output, from D or from WE rising, is within 10% of its delay with early, stable data, so a path timed at the tabulated setup never sees a longer delay than the delay table gives. A constraint table has no load index, so every setup, hold and pulse value is tried with each load of the delay tables on every output, 39, 10, 108, 1 and 300 fF in that order, and passes only where it passes at all five. In a hold trial the output must not move, so it passes only when the value is kept and the output strays from its rail by at most 10% of the swing. A pulse shorter than its own ramps is not tried. The pulse entry is the larger of the widths that write 1 and 0.
+Setup and hold of D against the falling WE and the least WE pulse are searched by bisection. The search of each table entry starts from its neighbours (the entry to the left, or the one above, or the plane through three neighbours), finds a bracket by steps of 20 ps plus 0.2 times the larger slew, and then halves it six times. The table holds the passing end of the final interval. A setup or pulse trial passes only when the value is stored and the delay of every switching output, from D or from WE rising, is within 10% of its delay with early, stable data, so a path timed at the tabulated setup never sees a longer delay than the delay table gives with any of the five table loads on Q and QN. Loads between them are not tried. In a hold trial the output must not move, so it passes only when the value is kept and the output strays from its rail by at most 10% of the swing. A pulse shorter than its own ramps is not tried. The pulse entry is the larger of the widths that write 1 and 0.
 
 CFGDFF_X1 is timed the same way against the rising CLK. Its arcs are CLK to Q and QN (rising_edge), setup_rising and hold_rising of D, and the least CLK pulse high and low, each pulse entry the larger of the widths that write 1 and write 0. The hold of a flip-flop takes two trials, and both must pass. In the first, CLK stores the bit that is already held and D moves after the edge, and Q and QN may stray at most 10% of the swing. In the second, CLK writes the other bit and D moves after the edge, and the bit must be stored with the clock-to-output delay within 10% of its value when D moves late. With the first trial alone, signoff's arcs check failed four hold entries, two at each corner, because it clocks in a new bit: at the entry of -51.5 ps the cell still failed at -44.3 ps, starting from D = 1, CLK = 0 and Q = 0. D's input power is taken with CLK low, where D drives the master node, and its capacitance while CLK is low and high over each stored level. CLK's capacitance is taken on edges that keep the stored bit and on edges that write 1 over 0 and 0 over 1.
 
@@ -741,6 +743,8 @@ tests/test_char_setup.py applies one entry of each constraint table again in a d
 | CFGDFF_X1 pulse high and low | 243.6 and 164.3 ps | CLK to Q 160.3 and 165.5 ps | 160.3 ps | |
 
 At the CFGDFF_X1 setup entry the second simulation puts CLK to Q 10.3% over its early-data delay, where the characteriser's own run at trtol 1 found it within 10%. The latch's setup and pulse entries and the flip-flop's high pulse are set by a heavier load, so at 1 fF their delays at the entry equal the early-data ones. The test holds each bound to within 1% of it, on both sides, for both cells.
+
+tests/test_char_load.py applies the setup of a rising and of a falling D and the least WE pulse of CFGLATCH_X1, and the least CLK high pulse of CFGDFF_X1, at 0.0966 ns on both pins and 5% or 2 ps over the entry, with 10 fF, 39 fF and 0.3 pF on Q and QN, at typ and slow, in decks of its own run by the ngspice program on the extracted netlists. A row passes when the bit is stored and the delay of Q and of QN is within 10% of its delay with early data or a long pulse at the same load, and each pulse row writes both bits. In its run on this machine all 24 rows passed, the closest being CFGLATCH_X1's setup of a rising D at slow and 39 fF, where Q took 535.4 ps against 493.3 ps (8.5% over).
 
 tests/test_char_energy.py simulates the heavy-load corner of the output internal-power tables again through crosspoint.char.second: a deck of its own, run by the ngspice program at a 2 ps largest step and reltol 1e-4, with windows longer than the characteriser's, the supply's current summed on that grid and C V^2 taken off as a figure. It compares the 300 fF entries of CFGLATCH_X1's D to Q rise_power and fall_power at 2.5074 ns, and of MUX4C_X1's A0 to X at 2.5074 ns and 0.0966 ns at typ and at 2.5074 ns at slow, in the side states that the characteriser picked (build/char/CORNER/results.json). An entry agrees when it lies within 5% of the second figure plus 0.1 fJ and is not negative where the second figure is not, and a copy of the typical Liberty with the A0 to X entry at 0.0966 ns turned negative must fail. In a run of the same simulations at a 1 ps step on this machine, the typical entries came out equal to four digits.
 
