@@ -310,6 +310,27 @@ def test_failing_load_tried_first_stops_the_value():
     assert set(runner.loads) == {39e-15}
 
 
+def test_hold_that_keeps_the_bit_runs_at_the_lightest_load_only():
+    runner = LoadRecorder(lambda value, load: (0, dict(EARLY), {"Q": 0.0, "QN": 0.0}))
+    trials = ConstraintTrials(runner, "hold", 1, (39e-15, 1e-15, 300e-15), flop_trial)
+
+    assert trials.passes(SLEW, SLEW, 0.05 * NS) is True
+    assert runner.loads == [1e-15]
+
+
+def test_hold_capture_runs_at_every_load_and_the_kept_bit_at_the_lightest():
+    def rule(value, load):
+        return 0, dict(EARLY), {"Q": 0.0, "QN": 0.0}
+
+    runner = LoadRecorder(rule)
+    trials = ConstraintTrials(runner, "hold", 1, (39e-15, 1e-15), flop_trial, cells.FLOP_VARIANTS["hold"])
+
+    assert trials.passes(SLEW, SLEW, 0.05 * NS) is True
+    names = [plan[-1].name for _, plan, _ in runner.plans]
+    assert list(zip(names, runner.loads)) == [("hold capture", 39e-15), ("hold capture", 39e-15),
+                                              ("hold capture", 1e-15), ("hold capture", 1e-15), ("hold", 1e-15)]
+
+
 @pytest.mark.parametrize("loads", [(), (0.0,), (1e-15, -1e-15)])
 def test_constraint_loads_must_be_positive(loads):
     with pytest.raises(CrosspointError, match="constraint loads"):

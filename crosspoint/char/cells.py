@@ -23,7 +23,9 @@ WIDTH_PER_SLEW = 0.2
 # A constraint table has no load index, so a value passes only where it
 # passes with each load of the tables on every output. The push-out of a
 # late write is greatest at the middle loads, so they are tried first and a
-# failing value mostly costs one run.
+# failing value mostly costs one run. A kept output strays less the more it
+# is loaded, and the keepers take MB and SB rather than an output, so the
+# hold trial that keeps the bit runs at the lightest load alone.
 CONSTRAINT_LOADS = (0.039, 0.01, 0.108, 0.001, 0.3)
 
 
@@ -233,8 +235,10 @@ class ConstraintTrials:
     def passes(self, constrained, related, value):
         if _shorter_than_ramps(self.kind, value, constrained):
             return False
+        lightest = min(self.loads)
         return all(self._passes(variant, constrained, related, value, load)
-                   for load in self.loads for variant in self.variants)
+                   for load in self.loads for variant in self.variants
+                   if variant != "hold" or load == lightest)
 
     def _passes(self, variant, constrained, related, value, load):
         outcome, held = self.trial(self.runner, variant, self.level, constrained, related, value, load)

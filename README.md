@@ -485,19 +485,19 @@ The make targets are listed below.
 
 Every cache is kept under build/, so the build does not depend on HOME. CI runs `bash .ci/run`, which installs the Debian packages it uses and then runs `make venv`, `make library`, `make extract`, `make char`, `make contacts`, `make pairs` and `make check` with an empty HOME, printing the time of each stage, the core count, the transients of each corner, the esdcheck report of the library, the contact-current report, the pending list and the ten slowest tests. On 2 cores the stages run one after another. On more, char, contacts and pairs run side by side after the extraction step, each into a log of its own that is printed when all three are done, and CI fails if any of them fails. tests/test_ci.py runs that part of .ci/run with a stand-in for make that fails each of the three stages in turn. pytest runs one worker a core.
 
-The stage times below come from CI runs on clean clones with CI=true and an empty HOME: commit 60f7307 on 2 cores, the last before this budget work; de6a7c9 on 2 cores, the commit that brought it; b5b9396 on all 8 cores of this machine, which differs from de6a7c9 only in a printed line and the design review; and 0002311 on 2 cores, with TBUFC_X2 as the fourth cell. The budget is that of crosspoint-cells architecture, section 13, for ten cells, the tile and the guard strip.
+The stage times below come from CI runs on clean clones with CI=true and an empty HOME: commit 60f7307 on 2 cores, the last before this budget work; de6a7c9 on 2 cores, the commit that brought it; b5b9396 on all 8 cores of this machine, which differs from de6a7c9 only in a printed line and the design review; 0002311 on 2 cores, with TBUFC_X2 as the fourth cell; and 29e2a3d on 2 cores, with the keepers of the storage cells fed from MB and SB and every constraint value tried at the five table loads. The budget is that of crosspoint-cells architecture, section 13, for ten cells, the tile and the guard strip.
 
-| Stage | Budget on 2 cores | 60f7307, 2 cores (s) | de6a7c9, 2 cores (s) | b5b9396, 8 cores (s) | 0002311, 2 cores (s) |
-|---|---|---|---|---|---|
-| environment (`make venv`) | 2 min | 49 | 47 | 27 | 43 |
-| build, LEF, merge, esdcheck, pin access, antenna | 2 min | 22 | 16 | 17 | 16 |
-| extraction (`make extract`) | 1 min | 2 | 2 | 1 | 2 |
-| characterisation, typ and slow | 15 min | 136 | 138 | 140, side by side | 142 |
-| contact currents | 1 min | 13 | 13 | 14, side by side | 14 |
-| routed pairs | 8 min (routing tile) | 189 | 194 | 182, side by side | 189 |
-| pytest | 4 min | 238 | 91 | 44 | 93 |
-| `signoff run` | 17 min | 216 | 146 | 99 | 142 |
-| whole .ci/run | 60 min | 870 | 650 | 372 | 644 |
+| Stage | Budget on 2 cores | 60f7307, 2 cores (s) | de6a7c9, 2 cores (s) | b5b9396, 8 cores (s) | 0002311, 2 cores (s) | 29e2a3d, 2 cores (s) |
+|---|---|---|---|---|---|---|
+| environment (`make venv`) | 2 min | 49 | 47 | 27 | 43 | 56 |
+| build, LEF, merge, esdcheck, pin access, antenna | 2 min | 22 | 16 | 17 | 16 | 13 |
+| extraction (`make extract`) | 1 min | 2 | 2 | 1 | 2 | 3 |
+| characterisation, typ and slow | 15 min | 136 | 138 | 140, side by side | 142 | 450 |
+| contact currents | 1 min | 13 | 13 | 14, side by side | 14 | 15 |
+| routed pairs | 8 min (routing tile) | 189 | 194 | 182, side by side | 189 | 167 |
+| pytest | 4 min | 238 | 91 | 44 | 93 | 179 |
+| `signoff run` | 17 min | 216 | 146 | 99 | 142 | 220 |
+| whole .ci/run | 60 min | 870 | 650 | 372 | 644 | 1,113 |
 
 On 8 cores the three stages side by side took 182 s. Against 60f7307, pytest gained most from the workers and from the short topology decks (the flip-flop study's fixture took 64 s before, its short deck 9 s), and the faults check of `signoff run` from the layer map resolved once: it took 118 s before and 47 s after, because a one-cell build takes 0.35 s instead of about 8 s (section 11).
 
@@ -515,21 +515,21 @@ On 8 cores the three stages side by side took 182 s. Against 60f7307, pytest gai
 | TBUFC_X4 | TBUFC_X2 | 1 | the same arcs |
 | GUARDSTRIP | none | 0 | no logic, drawn checks only |
 
-Characterisation takes the slower corner's sum of the cells, because the corners run side by side. The build, the pairs block and the drawn checks of signoff (drc, lvs, pex, lef, original) scale with the drawn cells (10 against 4), and contacts, pytest and the logic, arcs and spec checks with the logic cells weighted by their factors (8.83 against 4). Abutment scales with its junctions, 2((n + 3)^2 - 9) + 3 for n row cells beside the check's three kit cells, which gives the 57 that signoff reported for three cells and 323 for ten, but 83 for four, where signoff reported 84 in the run below (a listed miss in tests/test_budget.py). Faults scale from 5 to 7 with the guard strip's mosaic fault and the tile's enable fault, and the routed check with the drawn cells from its 30.7 s on the pairs block. The `signoff run` time scales with the sum of its checks' seconds, because the checks run side by side. The routing tile's flow takes its own budget of 7 min on 2 cores until `make tile` exists. The projection from the CI run of 0002311 is given below, with the routed check of `make pairs-routed` on the same block.
+Characterisation takes the slower corner's sum of the cells, because the corners run side by side. The build, the pairs block and the drawn checks of signoff (drc, lvs, pex, lef, original) scale with the drawn cells (10 against 4), and contacts, pytest and the logic, arcs and spec checks with the logic cells weighted by their factors (8.83 against 4). Abutment scales with its junctions, 2((n + 3)^2 - 9) + 3 for n row cells beside the check's three kit cells, which gives the 57 that signoff reported for three cells and 323 for ten, but 83 for four, where signoff reported 84 in the run below (a listed miss in tests/test_budget.py). Faults scale from 5 to 7 with the guard strip's mosaic fault and the tile's enable fault, and the routed check with the drawn cells from its 44 s on the pairs block. The `signoff run` time scales with the sum of its checks' seconds, because the checks run side by side. The routing tile's flow takes its own budget of 7 min on 2 cores until `make tile` exists. The projection from the CI run of 29e2a3d is given below, with the routed check of `make pairs-routed` on the same clone (flow 245 s, check 44 s, 6 of 6 items passed).
 
-| Stage | Budget on 2 cores | 0002311 (s) | Projected (s) |
+| Stage | Budget on 2 cores | 29e2a3d (s) | Projected (s) |
 |---|---|---|---|
-| environment | 2 min | 43 | 43 |
-| build | 2 min | 16 | 40 |
-| extraction | 1 min | 2 | 4 |
-| characterisation | 15 min | 142 | 364 |
-| contact currents | 1 min | 14 | 31 |
-| routed pairs and routing tile | 8 min | 189 | 892 (472 and 420) |
-| pytest | 4 min | 93 | 205 |
-| `signoff run` | 17 min | 142 | 357 |
-| whole .ci/run | 50 min with the margin | 644 | 1,937 (32.3 min) |
+| environment | 2 min | 56 | 56 |
+| build | 2 min | 13 | 32 |
+| extraction | 1 min | 3 | 6 |
+| characterisation | 15 min | 450 | 930 |
+| contact currents | 1 min | 15 | 33 |
+| routed pairs and routing tile | 8 min | 167 | 838 (418 and 420) |
+| pytest | 4 min | 179 | 395 |
+| `signoff run` | 17 min | 220 | 548 |
+| whole .ci/run | 50 min with the margin | 1,113 | 2,839 (47.3 min) |
 
-The whole run and characterisation fit the budget, at 32.3 and 6.1 minutes against 50 and 15. The projection from de6a7c9, with three cells, came to 38.4 and 6.8 minutes. The routed pairs and the routing tile together come to 14.9 minutes against their 8, because the pairs block is taken to grow with the cells it pairs, so signoff/pending keeps that stage as plan:ci:tile-stage until `make tile` measures it.
+The whole run fits the budget, at 47.3 minutes against 50, but three stages do not. Characterisation comes to 15.5 minutes against 15, because every setup, hold and pulse value is tried at the five table loads (CFGDFF_X1 took 269 s at slow in this run, and CFGDFF_X2 is taken to take as long). pytest comes to 395 s against 4 minutes, with tests/test_char_load.py's 72 decks on one worker. The routed pairs and the routing tile together come to 14.0 minutes against their 8, because the pairs block is taken to grow with the cells it pairs. signoff/pending keeps the three stages as plan:ci:char-stage, plan:ci:pytest-stage and plan:ci:tile-stage. The projection from 0002311, before the storage cells were repaired, came to 32.3 minutes for the whole run and 6.1 for characterisation, and that from de6a7c9, with three cells, to 38.4 and 6.8 minutes.
 
 ## 10. Required tools
 
@@ -674,7 +674,7 @@ Inputs are driven by straight ramps from ideal sources, and the tables use the k
 | setup and hold | D slew 0.0186, 0.0966, 0.6408, 2.5074 ns | WE or CLK slew, the same four |
 | WE pulse width, CLK pulse width high and low | WE or CLK slew, the same four | none |
 
-The setup, hold and pulse-width tables have no load index, so each of their values is tried with every load of the delay tables on Q and QN, 39, 10, 108, 1 and 300 fF in that order, and passes only where it passes at all five.
+The setup, hold and pulse-width tables have no load index, so each of their values is tried with every load of the delay tables on Q and QN, 39, 10, 108, 1 and 300 fF in that order, and passes only where it passes at all five. The hold trial that keeps the stored bit runs at 1 fF alone, because a kept output strays less the more it is loaded and the keepers of both cells take an inner node, not an output. `make char` on this machine wrote the same Liberty files byte for byte with and without that exception, which cut CFGLATCH_X1 from 2,346 to 1,494 transients and CFGDFF_X1 from 3,474 to 2,731 at slow.
 
 The measured quantities are defined as follows.
 
