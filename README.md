@@ -485,19 +485,19 @@ The make targets are listed below.
 
 Every cache is kept under build/, so the build does not depend on HOME. CI runs `bash .ci/run`, which installs the Debian packages it uses and then runs `make venv`, `make library`, `make extract`, `make char`, `make contacts`, `make pairs` and `make check` with an empty HOME, printing the time of each stage, the core count, the transients of each corner, the esdcheck report of the library, the contact-current report, the pending list and the ten slowest tests. On 2 cores the stages run one after another. On more, char, contacts and pairs run side by side after the extraction step, each into a log of its own that is printed when all three are done, and CI fails if any of them fails. tests/test_ci.py runs that part of .ci/run with a stand-in for make that fails each of the three stages in turn. pytest runs one worker a core.
 
-The stage times below come from CI runs on clean clones with CI=true and an empty HOME: commit 60f7307 on 2 cores, the last before this budget work; de6a7c9 on 2 cores, the commit that brought it; b5b9396 on all 8 cores of this machine, which differs from de6a7c9 only in a printed line and the design review; 0002311 on 2 cores, with TBUFC_X2 as the fourth cell; and 29e2a3d on 2 cores, with the keepers of the storage cells fed from MB and SB and every constraint value tried at the five table loads. The budget is that of crosspoint-cells architecture, section 13, for ten cells, the tile and the guard strip.
+The stage times below come from CI runs on clean clones with CI=true and an empty HOME: commit 60f7307 on 2 cores, the last before this budget work; de6a7c9 on 2 cores, the commit that brought it; b5b9396 on all 8 cores of this machine, which differs from de6a7c9 only in a printed line and the design review; 0002311 on 2 cores, with TBUFC_X2 as the fourth cell; and f8f3dbc on 2 cores, with the keepers of the storage cells fed from MB and SB and every constraint value tried at the five table loads. The budget is that of crosspoint-cells architecture, section 13, for ten cells, the tile and the guard strip.
 
-| Stage | Budget on 2 cores | 60f7307, 2 cores (s) | de6a7c9, 2 cores (s) | b5b9396, 8 cores (s) | 0002311, 2 cores (s) | 29e2a3d, 2 cores (s) |
+| Stage | Budget on 2 cores | 60f7307, 2 cores (s) | de6a7c9, 2 cores (s) | b5b9396, 8 cores (s) | 0002311, 2 cores (s) | f8f3dbc, 2 cores (s) |
 |---|---|---|---|---|---|---|
-| environment (`make venv`) | 2 min | 49 | 47 | 27 | 43 | 56 |
-| build, LEF, merge, esdcheck, pin access, antenna | 2 min | 22 | 16 | 17 | 16 | 13 |
+| environment (`make venv`) | 2 min | 49 | 47 | 27 | 43 | 57 |
+| build, LEF, merge, esdcheck, pin access, antenna | 2 min | 22 | 16 | 17 | 16 | 17 |
 | extraction (`make extract`) | 1 min | 2 | 2 | 1 | 2 | 3 |
-| characterisation, typ and slow | 15 min | 136 | 138 | 140, side by side | 142 | 450 |
-| contact currents | 1 min | 13 | 13 | 14, side by side | 14 | 15 |
-| routed pairs | 8 min (routing tile) | 189 | 194 | 182, side by side | 189 | 167 |
-| pytest | 4 min | 238 | 91 | 44 | 93 | 179 |
-| `signoff run` | 17 min | 216 | 146 | 99 | 142 | 220 |
-| whole .ci/run | 60 min | 870 | 650 | 372 | 644 | 1,113 |
+| characterisation, typ and slow | 15 min | 136 | 138 | 140, side by side | 142 | 426 |
+| contact currents | 1 min | 13 | 13 | 14, side by side | 14 | 24 |
+| routed pairs | 8 min (routing tile) | 189 | 194 | 182, side by side | 189 | 209 |
+| pytest | 4 min | 238 | 91 | 44 | 93 | 199 |
+| `signoff run` | 17 min | 216 | 146 | 99 | 142 | 189 |
+| whole .ci/run | 60 min | 870 | 650 | 372 | 644 | 1,128 |
 
 On 8 cores the three stages side by side took 182 s. Against 60f7307, pytest gained most from the workers and from the short topology decks (the flip-flop study's fixture took 64 s before, its short deck 9 s), and the faults check of `signoff run` from the layer map resolved once: it took 118 s before and 47 s after, because a one-cell build takes 0.35 s instead of about 8 s (section 11).
 
@@ -515,21 +515,21 @@ On 8 cores the three stages side by side took 182 s. Against 60f7307, pytest gai
 | TBUFC_X4 | TBUFC_X2 | 1 | the same arcs |
 | GUARDSTRIP | none | 0 | no logic, drawn checks only |
 
-Characterisation takes the slower corner's sum of the cells, because the corners run side by side. The build, the pairs block and the drawn checks of signoff (drc, lvs, pex, lef, original) scale with the drawn cells (10 against 4), and contacts, pytest and the logic, arcs and spec checks with the logic cells weighted by their factors (8.83 against 4). Abutment scales with its junctions, 2((n + 3)^2 - 9) + 3 for n row cells beside the check's three kit cells, which gives the 57 that signoff reported for three cells and 323 for ten, but 83 for four, where signoff reported 84 in the run below (a listed miss in tests/test_budget.py). Faults scale from 5 to 7 with the guard strip's mosaic fault and the tile's enable fault, and the routed check with the drawn cells from its 44 s on the pairs block. The `signoff run` time scales with the sum of its checks' seconds, because the checks run side by side. The routing tile's flow takes its own budget of 7 min on 2 cores until `make tile` exists. The projection from the CI run of 29e2a3d is given below, with the routed check of `make pairs-routed` on the same clone (flow 245 s, check 44 s, 6 of 6 items passed).
+Characterisation takes the slower corner's sum of the cells, because the corners run side by side. The build, the pairs block and the drawn checks of signoff (drc, lvs, pex, lef, original) scale with the drawn cells (10 against 4), and contacts, pytest and the logic, arcs and spec checks with the logic cells weighted by their factors (8.83 against 4). Abutment scales with its junctions, 2((n + 3)^2 - 9) + 3 for n row cells beside the check's three kit cells, which gives the 57 that signoff reported for three cells and 323 for ten, but 83 for four, where signoff reported 84 in the run below (a listed miss in tests/test_budget.py). Faults scale from 5 to 7 with the guard strip's mosaic fault and the tile's enable fault, and the routed check with the drawn cells from its 32 s on the pairs block. The `signoff run` time scales with the sum of its checks' seconds, because the checks run side by side. The routing tile's flow takes its own budget of 7 min on 2 cores until `make tile` exists. The projection from the CI run of f8f3dbc is given below, with the routed check of `make pairs-routed` on the same clone (check 32 s, 6 of 6 items passed).
 
-| Stage | Budget on 2 cores | 29e2a3d (s) | Projected (s) |
+| Stage | Budget on 2 cores | f8f3dbc (s) | Projected (s) |
 |---|---|---|---|
-| environment | 2 min | 56 | 56 |
-| build | 2 min | 13 | 32 |
+| environment | 2 min | 57 | 57 |
+| build | 2 min | 17 | 42 |
 | extraction | 1 min | 3 | 6 |
-| characterisation | 15 min | 450 | 930 |
-| contact currents | 1 min | 15 | 33 |
-| routed pairs and routing tile | 8 min | 167 | 838 (418 and 420) |
-| pytest | 4 min | 179 | 395 |
-| `signoff run` | 17 min | 220 | 548 |
-| whole .ci/run | 50 min with the margin | 1,113 | 2,839 (47.3 min) |
+| characterisation | 15 min | 426 | 886 |
+| contact currents | 1 min | 24 | 53 |
+| routed pairs and routing tile | 8 min | 209 | 942 (522 and 420) |
+| pytest | 4 min | 199 | 439 |
+| `signoff run` | 17 min | 189 | 482 |
+| whole .ci/run | 50 min with the margin | 1,128 | 2,910 (48.5 min) |
 
-The whole run fits the budget, at 47.3 minutes against 50, but three stages do not. Characterisation comes to 15.5 minutes against 15, because every setup, hold and pulse value is tried at the five table loads (CFGDFF_X1 took 269 s at slow in this run, and CFGDFF_X2 is taken to take as long). pytest comes to 395 s against 4 minutes, with tests/test_char_load.py's 72 decks on one worker. The routed pairs and the routing tile together come to 14.0 minutes against their 8, because the pairs block is taken to grow with the cells it pairs. signoff/pending keeps the three stages as plan:ci:char-stage, plan:ci:pytest-stage and plan:ci:tile-stage. The projection from 0002311, before the storage cells were repaired, came to 32.3 minutes for the whole run and 6.1 for characterisation, and that from de6a7c9, with three cells, to 38.4 and 6.8 minutes.
+The whole run and characterisation fit the budget, at 48.5 and 14.8 minutes against 50 and 15. Every setup, hold and pulse value is tried at the five table loads, so CFGDFF_X1 took 209 s at slow in this run, and CFGDFF_X2 is taken to take as long. The CI run of 29e2a3d, which ran the hold trial that keeps the bit at every load as well, took 450 s for characterisation and projected 15.5 minutes. pytest comes to 439 s against 4 minutes, with tests/test_char_load.py's 72 decks on one worker, and the routed pairs and the routing tile together to 15.7 minutes against their 8, because the pairs block is taken to grow with the cells it pairs. signoff/pending keeps these two stages as plan:ci:pytest-stage and plan:ci:tile-stage. The pairs block, drc and abutment took longer in this run than in that of 29e2a3d on the same machine (209 against 167 s, 57 against 21 s and 81 against 48 s) with the same cells. The projection from 0002311, before the storage cells were repaired, came to 32.3 minutes for the whole run and 6.1 for characterisation, and that from de6a7c9, with three cells, to 38.4 and 6.8 minutes.
 
 ## 10. Required tools
 
