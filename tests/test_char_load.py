@@ -45,12 +45,12 @@ LOADS = (10e-15, 39e-15, 300e-15)
 SETTLE = 2e-9
 SETTLE_PER_FARAD = 4e4
 
-# entry: cell, clock pin, Liberty pin, related pin, timing type, table
+# entry: cell, Liberty pin, related pin, timing type, table
 ENTRIES = {
-    "latch setup, D falling": ("CFGLATCH_X1", "WE", "D", "WE", "setup_falling", "fall_constraint"),
-    "latch setup, D rising":  ("CFGLATCH_X1", "WE", "D", "WE", "setup_falling", "rise_constraint"),
-    "latch WE high pulse":    ("CFGLATCH_X1", "WE", "WE", "WE", "min_pulse_width", "rise_constraint"),
-    "flop CLK high pulse":    ("CFGDFF_X1", "CLK", "CLK", "CLK", "min_pulse_width", "rise_constraint"),
+    "latch setup, D falling": ("CFGLATCH_X1", "D", "WE", "setup_falling", "fall_constraint"),
+    "latch setup, D rising":  ("CFGLATCH_X1", "D", "WE", "setup_falling", "rise_constraint"),
+    "latch WE high pulse":    ("CFGLATCH_X1", "WE", "WE", "min_pulse_width", "rise_constraint"),
+    "flop CLK high pulse":    ("CFGDFF_X1", "CLK", "CLK", "min_pulse_width", "rise_constraint"),
 }
 
 # rows that fail, kept as listed misses
@@ -199,7 +199,8 @@ def latch_pulse(folder, corner, load, bit, width, name):
     """The other bit is stored, D moves to bit, and a WE high pulse of width writes it."""
     store, d_time = 0.5e-9, 1.0e-9
     begin = 1.5e-9
-    inputs = {"D": (1 - bit, [(d_time, LEAD_SLEW)]), "WE": (1, [(store, LEAD_SLEW), (begin, SLEW), (begin + width, SLEW)])}
+    clock = [(store, LEAD_SLEW), (begin, SLEW), (begin + width, SLEW)]
+    inputs = {"D": (1 - bit, [(d_time, LEAD_SLEW)]), "WE": (1, clock)}
     waves = simulate(folder, name, "CFGLATCH_X1", corner, load, inputs, begin + width + settle(load))
     return measure(waves, bit, begin, corner.vdd)
 
@@ -217,7 +218,7 @@ def flop_pulse(folder, corner, load, bit, width, name):
 
 
 def table_value(corner_name, entry):
-    cell, _, pin, related, kind, table = ENTRIES[entry]
+    cell, pin, related, kind, table = ENTRIES[entry]
     found = liberty.read(LIBS[corner_name]).get_groups("cell", cell)
     assert found, f"{LIBS[corner_name]} holds no {cell}"
     for group in found[0].get_groups("pin", pin)[0].get_groups("timing"):
@@ -240,29 +241,19 @@ def corner_of(name):
     return find_corner(name, os.environ["PDK_ROOT"])
 
 
-_references = {}
-
-
 def trials(entry, folder, corner, load, value):
     """[(bit, finals, delays, references)] of the entry's trials at the applied value."""
-    found = []
     label = f"{entry.replace(' ', '_').replace(',', '')}_{corner.name}_{load * 1e15:g}fF"
     lead = settle(load) + 1e-9
     if entry.startswith("latch setup"):
         bit = 0 if entry.endswith("falling") else 1
-        key = (entry, corner.name, load)
-        if key not in _references:
-            _references[key] = latch_setup(folder, corner, load, bit, lead, f"{label}_early")[1]
-        finals, delays = latch_setup(folder, corner, load, bit, value, label)
-        found.append((bit, finals, delays, _references[key]))
-        return found
+        references = latch_setup(folder, corner, load, bit, lead, f"{label}_early")[1]
+        return [(bit, *latch_setup(folder, corner, load, bit, value, label), references)]
     procedure = latch_pulse if entry.startswith("latch") else flop_pulse
+    found = []
     for bit in (1, 0):
-        key = (entry, corner.name, load, bit)
-        if key not in _references:
-            _references[key] = procedure(folder, corner, load, bit, lead, f"{label}_{bit}_long")[1]
-        finals, delays = procedure(folder, corner, load, bit, value, f"{label}_{bit}")
-        found.append((bit, finals, delays, _references[key]))
+        references = procedure(folder, corner, load, bit, lead, f"{label}_{bit}_long")[1]
+        found.append((bit, *procedure(folder, corner, load, bit, value, f"{label}_{bit}"), references))
     return found
 
 
